@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_primitive=true
+}
+V {}
+S {}
+E {}
+L 4 -60 0 60 0 {}
+L 4 -60 60 60 60 {}
+L 4 -60 0 -60 60 {}
+L 4 60 0 60 60 {}
+T {@symname} -30 10 0 0 0.3 0.3 {}
+T {@name} 40 -20 0 0 0.2 0.2 {}
+B 5 -22.5 -22.5 -17.5 -17.5 {name=VDD dir=inout}
+L 4 -20 -20 -20 0 {}
+T {VDD} -16 -14 0 0 0.2 0.2 {}
+B 5 -22.5 77.5 -17.5 82.5 {name=VSS dir=inout}
+L 4 -20 60 -20 80 {}
+T {VSS} -16 62 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=IBIAS dir=in}
+L 4 -80 20 -60 20 {}
+T {IBIAS} -55 14 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=ib_csa dir=out}
+L 4 60 20 80 20 {}
+T {ib_csa} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=ib_vga dir=out}
+L 4 60 40 80 40 {}
+T {ib_vga} 55 34 0 1 0.2 0.2 {}
