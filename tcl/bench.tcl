@@ -15,6 +15,7 @@ namespace eval bench {
   variable bench ""
   variable mode short
   variable results {}
+  variable failed {}
 }
 proc corner {name spec} { set bench::corners($name) $spec }
 proc corner_set {name list} { set bench::sets($name) $list }
@@ -121,6 +122,7 @@ proc bench::run {jobs} {
     vwait bench::running
   }
   set bad [dict keys [dict filter $status value fail]]
+  variable failed; lappend failed {*}$bad
   puts [format "   %d ngspice jobs in %.1f s%s" [llength $jobs] \
       [expr {([clock milliseconds]-$t0)/1000.0}] [expr {[llength $bad] ? ", failed: $bad" : ""}]]
   return $status
@@ -182,4 +184,6 @@ proc bench::finish {} {
   }
   close $h
   puts "   [llength $results] figures -> [file tail $f]"
+  variable failed
+  if {[llength $failed]} { puts stderr "ERROR: bench $bench: ngspice jobs failed: $failed"; exit 1 }
 }

@@ -1,0 +1,2 @@
+BENCH := eq8
+include ../bench.mk

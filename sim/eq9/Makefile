@@ -1,0 +1,2 @@
+BENCH := eq9
+include ../bench.mk

@@ -1,0 +1,2 @@
+BENCH := trnoise
+include ../bench.mk

@@ -1,0 +1,39 @@
+# setup.tcl -- check what the project needs, install what is missing.
+# Debian packages are installed with apt-get (as root, or through sudo);
+# anything that cannot be installed stops the build with a message naming it.
+proc die {msg} { puts stderr "SETUP ERROR: $msg"; exit 1 }
+proc have {cmd} { expr {[auto_execok $cmd] ne ""} }
+
+# the process kit
+foreach v {PDK_ROOT PDK} {
+  if {![info exists ::env($v)] || $::env($v) eq ""} {
+    die "environment variable $v is not set (for example: export PDK_ROOT=/opt/pdk PDK=sky130A)"
+  }
+}
+set kit [file join $::env(PDK_ROOT) $::env(PDK)]
+foreach f {libs.tech/combined/sky130.lib.spice libs.tech/xschem/xschemrc libs.tech/magic/sky130A.magicrc
+           libs.tech/netgen/sky130A_setup.tcl libs.tech/klayout/drc/sky130A_mr.drc} {
+  if {![file exists [file join $kit $f]]} { die "kit file missing: [file join $kit $f] (is PDK_ROOT=$::env(PDK_ROOT) right?)" }
+}
+# the tools that come with the machine (not installable by package here)
+foreach t {ngspice xschem magic netgen klayout} {
+  if {![have $t]} { die "'$t' is not on PATH: this project needs the open-source analog tools (ngspice 45, xschem, Magic, Netgen, KLayout)" }
+}
+# Debian packages the project installs itself: command -> package
+set pkgs {gnuplot gnuplot-nox xvfb-run xvfb xauth xauth}
+set missing {}
+foreach {cmd pkg} $pkgs { if {![have $cmd]} { lappend missing $pkg } }
+if {[llength $missing]} {
+  set sudo [expr {[exec id -u] == 0 ? "" : "sudo"}]
+  if {$sudo ne "" && ![have sudo]} { die "missing packages $missing and no root rights to install them" }
+  puts "setup: installing $missing"
+  set env(DEBIAN_FRONTEND) noninteractive
+  if {[catch {exec {*}$sudo apt-get install -y -q {*}$missing >@stdout 2>@stderr}]} {
+    catch {exec {*}$sudo apt-get update -q >@stdout 2>@stderr}
+    if {[catch {exec {*}$sudo apt-get install -y -q {*}$missing >@stdout 2>@stderr}]} {
+      die "apt-get could not install: $missing"
+    }
+  }
+  foreach {cmd pkg} $pkgs { if {![have $cmd]} { die "'$cmd' still missing after installing $pkg" } }
+}
+puts "setup: kit $kit, tools and packages present"
