@@ -12,7 +12,8 @@ LOG     := build/tests/log.txt
 
 .PHONY: all test setup netlists benches-short benches-full check-short check-full datasheets unit-tests clean
 
-all: setup netlists benches-full check-full datasheets
+all: setup netlists benches-full
+	@$(MAKE) --no-print-directory check-full; rc=$$?; $(MAKE) --no-print-directory datasheets && exit $$rc
 
 test: setup netlists
 	@rm -rf build/tests build/results; mkdir -p build/tests build/results
@@ -34,8 +35,9 @@ benches-full:
 	@for b in $(BENCHES); do $(MAKE) --no-print-directory -C sim/$$b full || exit 1; done
 
 check-full:
-	@mkdir -p build/tests
-	tclsh tcl/checker.tcl -mode full -md build/tests/spec_tables_full.md $(SPECS)
+	@mkdir -p build/tables; rc=0; \
+	for s in $(SPECS); do n=$$(basename $$s .tcl); \
+	  tclsh tcl/checker.tcl -mode full -md build/tables/$$n.md $$s || rc=1; done; exit $$rc
 
 datasheets:
 	tclsh tcl/datasheet.tcl

@@ -33,6 +33,8 @@ foreach cs $csl {
 lappend jobs [dict merge $base [dict create name far_q params [dict create csq 3.9e-15 fp $fpfar rbw [expr {1/(6.283185307*$fpfar*$c2)}]]]]
 lappend jobs [dict merge $base [dict create name design_i params [dict create csi 3.9e-15]]]
 lappend jobs [dict merge $base [dict create name design_q params [dict create csq 3.9e-15]]]
+lappend jobs [dict create name wave tb tb_eq9 view $view corner $corner ctl [file join $here eq9_wave.ctl.spice] \
+    params [dict create csi 3.9e-15 csq 1.3e-15] vars [dict create tstop [expr {3.2/$fc}] tmax 0.2u]]
 set st [bench::run $jobs]
 
 # demodulated amplitudes: successive I (and Q) windows start half a carrier
