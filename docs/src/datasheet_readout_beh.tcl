@@ -51,18 +51,20 @@ foreach t [results::tags eq8 dens] {
   regexp {fp=([0-9.]+)k} $t -> fk
   set n [results::get eq8 "n\[$t\]"]
   set d [results::get eq8 "dens\[$t\]"]; set e8 [results::get eq8 "eq8\[$t\]"]; set e7 [results::get eq8 "eq7\[$t\]"]
-  lappend rows [list [expr {$fk*1e3}] [expr {$d*1e6}] [expr {$e8*1e6}] [expr {$e7*1e6}]]
+  lappend rows [list $fk [expr {$d*1e6}] [expr {$e8*1e6}] [expr {$e7*1e6}] \
+      [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}]]
   lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get eq8 "dev8\[$t\]"]] | [g %+.2f [results::get eq8 "dev7\[$t\]"]] | [g %.2f [results::get eq8 "aerr8\[$t\]"]] | [g %.2f [stats::chi2_lo_db $n 0.999]] .. [g %.2f [stats::chi2_hi_db $n 0.999]] |"
 }
 set df [plot::data eq8_sim $rows]
 plot::gp [file join $img readout_beh_eq8.png] [subst -nocommands {
 set title 'Folded output noise density after sampling (cf. paper Fig. 13(a)): 13 uV/rtHz, fc = 6 kHz, C2 = C3 = 1 pF'
 set logscale x
-set xlabel 'pole fp = 1/(2 pi R_{bw,lim} C2)  (Hz)'
+set xlabel 'pole fp = 1/(2 pi R_{bw,lim} C2)  (kHz)'
 set ylabel 'output noise density (uV/rtHz)'
 set key left top
-set xrange [10e3:400e3]
-plot 13*sqrt(pi*x*3/6e3) w l lw 2 t 'eq. (8), closed form', '$df' u 1:4 w p pt 6 ps 2 t 'eq. (7) integrated (source spectrum)', '$df' u 1:2 w p pt 7 ps 1.5 t 'behavioural chain, transient (trnoise)'
+set xrange [10:400]
+set xtics (10, 20, 50, 100, 200, 400)
+plot 13*sqrt(pi*x*1e3*3/6e3) w l lw 2 t 'eq. (8), closed form', '$df' u 1:4 w p pt 6 ps 2 t 'eq. (7) integrated (source spectrum)', '$df' u 1:2:5:6 w yerrorbars pt 7 ps 1.5 t 'behavioural chain, transient (trnoise), 99.9 % band'
 }]
 lappend L "## Folded output noise: eq. (8) and eq. (7)" "" \
   "White trnoise of 13 uV/rtHz drives the VGA input differentially; fc = 6 kHz; C2 = C3 = 1 pF; the density is" \
