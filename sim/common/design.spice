@@ -14,7 +14,7 @@
 *
 * --- bench sensor (ideal model, xschem/tb/sensor.sch) -----------------------
 .param vdet  = 9.1       $ dc detection voltage, paper Table III
-.param vcmi  = 0.9       $ CSA input common mode held by its CMFB (design note)
+.param vcmi  = 0.8       $ CSA input common mode held by its CMFB (design_note_readout.md)
 .param vmid  = {vcmi+vdet}
 .param c0s   = 2p        $ static sense capacitance per side: not in the paper;
 +                        $ typical parallel-plate electrode (stated assumption)
@@ -29,7 +29,7 @@
 .param fp    = 100k      $ noise-bandwidth pole of R_bw_lim and C2
 .param rbw   = {1/(6.283185307*fp*c2)}
 .param csamp = 1p        $ sampling capacitor per side
-.param vcmo  = 0.9       $ VGA output common mode
+.param vcmo  = 0.89      $ VGA output common mode (design_note_readout.md)
 *
 * --- behavioural op-amps -----------------------------------------------------
 .param a0_csa  = 1e4     $ dc gain (80 dB)

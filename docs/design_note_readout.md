@@ -1,0 +1,512 @@
+# Readout blocks (CSA, VGA, sampler, bias): transistor-level design note
+
+Scope: `xschem/csa.sch`, `xschem/vga.sch`, `xschem/sampler.sch` and `xschem/bias.sch`, all on
+SKY130 at 1.8 V. The note has two parts. Part A is the hand analysis that set the sizes, written
+before the verification runs. Part B ("Simulation check") says which predictions simulation
+confirmed or refuted, with the measured numbers. Every number in Part B was measured with
+ngspice-45 and the combined sky130 library. The decks are scratch files outside the repository,
+under `/work/scratch/tr/` (listed at the end).
+
+Conventions, which match the behavioural views in `xschem/beh/`:
+- C1 connects `inp`-`outp` and `inn`-`outn`. The VGA's C3 connects the summing node on the `inp`
+  side to `outp`. Each stage therefore inverts per side, and the chain does not invert.
+- The sampler tracks while `ph` = 1 and holds when `ph` falls.
+- Each block makes its own complementary clock phase (`r1b`, `r2b`, `phb`) with an inverter.
+- Clock levels of 0/1.8 V and of 0/VDD both work (checked at ss/-40 °C/1.62 V).
+
+Numbers chosen by this design and needed in `sim/common/design.spice`:
+
+| quantity | value | note |
+|---|---|---|
+| CSA input CM `vcmi` | **0.80 V** (0.72-0.93 V over corners, σ 22 mV from mismatch) | the bench sets `vmid = vcmi + 9.1 V` |
+| VGA output CM `vcmo` | **0.89 V** (0.80-1.05 V over corners, σ 36 mV) | |
+| C1 / C2 / C3 / Cs | 0.500 / 2.000 / 2.000·{1, 1/2, 1/4, 1/8} / 1.000 pF | MIM `(W+0.15)(L+0.15)·2 fF/µm²` |
+| R_bw_lim | 795.9 kΩ at 27 °C (L = 799 µm, high_po 0.35): 773 k / 796 k / 845 k at -40 / 27 / 125 °C | fp = 100.0 kHz at 27 °C (102.9 / 94.2 kHz at -40 / 125 °C) |
+| IBIAS | 10 µA in; ib_csa = ib_vga = 10 µA | |
+
+---------------------------------------------------------------------------------------------
+
+## Part A: Hand analysis
+
+### A.1 Device characteristics extracted with ngspice (`char/gmid.sp`, `char/fn.sp`, `char/sw.sp`)
+
+The table was measured at W = 10 µm, VDS = 0.9 V, on sky130 nfet_01v8 and pfet_01v8.
+
+| device, corner | gm/Id = 22 | gm/Id = 14 | gm/Id = 10 | vth |
+|---|---|---|---|---|
+| nfet L=1, tt 27 °C | 0.20 µA/µm, VGS 0.57 | 2.1 µA/µm, 0.70 | 4.8 µA/µm, 0.77 | 0.59 |
+| nfet L=1, ss -40 °C | 0.59 µA/µm, VGS 0.68 | 3.4, 0.78 | 6.8, 0.84 | 0.66 |
+| pfet L=1, tt 27 °C | 0.001 µA/µm, VSG 0.77 | 0.44, 1.10 | 1.24, 1.19 | 1.03 |
+| pfet L=1, ss -40 °C | - | 0.34 (gm/Id 17.5), 1.20 | - | 1.15 |
+
+Consequences:
+1. **The input pairs must be NMOS.** The output has to swing ±0.35 V around the input CM (see A.4).
+   That puts the input CM near mid-supply. A PMOS pair there would need a source at
+   0.8 V + 0.93 V (ss/-40) plus the tail headroom, which is more than 1.62 V. An NMOS pair at
+   0.8 V needs only VGS ≈ 0.56-0.68 V.
+2. **The switches have a dead zone.** A minimum-size CMOS switch at mid-rail, at ss/-40 °C/1.62 V,
+   measures nfet 4 MΩ (0.8 V) to 190 MΩ (0.9 V) and pfet 14 MΩ (0.8 V) to 1.6 MΩ (0.9 V). The
+   paper's "minimum-width" reset switch is therefore not usable at this supply. All mid-rail
+   switches are transmission gates, 4/8 µm (CSA reset) or 2/4 µm (VGA reset and sampler).
+3. **Flicker noise.** The input-referred noise of an nfet with W·L = 80 µm² at 50 µA is
+   47 nV/√Hz at 6.3 kHz (white level 7.7 nV/√Hz). A pfet of the same area gives 24 nV/√Hz.
+   The NMOS input pair is therefore sized for flicker noise (area), not for gm.
+
+### A.2 Topology
+
+**CSA** (paper Fig. 9 style). The amplifier is an NMOS-input folded cascode:
+- Input pair M1/M2 with tail M0.
+- PMOS current sources M3/M4 (they carry I_pair/2 + I_fold) and PMOS cascodes M5/M6.
+- NMOS cascodes M7/M8 on NMOS sinks M11/M12 that carry only I_fold = 10 µA. This is the paper's
+  low-current folded branch: it gives high gain and low sink noise.
+
+The CMFB senses the **input** CM:
+- MC1/MC2 (gates on `inp`/`inn`, each half-width) are compared with MC3 (gate on `vref`), on tail MC0.
+- The sense-side current runs through the PMOS diode MC4, the mirror MC5 and the NMOS diode MC6,
+  which sets the gate `ncm` of the sinks M11/M12 (ratio 2).
+- If the input CM rises, the sinks pull harder, the outputs fall, and the inputs follow through C1.
+- Only the common gate `ncm` is driven, so CMFB noise is common-mode only.
+- MC3 has its own diode MC7 so that its VDS matches MC1/MC2.
+
+Reset on `r1`:
+- The TGs MS1-MS4 short each C1 (input to output of the same side).
+- The TG MS5/MS6 shorts `outp`-`outn`.
+
+Other elements:
+- Output load caps COP/CON, 1.265 pF each (compensation; see A.5).
+- Vcm_in reference: `vref` = 10 µA × R (high_po 0.35, L = 81 µm, 81.6 kΩ), with the current from a
+  cascoded PMOS source (MPB5/MPB6) and decoupled by CREF = 0.81 pF.
+
+**VGA** (paper Fig. 10 style):
+- Input path: `inp` → R_bw_lim (RBWP) → C2 (2 pF) → summing node `ap`.
+- Amplifier: an NMOS-input folded cascode like the CSA's, at a lower current.
+- Output CM sensing: RCMP/RCMN (2.2 MΩ xhigh_po) with CCMP/CCMN (0.10 pF) form the passive RC
+  network that produces `cmo`.
+- CMFB: MC1 (gate `cmo`) against MC3 (gate `vref`, 0.86 V from 5 µA × 178 kΩ high_po), driving
+  the sinks through MC4/MC5/MC6.
+- C3 bank: units of 0.25 pF in the ratio 1 : 1 : 2 : 4 (C3A always connected; C3B, C3C, C3D
+  through 8/16 µm TGs MG*). This gives C3 = 2 pF / G with G = 1, 2, 4, 8 for (g1, g0) = 00, 01, 10, 11.
+- Gain decoder: `eb = NAND(g1,g0)`, `ec = NOT g1`, `ed = NOR(g1,g0)`, plus their complements.
+- Units that are not selected are shorted top plate to output by small TGs (MH*), so that no
+  floating node remains next to the summing node (see B.7).
+- Reset on `r2`: the TGs MR1-MR4 connect the summing node to the output on each side (C3 shorted).
+- Output caps COP/CON are 1.0 pF each.
+
+**Sampler**: a TG (2/4 µm) and a 1.000 pF MIM per side, with the bottom plate to VSS and tracking
+while `ph` = 1. **Bias**: MN0 is the diode on IBIAS, MN1 (1:1) feeds the PMOS diode MP0, and MP1
+and MP2 (1:1) source 10 µA each into the NMOS diodes on the IBIAS pins of the CSA and VGA.
+Both blocks mirror all their currents from that 10 µA.
+
+Why a real resistor, and which one (the brief names only nfet, pfet and MIM):
+- **R_bw_lim must be a real linear resistor**, because its pole with C2 defines the noise
+  bandwidth in eq. (7)-(8). A MOS "resistor" would be nonlinear and would have flicker noise.
+- **high_po_0p35 (325 Ω/□) was chosen over xhigh_po**, for two reasons found in the model files
+  and in simulation:
+  - In this kit the xhigh_po body is an expression resistor. ngspice gives it **no thermal noise**:
+    only the two head resistors appear in `.noise`. The largest single noise term of the chain
+    would disappear from the transistor view.
+  - Its modelled tc (-0.25 %/K) is not applied either: R stays constant from -40 to 125 °C in ngspice.
+  - high_po is a plain resistor: it is noisy in `.noise`, and its tc (+0.05 %/K) moves fp by only
+    -6 %/+3 % over temperature.
+  - The cost is length: 799 µm of 0.35 µm poly per side.
+- The Vcm references also use high_po, for the low tc.
+- The CM-sense resistors of the VGA (2.2 MΩ, where noise and tc do not matter) use xhigh_po_0p35
+  (L = 298 µm) to save area.
+
+### A.3 Sizing with gm/Id
+
+| block, device | current | gm/Id target | size (W/L µm, nf) | reason |
+|---|---|---|---|---|
+| CSA M1/M2 | 48 µA each | 22-24 (weak inversion) | 800/0.5, nf 40 (400 µm²) | flicker: total input Cgg ≈ C1 + Cs (optimum for 1/f); L = 0.5 gave 0.5-1 dB less noise than L = 1 or 2 at equal area |
+| CSA M0 tail | 96 µA | 17 | 180/2, nf 10 | VDS ≥ 0.15 V at ss/-40 with Vcm 0.8 |
+| CSA M3/M4 | 58 µA | 9.5 (VDSAT 0.18 V) | 92/2, nf 12 | gm3/gm1 ≈ 0.47: a compromise between noise and top headroom |
+| CSA M5/M6 | 10 µA | 15 | 32/1, nf 4 | low VDSAT for output swing |
+| CSA M7/M8 | 10 µA | 16 | 8/1 | |
+| CSA M11/M12 | 10 µA | 11 | 16/6, nf 2 | long L: low gm and low 1/f (sink noise ~1/4 of the pair's) |
+| CSA CMFB MC1/MC2, MC3 | 2.5 + 2.5 µA | 19-20 | 5/1 (×2), 10/1 | |
+| VGA M1/M2 | 19 µA each | 23 | 100/0.5, nf 10 | only the VGA input noise counts; linearity is set by feedback |
+| VGA M3/M4 | 24 µA | 9.7 | 40/2, nf 5 | |
+| VGA M5/M6, M7/M8, M11/M12 | 5 µA | 15 / 16 / 10 | 16/1 nf 2, 4/1, 8/6 nf 2 | |
+| VGA CMFB MC1/MC3 | 2.7 / 1.9 µA | 12-14 | 2/2 | deliberately low gm: CM loop UGF ≈ 1.6 MHz, away from the `ncm` pole (long-L sink gates, ~1 pF) |
+| cascode bias | 5 µA | - | MPB3 4/4 (CSA), 3/4 (VGA); MNB3 1/4 | sets M3 VSD = VSG(MPB3) - VSG(M5): about 0.22-0.31 V over corners |
+
+**Current budget.** The hand sum of the branches:
+
+| block | branches | sum |
+|---|---|---|
+| CSA | 10 (IBIAS diode) + 10 (pb) + 5 (vbpc) + 5 (vbnc) + 10 (vref) + 2 × 57.7 (M3/M4) + 10 (CMFB) + 5 (MC5) | 170 µA |
+| VGA | 10 + 5 + 5 + 2.5 + 5 + 2 × 24 + 5 + 2.5 | 83 µA |
+| bias | 10 (MN1) + 20 (outputs) | 30 µA, of which the 20 is already counted in the blocks |
+
+The total, including the 10 µA reference from the bench, is ≈ 273 µA. This is below 350 µA
+because every current is mirrored from the ideal IBIAS, so the total hardly moves with corner.
+The clock inverters and the gain decoder draw no static current.
+
+### A.4 Swing (CSA and VGA)
+
+**CSA outputs.**
+- Signal: a side moves by up to 2·Cs·Vdet/C1 = 2 × 3.9 fF × 9.1 V / 0.5 pF = **0.142 V**.
+- Leakage drift: 1 nA × 104 µs / 0.5 pF = **0.208 V**, common mode, in either direction.
+- The outputs must therefore reach Vcm_in ± 0.35 V.
+- Limits at 1.62 V:
+  - top: VDD - VSD(M3) - VDSAT(M5) ≈ 1.62 - 0.25 - 0.10 = 1.27 V;
+  - bottom: VDS(M11) + VDSAT(M7) ≈ 0.27 + 0.11 = 0.38 V.
+- The centre of that window is 0.82 V, so **Vcm_in = 0.80 V**. The margins are about 0.03 V at
+  the bottom and 0.12 V at the top.
+
+**VGA input CM.** During the Tp/2 integration the CSA CM drift (0.167 V) couples through
+C2/(C2 + C3 + Cp). The summing-node CM therefore moves by up to ±0.13 V (G = 8) around
+vcmo ≈ 0.89 V, and the NMOS pair must work from 0.76 V upwards.
+
+**VGA output.**
+- Full scale: eq. (9) gives 4·Cs·Vdet/C1 × C2/C3 = 0.284 V × G differential. At G = 4 that is
+  1.14 V differential, ±0.57 V per side.
+- Limits at 1.62 V: about 0.35 to 1.30 V, so ±0.45 V around 0.89 V is available.
+- **Prediction:** 300 °/s full scale fits up to G = 2 at every corner. G = 4 reaches full scale
+  only at 1.8 V and above. G = 8 is for ranges of about 150 °/s or less.
+
+### A.5 Loop stability
+
+**CSA, integration, DM.**
+- Feedback factor β = C1/(C1 + Cs0 + Cgg1 + Cp) = 0.5/(0.5 + 2 + 1.44 + ~0.05) ≈ 0.125
+  (Cgg of M1 = 1.44 pF from the operating point).
+- Load ≈ COP (1.265 pF) + C1 in series with the input side (0.44 pF) + drain capacitance ≈ 1.9 pF.
+  R_bw_lim isolates C2 at the crossover frequency.
+- GBW = gm1/(2π·C_L) = 1.156 mS/(2π × 1.9 pF) ≈ 97 MHz, so the loop UGF ≈ β·GBW ≈ 12 MHz.
+- Fold-node pole ≈ gm5/C_f1 ≈ 149 µS / 0.7 pF ≈ 34 MHz, giving **PM ≈ 70-76°**.
+- UGF ≫ fp = 100 kHz, as eq. (7) requires.
+- Without COP the UGF would sit on top of the fold pole (≈ 60 MHz). That is why the 1.265 pF
+  caps are there.
+
+**CSA, integration, CM.**
+- The same capacitive divider (0.125-0.2) applies. The loop runs through the CMFB
+  (gm_MC ≈ 50 µS) and ×2 into the sinks. Predicted UGF ~1-2 MHz, PM > 75°.
+
+**CSA, reset.**
+- DM: the output short (Ron of MS5/6 ≈ 10-100 kΩ) collapses the differential loop gain to about
+  gm1·Ron_short/2 ≲ 1, so there is no stability issue.
+- CM: the loop closes through the feedback switch. Ron_f with (Cs0 + Cgg) forms a lag-lead network
+  whose pole and zero ratio is (C1 + Cin)/C1 ≈ 8, so the extra phase dip is at most about 50°.
+  The predicted CM reset PM is ≥ 55°.
+
+**VGA.**
+- At crossover R_bw_lim isolates C2, so β ≈ C3/(C3 + Cgg + Csw): about 0.9 at G = 1 and about
+  0.5 at G = 8.
+- GBW = gm1/(2π·C_L) with C_L ≈ 1 pF (COP) + 1 pF (sampler) + C3 in series: 0.437 mS / 14 pF·2π
+  ≈ 30 MHz.
+- The worst case is reset or G = 1 (β ≈ 1). There the switch Ron (≈ 170 kΩ at ss/-40) with the
+  summing-node capacitance adds lag. Predicted PM ≥ 60° typical, ≥ 50° worst.
+
+**VGA DC gain.** gm1 × (Rout ∥ R_cm) ≈ 0.437 mS × 2.2 MΩ ≈ 60 dB. The integrator gain error is
+(1 + (C2 + Cp)/C3)/A: about -0.2 % at G = 1 and about -1.4 % at G = 8.
+
+### A.6 Settling
+
+- CSA reset: the differential input charge leaves through the feedback TGs. τ = Ron·(Cs0 + Cgg + C1)
+  ≈ 100 kΩ (worst) × 4 pF = 0.4 µs, against a window of 20.8 µs (50 τ).
+- CM settling uses the CMFB loop (≈ 1-3 MHz), which takes under 1 µs.
+- VGA reset: about 40 µs are available. The C2 node charges through R_bw_lim with
+  τ = 796 kΩ × 2 pF = 1.6 µs, and only after r1 ends (≈ 20 µs, 12 τ). Predicted: under 5 µs to 1 mV.
+
+### A.7 Charge injection
+
+- **CSA r1 falling edge.** The channel charge of the 4/8 µm TGs (about 1-3 fC) plus overlap
+  feedthrough (about 3 fF × 1.8 V, partly cancelled between nfet and pfet) lands on the input
+  nodes. The CMFB holds the input CM, so the common-mode part appears on the output CM through C1:
+  a few mV. The differential part, which comes only from mismatch, is stored on C2 by the VGA
+  reset (r2 is still high) and cancels.
+- **VGA r2 falling edge.** The common-mode charge shifts the summing-node CM, and the output CM is
+  held by the CMFB. The differential residue from mismatch is of order (0.1 × 0.3 fC)/0.25 pF,
+  about 0.1 mV.
+- **Sampler ph falling edge.** About 1 fC lands on 1 pF, which is about 1 mV, mostly common-mode.
+
+### A.8 Noise budget
+
+All figures are differential rms at the sampler, for one sample, at G = 1, 27 °C.
+
+| source | hand value | how |
+|---|---|---|
+| R_bw_lim | √(4kT/C2)·C2/C3 = **91.0 µV** (×G) | independent of R |
+| CSA amplifier | **~75 µV** (×G) | see the bullets below |
+| sampler kT/C | √(2kT/1 pF) = **91.0 µV** | independent of G |
+| VGA amplifier, direct term | ~15-20 nV/√Hz over a ~20 MHz closed-loop bandwidth, **~90 µV** | independent of G; the CDS of the reset removes its flicker |
+
+How the CSA amplifier figure is built:
+- **Thermal.** The input-referred white density is
+  2·4kT·γ/gm1·(1 + gm3/gm1 + gm11/gm1) = 2 × 1.66e-20 × 0.7 / 1.156 mS × 1.57, which is
+  (5.6 nV/√Hz)² differential.
+- **Noise gain.** (C1 + Cs0 + Cgg + Cp)/C1 ≈ 8.0, so the white output level is ≈ 45 nV/√Hz.
+- **Flicker.** Scaling the characterised nfet (47 nV/√Hz at 80 µm²) to 400 µm² gives
+  21 nV/√Hz per device, ×√2 ×8 ≈ 240 nV/√Hz at 6 kHz.
+- **Sampled value.** Integrated through eq. (7), this gives ~75 µV.
+
+**Prediction: R_bw_lim and the CSA amplifier are comparable (R_bw_lim slightly larger), and both
+scale with G.** At G = 1 the sampler kT/C and the VGA's own noise are of the same size. At G = 8,
+R_bw_lim (728 µV) and the CSA (~600 µV) dominate.
+
+---------------------------------------------------------------------------------------------
+
+## Part B: Simulation check
+
+Corners: tt/27 °C/1.8 V; ss/125/1.62; ss/-40/1.62; ff/-40/1.98; ff/125/1.98; sf and fs at
+-40/1.62, 125/1.62 and 27/1.8. "int" means integration (r1 or r2 low). "rst" means reset.
+
+Loop gains were measured with Tian's method on the amplifier output node: a differential or
+common-mode probe in a copy of the netlist in which only the core drains are separated. The
+method was first checked on a gm-R-C loop with a known answer.
+
+### B.1 Loop stability: confirmed
+
+| | CSA DM int: UGF / PM | CSA CM int: UGF / PM | CSA CM rst: UGF / PM | CSA DM rst |
+|---|---|---|---|---|
+| tt 27 1.8 | 8.6 MHz / 81.9° | 1.25 MHz / 81.5° | 3.0 MHz / 64.5° | \|T\| < 1 (-6.3 dB at 6 kHz) |
+| worst over 11 corners | 6.8-10.4 MHz / **81.1°** | 1.0-1.55 MHz / **79.5°** | 2.5-3.5 MHz / **62.3°** (ff 125) | \|T\| < 1 everywhere |
+
+| | VGA DM G=1 int | VGA DM G=8 int | VGA DM rst | VGA CM (G=1 / G=8 / rst) |
+|---|---|---|---|---|
+| tt 27 1.8 | 20.3 MHz / 77.6° | 10.5 MHz / 86.0° | 22.0 MHz / 71.4° | 72.8° / 71.3° / 73.4° at 1.6 MHz |
+| worst over 11 corners | **67.6°** (fs -40) | **85.4°** | **65.8°** (fs -40) | **67.5°** (fs -40, G=8) |
+
+- The prediction of PM ≥ 60° typical and ≥ 45° worst is met by every amplifier and configuration.
+- The CSA DM PM came out higher than predicted (81° against 70-76°): the fold pole is above the
+  34 MHz estimate.
+
+### B.2 DC gain and GBW
+
+The open-loop gain was measured as the ratio of the differential output to the differential input
+at the amplifier's own terminals, in the closed-loop bench with its real load.
+
+| | CSA A0 | CSA GBW | VGA A0 | VGA GBW |
+|---|---|---|---|---|
+| tt | 86.2 dB | 79 MHz | 58.3 dB | 19.7 MHz |
+| range over corners | 82.2-86.8 dB | 60-100 MHz | 56.1-59.5 dB | 16.4-23.4 MHz |
+
+- CSA GBW: hand 97 MHz, measured 79 MHz. Confirmed within 20 %.
+- VGA A0: hand 60 dB. Confirmed.
+- VGA GBW: hand 30 MHz, measured 20 MHz. The load was underestimated.
+
+### B.3 Current (readout bench: bias + CSA + VGA + sampler, averaged over two 125 µs cycles, full-scale signal)
+
+| corner | total incl. 10 µA IBIAS | CSA | VGA | bias |
+|---|---|---|---|---|
+| tt 27 1.8 | **271.2 µA** | 158.7 | 72.7 | 29.9 |
+| ss -40 1.62 | 246.1 | 143.0 | 64.6 | 28.6 |
+| ff 125 1.98 (max) | **292.7** | 169.8 | 81.1 | 30.9 |
+
+- All 11 corners fall between 245.7 and 292.7 µA, so ≤ 350 µA is met.
+- Hand prediction: 273 µA. Confirmed. The sampler draws under 1 nA.
+
+### B.4 Swing with full-scale signal (Cs = 3.9 fF, Vdet = 9.1 V) plus ±1 nA common-mode leakage over 104 µs
+
+**CSA outputs, full range over the run:**
+
+| corner | range |
+|---|---|
+| tt | 0.475-1.132 V |
+| ss -40 1.62 (lowest) | 0.409-1.067 V |
+| sf -40 1.62 | 0.398-1.056 V |
+| ff 125 1.98 (highest) | 0.602-1.259 V |
+| fs 125 1.62 | 0.507-1.162 V |
+
+- The CSA stays linear: the sampled G = 1 full-scale output varies by only 0.2819-0.2824 V over
+  all 11 corners and both leakage signs.
+- Hand prediction: Vcm_in ± 0.35 V (0.38-1.27 V at 1.62 V). Confirmed.
+
+**VGA, sampled differential output at full scale (I-cycle):**
+
+| gain | tt | worst corners | ideal from eq. (9) |
+|---|---|---|---|
+| G = 1 | 0.2823 V | 0.2819-0.2824 V everywhere | 0.2829 V (eq. (9) × 1/(1 + (fc/fp)²) = 0.2839 × 0.9965) |
+| G = 2 | 0.5636 V | 0.5593 V (sf/125/1.62, -1 nA; -0.8 %), 0.5599 V (fs/125/1.62, -1 nA), 0.5634 V (ss/-40/1.62) | |
+| G = 4 | 1.121 V | 1.100 V at ss/-40/1.62 (-1.9 %); 1.063-1.070 V at sf/125/1.62; 1.007-1.047 V at fs/125/1.62 (**-6.6 to -10 %, compressed**) | |
+
+The swing prediction is confirmed: full scale is linear (within 1 %) up to G = 2 at every corner.
+G = 4 compresses at 125 °C/1.62 V, and G = 8 at full scale clips (1.509 V instead of 2.26 V at
+ss/125/1.62).
+
+**G = 8 at 100 °/s (Cs = 1.3 fF):**
+
+| corner | sampled output |
+|---|---|
+| tt | 0.744 V |
+| ss/-40/1.62 | 0.746 V |
+| fs/125/1.62 | 0.721 V (+1 nA) and 0.728 V (-1 nA), that is -3.2 % |
+
+### B.5 Settling inside the reset windows (time after the window opens until the outputs stay within 1 mV of their end-of-window value)
+
+| | tt | worst (11 corners, 3 signal/leakage cases) | window |
+|---|---|---|---|
+| CSA (r1) | 0.42-0.79 µs | **1.26 µs** (sf/125/1.62) | 20.8 µs |
+| VGA (r2) | 2.4-3.1 µs | **4.14 µs** (ff/125/1.98) | 41.7 µs |
+
+- The CSA input differential voltage left at the end of r1 is under 4 µV.
+- The VGA output differential voltage left at the end of r2 is under 0.05 mV.
+- Confirmed. The VGA is slower than the hand τ because of the CMFB tail.
+
+### B.6 Charge injection (tt / ss-40 1.62, no signal)
+
+| edge | tt | ss/-40/1.62 |
+|---|---|---|
+| r1 falling: CSA output CM step | +2.3 mV | +2.9 mV |
+| r1 falling: input CM step | -0.02 mV | -0.02 mV |
+| r2 falling: VGA output CM step | 0.01 mV | 0.03 mV |
+| ph falling: sampler CM step | -0.30 mV | -0.58 mV |
+| ph falling: sampler differential step | 0.000 mV | 0.000 mV |
+
+Confirmed: the injection is common-mode and of mV size. The mismatch part is part of B.8.
+
+### B.7 Bug found and fixed: floating C3 units at 125 °C
+
+In the first version the C3 units that were not selected had a floating top plate. At 125 °C the
+off-state leakage of the selection TG (about nA, with the floating plate pushed towards a rail)
+discharged the summing node. G = 4 then gave -0.50 / -0.25 / +0.64 V instead of ±1.07 V.
+
+Shorting each unselected unit (MH1-MH12, 1/2 µm TGs) removed the error. The corrected results are
+in B.4.
+
+### B.8 Offset from mismatch (tt_mm, 40 runs, `setseed` 1-8 and 101-108, 5 runs each)
+
+| quantity | G = 1 | G = 8 |
+|---|---|---|
+| sampled differential output with zero signal: mean / **σ** | 0.21 / **0.97 mV** | -0.12 / **0.90 mV** |
+| CSA differential output offset (stored on C2, cancelled) σ | 2.35 mV | 3.00 mV |
+| CSA input CM (Vcm_in): mean / σ | 802 / 22.5 mV | 802 / 23.1 mV |
+| VGA output CM: mean / σ | 892 / 35.5 mV | 888 / 32.2 mV |
+
+The sampled offset equals the VGA amplifier's offset (VGA output at the end of r2: σ 0.97 mV).
+The CSA offset does not reach the output, because the VGA reset stores it. Confirmed.
+
+### B.9 CSA output noise (`.noise`, integration configuration with the 2 pF sensor, differential V/√Hz at outp-outn)
+
+The fit is S² = Sw² + K·f^(-a) over 1 kHz-1 MHz. "Sampled" is eq. (7) integrated numerically over
+the `.noise` spectrum from 10 Hz to 100 MHz: G = 1, fp = 100 kHz, fc = 6 kHz.
+
+| corner | white Sw | a | K (V²·Hz^(a-1)) | flicker corner | S(6 kHz) | sampled, G=1 |
+|---|---|---|---|---|---|---|
+| tt 27 1.8 | **66.5 nV/√Hz** | **0.85** | **1.23e-10** | **170 kHz** | 283 nV/√Hz | **80.8 µV** |
+| ss -40 1.62 | 54.0 | 0.85 | 1.09e-10 | 241 kHz | 265 | 73.7 µV |
+| ff -40 1.98 | 53.0 | 0.85 | 1.10e-10 | 253 kHz | 266 | 73.7 µV |
+| ss 125 1.62 | 45.4 | 0.94 | 9.1e-11 | 88 kHz | 166 | 47.6 µV |
+| ff 125 1.98 | 62.1 | 0.96 | 2.09e-10 | 85 kHz | 231 | 65.4 µV |
+| sf -40 / fs -40 | 53.6 / 53.9 | 0.85 | 1.11e-10 | 248 / 246 kHz | 266 / 267 | 74.0 / 74.1 µV |
+| sf 125 / fs 125 | 61.2 / 46.5 | 0.96 / 0.94 | 2.05e-10 / 9.7e-11 | 86 / 89 kHz | 228 / 172 | 64.6 / 49.0 µV |
+| sf 27 / fs 27 | 66.4 / 66.6 | 0.85 | 1.23e-10 | 170 kHz | 283 / 284 | 80.6 / 80.9 µV |
+
+Fit quality: the rms misfit is 0.1 % at 27 and -40 °C and 3.5-4.5 % at 125 °C, where input
+junction-leakage shot noise adds a steeper low-frequency part.
+
+**What dominates (tt, sampled, G = 1).** The weights come from eq. (7) applied per device.
+
+| source | sampled rms |
+|---|---|
+| R_bw_lim | 91.0 µV (theory; 104.8 µV at 125 °C) |
+| CSA amplifier | 80.8 µV total, made up of the rows below |
+| M1 and M2 | 51.3 µV each (flicker 46.3, thermal 22.1) |
+| M3 and M4 | 17.5 µV each |
+| M11 and M12 | 17.5 µV each |
+| cascodes | < 4 µV |
+
+- R_bw_lim is the larger term at every corner (91 against 81 µV at tt; 105 against 48-65 µV at
+  125 °C). The CSA amplifier is the second term and does not dominate. The prediction
+  ("comparable, R_bw_lim slightly larger") is confirmed.
+- Within the CSA, the flicker noise of the input pair dominates.
+- **The hand estimate of the white level is refuted by +3.4 dB.** Hand: 45 nV/√Hz. Measured:
+  66.5 nV/√Hz. The sky130 channel thermal noise is higher than γ = 0.7 for this W/L, and part of
+  the 1/f tail (a = 0.85, corner 170 kHz) still lies inside the white fit.
+- The flicker density at 6 kHz agrees with the hand value (283 against 240 nV/√Hz).
+
+Noise terms that the behavioural view must contain in order to land within 1.5 dB of the
+transistor view at G = 1:
+- **Sampler kT/C**: 91 µV differential rms per sample.
+- **The VGA amplifier's own noise.** In the integration configuration at tt, the stationary rms at
+  the VGA output from its transistors alone, over 10 kHz-100 MHz, is 97 µV at G = 1 and 177 µV at
+  G = 8. R_bw_lim in the same band gives 62 µV and 484 µV. This 97 µV is an upper bound for the
+  sampled term, because the sampler RC and the reset CDS reduce it.
+- At G = 8 these two terms are negligible beside R_bw_lim × 8 and CSA × 8.
+- **Estimated total per sample** (root sum of squares of the four terms, not a single
+  measurement): about 180 µV at G = 1 and about 1.0 mV at G = 8.
+
+**Planted fault (input pair shrunk, tt; same deck).** This gives the lead a lever that works.
+
+| input pair | CSA sampled noise, G = 1 |
+|---|---|
+| nominal, W = 800 µm | 80.8 µV |
+| W = 200 (÷4) | 98.5 µV |
+| W = 80 (÷10) | 133.7 µV |
+| W = 40 (÷20) | 177.7 µV |
+
+- Combined with R_bw_lim, W/10 raises the chain noise by +2.5 dB at G = 8.
+- At G = 1 the G-independent sampler and VGA terms dilute it to about +1.3 dB.
+- **Run the planted noise check at G = 8, or shrink by 20×.**
+
+### B.10 Other measured facts
+
+- R_bw_lim (high_po 0.35, L = 799 µm, as committed) measured in ngspice:
+
+  | temperature | R_bw_lim | fp |
+  |---|---|---|
+  | -40 °C | 773 kΩ | 102.9 kHz |
+  | 27 °C | 796 kΩ | 100.0 kHz |
+  | 125 °C | 845 kΩ | 94.2 kHz |
+
+  The corner and MC runs of B.1-B.9 were made with this value.
+
+  The VGA Vcm reference resistor is 178 kΩ and the CM-sense resistors are 2.198 MΩ (constant
+  over temperature in the model).
+- Clocks at VDD amplitude (1.62 V) instead of 1.8 V, at ss/-40 °C/1.62 V, G = 4:
+  - sampled output 1.1015 V, against 1.1019 V with 1.8 V clocks;
+  - CSA settling 0.33 µs;
+  - VGA settling 3.6 µs.
+- Switch junction leakage into a CSA input at 125 °C is 40-65 pA per junction in the models. The
+  net leakage is far below the 1 nA that the readout tolerates.
+
+### B.11 Known weaknesses
+
+1. **Absolute CM references.** Vcm_in is I·R from a mirrored current: 0.72 V (sf/-40/1.62) to
+   0.93 V (ff/125/1.98), with σ 22 mV from mismatch. The VGA CM ranges from 0.80 to 1.05 V. This
+   moves Vdet by up to 1.4 % against a bench `vmid` set for 0.80 V. It also eats VGA headroom at
+   hot/low-supply corners.
+2. **VGA output range.** At 1.62 V and 125 °C it is about 0.36-1.40 V. Full scale at G = 4
+   compresses by 7-10 %, and at G = 8 full scale is impossible. A class-AB or two-stage output
+   would be needed to go further.
+3. **VGA DC gain 56-59 dB.** The 2.2 MΩ CM-sense resistors load the output. This gives a
+   systematic gain error of -0.3 % (G = 1) to about -1.5 % (G = 4/8). Larger R_cm would help, at
+   the cost of area.
+4. **VGA amplifier noise.** Its own noise is of the same size as R_bw_lim and the sampler kT/C at
+   G = 1 (see B.9). The behavioural view has to model it.
+5. **CMFB static error.** The VGA output CM sits 20-40 mV above its reference, because the
+   low-gm CMFB pair was chosen for phase margin.
+6. **xhigh_po body is noiseless in ngspice.** The CM-sense resistor noise is therefore missing
+   from `.noise`. It affects only the common mode and is negligible differentially.
+7. **Schematics are label-connected grids.** Every device pin carries a net label and there are no
+   wires. They netlist and simulate correctly but are not drawn for reading.
+8. **Not characterised:** PSRR, quadrature-current overload, and gain switching during operation.
+   After a gain change, one reset cycle is needed.
+
+### B.12 Netlisting (verified headless, exit code 0; the netlists are identical to the simulated ones)
+
+```
+cd /work/main
+xschem -n -s -q -x --rcfile /work/main/xschem/xschemrc --tcl "set top_is_subckt 1" xschem/csa.sch -o OUTDIR
+xschem -n -s -q -x --rcfile /work/main/xschem/xschemrc --tcl "set lvs_netlist 1; set top_is_subckt 1" xschem/csa.sch -o OUTDIR
+(same for vga.sch, sampler.sch, bias.sch)
+```
+
+The subckt headers follow the existing symbols:
+- `.subckt csa VDD VSS IBIAS r1 inp inn outp outn`
+- `.subckt vga VDD VSS IBIAS r2 g1 g0 inp inn outp outn`
+- `.subckt sampler VDD VSS ph inp inn outp outn`
+- `.subckt bias VDD VSS IBIAS ib_csa ib_vga`
+
+### B.13 Scratch decks (not in the repository), under `/work/scratch/tr/`
+
+| deck | content |
+|---|---|
+| `char/gmid.sp`, `char/fn.sp`, `char/sw.sp`, `char/res2.sp` | gm/Id, noise, switch Ron, resistor values |
+| `csa/loop.sp` | Tian loop gain, DM/CM, int/rst |
+| `csa/aol.sp` | open-loop gain |
+| `csa/noise.sp` with `fit.tcl` and `wint.tcl` | noise fit and eq. (7) per-device weighting |
+| `vga/loop.sp`, `vga/aol.sp`, `vga/noise.sp` (+ `band.tcl`) | VGA equivalents |
+| `sys/sys.sp` (+ `ana.tcl`, `corners.sh`) | readout transient: current, swing, settling, injection |
+| `sys/mc.sp` (+ `mcstat.tcl`) | mismatch MC |
+| `final.sh` | re-runs everything; results in `results/` |
