@@ -57,7 +57,7 @@ view of its leaf blocks when its deck is written (`beh` from `xschem/beh/`,
 - Draw your own circuits. No kit macro or bitcell is copied or instantiated; use only the process devices under $PDK_ROOT (the brief names nfet_01v8, pfet_01v8, cap_mim_m3_1; another sky130_fd_pr primitive only with a written engineering reason in the design notes). Magic's device generators are how you draw those devices.
 - No ideal element stays in a signed-off block. Ideal sources, B-sources, XSPICE models and ideal switches belong in behavioural views and in test benches only. Bench models may be ideal but realistic: say where each value comes from.
 - Write as the field does: xschem schematics and symbols, SPICE, ngspice control scripts, Magic Tcl (or KLayout Python) for layout, Netgen Tcl for LVS, Makefiles, and Tcl for glue. No other language for glue without a reason.
-- Commit nothing yourself (the lead commits). Never put GDS, raw waveforms, extraction output or simulator logs in the repo: they are built under build/ (git-ignored). Copy none of the kit's files into the repo (make run-time copies under build/).
+- Helper agents commit nothing (the lead commits). Never put GDS, raw waveforms, extraction output or simulator logs in the repo: they are built under build/ (git-ignored). Copy none of the kit's files into the repo (make run-time copies under build/).
 - A limit changes only for a written engineering reason, never to make a check pass. Waive no rule: no DRC, LVS or spec waiver.
 - A check that cannot fail, a test that asserts nothing, a hard-coded or copied figure is a defect. Report only what you measured.
 - Don't compile with -march=native.
