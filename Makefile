@@ -5,7 +5,7 @@
 #               checker at typical and two extreme corners, the checker's and
 #               helpers' own tests, the planted faults; ends 'N passed, N failed'
 SHELL   := /bin/bash
-BENCHES := trnoise eq9 eq8
+BENCHES := trnoise eq9 eq8 chain loop noise
 SPECS   := $(wildcard spec/*.tcl)
 SPECS   := $(filter-out spec/corners.tcl,$(SPECS))
 LOG     := build/tests/log.txt

@@ -18,3 +18,5 @@ corner tt_lv   {lib tt temp 27  vdd 1.62}
 corner tt_hv   {lib tt temp 27  vdd 1.98}
 corner_set short {tt ss_hot ff_cold}
 corner_set full  {tt ss_hot ff_cold ss_cold ff_hot sf fs sf_hot fs_hot sf_cold fs_cold tt_lv tt_hv}
+# Monte Carlo: the kit's mismatch models at typical (seeds fixed by the bench)
+corner mc      {lib tt_mm temp 27 vdd 1.8}

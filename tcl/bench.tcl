@@ -8,6 +8,7 @@
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl stats.tcl]
 source [file join $::ROOT tcl trnoise.tcl]
+source [file join $::ROOT tcl netedit.tcl]
 
 namespace eval bench {
   variable corners; array set corners {}
@@ -31,10 +32,17 @@ proc bench::start {name argv} {
   if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} {
     die "PDK_ROOT and PDK must be set (for example PDK_ROOT=/opt/pdk PDK=sky130A)"
   }
-  file mkdir [dir] [file join $::ROOT build results]
+  file mkdir [dir] [resdir]
   puts "== bench $name ($mode)"
 }
-proc bench::dir {} { variable bench; return [file join $::ROOT build sim $bench] }
+# A planted fault (env FAULT, tcl/faults.tcl) runs the bench on a modified
+# copy of the netlists; its decks and results go under build/faults/<fault>/.
+proc bench::base {} {
+  if {[info exists ::env(FAULT)] && $::env(FAULT) ne ""} { return [file join $::ROOT build faults $::env(FAULT)] }
+  return [file join $::ROOT build]
+}
+proc bench::dir {} { variable bench; return [file join [base] sim $bench] }
+proc bench::resdir {} { return [file join [base] results] }
 proc bench::pick {short full} { variable mode; return [expr {$mode eq "short" ? $short : $full}] }
 proc bench::corner_names {} { variable sets; variable mode; return $sets($mode) }
 proc bench::corner_get {corner key} {
@@ -44,18 +52,38 @@ proc bench::corner_get {corner key} {
 }
 
 # Netlists a view needs, in include order (written by tcl/netlist.tcl).
-proc bench::view_files {view tb} {
+# 'over' maps a block name to a file used instead (a modified copy: noise
+# sources, an opened loop, a planted fault).  View pex: the extracted readout.
+proc bench::view_files {view tb {over {}}} {
   set nl [file join $::ROOT build netlist]
   set files {}
-  foreach b {bias csa vga sampler} {
+  if {$view eq "pex"} {
+    set blocks {readout}
+  } else {
+    set blocks {bias csa vga sampler}
+  }
+  foreach b $blocks {
     set f [file join $nl $view $b.spice]
+    if {[dict exists $over $b]} { set f [dict get $over $b] } else { set f [fault_file $view $b $f] }
     if {![file exists $f]} { die "no $view netlist of block '$b' ($f): run 'make netlists'" }
     lappend files $f
   }
-  foreach b {readout sensor clocks} { lappend files [file join $nl common $b.spice] }
+  if {$view ne "pex"} {
+    set f [file join $nl common readout.spice]
+    if {[dict exists $over readout]} { set f [dict get $over readout] }
+    lappend files $f
+  }
+  foreach b {sensor clocks} { lappend files [file join $nl common $b.spice] }
   set tbf [file join $nl tb $tb.spice]
   if {![file exists $tbf]} { die "no bench netlist $tbf: run 'make netlists'" }
   return [list $tbf {*}$files]
+}
+# The netlist of a block under the planted fault named in env FAULT, if the
+# fault touches that block and view (tcl/faults.tcl); else the file itself.
+proc bench::fault_file {view block f} {
+  if {![info exists ::env(FAULT)] || $::env(FAULT) eq ""} { return $f }
+  if {[info commands ::fault::apply] eq ""} { namespace eval :: [list source [file join $::ROOT tcl faults.tcl]] }
+  return [::fault::apply $::env(FAULT) $view $block $f [base]]
 }
 
 proc bench::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -78,7 +106,7 @@ proc bench::deck {job} {
   if {[dict exists $job params]} {
     dict for {k v} [dict get $job params] { lappend lines ".param $k=$v" }
   }
-  set files [view_files $view [dict get $job tb]]
+  set files [view_files $view [dict get $job tb] [expr {[dict exists $job override] ? [dict get $job override] : {}}]]
   # the bench's own netlist goes in as text (its .end would stop the deck)
   foreach l [split [slurp [lindex $files 0]] \n] {
     if {![regexp -nocase {^\s*\.end\s*$} $l]} { lappend lines $l }
@@ -175,7 +203,7 @@ proc bench::result {figure corner value unit} {
 }
 proc bench::finish {} {
   variable results; variable bench
-  set f [file join $::ROOT build results $bench.tsv]
+  set f [file join [resdir] $bench.tsv]
   set h [open $f w]
   puts $h "bench\tfigure\tcorner\tvalue\tunit"
   foreach r $results {

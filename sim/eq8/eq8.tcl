@@ -35,7 +35,7 @@ foreach fp $fps {
   set p [trnoise::params -white $vn -nt [expr {$ntf/$fp}]]
   dict set nts $fp $p
   lappend jobs [dict create name fp[expr {round($fp/1e3)}]k tb tb_eq8 view beh corner $corner \
-      ctl [file join $here eq8.ctl.spice] \
+      ctl [file join $here .. common samples.ctl.spice] \
       params [dict create c2 $c2 c3 $c3 gc1 0 gc0 0 fp $fp rbw [expr {1/(6.283185307*$fp*$c2)}] \
                   vn_na [dict get $p na] vn_nt [dict get $p nt]] \
       vars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$npair)*1.5/$fc}] tmax [dict get $p nt]]]

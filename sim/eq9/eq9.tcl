@@ -22,7 +22,7 @@ set npair [bench::pick 8 24]
 set csl [bench::pick {1.3e-15 2.6e-15 3.9e-15} {0.39e-15 0.975e-15 1.3e-15 1.95e-15 2.6e-15 3.25e-15 3.9e-15}]
 set corner tt
 
-set base [dict create tb tb_eq9 view $view corner $corner ctl [file join $here eq9.ctl.spice] \
+set base [dict create tb tb_eq9 view $view corner $corner ctl [file join $here .. common samples.ctl.spice] \
     vars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$npair)*1.5/$fc}] tmax 0.5u]]
 set jobs {}
 set i 0

@@ -93,31 +93,35 @@ C {devices/lab_pin.sym} 700 -40 0 0 {name=l63 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 700 20 0 0 {name=l64 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 660 -10 0 0 {name=l65 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 660 10 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {devices/bsource.sym} 850 -380 0 0 {name=Bd VAR=I FUNC="v(vgn,vgp) - (v(nd,VSS) - max(-v(VDD,VSS), min(v(VDD,VSS), v(nd,VSS))))"}
+C {devices/bsource.sym} 850 -380 0 0 {name=Bd VAR=I FUNC="v(vgn,vgps) - (v(nd,VSS) - max(-v(VDD,VSS), min(v(VDD,VSS), v(nd,VSS))))"}
 C {devices/lab_pin.sym} 850 -410 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 850 -350 0 0 {name=l68 sig_type=std_logic lab=nd}
 C {devices/res.sym} 930 -380 0 0 {name=Rd value="\{a0_vga\}" m=1}
 C {devices/lab_pin.sym} 930 -410 0 0 {name=l69 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 930 -350 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/vsource.sym} 850 -200 0 0 {name=Vnz value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 850 -230 0 0 {name=l71 sig_type=std_logic lab=vgps}
+C {devices/lab_pin.sym} 850 -170 0 0 {name=l72 sig_type=std_logic lab=vgp}
+T {Vnz: input-noise port of the op-amp (0 V; the noise bench puts trnoise here)} 820 -140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1010 -380 0 0 {name=Cd value="\{1/(6.2832*gbw_vga)\}" m=1}
-C {devices/lab_pin.sym} 1010 -410 0 0 {name=l71 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1010 -350 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1010 -410 0 0 {name=l73 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1010 -350 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/bsource.sym} 1100 -380 0 0 {name=Bop VAR=V FUNC="max(0.05, min(v(VDD,VSS)-0.05, vcmo+0.5*v(nd,VSS)))"}
-C {devices/lab_pin.sym} 1100 -410 0 0 {name=l73 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1100 -350 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 -410 0 0 {name=l75 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1100 -350 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/bsource.sym} 1100 -250 0 0 {name=Bon VAR=V FUNC="max(0.05, min(v(VDD,VSS)-0.05, vcmo-0.5*v(nd,VSS)))"}
-C {devices/lab_pin.sym} 1100 -280 0 0 {name=l75 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1100 -220 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 -280 0 0 {name=l77 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1100 -220 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {gain decoder: kb = not(g1 and g0), kc = not g1, kd = not(g1 or g0)} 820 -100 0 0 0.2 0.2 {}
 C {devices/bsource.sym} 850 -20 0 0 {name=Bkb VAR=V FUNC="(v(g1,VSS)>0.9 && v(g0,VSS)>0.9) ? 0 : v(VDD,VSS)"}
-C {devices/lab_pin.sym} 850 -50 0 0 {name=l77 sig_type=std_logic lab=kb}
-C {devices/lab_pin.sym} 850 10 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 850 -50 0 0 {name=l79 sig_type=std_logic lab=kb}
+C {devices/lab_pin.sym} 850 10 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/bsource.sym} 950 -20 0 0 {name=Bkc VAR=V FUNC="v(g1,VSS)>0.9 ? 0 : v(VDD,VSS)"}
-C {devices/lab_pin.sym} 950 -50 0 0 {name=l79 sig_type=std_logic lab=kc}
-C {devices/lab_pin.sym} 950 10 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 950 -50 0 0 {name=l81 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 950 10 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/bsource.sym} 1050 -20 0 0 {name=Bkd VAR=V FUNC="(v(g1,VSS)<0.9 && v(g0,VSS)<0.9) ? v(VDD,VSS) : 0"}
-C {devices/lab_pin.sym} 1050 -50 0 0 {name=l81 sig_type=std_logic lab=kd}
-C {devices/lab_pin.sym} 1050 10 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1050 -50 0 0 {name=l83 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1050 10 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {devices/res.sym} 1150 -20 0 0 {name=Rib value=90k m=1}
-C {devices/lab_pin.sym} 1150 -50 0 0 {name=l83 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1150 10 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 -50 0 0 {name=l85 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1150 10 0 0 {name=l86 sig_type=std_logic lab=VSS}

@@ -1,0 +1,330 @@
+# loop.tcl -- bench loop: loop gains of the transistor CSA and VGA with
+# Tian's method, every corner of the mode.
+#
+# The loop is opened in a COPY of each block's netlist (build/netlist/sch/,
+# written by tcl/netlist.tcl) with tcl/netedit.tcl: the drains of the core
+# output devices (M5/M7 on outp, M6/M8 on outn) move to new pins aop/aon, and
+# the bench (tb_loop_csa.sch, tb_loop_vga.sch) puts the Tian probes between
+# aop/aon and outp/outn.  Everything else stays on outp/outn: C1 or C3, the
+# output caps, the reset switches, the CM sensing, the load.  The copies are
+# written to build/sim/loop/net/ as subckts csa_loop and vga_loop and replace
+# the block's netlist in the decks (job key 'override').
+#
+# loop.ctl.spice makes four AC runs (differential and common-mode voltage and
+# current injection); T is formed here.  A known loop (tb_loop_tian.sch) is
+# measured the same way and held to its closed form: if the computation or the
+# probes were wrong, the bench fails.
+#
+# Figures (build/results/loop.tsv), per corner:
+#   pm_<loop> (deg), ugf_<loop> (Hz) where |T| crosses 1;
+#   tmax_<loop> (dB): largest |T|, for the loop meant to stay below 1 (CSA
+#   differential loop in reset: the output short), where a phase margin is
+#   not defined; where it does cross 1 its pm_/ugf_ are reported as well;
+#   mm_<loop> (dB): modulus margin min |1 + T|, the closest approach of T to
+#   -1, defined for every loop (>= -6 dB: PM >= 29 deg and GM >= 6 dB);
+#   t6k_csa_dm_int (dB): |T| at the 6 kHz carrier (virtual-ground quality);
+#   pm_vga_cm: worst VGA common-mode margin over the four configurations;
+#   tian_* (corner tt): errors of the method check.
+# Usage: tclsh loop.tcl [short|full]
+source [file join [file dirname [info script]] .. .. tcl bench.tcl]
+if {[info commands netedit::read] eq ""} { source [file join $::ROOT tcl netedit.tcl] }
+bench::start loop $argv
+set here [file dirname [file normalize [info script]]]
+set ctl [file join $here loop.ctl.spice]
+set problems {}
+proc problem {msg} { lappend ::problems $msg; puts stderr "   PROBLEM: $msg" }
+proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { bench::die "loop: $msg" } }
+
+# ---- open the loops in copies of the transistor netlists -------------------
+set netdir [file join [bench::dir] net]
+file mkdir $netdir
+# rename the subckt and append ports (a header edit netedit does not offer)
+proc retitle {linesVar sub new ports} {
+  upvar $linesVar lines
+  lassign [netedit::body $lines $sub] a b
+  set h [lindex $lines [expr {$a-1}]]
+  lset lines [expr {$a-1}] [join [list .subckt $new {*}[lrange $h 2 end] {*}$ports] " "]
+}
+# instances of $sub with a terminal on $net
+proc on_net {lines sub net} {
+  lassign [netedit::body $lines $sub] a b
+  set r {}
+  for {set i $a} {$i <= $b} {incr i} {
+    set toks [lindex $lines $i]
+    if {![regexp {^[a-zA-Z]} [lindex $toks 0]]} continue
+    foreach p [netedit::nodepos $toks] {
+      if {[lindex $toks $p] eq $net} { lappend r [lindex $toks 0]; break }
+    }
+  }
+  return [lsort $r]
+}
+proc open_loop {blk new leak} {
+  set src [file join $::ROOT build netlist sch $blk.spice]
+  check [file exists $src] "no transistor netlist $src: run 'make netlists'"
+  # under a planted fault (env FAULT) the loop is opened in the faulted copy
+  set src [bench::fault_file sch $blk $src]
+  set lines [netedit::read $src]
+  set before(p) [on_net $lines $blk outp]; set before(n) [on_net $lines $blk outn]
+  # the core drains: the cascodes M5/M7 (p side) and M6/M8 (n side);
+  # netedit errors out if an instance or its terminal on the net is missing
+  foreach {inst net new_net} {XM5 outp aop XM7 outp aop XM6 outn aon XM8 outn aon} {
+    netedit::rename_node lines $blk $inst $net $new_net
+  }
+  # DC-only leak across the VGA's C3 (the summing node has no DC path in
+  # integration); noiseless, 1 G: its pole is far below the crossover
+  foreach {side sum} $leak {
+    check {[llength [on_net $lines $blk $sum]] >= 2} "$blk has no summing node '$sum'"
+    netedit::add lines $blk "RLK$side $sum out$side 1G noisy=0"
+  }
+  retitle lines $blk $new {aop aon}
+  # assertions: exactly the four core drains moved, nothing else
+  check {[on_net $lines $new aop] eq {XM5 XM7}} "$new: aop is on [on_net $lines $new aop]"
+  check {[on_net $lines $new aon] eq {XM6 XM8}} "$new: aon is on [on_net $lines $new aon]"
+  foreach s {p n} d [list {XM5 XM7} {XM6 XM8}] {
+    set want {}
+    foreach x $before($s) { if {$x ni $d} { lappend want $x } }
+    foreach {side sum} $leak { if {$side eq $s} { lappend want RLK$side } }
+    set want [lsort $want]
+    check {[on_net $lines $new out$s] eq $want} "$new: out$s is on [on_net $lines $new out$s], expected $want"
+    check {[llength $want] >= 3} "$new: out$s keeps too few elements ($want)"
+  }
+  set f [file join $::netdir $new.spice]
+  netedit::write $f $lines
+  return $f
+}
+set csa_net [open_loop csa csa_loop {}]
+set vga_net [open_loop vga vga_loop {p ap n an}]
+
+# ---- jobs --------------------------------------------------------------------
+set vars [dict create fmin 10 fmax 1e9 ppd 40]
+# configuration: tb, .param overrides, loops {dm|cm figure-tag kind}
+# kind pm: |T| must cross 1 (phase margin, UGF); tmax: stays below 1
+set configs {
+  csa_int    {tb tb_loop_csa params {rst 0}             loops {dm {csa_dm_int pm} cm {csa_cm_int pm}}}
+  csa_rst    {tb tb_loop_csa params {rst 1}             loops {dm {csa_dm_rst tmax} cm {csa_cm_rst pm}}}
+  vga_g1     {tb tb_loop_vga params {rst 0 gc1 0 gc0 0} loops {dm {vga_dm_g1 pm} cm {vga_cm_g1 pm}}}
+  vga_g8     {tb tb_loop_vga params {rst 0 gc1 1 gc0 1} loops {dm {vga_dm_g8 pm} cm {vga_cm_g8 pm}}}
+  vga_rst    {tb tb_loop_vga params {rst 1 gc1 0 gc0 0} loops {dm {vga_dm_rst pm} cm {vga_cm_rst pm}}}
+  vga_rst_g8 {tb tb_loop_vga params {rst 1 gc1 1 gc0 1} loops {dm {vga_dm_rst_g8 pm} cm {vga_cm_rst_g8 pm}}}
+}
+set corners [bench::corner_names]
+set jobs {}
+foreach c $corners {
+  dict for {cfg d} $configs {
+    # the opened copy replaces the block's netlist in the deck
+    set over [expr {[string match csa* $cfg] ? [list csa $csa_net] : [list vga $vga_net]}]
+    lappend jobs [dict create name ${cfg}_$c tb [dict get $d tb] view sch corner $c \
+        params [dict get $d params] vars $vars ctl $ctl override $over]
+  }
+}
+# the known loop (linear, no models needed: view beh, no .lib)
+set tian [dict create tgd 2e-3 tgc 0.5e-3 tr1 100e3 tc1 1e-12 tr2 50e3 tc2 2e-12]
+lappend jobs [dict create name tian tb tb_loop_tian view beh corner tt params $tian \
+    vars [dict create fmin 1e3 fmax 1e9 ppd 40] ctl $ctl]
+bench::run $jobs
+
+# ---- complex arithmetic and the loop-gain analysis --------------------------
+proc c+ {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc c- {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
+proc c* {a b} {
+  lassign $a ar ai; lassign $b br bi
+  list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}]
+}
+proc c/ {a b} {
+  lassign $a ar ai; lassign $b br bi
+  set d [expr {$br*$br+$bi*$bi}]
+  list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
+}
+proc cabs {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
+proc carg {a} { expr {atan2([lindex $a 1],[lindex $a 0])*180/acos(-1)} }
+# Tian: T = -1 / (1 - 1 / (2 (B C - A D) + A + D))
+proc tian {A B C D} {
+  set x [c+ [c* {2 0} [c- [c* $B $C] [c* $A $D]]] [c+ $A $D]]
+  c/ {-1 0} [c- {1 0} [c/ {1 0} $x]]
+}
+# read tian.txt: returns {freqs Tdm Tcm Tv_dm} (Tv: voltage injection alone)
+proc read_loop {job} {
+  set f [file join [bench::dir] $job tian.txt]
+  if {![file exists $f]} { return {} }
+  set fr {}; set dm {}; set cm {}; set tv {}
+  foreach l [split [bench::slurp $f] \n] {
+    if {[llength $l] != 17 || ![string is double -strict [lindex $l 0]]} continue
+    set v [lrange $l 1 end]
+    lassign [lmap {r i} $v {list $r $i}] A B C D Ac Bc Cc Dc
+    lappend fr [lindex $l 0]
+    lappend dm [tian $A $B $C $D]
+    lappend cm [tian $Ac $Bc $Cc $Dc]
+    # voltage injection alone (Middlebrook's T_v = -v(aop)/v(outp)): used only
+    # to show that the known loop tells a loading-blind method apart
+    lappend tv [c/ [c* {-1 0} $A] [c- $A {1 0}]]
+  }
+  return [list $fr $dm $cm $tv]
+}
+# magnitude (dB) and unwrapped phase (deg), normalised so that the phase at
+# the lowest frequency lies within +-180 deg of 0
+proc bode {T} {
+  set db {}; set ph {}; set prev ""
+  foreach t $T {
+    lappend db [expr {20*log10(max([cabs $t],1e-300))}]
+    set p [carg $t]
+    if {$prev ne ""} {
+      while {$p - $prev > 180} { set p [expr {$p-360}] }
+      while {$p - $prev < -180} { set p [expr {$p+360}] }
+    }
+    lappend ph $p; set prev $p
+  }
+  set k [expr {round([lindex $ph 0]/360.0)}]
+  return [list $db [lmap p $ph {expr {$p-360*$k}}]]
+}
+# crossings of 0 dB: list of {f phase_margin direction}, interpolated in log f
+proc crossings {fr db ph} {
+  set r {}
+  for {set i 0} {$i < [llength $fr]-1} {incr i} {
+    set a [lindex $db $i]; set b [lindex $db $i+1]
+    if {($a >= 0) == ($b >= 0)} continue
+    set t [expr {$a/($a-$b)}]
+    set lf [expr {log([lindex $fr $i]) + $t*(log([lindex $fr $i+1])-log([lindex $fr $i]))}]
+    set p [expr {[lindex $ph $i] + $t*([lindex $ph $i+1]-[lindex $ph $i])}]
+    lappend r [list [expr {exp($lf)}] [expr {180+$p}] [expr {$b < $a ? "down" : "up"}]]
+  }
+  return $r
+}
+# |T| (dB) at frequency f, interpolated in log f
+proc db_at {fr db f} {
+  for {set i 0} {$i < [llength $fr]-1} {incr i} {
+    set f0 [lindex $fr $i]; set f1 [lindex $fr $i+1]
+    if {$f >= $f0 && $f <= $f1} {
+      set t [expr {log($f/$f0)/log($f1/$f0)}]
+      return [expr {[lindex $db $i] + $t*([lindex $db $i+1]-[lindex $db $i])}]
+    }
+  }
+  return nan
+}
+# Analyse one loop; returns a dict ugf pm tmax t6k ncross (nan where undefined).
+proc analyse {what fr T} {
+  lassign [bode $T] db ph
+  set tmax [tcl::mathfunc::max {*}$db]
+  # modulus (stability) margin: closest approach of T to -1, min |1 + T|;
+  # defined whether or not |T| crosses 1 (|1+T| >= 0.5 implies PM >= 29 deg, GM >= 6 dB)
+  set mm [tcl::mathfunc::min {*}[lmap t $T {cabs [c+ {1 0} $t]}]]
+  set r [dict create tmax $tmax t6k [db_at $fr $db 6e3] ugf nan pm nan ncross 0 mm [expr {20*log10(max($mm,1e-300))}]]
+  set x [crossings $fr $db $ph]
+  dict set r ncross [llength $x]
+  if {[lindex $db 0] > 0 && abs([lindex $ph 0]) > 90} {
+    problem "$what: phase [format %.0f [lindex $ph 0]] deg at [lindex $fr 0] Hz with |T| > 1: not negative feedback"
+  }
+  if {[llength $x]} {
+    dict set r ugf [lindex $x end 0]
+    dict set r pm [tcl::mathfunc::min {*}[lmap c $x {lindex $c 1}]]
+    if {[llength $x] > 1} { puts "   note: $what crosses 0 dB [llength $x] times ([join [lmap c $x {format %.3g [lindex $c 0]}] {, }] Hz); worst margin reported" }
+  }
+  return $r
+}
+
+# ---- method check on the known loop ------------------------------------------
+# T(s) = g R1 / (s C2 R1 + (1 + s R2 C2)(1 + s R1 C1))
+proc T_known {g f} {
+  dict with ::tian {}
+  set w [expr {2*acos(-1)*$f}]
+  set den [c+ [list 0 [expr {$w*$tc2*$tr1}]] [c* [list 1 [expr {$w*$tr2*$tc2}]] [list 1 [expr {$w*$tr1*$tc1}]]]]
+  c/ [list [expr {$g*$tr1}] 0] $den
+}
+proc known_ugf_pm {g} {
+  set lo 1e3; set hi 1e10
+  for {set i 0} {$i < 200} {incr i} {
+    set m [expr {sqrt($lo*$hi)}]
+    if {[cabs [T_known $g $m]] > 1} { set lo $m } else { set hi $m }
+  }
+  return [list $lo [expr {180+[carg [T_known $g $lo]]}]]
+}
+set L [read_loop tian]
+if {![llength $L]} {
+  problem "method check: no data from the known loop"
+  foreach f {tian_err_db tian_err_deg tian_ugf_err tian_pm_err tian_tv_dev} u {dB deg % deg dB} { bench::result $f tt nan $u }
+} else {
+  lassign $L fr dm cm tv
+  set edb 0.0; set edeg 0.0; set eugf 0.0; set epm 0.0; set tvdev 0.0
+  foreach T [list $dm $cm] g [list [dict get $tian tgd] [dict get $tian tgc]] mode {dm cm} {
+    foreach f $fr t $T v $tv {
+      set k [T_known $g $f]
+      set edb [expr {max($edb, abs(20*log10([cabs $t]/[cabs $k])))}]
+      set d [expr {[carg $t]-[carg $k]}]
+      set d [expr {$d - 360*round($d/360.0)}]
+      set edeg [expr {max($edeg, abs($d))}]
+      if {$mode eq "dm"} { set tvdev [expr {max($tvdev, abs(20*log10([cabs $v]/[cabs $k])))}] }
+    }
+    set a [analyse "known loop $mode" $fr $T]
+    lassign [known_ugf_pm $g] fu pmu
+    set eugf [expr {max($eugf, abs(100*([dict get $a ugf]/$fu-1)))}]
+    set epm [expr {max($epm, abs([dict get $a pm]-$pmu))}]
+    puts [format "   known loop %s: UGF %.4g Hz (exact %.4g), PM %.2f deg (exact %.2f)" $mode [dict get $a ugf] $fu [dict get $a pm] $pmu]
+  }
+  bench::result tian_err_db tt $edb dB
+  bench::result tian_err_deg tt $edeg deg
+  bench::result tian_ugf_err tt $eugf %
+  bench::result tian_pm_err tt $epm deg
+  bench::result tian_tv_dev tt $tvdev dB
+  puts [format "   method check: |T| error %.2e dB, phase %.2e deg, UGF %.3f %%, PM %.3f deg; voltage-only estimate off by %.2f dB" $edb $edeg $eugf $epm $tvdev]
+  # the exact solution: only rounding; crossings are interpolated (40 points/decade)
+  if {!($edb < 1e-3 && $edeg < 1e-2)} { problem "method check: Tian T differs from the closed form" }
+  if {!($eugf < 0.5 && $epm < 0.2)} { problem "method check: UGF/PM interpolation off" }
+  # the known loop must be one where ignoring loading is visibly wrong
+  if {!($tvdev > 1)} { problem "method check: the known loop does not load its probe enough to discriminate" }
+}
+
+proc num {f v} { if {[string is double -strict $v] && $v ne "nan"} { return [format $f $v] }; return - }
+# ---- the amplifiers --------------------------------------------------------------
+foreach c $corners {
+  set cmpm {}
+  dict for {cfg d} $configs {
+    set job ${cfg}_$c
+    set L [read_loop $job]
+    set opf [file join [bench::dir] $job op.txt]
+    if {[file exists $opf]} {
+      set op [bench::read_values $opf]
+      set vdd [bench::corner_get $c vdd]
+      set vop [dict get $op vop]; set von [dict get $op von]
+      if {abs($vop-$von) > 0.05 || min($vop,$von) < 0.25 || max($vop,$von) > $vdd-0.25} {
+        problem "$job: operating point outp $vop V, outn $von V"
+      }
+    }
+    foreach {mode spec} [dict get $d loops] {
+      lassign $spec tag kind
+      if {![llength $L]} {
+        set a [dict create ugf nan pm nan tmax nan t6k nan ncross 0 mm nan]
+      } else {
+        set a [analyse "$tag $c" [lindex $L 0] [lindex $L [expr {$mode eq "dm" ? 1 : 2}]]]
+      }
+      if {$kind eq "tmax"} {
+        bench::result tmax_$tag $c [dict get $a tmax] dB
+        # where it does reach 1 after all, its margin is defined: report it too
+        if {[dict get $a ncross]} {
+          puts "   note: $tag $c reaches |T| = 1 (UGF [num %.3g [dict get $a ugf]] Hz, PM [num %.1f [dict get $a pm]] deg)"
+          bench::result pm_$tag $c [dict get $a pm] deg
+          bench::result ugf_$tag $c [dict get $a ugf] Hz
+        }
+      } else {
+        bench::result pm_$tag $c [dict get $a pm] deg
+        bench::result ugf_$tag $c [dict get $a ugf] Hz
+        if {![dict get $a ncross]} {
+          bench::result tmax_$tag $c [dict get $a tmax] dB
+          problem "$tag $c: |T| never crosses 1 (max [format %.1f [dict get $a tmax]] dB)"
+        }
+      }
+      bench::result mm_$tag $c [dict get $a mm] dB
+      if {$tag eq "csa_dm_int"} { bench::result t6k_$tag $c [dict get $a t6k] dB }
+      if {[string match vga_cm* $tag]} { lappend cmpm [dict get $a pm] }
+      puts [format "   %-8s %-14s UGF %9s Hz  PM %6s deg  max|T| %6s dB  min|1+T| %6s dB" $c $tag \
+          [num %.3g [dict get $a ugf]] [num %.1f [dict get $a pm]] [num %.1f [dict get $a tmax]] [num %.1f [dict get $a mm]]]
+    }
+  }
+  # worst VGA common-mode margin; undefined if any configuration has none
+  set ok [expr {[llength $cmpm] == 4 && "nan" ni $cmpm}]
+  bench::result pm_vga_cm $c [expr {$ok ? [tcl::mathfunc::min {*}$cmpm] : "nan"}] deg
+}
+bench::finish
+if {[llength $problems]} {
+  puts stderr "ERROR: bench loop: [llength $problems] problem(s):"
+  foreach p $problems { puts stderr "  $p" }
+  exit 1
+}

@@ -1,0 +1,196 @@
+# noise.tcl -- bench noise: the readout's sampled output noise, as the brief
+# asks: ngspice's transient carries no device noise, so
+#  1. .noise of each amplifier in its integration configuration, on a copy of
+#     its netlist with a 0 V source at the input-pair gate (XM1): the noise
+#     referred to that gate, white + 1/f fitted (tcl/trnoise.tcl);
+#     the CSA run also gives the CSA output density;
+#  2. a transient of the whole chain (sensor without signal -> readout) with
+#     trnoise sources of those densities at the CSA and VGA input gates and
+#     R_bw_lim's thermal noise (4kTR) in series with it; the held I and Q
+#     samples give the sampled output density rms/sqrt(fc/3);
+#  3. the behavioural value it is held to (spec/readout_noise_ref.tcl): the
+#     behavioural chain with, at the same places, the VGA-input density (the
+#     signed-off CSA output density at typical), R_bw_lim's thermal noise and
+#     the VGA's input noise at typical.  Mode 'reference' recomputes it.
+# Also: the CSA part alone through eq. (7), the equivalent noise capacitance
+# (eq. 10) and the rate noise floor with the paper's 13 aF/(deg/s).
+# Usage: tclsh noise.tcl [short|full|reference] [sch|pex]
+source [file join [file dirname [info script]] .. .. tcl bench.tcl]
+set mode [lindex $argv 0]
+set refmode [expr {$mode eq "reference"}]
+bench::start noise [expr {$refmode ? "full" : $argv}]
+set view [expr {[llength $argv] > 1 ? [lindex $argv 1] : "sch"}]
+set here [file dirname [file normalize [info script]]]
+source [file join $::ROOT spec readout_noise_ref.tcl]
+
+set fc 6e3; set tp [expr {1/$fc}]
+set c1 0.5e-12; set c2 2e-12; set vdet 9.1; set fpd 100e3; set rbw 796e3
+set kb 1.380649e-23
+set npair [expr {$refmode ? 2000 : [bench::pick 300 1000]}]
+set nskip 2
+set ntn [expr {0.02/$fpd}]         ;# trnoise sample interval (both views alike)
+set corners [expr {$refmode ? "tt" : [bench::corner_names]}]
+
+# copies of the block netlists with a 0 V (ac) or trnoise source at the gate
+proc gate_source {view block gatenet value out} {
+  set f [bench::fault_file $view $block [file join $::ROOT build netlist $view $block.spice]]
+  set lines [netedit::read $f]
+  netedit::rename_node lines $block XM1 $gatenet nzg
+  netedit::add lines $block "Vnz nzg $gatenet $value"
+  return $lines
+}
+proc vga_copy {view value rvalue acmode out} {
+  set lines [gate_source $view vga ap $value $out]
+  foreach s {P N} n {inp inn} {
+    if {$acmode} {
+      # R_bw_lim noiseless here: its noise enters as a source of its own
+      set i [netedit::find $lines vga XRBW$s]
+      lset lines $i "XRBW$s [lindex [lindex $lines $i] 1] $n VSS rbwq"
+      netedit::add lines vga "Rdc$s a[string tolower [string index $s 0]] out[string tolower [string index $s 0]] 1e12 noisy=0"
+    } elseif {$s eq "P"} {
+      netedit::rename_node lines vga XRBWP inp nzr
+      netedit::add lines vga "Vnr nzr inp $rvalue"
+    }
+  }
+  if {$acmode} {
+    lappend lines ".subckt rbwq a b c" "R1 a b $::rbw noisy=0" ".ends"
+  }
+  netedit::write $out $lines
+  return $out
+}
+set jd [file join [bench::dir] netlists]
+set jobs {}
+foreach c $corners {
+  set f [file join $jd csa_ac_$c.spice]
+  netedit::write $f [gate_source $view csa inp "dc 0 ac 0" $f]
+  lappend jobs [dict create name ac_csa_$c tb tb_noise_csa view $view corner $c \
+      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xcsa.vnz} override [dict create csa $f]]
+  set f [vga_copy $view "dc 0 ac 0" {} 1 [file join $jd vga_ac_$c.spice]]
+  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $view corner $c \
+      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz} override [dict create vga $f]]
+}
+bench::run $jobs
+
+proc spectrum {job} {
+  set f [file join [bench::dir] $job noise.txt]
+  if {![file exists $f]} { return {} }
+  set fr {}; set in {}; set on {}
+  foreach l [split [bench::slurp $f] \n] {
+    if {[llength $l] == 3 && [string is double [lindex $l 0]]} {
+      lappend fr [lindex $l 0]; lappend in [lindex $l 1]; lappend on [lindex $l 2]
+    }
+  }
+  return [list $fr $in $on]
+}
+# eq. (7) through R_bw_lim C2 (pole fpd), G = 1, for a fitted density: the
+# sampled density rms/sqrt(fc/3) (Simpson on a grid fine against the cosine,
+# up to 200 fp; beyond, the 1/f^2 tail alone)
+proc eq7_fit {fit} {
+  global fc fpd
+  set w [dict get $fit white]; set k [dict get $fit kf]; set a [dict get $fit alpha]
+  set h [expr {$fc/40.0}]; set n [expr {int(200*$fpd/$h)}]; set s 0.0
+  for {set i 1} {$i <= $n} {incr i} {
+    set f [expr {$i*$h}]
+    set g [expr {($w*$w+$k/$f**$a)*2/(1+($f/$fpd)**2)*(1-cos(acos(-1)*$f/$fc))}]
+    set s [expr {$s+($i == $n ? 1 : ($i % 2 ? 4 : 2))*$g}]
+  }
+  set s [expr {$s*$h/3 + 2*$w*$w*$fpd*$fpd/($n*$h)}]
+  return [expr {sqrt($s/($fc/3))}]
+}
+
+set fits {}
+foreach c $corners {
+  lassign [spectrum ac_csa_$c] fr in on
+  lassign [spectrum ac_vga_$c] vfr vin von
+  if {$fr eq "" || $vfr eq ""} continue
+  set fo [trnoise::fit $fr $on 10 1e6]       ;# CSA output density
+  set fi [trnoise::fit $fr $in 10 1e6]       ;# CSA, referred to its input gate
+  set fv [trnoise::fit $vfr $vin 10 2e6]     ;# VGA, referred to its input gate
+  dict set fits $c [list $fo $fi $fv]
+  bench::result csa_out_white $c [dict get $fo white] V/rtHz
+  bench::result csa_out_fcorner $c [dict get $fo fcorner] Hz
+  bench::result csa_out_alpha $c [dict get $fo alpha] 1
+  bench::result csa_out_fiterr $c [expr {100*[dict get $fo rmserr]}] %
+  bench::result csa_in_white $c [dict get $fi white] V/rtHz
+  bench::result vga_in_white $c [dict get $fv white] V/rtHz
+  bench::result vga_in_fcorner $c [dict get $fv fcorner] Hz
+  # the CSA alone through eq. (7), eq. (10) and the rate floor (13 aF per deg/s)
+  set vs [eq7_fit $fo]
+  bench::result csa_sampled $c $vs V/rtHz
+  set cn [expr {$vs*$c1/(4*$vdet)}]
+  bench::result cn_csa $c [expr {$cn*1e18}] aF/rtHz
+  bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
+  set cnw [expr {$c1/$vdet*sqrt(2*acos(-1)*$fpd/32*3/$fc)*[dict get $fo white]}]
+  bench::result cn_csa_eq10 $c [expr {$cnw*1e18}] aF/rtHz
+}
+
+# transient jobs: the transistor chain with its own densities
+set tvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {($nskip+$npair)*1.5*$tp}] tmax $ntn]
+set jobs {}
+foreach c $corners {
+  if {![dict exists $fits $c]} continue
+  lassign [dict get $fits $c] fo fi fv
+  set temp [bench::corner_get $c temp]
+  set pr [trnoise::params -white [expr {sqrt(4*$kb*($temp+273.15)*$rbw)}] -nt $ntn]
+  set pc [trnoise::params -white [dict get $fi white] -kf [dict get $fi kf] -alpha [dict get $fi alpha] -nt $ntn]
+  set pv [trnoise::params -white [dict get $fv white] -kf [dict get $fv kf] -alpha [dict get $fv alpha] -nt $ntn]
+  set fcsa [file join $jd csa_tr_$c.spice]
+  netedit::write $fcsa [gate_source $view csa inp "dc 0 [trnoise::spice $pc]" $fcsa]
+  set fvga [vga_copy $view "dc 0 [trnoise::spice $pv]" "dc 0 [trnoise::spice $pr]" 0 [file join $jd vga_tr_$c.spice]]
+  lappend jobs [dict create name tr_$c tb tb_eq9 view $view corner $c \
+      ctl [file join $here .. common samples.ctl.spice] vars $tvars override [dict create csa $fcsa vga $fvga]]
+}
+# the behavioural value: densities at typical from the reference file, or
+# (mode reference) from this run's tt fits
+if {$refmode} {
+  lassign [dict get $fits tt] fo fi fv
+  set rcsa [dict create white [dict get $fo white] kf [dict get $fo kf] alpha [dict get $fo alpha]]
+  set rvga [dict create white [dict get $fv white] kf [dict get $fv kf] alpha [dict get $fv alpha]]
+  set pr [trnoise::params -white [expr {sqrt(4*$kb*300.15*$rbw)}] -nt $ntn]
+  set po [trnoise::params -white [dict get $rcsa white] -kf [dict get $rcsa kf] -alpha [dict get $rcsa alpha] -nt $ntn]
+  set pv [trnoise::params -white [dict get $rvga white] -kf [dict get $rvga kf] -alpha [dict get $rvga alpha] -nt $ntn]
+  set rl [netedit::read [file join $::ROOT build netlist common readout.spice]]
+  netedit::rename_node rl readout xvga csap nzc
+  netedit::add rl readout "Vnc nzc csap dc 0 [trnoise::spice $po]"
+  set fro [file join $jd readout_beh.spice]; netedit::write $fro $rl
+  set vl [netedit::read [file join $::ROOT build netlist beh vga.spice]]
+  set i [lsearch -regexp $vl {^Vnz }]
+  lset vl $i "Vnz vgps vgp dc 0 [trnoise::spice $pv]"
+  netedit::rename_node vl vga Rbwp inp nzr
+  netedit::add vl vga "Vnr nzr inp dc 0 [trnoise::spice $pr]"
+  set fvb [file join $jd vga_beh.spice]; netedit::write $fvb $vl
+  lappend jobs [dict create name beh_ref tb tb_eq9 view beh corner tt \
+      ctl [file join $here .. common samples.ctl.spice] vars $tvars override [dict create readout $fro vga $fvb]]
+}
+bench::run $jobs
+
+proc sampled {job} {
+  global nskip fc
+  set f [file join [bench::dir] $job samples.txt]
+  if {![file exists $f]} { return {nan 0} }
+  lassign [bench::read_wrdata $f] vi vq
+  set v [concat [lrange $vi [expr {$nskip+1}] end] [lrange $vq [expr {$nskip+1}] end]]
+  return [list [expr {[stats::rms $v]/sqrt($fc/3)}] [llength $v]]
+}
+set gain1 [expr {4*$vdet/$c1}]      ;# d(Vout)/d(Cs) at G = 1 (eq. 9)
+foreach c $corners {
+  if {![dict exists $fits $c]} continue
+  lassign [sampled tr_$c] d n
+  bench::result noise_n $c $n 1
+  bench::result noise_dens $c $d V/rtHz
+  if {$n} {
+    bench::result noise_vs_beh $c [expr {20*log10($d/$noise_ref(beh_density))}] dB
+    bench::result cn_chain $c [expr {$d/$gain1*1e18}] aF/rtHz
+    bench::result rate_chain $c [expr {$d/$gain1*1e18/13}] deg/s/rtHz
+  }
+}
+if {$refmode} {
+  lassign [sampled beh_ref] d n
+  bench::result beh_density tt $d V/rtHz
+  bench::result beh_n tt $n 1
+  lassign [dict get $fits tt] fo fi fv
+  puts "reference figures (tt): csa_out white [dict get $fo white] kf [dict get $fo kf] alpha [dict get $fo alpha]"
+  puts "                        vga_in  white [dict get $fv white] kf [dict get $fv kf] alpha [dict get $fv alpha]"
+  puts "                        behavioural density $d V/rtHz from N = $n samples"
+}
+bench::finish
