@@ -44,7 +44,15 @@ proc bench::base {} {
 proc bench::dir {} { variable bench; return [file join [base] sim $bench] }
 proc bench::resdir {} { return [file join [base] results] }
 proc bench::pick {short full} { variable mode; return [expr {$mode eq "short" ? $short : $full}] }
-proc bench::corner_names {} { variable sets; variable mode; return $sets($mode) }
+# The corners of the mode; env CORNERS narrows them (the planted-fault runs).
+proc bench::corner_names {} {
+  variable sets; variable mode
+  if {[info exists ::env(CORNERS)] && $::env(CORNERS) ne ""} { return $::env(CORNERS) }
+  return $sets($mode)
+}
+proc bench::wants_corner {c} {
+  expr {![info exists ::env(CORNERS)] || $::env(CORNERS) eq "" || $c in $::env(CORNERS)}
+}
 proc bench::corner_get {corner key} {
   variable corners
   if {![info exists corners($corner)]} { die "unknown corner '$corner'" }

@@ -1,6 +1,6 @@
 # checker.tcl -- holds every measured figure against the specification tables.
 #
-#   tclsh tcl/checker.tcl ?-mode short|full? ?-results DIR? ?-md FILE? ?-log FILE? SPEC.tcl ...
+#   tclsh tcl/checker.tcl ?-mode short|full? ?-results DIR? ?-md FILE? ?-log FILE? ?-corners LIST? SPEC.tcl ...
 #
 # A specification file (spec/<block>.tcl) declares one block and its rows:
 #   block NAME {title}
@@ -22,7 +22,7 @@ namespace eval ::ctx {}
 proc ::tcl::mathfunc::chi2_lo_db {k conf} { stats::chi2_lo_db $k $conf }
 proc ::tcl::mathfunc::chi2_hi_db {k conf} { stats::chi2_hi_db $k $conf }
 
-array set opt [list -mode short -results [file join $root build results] -md "" -log ""]
+array set opt [list -mode short -results [file join $root build results] -md "" -log "" -corners ""]
 set specs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
@@ -114,6 +114,8 @@ foreach b $blocks {
     set bench [dict get $r bench]; set fig [dict get $r figure]
     set cs [dict get $r corners]
     switch -- $cs { pvt { set cs $csets($opt(-mode)) } tt { set cs tt } }
+    # -corners narrows the check to some corners (planted-fault runs)
+    if {$opt(-corners) ne ""} { set cs [lmap c $cs { expr {$c in $opt(-corners) ? $c : [continue]} }] }
     set sweep [expr {[dict exists $r sweep] && [dict get $r sweep]}]
     foreach c $cs {
       # the instances of this figure at this corner

@@ -12,6 +12,7 @@ tran $tperiod $tstop 0 $tmax
 * supply current of the readout (bias, CSA, VGA, samplers, their clock
 * inverters, and the 10 uA reference) averaged over one full I/Q cycle
 meas tran iavg avg i(vdd) from=$tcyc0 to=$tstop
+meas tran vddavg avg v(vdd) from=$tcyc0 to=$tstop
 * reset residuals at the end of the last reset windows, sampler tracking error
 let csad = v(xdut.csap) - v(xdut.csan)
 let vgad = v(xdut.vgap) - v(xdut.vgan)
@@ -33,6 +34,7 @@ meas tran vgap_min min v(xdut.vgap) from=$t_from to=$tstop
 meas tran vgan_max max v(xdut.vgan) from=$t_from to=$tstop
 meas tran vgan_min min v(xdut.vgan) from=$t_from to=$tstop
 echo "iavg=$&iavg" > meas.txt
+echo "vddavg=$&vddavg" >> meas.txt
 echo "vcsa_rst=$&vcsa_rst" >> meas.txt
 echo "vvga_rst=$&vvga_rst" >> meas.txt
 echo "vtrk_vga=$&vtrk_vga" >> meas.txt

@@ -4,7 +4,9 @@
 # -> readout).  Jobs per corner:
 #   sig    Cs = 3.9 fF (300 deg/s), G = 1: gain, phase, current, settling, range
 #   lin_k  Cs = 1.3, 2.6 fF (and more in full form): linearity over full scale
-#   g4     Cs = 2.6 fF, G = 4: 0.76 V differential output, output swing
+#   g2     Cs = 3.9 and 1.95 fF at the operating gain G = 2: full scale
+#          (0.57 V differential) and half of it; their ratio gives the
+#          compression at full scale (output swing)
 #   lkp/lkn +-1 nA common-mode input leakage at full scale
 # plus the behavioural view at typical (reference for the agreement row) and
 # a fixed-seed Monte Carlo (kit mismatch models, tt_mm) at typical.
@@ -26,7 +28,7 @@ set vars [dict create tperiod [expr {1.5*$tp}] tstop $tstop tmax 0.5u \
   tcyc0 [expr {$tstop-1.5*$tp}] t_samp [expr {$tw+0.5*$tp-50e-9}] \
   t_r1end [expr {$tw+0.625*$tp-50e-9}] t_r2end [expr {$tw+0.75*$tp-50e-9}] t_from [expr {$td+0.02*$tp}] seed 0]
 set lincs [bench::pick {1.3e-15 2.6e-15} {0.39e-15 1.3e-15 1.95e-15 2.6e-15 3.25e-15}]
-set nmc [bench::pick 8 30]
+set nmc [expr {[bench::wants_corner mc] ? [bench::pick 8 30] : 0}]
 
 proc job {name view corner params {seed 0}} {
   global ctl vars
@@ -38,7 +40,8 @@ foreach c [bench::corner_names] {
   lappend jobs [job sig_$c $view $c {csi 3.9e-15}]
   set k 0
   foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
-  lappend jobs [job g4_$c $view $c {csi 2.6e-15 gc1 1 gc0 0}]
+  lappend jobs [job g2_$c $view $c {csi 3.9e-15 gc1 0 gc0 1}]
+  lappend jobs [job g2h_$c $view $c {csi 1.95e-15 gc1 0 gc0 1}]
   lappend jobs [job lkp_$c $view $c {csi 3.9e-15 ileak 1e-9}]
   lappend jobs [job lkn_$c $view $c {csi 3.9e-15 ileak -1e-9}]
 }
@@ -75,6 +78,7 @@ foreach c [bench::corner_names] {
   set vdet [expr {$vmid-[val $r vcm]}]
   set I [val $r I]; set fs [eq9 3.9e-15 $vdet]
   bench::result idd $c [expr {-1e6*[val $r iavg]}] uA
+  bench::result vdd $c [val $r vddavg] V
   bench::result vcm_in $c [val $r vcm] V
   bench::result gain_err $c [expr {100*($I/$fs*(1+$x*$x)-1)}] %
   bench::result phase_err $c [expr {-atan2([val $r Q],$I)*180/acos(-1)}] deg
@@ -93,10 +97,12 @@ foreach c [bench::corner_names] {
     foreach xx $xs yy $ys { set dmax [expr {max($dmax, abs($yy-$a-$b*$xx))}] }
     bench::result inl $c [expr {100*$dmax/$I}] %FS
   }
-  set g [get g4_$c]
+  set g [get g2_$c]
   if {$g ne ""} {
-    bench::result g4_out $c [val $g I] V
-    bench::result g4_err $c [expr {100*([val $g I]/(4*$I*2.6/3.9)-1)}] %
+    bench::result g2_out $c [val $g I] V
+    bench::result g2_step $c [expr {100*([val $g I]/(2*$I)-1)}] %
+    set h [get g2h_$c]
+    if {$h ne ""} { bench::result g2_compr $c [expr {100*(1-[val $g I]/(2*[val $h I]))}] % }
   }
   # leakage: shift of the sampled output (% of full scale) and the range of
   # every amplifier output over the longest interval between resets

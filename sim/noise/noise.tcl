@@ -26,9 +26,14 @@ source [file join $::ROOT spec readout_noise_ref.tcl]
 set fc 6e3; set tp [expr {1/$fc}]
 set c1 0.5e-12; set c2 2e-12; set vdet 9.1; set fpd 100e3; set rbw 796e3
 set kb 1.380649e-23
-set npair [expr {$refmode ? 2000 : [bench::pick 300 1000]}]
+set npair [expr {$refmode ? 2000 : [bench::pick 400 800]}]
 set nskip 2
-set ntn [expr {0.02/$fpd}]         ;# trnoise sample interval (both views alike)
+# trnoise sample interval, the same in both views so that the comparison is
+# like for like: 1 us passes what R_bw_lim C2 lets through (fp = 100 kHz)
+# and cuts the VGA's own wideband noise above ~300 kHz in both views.  The
+# transistor chain costs ~0.8 ms per time point and ngspice takes ~4.5 points
+# per trnoise sample: 1 s per I/Q pair at NT = 1 us.
+set ntn [expr {0.1/$fpd}]
 set corners [expr {$refmode ? "tt" : [bench::corner_names]}]
 
 # copies of the block netlists with a 0 V (ac) or trnoise source at the gate
@@ -127,7 +132,7 @@ foreach c $corners {
 # transient jobs: the transistor chain with its own densities
 set tvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {($nskip+$npair)*1.5*$tp}] tmax $ntn]
 set jobs {}
-foreach c $corners {
+foreach c [expr {$refmode ? "" : $corners}] {
   if {![dict exists $fits $c]} continue
   lassign [dict get $fits $c] fo fi fv
   set temp [bench::corner_get $c temp]
@@ -173,7 +178,7 @@ proc sampled {job} {
   return [list [expr {[stats::rms $v]/sqrt($fc/3)}] [llength $v]]
 }
 set gain1 [expr {4*$vdet/$c1}]      ;# d(Vout)/d(Cs) at G = 1 (eq. 9)
-foreach c $corners {
+foreach c [expr {$refmode ? "" : $corners}] {
   if {![dict exists $fits $c]} continue
   lassign [sampled tr_$c] d n
   bench::result noise_n $c $n 1
