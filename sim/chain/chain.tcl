@@ -46,6 +46,11 @@ foreach c [bench::corner_names] {
   lappend jobs [job lkn_$c $view $c {csi 3.9e-15 ileak -1e-9}]
 }
 lappend jobs [job beh_tt beh tt {csi 3.9e-15}]
+# waveforms for the datasheet (the view under test at typical)
+if {[bench::wants_corner tt]} {
+  lappend jobs [dict create name wave tb tb_eq9 view $view corner tt ctl [file join $here .. eq9 eq9_wave.ctl.spice] \
+      params {csi 3.9e-15 csq 1.3e-15} vars [dict create tstop [expr {3.2*$tp}] tmax 0.2u]]
+}
 for {set s 1} {$s <= $nmc} {incr s} { lappend jobs [job mc_$s $view mc {csi 3.9e-15} $s] }
 bench::run $jobs
 

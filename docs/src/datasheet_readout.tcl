@@ -1,0 +1,99 @@
+# Datasheet of the readout, transistor view (sourced by tcl/datasheet.tcl).
+set out [file join $docs datasheet_readout.md]
+set L {}
+set c_all [lsort -unique [lmap k [array names results::res "chain|idd|*"] {lindex [split $k |] 2}]]
+proc worst {bench fig how} {
+  set v {}
+  foreach k [array names results::res "$bench|$fig|*"] { lappend v $results::res($k) }
+  if {![llength $v]} { return nan }
+  return [tcl::mathfunc::$how {*}$v]
+}
+lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor view: datasheet" "" [stamp] "" \
+  "SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po / res_xhigh_po: reasons in the design note), 1.8 V." \
+  "Design note: \`docs/design_note_readout.md\`; schematics: \`xschem/{readout,csa,vga,sampler,bias}.sch\`;" \
+  "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\`. Corners run: [join $c_all {, }]." ""
+lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
+  "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | <= 350 (brief) |" \
+  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | +-1.5 (brief) |" \
+  "| sampled output noise density (uV/rtHz), G = 1 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
+  "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [g %.1f [expr {1e9*[results::get noise csa_out_white tt]}]] / [g %.0f [expr {1e-3*[results::get noise csa_out_fcorner tt]}]] | | |" \
+  "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | <= 0.12 (paper Table II: 0.12 x, 0.22 y) |" \
+  "| rate noise floor, chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | <= 0.015 (paper: 0.015 x, 0.041 y) |" \
+  "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | <= 0.5 |" \
+  "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | 0.38 .. VDD-0.35 |" \
+  "| gain error vs eq. (9) with the pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err min]] | +-1 |" \
+  "| phase error (deg) | [g %.2f [results::get chain phase_err tt]] | [g %.2f [worst chain phase_err max]] | 2.5 .. 4.5 |" \
+  "| phase margin, CSA differential, integration (deg) | [g %.1f [results::get loop pm_csa_dm_int tt]] | [g %.1f [worst loop pm_csa_dm_int min]] | >= 45 |" \
+  "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | >= 45 |" \
+  "| phase margin, VGA differential G=1 / G=8 / reset (deg) | [g %.1f [results::get loop pm_vga_dm_g1 tt]] / [g %.1f [results::get loop pm_vga_dm_g8 tt]] / [g %.1f [results::get loop pm_vga_dm_rst tt]] | [g %.1f [worst loop pm_vga_dm_g1 min]] / [g %.1f [worst loop pm_vga_dm_g8 min]] / [g %.1f [worst loop pm_vga_dm_rst min]] | >= 45 |" \
+  "| phase margin, VGA common mode (deg) | [g %.1f [results::get loop pm_vga_cm tt]] | [g %.1f [worst loop pm_vga_cm min]] | >= 45 |" \
+  "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | 2 mV / 0.5 % / 40 mV |" ""
+
+# --- noise plots ---------------------------------------------------------------
+set nf [file join $::ROOT build sim noise ac_csa_tt noise.txt]
+if {[file exists $nf]} {
+  set w [results::get noise csa_out_white tt]
+  plot::gp [file join $img readout_csa_noise.png] [subst -nocommands {
+set title 'CSA output noise density, integration configuration, tt 27 C (differential)'
+set logscale xy
+set xlabel 'frequency (Hz)'
+set ylabel 'density (V/rtHz)'
+set xrange [1:1e8]
+set format y '10^{%L}'
+plot '$nf' u 1:3 w l lw 2 t 'CSA output (.noise)', '$nf' u 1:2 w l lw 2 t 'referred to the input gate', $w w l dt 2 t 'fitted white level'
+}]
+  lappend L "## Noise" "" {![csa noise](img/readout_csa_noise.png)} ""
+}
+set rows {}; set i 0
+foreach c $c_all {
+  if {[catch {results::get noise noise_dens $c} d]} continue
+  set n [results::get noise noise_n $c]
+  lappend rows [list $i $c [expr {$d*1e6}] [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}]]
+  incr i
+}
+if {[llength $rows]} {
+  set df [plot::data readout_noise $rows]
+  source [file join $::ROOT spec readout_noise_ref.tcl]
+  set ref [expr {$noise_ref(beh_density)*1e6}]
+  plot::gp [file join $img readout_noise_corners.png] [subst -nocommands {
+set title 'Sampled output noise density, transistor chain per corner, against the behavioural value (G = 1)'
+set ylabel 'density (uV/rtHz)'
+set xrange [-0.5:[expr {[llength $rows]-0.5}]]
+set xtics rotate by -30
+set yrange [0:*]
+plot $ref*10**(1.5/20) w l dt 2 lc rgb 'red' t 'behavioural value +-1.5 dB (brief)', $ref w l lw 2 lc rgb 'black' t 'behavioural value', $ref*10**(-1.5/20) w l dt 2 lc rgb 'red' notitle, '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 t 'transistor chain (trnoise from .noise), 99.9 % band'
+}]
+  lappend L {![noise per corner](img/readout_noise_corners.png)} "" \
+    "The transistor chain's transient carries trnoise sources sized from \`.noise\` of the netlist under test (CSA and VGA" \
+    "input gates) and R_bw_lim's thermal noise; the behavioural value (\`spec/readout_noise_ref.tcl\`) is the behavioural" \
+    "chain with the signed-off densities at typical. Error bars: 99.9 % chi-square interval of each estimate." ""
+}
+
+# --- waveforms ---------------------------------------------------------------------------
+set wf [file join $::ROOT build sim chain wave wave.txt]
+set bf [file join $::ROOT build sim eq9 wave wave.txt]
+if {[file exists $wf]} {
+  plot::gp [file join $img readout_waves.png] [subst -nocommands {
+set multiplot layout 2,1 title 'Transistor chain at tt (lines) and behavioural view (dashed): Cs = 3.9 fF (I) + 1.3 fF (Q), G = 1'
+set ylabel 'V (differential)'
+set xrange [0:3.2/6e3*1e3]
+plot '$wf' u (\$1*1e3):6 w l lw 2 t 'CSA output', '' u (\$1*1e3):7 w l lw 2 t 'VGA output', '$bf' u (\$1*1e3):6 w l dt 2 lc rgb 'black' t 'behavioural CSA', '' u (\$1*1e3):7 w l dt 2 lc rgb 'gray' t 'behavioural VGA'
+set xlabel 'time (ms)'
+plot '$wf' u (\$1*1e3):8 w l lw 2 t 'I sample', '' u (\$1*1e3):9 w l lw 2 t 'Q sample', '$bf' u (\$1*1e3):8 w l dt 2 lc rgb 'black' t 'behavioural I', '' u (\$1*1e3):9 w l dt 2 lc rgb 'gray' t 'behavioural Q'
+unset multiplot
+}]
+  lappend L "## Signal waveforms" "" {![waveforms](img/readout_waves.png)} ""
+}
+
+# --- schematics (xschem, headless under xvfb) -----------------------------------------
+set shots {}
+foreach b {readout csa vga} {
+  set png [file join $img sch_$b.png]
+  if {![catch {exec xvfb-run -a xschem -q --rcfile [file join $::ROOT xschem xschemrc] --png --plotfile $png [file join $::ROOT xschem $b.sch] 2>@1}]} {
+    lappend shots "### $b" "" "!\[$b\](img/sch_$b.png)" ""
+  }
+}
+if {[llength $shots]} { lappend L "## Schematics" "" {*}$shots }
+
+lappend L "## Specification table" "" [table_md readout] ""
+set h [open $out w]; puts $h [join $L \n]; close $h
