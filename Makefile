@@ -10,17 +10,28 @@ SPECS   := $(wildcard spec/*.tcl)
 SPECS   := $(filter-out spec/corners.tcl,$(SPECS))
 LOG     := build/tests/log.txt
 
-.PHONY: all test setup netlists benches-short benches-full check-short check-full datasheets unit-tests clean
+.PHONY: all test setup netlists benches-full pex-full check-full datasheets clean
 
-all: setup netlists benches-full
+all: setup netlists
+	@rm -rf build/tests build/pex; mkdir -p build/tests
+	$(MAKE) --no-print-directory -C layout all LOG=$(LOG)
+	$(MAKE) --no-print-directory benches-full pex-full
 	@$(MAKE) --no-print-directory check-full; rc=$$?; $(MAKE) --no-print-directory datasheets && exit $$rc
 
+# the extracted layout is held to the same table as the schematic
+PEX_BENCHES := chain loop noise
+
 test: setup netlists
-	@rm -rf build/tests build/results; mkdir -p build/tests build/results
+	@rm -rf build/tests build/results build/pex build/faults; mkdir -p build/tests build/results
+	@$(MAKE) --no-print-directory -C layout ci LOG=$(LOG) || echo "FAIL layout flow stopped" >> $(LOG)
 	@for b in $(BENCHES); do \
 	  if $(MAKE) --no-print-directory -C sim/$$b short; then echo "PASS bench $$b ran" >> $(LOG); \
 	  else echo "FAIL bench $$b ran (see build/sim/$$b)" >> $(LOG); fi; done
+	@for b in $(PEX_BENCHES); do \
+	  if RUNTAG=pex tclsh sim/$$b/$$b.tcl short pex; then echo "PASS bench $$b ran on the extracted layout" >> $(LOG); \
+	  else echo "FAIL bench $$b ran on the extracted layout (see build/pex/sim/$$b)" >> $(LOG); fi; done
 	-@tclsh tcl/checker.tcl -mode short -log $(LOG) -md build/tests/spec_tables.md $(SPECS)
+	-@tclsh tcl/checker.tcl -mode short -label extracted -results build/pex/results -log $(LOG) -md build/tests/spec_tables_pex.md spec/readout.tcl
 	-@for t in tests/test_*.tcl; do tclsh $$t || echo "FAIL test script $$t stopped" >> $(LOG); done
 	@tclsh tcl/summary.tcl $(LOG)
 
@@ -34,10 +45,15 @@ benches-full:
 	@rm -rf build/results; mkdir -p build/results
 	@for b in $(BENCHES); do $(MAKE) --no-print-directory -C sim/$$b full || exit 1; done
 
+pex-full:
+	@for b in $(PEX_BENCHES); do RUNTAG=pex tclsh sim/$$b/$$b.tcl full pex || exit 1; done
+
 check-full:
 	@mkdir -p build/tables; rc=0; \
 	for s in $(SPECS); do n=$$(basename $$s .tcl); \
-	  tclsh tcl/checker.tcl -mode full -md build/tables/$$n.md $$s || rc=1; done; exit $$rc
+	  tclsh tcl/checker.tcl -mode full -md build/tables/$$n.md $$s || rc=1; done; \
+	tclsh tcl/checker.tcl -mode full -label extracted -results build/pex/results -md build/tables/readout_pex.md spec/readout.tcl || rc=1; \
+	exit $$rc
 
 datasheets:
 	tclsh tcl/datasheet.tcl

@@ -37,8 +37,10 @@ proc bench::start {name argv} {
 }
 # A planted fault (env FAULT, tcl/faults.tcl) runs the bench on a modified
 # copy of the netlists; its decks and results go under build/faults/<fault>/.
+# env RUNTAG (e.g. pex) keeps another view's run apart: build/<tag>/.
 proc bench::base {} {
   if {[info exists ::env(FAULT)] && $::env(FAULT) ne ""} { return [file join $::ROOT build faults $::env(FAULT)] }
+  if {[info exists ::env(RUNTAG)] && $::env(RUNTAG) ne ""} { return [file join $::ROOT build $::env(RUNTAG)] }
   return [file join $::ROOT build]
 }
 proc bench::dir {} { variable bench; return [file join [base] sim $bench] }

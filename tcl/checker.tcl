@@ -1,6 +1,6 @@
 # checker.tcl -- holds every measured figure against the specification tables.
 #
-#   tclsh tcl/checker.tcl ?-mode short|full? ?-results DIR? ?-md FILE? ?-log FILE? ?-corners LIST? SPEC.tcl ...
+#   tclsh tcl/checker.tcl ?-mode short|full? ?-results DIR? ?-md FILE? ?-log FILE? ?-corners LIST? ?-label TEXT? SPEC.tcl ...
 #
 # A specification file (spec/<block>.tcl) declares one block and its rows:
 #   block NAME {title}
@@ -22,7 +22,7 @@ namespace eval ::ctx {}
 proc ::tcl::mathfunc::chi2_lo_db {k conf} { stats::chi2_lo_db $k $conf }
 proc ::tcl::mathfunc::chi2_hi_db {k conf} { stats::chi2_hi_db $k $conf }
 
-array set opt [list -mode short -results [file join $root build results] -md "" -log "" -corners ""]
+array set opt [list -mode short -results [file join $root build results] -md "" -log "" -corners "" -label ""]
 set specs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
@@ -107,7 +107,7 @@ set nfail 0; set npass 0
 set md {}
 set log {}
 foreach b $blocks {
-  lappend md "### $b: $btitle($b)" "" \
+  lappend md "### $b[expr {$opt(-label) ne "" ? " ($opt(-label))" : ""}]: $btitle($b)" "" \
       "| parameter | corner | brief | limit | measured | unit | status |" \
       "|---|---|---|---|---|---|---|"
   foreach r $brows($b) {
@@ -161,7 +161,7 @@ foreach b $blocks {
         }
         if {$status eq "pass"} { incr npass } else { incr nfail }
         lappend md "| $p | $c | [dict get $r brief] | $ltxt | [fmt $v] | [dict get $r unit] | $status |"
-        lappend log "[expr {$status eq "pass" ? "PASS" : "FAIL"}] spec $b $fig[expr {$t eq "" ? "" : "\[$t\]"}] $c: [fmt $v] [dict get $r unit] limit $ltxt ($status)"
+        lappend log "[expr {$status eq "pass" ? "PASS" : "FAIL"}] spec $b[expr {$opt(-label) ne "" ? "/$opt(-label)" : ""}] $fig[expr {$t eq "" ? "" : "\[$t\]"}] $c: [fmt $v] [dict get $r unit] limit $ltxt ($status)"
       }
     }
   }

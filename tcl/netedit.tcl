@@ -96,3 +96,23 @@ proc netedit::instances {lines sub pattern} {
   }
   return $r
 }
+# Instances of .subckt $sub whose model matches $pattern and whose node at
+# position i equals the given net, for every {i net} pair (positions from 1:
+# MOS d g s b).  Flat extracted netlists name devices X0, X1, ...: the benches
+# find a device by its connections.
+proc netedit::find_where {lines sub pattern args} {
+  set r {}
+  foreach inst [instances $lines $sub $pattern] {
+    set toks [lindex $lines [find $lines $sub $inst]]
+    set ok 1
+    foreach {i net} $args { if {[lindex $toks $i] ne $net} { set ok 0; break } }
+    if {$ok} { lappend r $inst }
+  }
+  return $r
+}
+# The one instance that find_where gives, or an error naming the search.
+proc netedit::find_one {lines sub pattern args} {
+  set r [find_where $lines $sub $pattern {*}$args]
+  if {[llength $r] != 1} { error "netedit: [llength $r] instances of $pattern in $sub with nodes $args (want exactly one): $r" }
+  return [lindex $r 0]
+}

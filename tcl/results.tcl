@@ -1,12 +1,16 @@
 # results.tcl -- read build/results/*.tsv into res(bench|figure|corner).
 namespace eval results { variable res; array set res {} }
-proc results::load {} {
+# load {} reads build/results; load pex reads build/pex/results as benches
+# named pex:<bench>.
+proc results::load {{tag ""}} {
   variable res
-  foreach f [glob -nocomplain [file join $::ROOT build results *.tsv]] {
+  set dir [expr {$tag eq "" ? [file join $::ROOT build results] : [file join $::ROOT build $tag results]}]
+  foreach f [glob -nocomplain [file join $dir *.tsv]] {
     set h [open $f]; set lines [split [read $h] \n]; close $h
     foreach l [lrange $lines 1 end] {
       if {$l eq ""} continue
       lassign [split $l \t] b fig c v u
+      if {$tag ne ""} { set b $tag:$b }
       set res($b|$fig|$c) $v
     }
   }

@@ -10,11 +10,12 @@ set mode [expr {[llength $argv] ? [lindex $argv 0] : "short"}]
 foreach f [fault::names] {
   set env(FAULT) $f; set env(CORNERS) tt
   file delete -force [file join $::ROOT build faults $f]
+  set env(NOISE_PAIRS) 150
   foreach b {chain loop noise} {
     lassign [run tclsh [file join $::ROOT sim $b $b.tcl] $mode] code out
     assert_eq "fault $f: bench $b ran on the faulty copy" $code 0
   }
-  unset env(FAULT) env(CORNERS)
+  unset env(FAULT) env(CORNERS) env(NOISE_PAIRS)
   set res [file join $::ROOT build faults $f results]
   lassign [run tclsh [file join $::ROOT tcl checker.tcl] -mode $mode -corners tt -results $res [file join $::ROOT spec readout.tcl]] code out
   set failed {}

@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 200 410 0 0 {name=l55 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 200 470 0 0 {name=l56 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 180 440 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {RBWN} 240 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C2P W=31.47 L=31.47 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C2P W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 560 410 0 0 {name=l58 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 560 470 0 0 {name=l59 sig_type=std_logic lab=xp}
 T {C2P} 600 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 440 0 0 {name=C2N W=31.47 L=31.47 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 440 0 0 {name=C2N W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 920 410 0 0 {name=l60 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l61 sig_type=std_logic lab=xn}
 T {C2N} 960 380 0 0 0.25 0.25 {}

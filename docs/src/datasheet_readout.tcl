@@ -97,3 +97,45 @@ if {[llength $shots]} { lappend L "## Schematics" "" {*}$shots }
 
 lappend L "## Specification table" "" [table_md readout] ""
 set h [open $out w]; puts $h [join $L \n]; close $h
+
+# --- layout, checks and the extracted view -------------------------------------------------
+set lay [file join $::ROOT build layout]
+set L2 {}
+if {[file exists $lay/readout_layout.png]} {
+  file copy -force $lay/readout_layout.png [file join $img readout_layout.png]
+  set area [string trim [bench_slurp $lay/area.txt]]
+  lappend L2 "## Layout" "" {![layout](img/readout_layout.png)} "" "Area: $area" ""
+  file mkdir [file join $docs reports]
+  foreach r {drc_summary lvs_summary pex_summary} {
+    if {[file exists $lay/$r.md]} {
+      file copy -force $lay/$r.md [file join $docs reports readout_$r.md]
+      lappend L2 "- [string map {_summary {}} $r]: \[docs/reports/readout_$r.md\](reports/readout_$r.md)"
+    }
+  }
+  lappend L2 ""
+}
+# schematic and extracted figures side by side
+set figs {chain idd uA "supply current" chain gain_err % "gain error vs eq. (9)" chain beh_agree % "agreement with behavioural"
+          chain phase_err deg "phase error" chain leak_shift %FS "1 nA leakage shift" chain inl %FS "nonlinearity"
+          chain g2_compr % "compression at full scale, G = 2" chain offset_i mV "offset (raw samples)" noise noise_vs_beh dB "noise / behavioural value"
+          noise rate_chain deg/s/rtHz "rate noise floor" loop pm_csa_dm_int deg "PM CSA DM int" loop pm_vga_dm_g1 deg "PM VGA DM G=1"
+          loop pm_vga_cm deg "PM VGA CM"}
+set cs {tt ss_hot ff_cold}
+set hdr "| figure | unit |"; set sep "|---|---|"
+foreach c $cs { append hdr " $c schematic | $c extracted |"; append sep "---|---|" }
+set tab [list $hdr $sep]
+foreach {b f u t} $figs {
+  set line "| $t | $u |"
+  foreach c $cs {
+    foreach bb [list $b pex:$b] {
+      if {[catch {results::get $bb $f $c} v]} { set v - } else { set v [format %.4g $v] }
+      append line " $v |"
+    }
+  }
+  lappend tab $line
+}
+if {![catch {results::get pex:chain idd tt}]} {
+  lappend L2 "## Schematic and extracted layout side by side" "" {*}$tab "" \
+    "The full table of the extracted view:" "" [table_md readout_pex] ""
+}
+set h [open $out a]; puts $h [join $L2 \n]; close $h

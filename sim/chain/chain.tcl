@@ -85,6 +85,7 @@ foreach c [bench::corner_names] {
   bench::result idd $c [expr {-1e6*[val $r iavg]}] uA
   bench::result vdd $c [val $r vddavg] V
   bench::result vcm_in $c [val $r vcm] V
+  bench::result offset_i $c [expr {1e3*[val $r off]}] mV
   bench::result gain_err $c [expr {100*($I/$fs*(1+$x*$x)-1)}] %
   bench::result phase_err $c [expr {-atan2([val $r Q],$I)*180/acos(-1)}] deg
   if {[info exists behk]} { bench::result beh_agree $c [expr {100*($I/$vdet/$behk-1)}] % }

@@ -1,21 +1,47 @@
 # loop.tcl -- bench loop: loop gains of the transistor CSA and VGA with
-# Tian's method, every corner of the mode.
+# Tian's method, every corner of the mode, on the schematic view (sch) or on
+# the extracted layout (pex).
 #
-# The loop is opened in a COPY of each block's netlist (build/netlist/sch/,
-# written by tcl/netlist.tcl) with tcl/netedit.tcl: the drains of the core
-# output devices (M5/M7 on outp, M6/M8 on outn) move to new pins aop/aon, and
-# the bench (tb_loop_csa.sch, tb_loop_vga.sch) puts the Tian probes between
-# aop/aon and outp/outn.  Everything else stays on outp/outn: C1 or C3, the
-# output caps, the reset switches, the CM sensing, the load.  The copies are
-# written to build/sim/loop/net/ as subckts csa_loop and vga_loop and replace
-# the block's netlist in the decks (job key 'override').
+# View sch: the loop is opened in a COPY of each block's netlist
+# (build/netlist/sch/, written by tcl/netlist.tcl) with tcl/netedit.tcl: the
+# drains of the core output devices (M5/M7 on outp, M6/M8 on outn) move to new
+# pins aop/aon, and the bench (tb_loop_csa.sch, tb_loop_vga.sch) puts the Tian
+# probes between aop/aon and outp/outn.  Everything else stays on outp/outn:
+# C1 or C3, the output caps, the reset switches, the CM sensing, the load.
+# The copies are written to <base>/sim/loop/net/ as subckts csa_loop and
+# vga_loop and replace the block's netlist in the decks (job key 'override').
+#
+# View pex: build/netlist/pex/readout.spice is the whole readout, flat, with
+# devices X0, X1, ... and internal nodes named after the schematic (xcsa.f1,
+# csap = CSA outp, vgap = VGA outp, ...).  The readout is kept WHOLE (bias,
+# CSA, VGA, samplers, all parasitic capacitances) and the block not under
+# test is held in a harmless state by the bench (tb_loop_pex.sch):
+#   - CSA under test: the VGA is in reset (r2 high, gain code 00), so the
+#     CSA output sees the real VGA input network (R_bw_lim + C2, extracted)
+#     into a real virtual ground instead of the ideal vcmo of tb_loop_csa;
+#   - VGA under test: the CSA is in reset (r1 high): its outputs sit at its
+#     input common mode (~vcmi) with a low impedance, the ideal vcmi sources
+#     of tb_loop_vga; behind R_bw_lim (~800 k) the difference does not matter;
+#   - sampler I tracks (si high: its csamp and switches load the VGA, the
+#     csamp of tb_loop_vga), sampler Q holds;
+#   - the blocks get their bias from the readout's own bias block (IBIAS =
+#     iref), not the ideal iref per block of the schematic benches: a
+#     difference of a few per cent in the bias currents (mirror ratio 1:1).
+# The loop is opened in a copy of the flat netlist (subckt readout_loop):
+# the four cascode devices are found by their connections (type, drain/source
+# pair -- extraction may swap drain and source --, gate), each must match
+# exactly once; their terminals on the output node move to aop/aon, and the
+# output nodes are brought out as pins outp/outn.  The 1 G DC leaks (CSA: inp
+# to csap, as RLP/RLN of tb_loop_csa; VGA: across C3) go into the copy.
+# Decks and results of the pex view go under build/pex/ (env RUNTAG=pex,
+# tcl/bench.tcl; set here when not given).
 #
 # loop.ctl.spice makes four AC runs (differential and common-mode voltage and
 # current injection); T is formed here.  A known loop (tb_loop_tian.sch) is
 # measured the same way and held to its closed form: if the computation or the
 # probes were wrong, the bench fails.
 #
-# Figures (build/results/loop.tsv), per corner:
+# Figures (<base>/results/loop.tsv), per corner, the same names for both views:
 #   pm_<loop> (deg), ugf_<loop> (Hz) where |T| crosses 1;
 #   tmax_<loop> (dB): largest |T|, for the loop meant to stay below 1 (CSA
 #   differential loop in reset: the output short), where a phase margin is
@@ -25,9 +51,13 @@
 #   t6k_csa_dm_int (dB): |T| at the 6 kHz carrier (virtual-ground quality);
 #   pm_vga_cm: worst VGA common-mode margin over the four configurations;
 #   tian_* (corner tt): errors of the method check.
-# Usage: tclsh loop.tcl [short|full]
+# Usage: tclsh loop.tcl [short|full] [sch|pex]
 source [file join [file dirname [info script]] .. .. tcl bench.tcl]
 if {[info commands netedit::read] eq ""} { source [file join $::ROOT tcl netedit.tcl] }
+set view [expr {[llength $argv] > 1 ? [lindex $argv 1] : "sch"}]
+if {$view ni {sch pex}} { puts stderr "ERROR: loop: view must be sch or pex, not '$view'"; exit 2 }
+# the extracted view's run is kept apart from the schematic one: build/pex/
+if {$view eq "pex" && (![info exists ::env(RUNTAG)] || $::env(RUNTAG) eq "")} { set ::env(RUNTAG) pex }
 bench::start loop $argv
 set here [file dirname [file normalize [info script]]]
 set ctl [file join $here loop.ctl.spice]
@@ -92,8 +122,82 @@ proc open_loop {blk new leak} {
   netedit::write $f $lines
   return $f
 }
-set csa_net [open_loop csa csa_loop {}]
-set vga_net [open_loop vga vga_loop {p ap n an}]
+# ---- view pex: open the loop in a copy of the flat extracted readout --------
+# element lines of .subckt readout as {name type d g s b} for the MOSFETs
+proc pex_mos {lines} {
+  lassign [netedit::body $lines readout] a b
+  set r {}
+  for {set i $a} {$i <= $b} {incr i} {
+    set toks [lindex $lines $i]
+    if {![string match -nocase x* [lindex $toks 0]]} continue
+    set np [netedit::nodepos $toks]
+    set model [lindex $toks [expr {[lindex $np end]+1}]]
+    if {[llength $np] != 4} continue
+    if {[string match *nfet_01v8* $model]} { set t n } elseif {[string match *pfet_01v8* $model]} { set t p } else continue
+    lappend r [list [lindex $toks 0] $t {*}[lrange $toks 1 4]]
+  }
+  return $r
+}
+# the one MOSFET of type t with drain/source {out src} (either order) and gate g
+proc pex_find {mos t out src g what} {
+  set hit {}
+  foreach m $mos {
+    lassign $m name mt d gg s
+    if {$mt eq $t && [lsort [list $d $s]] eq [lsort [list $out $src]]} { lappend hit $m }
+  }
+  check {[llength $hit] == 1} "pex: $what: [llength $hit] ${t}fet(s) between $out and $src ([join [lmap h $hit {lindex $h 0}] {, }]), expected exactly one"
+  lassign [lindex $hit 0] name mt d gg s
+  check {$gg eq $g} "pex: $what: $name has its gate on $gg, expected $g"
+  return $name
+}
+proc open_loop_pex {blk leak} {
+  set src [file join $::ROOT build netlist pex readout.spice]
+  check [file exists $src] "no extracted netlist $src: run 'tclsh tcl/netlist.tcl' then 'make -C layout pex'"
+  set src [bench::fault_file pex readout $src]
+  set lines [netedit::read $src]
+  set x x$blk
+  set outp ${blk}p; set outn ${blk}n
+  set mos [pex_mos $lines]
+  # the core drains: the cascodes M5/M7 (p side) and M6/M8 (n side)
+  set dev(p) [list [pex_find $mos p $outp $x.f1 $x.vbpc "$blk M5"] [pex_find $mos n $outp $x.s1 $x.vbnc "$blk M7"]]
+  set dev(n) [list [pex_find $mos p $outn $x.f2 $x.vbpc "$blk M6"] [pex_find $mos n $outn $x.s2 $x.vbnc "$blk M8"]]
+  foreach s {p n} {
+    set before($s) [on_net $lines readout [set out$s]]
+    check {[llength $before($s)] >= 4} "pex: $blk out$s ([set out$s]) has only $before($s)"
+    foreach d $dev($s) { netedit::rename_node lines readout $d [set out$s] ao$s }
+  }
+  # 1 G noiseless DC leaks (as in the schematic benches); the nodes must exist
+  foreach {side a} $leak {
+    set b [set out$side]
+    check {[llength [on_net $lines readout $a]] >= 2} "pex: no node '$a' in the extracted readout"
+    netedit::add lines readout "RLK$side $a $b 1G noisy=0"
+  }
+  lassign [netedit::body $lines readout] a b
+  set h [lindex $lines [expr {$a-1}]]
+  check {[llength $h] == 17} "pex: unexpected readout header: $h"
+  lset lines [expr {$a-1}] [join [list .subckt readout_loop {*}[lrange $h 2 end] $outp $outn aop aon] " "]
+  # assertions: exactly the four core drains moved, nothing else
+  foreach s {p n} {
+    check {[on_net $lines readout_loop ao$s] eq [lsort $dev($s)]} "pex $blk: ao$s is on [on_net $lines readout_loop ao$s], expected $dev($s)"
+    set want {}
+    foreach e $before($s) { if {$e ni $dev($s)} { lappend want $e } }
+    foreach {side _} $leak { if {$side eq $s} { lappend want RLK$side } }
+    set want [lsort $want]
+    check {[on_net $lines readout_loop [set out$s]] eq $want} "pex $blk: [set out$s] is on [on_net $lines readout_loop [set out$s]], expected $want"
+  }
+  puts "   pex $blk: cascodes $dev(p) (outp $outp), $dev(n) (outn $outn) opened onto aop/aon"
+  set f [file join $::netdir readout_${blk}_loop.spice]
+  netedit::write $f $lines
+  return $f
+}
+if {$view eq "sch"} {
+  set csa_net [open_loop csa csa_loop {}]
+  set vga_net [open_loop vga vga_loop {p ap n an}]
+} else {
+  # CSA: the leak from input to output (RLP/RLN of tb_loop_csa); VGA: across C3
+  set csa_net [open_loop_pex csa {p inp n inn}]
+  set vga_net [open_loop_pex vga {p xvga.ap n xvga.an}]
+}
 
 # ---- jobs --------------------------------------------------------------------
 set vars [dict create fmin 10 fmax 1e9 ppd 40]
@@ -112,9 +216,19 @@ set jobs {}
 foreach c $corners {
   dict for {cfg d} $configs {
     # the opened copy replaces the block's netlist in the deck
-    set over [expr {[string match csa* $cfg] ? [list csa $csa_net] : [list vga $vga_net]}]
-    lappend jobs [dict create name ${cfg}_$c tb [dict get $d tb] view sch corner $c \
-        params [dict get $d params] vars $vars ctl $ctl override $over]
+    set csa [string match csa* $cfg]
+    if {$view eq "sch"} {
+      set over [expr {$csa ? [list csa $csa_net] : [list vga $vga_net]}]
+      set tb [dict get $d tb]; set params [dict get $d params]
+    } else {
+      # the whole extracted readout; the block not under test in reset
+      set over [list readout [expr {$csa ? $csa_net : $vga_net}]]
+      set tb tb_loop_pex
+      set params [dict merge {gc1 0 gc0 0 trk 1} [dict remove [dict get $d params] rst] \
+          [expr {$csa ? [list rst1 [dict get $d params rst] rst2 1] : [list rst1 1 rst2 [dict get $d params rst]]}]]
+    }
+    lappend jobs [dict create name ${cfg}_$c tb $tb view $view corner $c \
+        params $params vars $vars ctl $ctl override $over]
   }
 }
 # the known loop (linear, no models needed: view beh, no .lib)

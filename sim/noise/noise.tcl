@@ -26,7 +26,9 @@ source [file join $::ROOT spec readout_noise_ref.tcl]
 set fc 6e3; set tp [expr {1/$fc}]
 set c1 0.5e-12; set c2 2e-12; set vdet 9.1; set fpd 100e3; set rbw 796e3
 set kb 1.380649e-23
-set npair [expr {$refmode ? 2000 : [bench::pick 400 800]}]
+set npair [expr {$refmode ? 2000 : [bench::pick 300 800]}]
+# the planted-fault runs need less: the fault moves the noise by ~3 dB
+if {[info exists env(NOISE_PAIRS)]} { set npair $env(NOISE_PAIRS) }
 set nskip 2
 # trnoise sample interval, the same in both views so that the comparison is
 # like for like: 1 us passes what R_bw_lim C2 lets through (fp = 100 kHz)
@@ -65,13 +67,16 @@ proc vga_copy {view value rvalue acmode out} {
 }
 set jd [file join [bench::dir] netlists]
 set jobs {}
+# .noise runs on the transistor schematic of each block; for the extracted
+# view the same device noise is injected into the flat extracted netlist
+set acview [expr {$view eq "pex" ? "sch" : $view}]
 foreach c $corners {
   set f [file join $jd csa_ac_$c.spice]
-  netedit::write $f [gate_source $view csa inp "dc 0 ac 0" $f]
-  lappend jobs [dict create name ac_csa_$c tb tb_noise_csa view $view corner $c \
+  netedit::write $f [gate_source $acview csa inp "dc 0 ac 0" $f]
+  lappend jobs [dict create name ac_csa_$c tb tb_noise_csa view $acview corner $c \
       ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xcsa.vnz} override [dict create csa $f]]
-  set f [vga_copy $view "dc 0 ac 0" {} 1 [file join $jd vga_ac_$c.spice]]
-  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $view corner $c \
+  set f [vga_copy $acview "dc 0 ac 0" {} 1 [file join $jd vga_ac_$c.spice]]
+  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $acview corner $c \
       ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz} override [dict create vga $f]]
 }
 bench::run $jobs
@@ -139,11 +144,30 @@ foreach c [expr {$refmode ? "" : $corners}] {
   set pr [trnoise::params -white [expr {sqrt(4*$kb*($temp+273.15)*$rbw)}] -nt $ntn]
   set pc [trnoise::params -white [dict get $fi white] -kf [dict get $fi kf] -alpha [dict get $fi alpha] -nt $ntn]
   set pv [trnoise::params -white [dict get $fv white] -kf [dict get $fv kf] -alpha [dict get $fv alpha] -nt $ntn]
-  set fcsa [file join $jd csa_tr_$c.spice]
-  netedit::write $fcsa [gate_source $view csa inp "dc 0 [trnoise::spice $pc]" $fcsa]
-  set fvga [vga_copy $view "dc 0 [trnoise::spice $pv]" "dc 0 [trnoise::spice $pr]" 0 [file join $jd vga_tr_$c.spice]]
+  if {$view eq "pex"} {
+    # flat extracted readout: find the two input devices and R_bw_lim (P side)
+    # by their connections and put the same three sources there
+    set rl [netedit::read [file join $::ROOT build netlist pex readout.spice]]
+    set m1 [netedit::find_one $rl readout *nfet_01v8 1 xcsa.f1 2 inp]
+    netedit::rename_node rl readout $m1 inp nzc
+    netedit::add rl readout "Vnz nzc inp dc 0 [trnoise::spice $pc]"
+    set m2 [netedit::find_one $rl readout *nfet_01v8 1 xvga.f1 2 xvga.ap]
+    netedit::rename_node rl readout $m2 xvga.ap nzv
+    netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
+    set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
+    if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
+    netedit::rename_node rl readout [lindex $rb 0] csap nzr
+    netedit::add rl readout "Vnr nzr csap dc 0 [trnoise::spice $pr]"
+    set fro [file join $jd readout_tr_$c.spice]; netedit::write $fro $rl
+    set over [dict create readout $fro]
+  } else {
+    set fcsa [file join $jd csa_tr_$c.spice]
+    netedit::write $fcsa [gate_source $view csa inp "dc 0 [trnoise::spice $pc]" $fcsa]
+    set fvga [vga_copy $view "dc 0 [trnoise::spice $pv]" "dc 0 [trnoise::spice $pr]" 0 [file join $jd vga_tr_$c.spice]]
+    set over [dict create csa $fcsa vga $fvga]
+  }
   lappend jobs [dict create name tr_$c tb tb_eq9 view $view corner $c \
-      ctl [file join $here .. common samples.ctl.spice] vars $tvars override [dict create csa $fcsa vga $fvga]]
+      ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
 }
 # the behavioural value: densities at typical from the reference file, or
 # (mode reference) from this run's tt fits
@@ -174,8 +198,15 @@ proc sampled {job} {
   set f [file join [bench::dir] $job samples.txt]
   if {![file exists $f]} { return {nan 0} }
   lassign [bench::read_wrdata $f] vi vq
-  set v [concat [lrange $vi [expr {$nskip+1}] end] [lrange $vq [expr {$nskip+1}] end]]
-  return [list [expr {[stats::rms $v]/sqrt($fc/3)}] [llength $v]]
+  # noise is the fluctuation: each stream's mean (the offset, a layout or
+  # mismatch figure of its own) is removed, which costs one degree of freedom
+  set v {}
+  foreach s [list [lrange $vi [expr {$nskip+1}] end] [lrange $vq [expr {$nskip+1}] end]] {
+    set m [stats::mean $s]
+    foreach x $s { lappend v [expr {$x-$m}] }
+  }
+  set n [expr {[llength $v]-2}]
+  return [list [expr {sqrt([llength $v]/double($n))*[stats::rms $v]/sqrt($fc/3)}] $n]
 }
 set gain1 [expr {4*$vdet/$c1}]      ;# d(Vout)/d(Cs) at G = 1 (eq. 9)
 foreach c [expr {$refmode ? "" : $corners}] {

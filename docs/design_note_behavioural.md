@@ -134,8 +134,10 @@ same commit; what they showed when this note was written:
 * design pole: gain 0.99560 (deviation from 1/(1+x^2) -0.08 %: confirms
   -0.07 %); phase error 3.53 deg (prediction 3.43 + 0.12 deg: confirmed within
   0.02 deg); quadrature gain 0.999.
-* eq. (8)/(7): all points inside their chi-square bands. Across the first
-  runs the simulated densities sat on average 0.15 dB below eq. (7) (about
-  two standard errors of the mean over eight points); the trnoise helper
-  bench shows a similar small negative mean. Not explained; it stays well
-  inside the bands and is watched in the full runs (N = 3000).
+* eq. (8)/(7): all points inside their chi-square bands. In the first short
+  runs (N = 800) the simulated densities sat on average 0.15 dB below eq. (7);
+  the first full run (N = 3000, five poles from 20 to 200 kHz) scattered
+  -0.16 .. +0.12 dB around it with no common sign, so that was chance.
+* Noise ports: the behavioural VGA op-amp carries a 0 V source `Vnz` in its
+  sense path; the noise bench (sim/noise) puts trnoise there to model the
+  VGA's own input noise, so both views carry their noise at the same places.

@@ -510,3 +510,263 @@ The subckt headers follow the existing symbols:
 | `sys/sys.sp` (+ `ana.tcl`, `corners.sh`) | readout transient: current, swing, settling, injection |
 | `sys/mc.sp` (+ `mcstat.tcl`) | mismatch MC |
 | `final.sh` | re-runs everything; results in `results/` |
+
+---------------------------------------------------------------------------------------------
+
+## Layout
+
+The layout of CSA, VGA, both samplers and the bias is drawn by Magic Tcl scripts under
+`layout/` from the kit's device generators only (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`,
+`res_high_po_0p35`, `res_xhigh_po_0p35`); every guard ring, strap, via and wire is painted by
+the scripts. `make -C layout all` builds `build/layout/readout.gds` (nothing generated is
+committed), checks it and writes the reports named below. The devices (W, L, nf, m, resistor L,
+MIM W/L) are read from the xschem LVS netlists, so the layout cannot drift from the schematic
+without LVS seeing it.
+
+| file | content |
+|---|---|
+| `layout/lib.tcl` | primitives (device items, guard rings, via stacks) and the row/channel router |
+| `layout/{bias,csa,vga,sampler,readout}.tcl` | floorplan of each cell: rows of device groups and capacitors |
+| `layout/build.tcl` | Magic driver: builds the cells, writes the GDS and the geometry list used by the faults |
+| `layout/drc_magic.tcl`, `extract_lvs.tcl`, `extract_pex.tcl` | Magic DRC, LVS extraction, parasitic extraction |
+| `layout/flow.tcl` | Tcl glue: build, KLayout deck, Netgen and its verdict, PEX post-processing, faults |
+| `layout/png.py` | headless picture (KLayout Python) |
+| `layout/Makefile` | targets `gds drc lvs pex faults png all ci` |
+
+### L.1 Floorplan and area
+
+| cell | width × height (µm) | area (µm²) |
+|---|---|---|
+| bias | 23.2 × 52.3 | 1 216 |
+| csa | 206.5 × 130.6 | 26 968 |
+| vga | 177.7 × 264.8 | 47 066 |
+| sampler (×2) | 61.7 × 47.3 | 2 916 |
+| **readout** | **560.7 × 292.5** | **163 973 (0.164 mm²)** |
+
+- The top cell `readout` places bias, CSA, VGA and the I and Q samplers left to right in signal
+  order; the hierarchy (cell names and pins) is the schematic's, so LVS matches cell by cell.
+- Inside a cell, devices sit in rows. Each row is a set of groups; a group is one or more
+  generated transistors inside one guard ring. Row order in the CSA: NMOS (mirror, input pair,
+  sinks, CMFB, switches), PMOS (bias, loads, cascodes, CMFB loads, switches), then the Vcm
+  reference resistor and the MIM capacitors. VGA: NMOS and PMOS amplifier rows, NMOS and PMOS
+  switch and decoder rows, resistors (R_bw_lim, CM sense, reference) with COP/CON/CREF, the
+  eight C2 units, the two rows of the C3 array.
+- Routing is a regular grid: metal1 for gate straps and rings, metal2 for source/drain straps
+  inside devices and for the horizontal tracks of the channel above each row (one track per
+  net), metal3 for the vertical risers (every device terminal rises to its track) and for the
+  trunks that join the channels of one net; metal4 only in the MIM top plates. A trunk is
+  placed at the first free x next to its pins, else on a spine beside the cell.
+- The VGA is the largest cell, and most of its area is capacitance: C2 8 × 245 µm², the C3 array
+  16 × 122 µm², COP/CON, CREF, CCM.
+
+### L.2 Matching, dummies, guard rings
+
+- **Input pairs, interdigitated and common-centroid.** The CSA pair (M1/M2, 2 × 40 fingers of
+  20/0.5 µm) is one generated transistor of 80 fingers with a shared tail diffusion. Its finger
+  pattern is `AABBBBAA` × 10 (two-finger units sharing a drain). The A and B centroids coincide,
+  and both devices see the same two ends. The VGA pair (2 × 10 fingers of 10/0.5 µm) is
+  `ABBAABBAABBAABBAABBA`, also with equal centroids. The risers leave each pair symmetrically in
+  the order f1, inp, tail, inn, f2.
+- **Current sources and mirrors.**
+  - PMOS loads M3/M4: CSA `AABBBBAA` × 3, common centroid. VGA `ABBAABBAAB`: 5 + 5 fingers
+    cannot share a centroid; the offset is 0.2 finger.
+  - Cascodes M5/M6: four two-finger units A|B|B|A, the B–A half mirrored.
+  - Sinks M11/M12: `ABBA` in one diffusion.
+  - Tail M0 (CSA, 10 fingers): split into two halves placed on either side of its diode MNB0,
+    with MNB1/MNB2/MC0 beside them in the same ring.
+  - CMFB pair MC1/MC2: one two-finger cell with a shared drain.
+- **Dummies.** The interdigitated pairs and the loads carry a dummy poly line of gate length at
+  both ends of the diffusion, 0.08 µm beyond it, so the outer fingers see the same poly
+  neighbourhood as the inner ones. Each dummy runs past the gate pads to a poly contact and is
+  tied to its guard ring (VSS, or VDD for the loads) by local interconnect: no floating poly.
+  Dummy *transistors* are not drawn, because the schematic has none and LVS would report them;
+  if wanted, they need devices in the schematics first.
+- **Mirrored twins.** Every P/N pair of single devices (M7/M8, switches, TGs, the samplers) is
+  drawn as a mirror pair (the N-side device drain side first). Each pair is therefore symmetric
+  about its centre, and the two sides see the same neighbours.
+- **Capacitor arrays.**
+  - C3 (2 × (1 + 1 + 2 + 4) units of 11.03 µm) is a 2 × 8 array, point-symmetric with P ↔ N
+    swapped: rows `DP CN DN AP BN DP CP DN` / `DP CN DN BP AN DP CP DN`. Every C3 bit of the P
+    side therefore has its centroid at the array centre, as its N twin has.
+  - The C2 units run P N N P P N N P.
+  - COP/CON, CSP/CSN and C1P/C1N sit side by side.
+- **Guard rings.** Every group has its own ring: p+ tap to VSS for NMOS, and n+ tap to VDD in an
+  nwell around the group for PMOS. The two input pairs each have a ring of their own that
+  encloses nothing else. The resistors keep the generator's p+ ring (tied to VSS, the
+  schematic's body terminal).
+- **Supplies.** VDD and VSS are 1.2 µm metal2 tracks in every channel and 1.6 µm metal3 trunks in
+  the cells. At the top level they are 5 µm wide rails.
+
+### L.3 Symmetric routing and clock coupling
+
+Three rules keep the clocks away from the analog nets:
+- in every channel the clock and logic nets (r1, r2, ph, si, sq, g1, g0 and the decoder
+  outputs) take the lowest tracks, with the two supply tracks between them and the analog
+  tracks;
+- clock trunks keep 1.5 µm from analog metal3, and have their own spine on the other side of
+  the cell;
+- twin devices are mirrored (L.2).
+
+The first extraction without these rules showed what they fix. A scratch transient of the
+extracted readout (zero signal, gain 1, r1 released 2 µs before r2) gave 11.8 mV of differential
+output, against 0 for the schematic. The main culprit was a clock trunk in the sampler running next to
+`outp` only. After the rules, the same check gives 0.11 mV. With the bench's timing at gain 8
+(r1 released 22 µs before r2), it gives 0.66 mV, below the mismatch σ of 0.90 mV (B.8).
+
+Clock-to-signal coupling in the extracted netlist, P side | N side (fF):
+
+| clock | CSA input inp / inn | CSA output csap / csan | VGA summing ap / an | VGA output vgap / vgan |
+|---|---|---|---|---|
+| r1 | 1.89 / 2.10 | 4.16 / 4.18 | - | - |
+| r1b | 1.40 / 2.45 | 2.37 / 2.68 | - | - |
+| r2 | - | - | 0.76 / 0.92 | 4.39 / 1.05 |
+| r2b | - | - | 1.29 / 1.52 | 1.35 / 1.47 |
+| si | - | - | - | 3.12 / 0.74 |
+
+- The residual CSA injection asymmetry (≈1 fF) gives a 3.0 mV differential step at the CSA output
+  when r1 falls. The VGA reset stores it (A.7).
+- The VGA output asymmetries load a driven node.
+
+### L.4 Checks (reports under build/layout/)
+
+- **DRC.** 0 errors in Magic (`drc(full)` on the flattened top cell, because Magic checks every
+  generated cell on its own too, where context rules fail). 0 errors in KLayout `sky130A_mr.drc`
+  with `feol=1 beol=1 offgrid=1 floating_met=1`. The flow checks that each group ran: its
+  section is in the log, and its rule categories (`poly.1a`, `m3.1`, `nwell_OFFGRID`, `m1.x`)
+  are in the report. No waivers.
+- **LVS.** Netgen with `sky130A_setup.tcl`, Magic's hierarchical extraction against the xschem
+  LVS netlists of readout, bias, csa, vga and sampler:
+
+  | cell | devices | nets |
+  |---|---|---|
+  | vga | 93 | 44 |
+  | csa | 42 | 23 |
+  | sampler | 8 | 8 |
+  | bias | 5 | 6 |
+  | readout | 5 | 21 |
+
+  "Circuits match uniquely", with no property or pin errors, **provided the C2 change below is
+  made in `xschem/vga.sch`**. Until then the flow applies it to the netlist it compares with,
+  and the check is reported as FAIL.
+- **Pending schematic change (requested): C2P/C2N = W 15.66, L 15.66, m 4.**
+  - Why: the schematic's 31.47 µm square C2 is above the MIM generator's 30 µm limit.
+  - Layout: four 15.66 µm units in parallel (the C1 unit size).
+  - Capacitance, typical model (2.00 fF/µm² on (W − 0.025)², 0.19 fF/µm on the perimeter):
+    4 × 500.8 = 2003.2 fF, against 2001.5 fF for the single device (+0.09 %).
+  - Netgen sums parallel capacitors but compares W/L, so the change is needed for a clean
+    match.
+- **Size detail.** The CSA loads M3/M4 (92/2, nf 12) have 7.67 µm fingers: the generator's grid
+  is 10 nm, so 92.04 µm (+0.04 %, within the 1 % LVS tolerance).
+- **Snake resistors.** Their segment length is set so that Magic extracts the schematic L to
+  10 nm or better:
+
+  | resistor | extracted L (µm) |
+  |---|---|
+  | R_bw_lim | 799.07 |
+  | CSA RREF | 81.01 |
+  | VGA RREF | 177.99 |
+  | R_cm | 298.01 |
+
+  Odd 5 nm segment lengths extract 0.16 µm long, so the segment length is kept on a 10 nm grid.
+
+### L.5 Parasitic extraction for the benches
+
+`make -C layout pex` writes `build/netlist/pex/readout.spice`: `.subckt readout VDD VSS IBIAS r1 r2
+si sq g1 g0 inp inn oip oin oqp oqn`, the schematic's pin order (checked). It is a flat Magic
+extraction with parasitic capacitance to substrate and between nets (cthresh 0). Internal nodes
+carry the schematic names (`xcsa.f1`, `xvga.ap`, `csap`, `vgap`, ...).
+
+Two post-processing steps, both physical and both documented in `flow.tcl`:
+1. **MiM shielding.** The kit's Magic tech puts the MiM cap planes last in the extraction plane
+   order (its own comment: "purposely put out of order, may want to reconsider"). So every MiM
+   capacitor got the metal4–metal3 overlap capacitance (84 aF/µm²) in parallel with the device
+   (+22 fF on a 0.5 pF C1, +4.2 %), although the cap top plate sits between the two metals. The
+   flow extracts with a run-time copy of the tech file whose only change is that plane order.
+   This brings the parallel parasitic of a 15.66 µm unit from 22.3 down to 1.9 fF.
+2. **Fingers merged into nf devices.** The fingers of each transistor are merged into one device
+   with nf fingers (areas and perimeters summed per node), as the schematic writes them. ngspice
+   bins an nf device by its total W but a lone finger by its own width. Kept per finger, the
+   extracted view would differ from the schematic by a model artefact: a 5 % lower current in
+   the W 8 / L 6 sinks, and 8 mV on the VGA output CM. With the merge, the operating point of
+   the extracted readout matches the schematic:
+   - supply current 271.03 against 270.96 µA (tt, reset);
+   - every named node within 0.7 mV.
+
+The flow also fails the extraction if any node has no DC path (only capacitors). The first
+version had floating dummy poly, which made the operating point singular.
+
+Parasitic capacitance on the main nets (fF, total to all other nodes):
+
+| net | P | N |
+|---|---|---|
+| CSA input (inp / inn) | 159.6 | 156.0 |
+| CSA output (csap / csan) | 155.8 | 151.9 |
+| VGA input node (xp / xn) | 74.5 | 64.1 |
+| VGA summing node (ap / an) | 164.7 | 173.4 |
+| VGA output (vgap / vgan) | 323.5 | 322.4 |
+| sampler outputs (oip / oin) | 45.6 | 48.1 |
+
+The input-to-output coupling that adds to C1 is 8.1 fF (P) and 11.9 fF (N), +1.6 % / +2.4 % of
+C1. This should show as a CSA gain about 2 % lower after extraction, and 0.8 % different between
+the sides.
+
+**Wire resistance is not extracted.** The sum of all metal segments of a net is at most 244 Ω
+(VGA `outn`, including every branch to the C3 array). The series path from the VGA output to
+the sampler capacitors is about 130 Ω: with 1 pF that is a 1.2 GHz pole, against a 20 MHz loop.
+R_bw_lim (799 µm of poly) is a device and is in the netlist. The 5 µm top-level rails are
+12.4 Ω end to end, under 3 mV at the full 271 µA.
+
+### L.6 Planted layout faults (`make -C layout faults`, part of `ci`)
+
+Each fault is one scripted change to a copy of the layout under `build/layout/faults/<name>/`.
+The flow first checks that the unmodified layout passes the same check, so that a catch means
+something.
+
+| fault | change | caught by |
+|---|---|---|
+| short | metal2 bridge between two adjacent CSA tracks | LVS (netlists do not match) |
+| open | 1 µm cut in the metal3 riser of the CSA input-pair gate (inp) | LVS |
+| spacing | a VGA metal2 track (with its vias) moved 0.26 µm towards its neighbour: 0.10 µm where 0.14 is the minimum | Magic met2.2 **and** KLayout m2.2; this also proves the KLayout FEOL/BEOL groups are live |
+| misize | CSA input pair regenerated with 16 µm fingers (W 640 instead of 800) | LVS property error |
+
+`make -C layout ci` (build, both DRCs, LVS, PEX, the four faults) took 45 s wall on this machine
+(KLayout with 2 threads).
+
+---------------------------------------------------------------------------------------------
+
+## Part C: project benches (sim/chain, sim/loop, sim/noise) against this note
+
+Parts A and B were checked in scratch decks. The project's benches now measure the
+same figures on the committed schematics at every corner the flow runs; the
+datasheet `docs/datasheet_readout.md` holds the numbers of the current commit.
+What the benches changed in this note:
+
+* **B.1, CSA differential loop in reset: refuted at three corners.** B.1 says |T| < 1
+  everywhere. The scratch decks drove r1 at 1.8 V at every corner; the project's
+  clocks run at the corner's VDD, and at 1.62 V the reset gates are more resistive,
+  which raises this loop's gain: |T| reaches +13.5 dB at ss/-40 C/1.62 V, +6.2 dB at
+  tt/1.62 V, +3.1 dB at ss/125 C/1.62 V. Where it crosses 1 its margin is 89-127 deg
+  and min |1+T| >= -1.2 dB, so the loop is stable; the table therefore holds
+  min |1+T| >= -6 dB (PM >= 29 deg, GM >= 6 dB) instead of |T| < 1.
+* **Output swing.** A first swing row tested 0.75 V differential at G = 4; A.4 puts
+  the VGA's top limit at VDD - 0.35 V = 1.27 V at 1.62 V, i.e. 0.38 V per side above
+  vcmo = 0.89 V: 0.75 V differential is the predicted edge, and ss/125 C/1.62 V
+  compressed 0.69 % there. The operating gain is G = 2 (300 deg/s -> 0.57 V
+  differential, 75 % of that window); its full-scale compression is < 0.1 %.
+* **Noise, how the brief row is measured.** Transient noise is not device noise in
+  ngspice, so the chain's transient carries trnoise at the CSA input gate (the CSA
+  noise referred there by `.noise` with a 0 V source at the gate of M1), at the VGA
+  input gate (same method, R_bw_lim noiseless in that run) and in series with
+  R_bw_lim (4kTR). The behavioural value carries, at the same places, the signed-off
+  densities at typical (spec/readout_noise_ref.tcl). Reason for putting R_bw_lim and
+  the VGA into the reference: B.5 shows them of the same size as the CSA (80.8 uV
+  CSA, 91 uV R_bw_lim, up to 97 uV VGA at G = 1); a reference of the CSA alone would
+  fail a correct circuit by about 4 dB and hide what the row must catch (a change of
+  any of the three). Not in the transient, in either view: the samplers' kT/C
+  (91 uV at G = 1, B.5) and the VGA's wideband noise above ~300 kHz (the trnoise
+  sample interval is 1 us, the same in both views so the comparison stays like for
+  like). The rate noise floor in the table is therefore the floor of CSA + R_bw_lim
+  + VGA up to 300 kHz.
+* **Planted noise fault.** As B.9 found, W/10 of the input pair raises the chain by
+  only ~1.3 dB at G = 1; the planted fault uses W/20 (W = 40 um, same L and fingers),
+  which the noise row catches (tests/test_faults.tcl).
