@@ -40,13 +40,24 @@ Debian's `gnuplot-nox` for the plots.
 | `sim/common/design.spice` | design and bench parameters every bench includes |
 | `spec/` | one specification table per block (Tcl), `corners.tcl` (corner sets of `make test` and `make`) |
 | `tcl/` | glue: `netlist.tcl` (xschem netlists of every view), `bench.tcl` (decks, parallel ngspice jobs, results), `checker.tcl`, `trnoise.tcl` (trnoise sizing from a `.noise` density), `stats.tcl`, `datasheet.tcl`, `setup.tcl` |
-| `tests/` | self-tests; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `layout/` | Magic Tcl scripts that draw and route the readout (`lib.tcl`, one script per cell, `build.tcl`), the DRC (Magic drc(full) and KLayout `sky130A_mr.drc` with all groups on), Netgen LVS, extraction and the planted layout faults, driven by `flow.tcl` and `layout/Makefile` |
+| `tests/` | self-tests (`test_checker.tcl`, `test_faults.tcl`); `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `docs/` | design notes and generated datasheets |
 | `build/` | everything generated (netlists, decks, waveforms, logs, results); ignored by git |
 
 Views: the block symbols are netlisted as primitives, so a bench names the
 view of its leaf blocks when its deck is written (`beh` from `xschem/beh/`,
-`sch` from the transistor schematics). Measured figures go to
+`sch` from the transistor schematics, `pex` the extracted layout of the whole
+readout, `build/netlist/pex/readout.spice`). `RUNTAG=pex` keeps the extracted
+view's decks and results under `build/pex/`; a planted fault (`FAULT=<name>`,
+`tcl/faults.tcl`) runs under `build/faults/<name>/`.
+
+Benches: `sim/eq8` (eq. 8 noise theory), `sim/eq9` (eq. 9 signal), `sim/trnoise`
+(trnoise sizing helper), `sim/chain` (transistor chain: signal, current,
+leakage, swing, settling, Monte Carlo), `sim/loop` (loop gain and phase margin
+of every amplifier loop, Tian's method), `sim/noise` (`.noise` fits and the
+transient noise against the behavioural value). Each: `make -C sim/<bench>
+short|full`, or `tclsh sim/<bench>/<bench>.tcl short|full [view]`. Measured figures go to
 `build/results/<bench>.tsv` (`bench figure corner value unit`) and
 `tcl/checker.tcl` prints one table per block:
 `parameter | corner | brief | limit | measured | unit | status`.
