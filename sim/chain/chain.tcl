@@ -52,6 +52,7 @@ if {[bench::wants_corner tt]} {
       params {csi 3.9e-15 csq 1.3e-15} vars [dict create tstop [expr {3.2*$tp}] tmax 0.2u]]
 }
 for {set s 1} {$s <= $nmc} {incr s} { lappend jobs [job mc_$s $view mc {csi 3.9e-15} $s] }
+if {$nmc} { puts "   Monte Carlo: kit mismatch models (tt_mm), ngspice setseed 1..$nmc (one seed per job, repeatable)" }
 bench::run $jobs
 
 # demodulated I and Q of a job, offset (raw mean of I samples), measurements
