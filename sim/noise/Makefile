@@ -1,0 +1,2 @@
+BENCH := noise
+include ../bench.mk
