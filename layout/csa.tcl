@@ -5,6 +5,8 @@
 # symmetric about its centre; the interdigitated pair and loads carry dummy
 # poly at both ends (lay::dummies).
 lay::block_begin csa {VDD VSS IBIAS r1 inp inn outp outn}
+# input (inp/inn) and output (outp/outn) wires shielded from each other
+lay::shield_groups {{outp outn} {inp inn}}
 set pair [string repeat AABBBBAA 10]
 lay::row_add [list \
   [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AAAAA|AAAAA M0] 0 0] [lay::mos XMNB0 A] [lrange [lay::mos XM0 AAAAA|AAAAA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 A]] \

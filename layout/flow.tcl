@@ -58,6 +58,8 @@ proc build_layout {dir args} {
   global here
   set mag [file join $dir mag]
   file delete -force $mag
+  # a GDS left from an earlier build would hide a failed build below
+  file delete -force [file join $dir readout.gds]
   file mkdir $mag
   set out [magic_run $mag [file join $here build.tcl] {*}$args]
   set f [open [file join $dir build.log] w]; puts $f $out; close $f

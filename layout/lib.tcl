@@ -24,6 +24,7 @@ namespace eval lay {
   variable PW   1.20   ;# power track width
   variable PTW  1.60   ;# power trunk width
   variable M3S  0.42   ;# metal3 spacing used by the trunk search (met3.3d: 0.4 next to wide metal3)
+  variable GS   4.0    ;# metal3 spacing between trunks/risers of two shielded groups (coupling)
   variable power {VDD VSS}
   variable dummies {PAIR LOAD}
   # clock and logic nets: routed on the lowest tracks of a channel, below the supplies
@@ -623,7 +624,24 @@ proc lay::block_begin {name ports {pw 1.2} {ptw 1.6}} {
   set B(risers) {}     ;# {net x y1 y2 width}
   set B(ch) 0
   set B(bb) ""
+  set B(groups) {}
   load $name
+}
+
+# Shielded net groups of the block being built: a list of groups (net
+# lists).  Tracks of two different groups never lie side by side in a
+# channel (a VSS shield track between them), their trunks keep GS from each
+# other, and on the spine a VSS shield trunk separates them.
+proc lay::shield_groups {groups} {
+  variable B
+  set B(groups) $groups
+}
+proc lay::sgroup {n} {
+  variable B
+  if {![info exists B(groups)]} { return -1 }
+  set i 0
+  foreach g $B(groups) { if {[lsearch -exact $g $n] >= 0} { return $i }; incr i }
+  return -1
 }
 
 proc lay::obst_from_ops {ops} {
@@ -644,15 +662,20 @@ proc lay::row_add {items {gap 2.0} {x0 0.0}} {
   set pins {}
   set top $B(y)
   set wells {}
+  # items are top-aligned under the channel: the risers of small devices in a
+  # tall row stay short (less riser-to-riser coupling)
+  set hmax 0.0
+  foreach it $items { lassign [dict get $it bbox] a b c d; set hmax [expr {max($hmax, $d-$b)}] }
   foreach it $items {
     lassign [dict get $it bbox] a b c d
-    set it [shift_item $it [expr {$x - $a}] [expr {$B(y) - $b}]]
+    set dy [expr {$B(y) + $hmax - $d}]
+    set it [shift_item $it [expr {$x - $a}] $dy]
     draw_ops [dict get $it ops]
     obst_from_ops [dict get $it ops]
     if {[dict exists $it obst]} {
       foreach o [dict get $it obst] {
         lassign $o p q r s n
-        lappend B(obst) [list [expr {$p + $x - $a}] [expr {$q + $B(y) - $b}] [expr {$r + $x - $a}] [expr {$s + $B(y) - $b}] $n]
+        lappend B(obst) [list [expr {$p + $x - $a}] [expr {$q + $dy}] [expr {$r + $x - $a}] [expr {$s + $dy}] $n]
       }
     }
     foreach p [dict get $it pins] { lappend pins $p }
@@ -690,11 +713,28 @@ proc lay::row_add {items {gap 2.0} {x0 0.0}} {
       foreach p $pins { if {[lindex $p 0] eq $n} { set sx [expr {$sx + [lindex $p 1]}]; incr k } }
       lappend l [list $n [expr {$sx/$k}]]
     }
-    foreach e [lsort -real -index 1 $l] { lappend ord [lindex $e 0] }
+    if {$cls eq "sig"} {
+      # shielded groups (lay::shield_groups): the nets of one group side by
+      # side, the groups in their listed order after the other analog nets
+      set l2 {}
+      foreach e $l { lappend l2 [list [lindex $e 0] [lindex $e 1] [sgroup [lindex $e 0]]] }
+      set l [lsort -integer -index 2 [lsort -real -index 1 $l2]]
+      foreach e $l { lappend ord [lindex $e 0] }
+    } else {
+      foreach e [lsort -real -index 1 $l] { lappend ord [lindex $e 0] }
+    }
   }
   set y [expr {$top + 1.0}]
   set ch $B(ch)
+  set prev ""
   foreach n $ord {
+    # a grounded (VSS) shield track between two tracks of different groups
+    if {$prev ne "" && [sgroup $prev] >= 0 && [sgroup $n] >= 0 && [sgroup $prev] != [sgroup $n]} {
+      set ty [expr {$y + $TW/2.0}]
+      lappend B(tracks) [list VSS $ch $ty $TW [list $prev $n]]
+      set y [expr {$y + $TW + $TS}]
+    }
+    set prev $n
     set w [expr {[lsearch -exact $power $n] >= 0 ? $PW : $TW}]
     set ty [expr {$y + $w/2.0}]
     lappend B(tracks) [list $n $ch $ty $w]
@@ -705,10 +745,56 @@ proc lay::row_add {items {gap 2.0} {x0 0.0}} {
     lassign $p n px py pw
     if {$pw eq ""} { set pw $RW }
     foreach t $B(tracks) {
-      lassign $t tn tch ty tw
-      if {$tn eq $n && $tch == $ch} {
+      lassign $t tn tch ty tw tsh
+      if {$tn eq $n && $tch == $ch && $tsh eq ""} {
         lappend B(risers) [list $n $px [expr {$py - $RW/2.0}] [expr {$ty + 0.17}] $pw $ch]
         lappend B(obst) [list [expr {$px-$pw/2.0}] [expr {$py-$RW/2.0}] [expr {$px+$pw/2.0}] [expr {$ty+0.17}] $n]
+      }
+    }
+  }
+  # grounded shield risers: two neighbouring risers of different shielded
+  # groups (e.g. source and drain of a switch between a summing node and an
+  # output) get a grounded riser between them wherever nothing else lies between
+  # (the gate riser does, up to its clock track); it lands on the channel's
+  # supply track (VSS, else VDD: both are AC ground)
+  set vssy ""; set shn ""
+  foreach sn_ {VDD VSS} {
+    foreach t $B(tracks) { lassign $t tn tch ty tw tsh; if {$tn eq $sn_ && $tch == $ch && $tsh eq ""} { set vssy $ty; set shn $sn_ } }
+  }
+  if {$vssy ne ""} {
+    set rl {}
+    foreach r $B(risers) { if {[lindex $r 5] == $ch} { lappend rl $r } }
+    set rl [lsort -real -index 1 $rl]
+    for {set i 0} {$i < [llength $rl]} {incr i} {
+      lassign [lindex $rl $i] na xa ya1 ya2 wa
+      set ga [sgroup $na]
+      if {$ga < 0} continue
+      for {set j [expr {$i+1}]} {$j < [llength $rl]} {incr j} {
+        lassign [lindex $rl $j] nb xb yb1 yb2 wb
+        if {$xb - $xa > 2.5} break
+        set gb [sgroup $nb]
+        if {$gb < 0 || $gb == $ga} continue
+        set gap [expr {($xb - $wb/2.0) - ($xa + $wa/2.0)}]
+        if {$gap < $RW + 0.6} continue
+        set xs [sn [expr {(($xa + $wa/2.0) + ($xb - $wb/2.0))/2.0}]]
+        set s1 [expr {max($ya1,$yb1)}]; set s2 [expr {min($ya2,$yb2)}]
+        # risers in between shield the lower part
+        for {set k [expr {$i+1}]} {$k < $j} {incr k} {
+          lassign [lindex $rl $k] nk xk yk1 yk2
+          if {$yk1 < $s2} { set s1 [expr {max($s1, $yk2 + 0.45)}] }
+        }
+        set s2 [expr {max($s2, $vssy + 0.17)}]
+        if {$s2 - $s1 < 2.0 || $vssy < $s1 + 0.2} continue
+        # clear of every other metal3 (rule spacing)
+        set ok 1
+        foreach o $B(obst) {
+          lassign $o p q r2_ s_ on
+          if {$r2_ <= $xs - $RW/2.0 - 0.3 || $p >= $xs + $RW/2.0 + 0.3 || $s_ <= $s1 - 0.3 || $q >= $s2 + 0.3} continue
+          set ok 0; break
+        }
+        if {!$ok} continue
+        lappend B(risers) [list $shn $xs $s1 $s2 $RW $ch $vssy]
+        lappend B(obst) [list [expr {$xs-$RW/2.0}] $s1 [expr {$xs+$RW/2.0}] $s2 $shn]
       }
     }
   }
@@ -745,7 +831,7 @@ proc lay::netclass {n} {
   return sig
 }
 proc lay::free3 {x w y1 y2 n {obs ""}} {
-  variable B; variable M3S
+  variable B; variable M3S; variable GS
   set cn [netclass $n]
   if {$obs eq ""} { set obs $B(obst) }
   foreach o $obs {
@@ -755,6 +841,9 @@ proc lay::free3 {x w y1 y2 n {obs ""}} {
     # clock next to analog signal: keep 1.5 um (coupling), else the rule spacing
     set co [netclass $on]
     set sp [expr {(($cn eq "clk" && $co eq "sig") || ($cn eq "sig" && $co eq "clk")) ? 1.5 : $M3S}]
+    # two different shielded groups: keep GS (coupling)
+    set ga [sgroup $n]; set gb [sgroup $on]
+    if {$ga >= 0 && $gb >= 0 && $ga != $gb} { variable GS; set sp $GS }
     set xa [expr {$x - $w/2.0 - $sp}]; set xb [expr {$x + $w/2.0 + $sp}]
     set ya [expr {$y1 - $M3S}]; set yb [expr {$y2 + $M3S}]
     if {$c <= $xa || $a >= $xb || $d <= $ya || $b >= $yb} continue
@@ -776,10 +865,14 @@ proc lay::block_end {} {
   # power first (spine), then ports and multi-channel nets
   set todo {}
   foreach n $power { if {[info exists chs($n)]} { lappend todo $n } }
+  # other nets first, then the shielded groups in their order (spine order)
+  set sl {}
   foreach n [lsort [array names chs]] {
     if {[lsearch -exact $power $n] >= 0} continue
-    if {[llength $chs($n)] > 1 || [lsearch -exact $B(ports) $n] >= 0} { lappend todo $n }
+    if {[llength $chs($n)] > 1 || [lsearch -exact $B(ports) $n] >= 0} { lappend sl [list $n [sgroup $n]] }
   }
+  foreach e [lsort -integer -index 1 $sl] { lappend todo [lindex $e 0] }
+  set lastsp ""
   foreach n $todo {
     set yc [lsort -real -index 0 $chs($n)]
     set ys {}; set cs {}
@@ -831,8 +924,20 @@ proc lay::block_end {} {
           set xt [expr {$rspine + $w/2.0}]
           set rspine [expr {$rspine + $w + 0.8}]
         } else {
+          # a VSS shield trunk between neighbours of two shielded groups
+          if {$lastsp ne ""} {
+            lassign $lastsp pn py1 py2
+            set ga [sgroup $pn]; set gb [sgroup $n]
+            set sa [expr {max($y1,$py1) - 1.0}]; set sb [expr {min($y2,$py2,$ytop-1.0) + 1.0}]
+            if {$ga >= 0 && $gb >= 0 && $ga != $gb && $sb > $sa + 2.0} {
+              set sb [expr {min($sb, $ytop-1.0)}]
+              lappend trunks [list VSS [expr {$spine - $RW/2.0}] $sa $sb $RW shield]
+              set spine [expr {$spine - $RW - 0.8}]
+            }
+          }
           set xt [expr {$spine - $w/2.0}]
           set spine [expr {$spine - $w - 0.8}]
+          set lastsp [list $n $y1 $y2]
         }
       }
       lappend trunks [list $n $xt $y1 $y2 $w]
@@ -842,20 +947,24 @@ proc lay::block_end {} {
   set B(trunks) $trunks
   # draw risers and via2 at their tracks
   foreach r $B(risers) {
-    lassign $r n x y1 y2 w ch
+    lassign $r n x y1 y2 w ch vy
     R metal3 [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2
-    set ty [expr {$y2 - 0.17}]
+    set ty [expr {$vy ne "" ? $vy : $y2 - 0.17}]
     set ops {}
     v2 ops $x $ty x $n
     draw_ops $ops
     lappend features [list block $B(name) kind riser net $n rect [list [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2] ch $ch]
   }
   # tracks: span their risers and the full width of their trunks
-  foreach t $B(tracks) {
-    lassign $t n ch ty tw
+  array unset span
+  set tl {}
+  foreach t $B(tracks) { if {[lindex $t 4] eq ""} { lappend tl $t } }
+  foreach t $B(tracks) { if {[lindex $t 4] ne ""} { lappend tl $t } }
+  foreach t $tl {
+    lassign $t n ch ty tw tsh
     set lo 1e9; set hi -1e9
     foreach r $B(risers) {
-      if {[lindex $r 0] eq $n && [lindex $r 5] == $ch} {
+      if {$tsh eq "" && [lindex $r 0] eq $n && [lindex $r 5] == $ch} {
         set lo [expr {min($lo,[lindex $r 1]-0.35)}]; set hi [expr {max($hi,[lindex $r 1]+0.35)}]
       }
     }
@@ -865,6 +974,13 @@ proc lay::block_end {} {
         set lo [expr {min($lo,[lindex $tr 1]-$hw)}]; set hi [expr {max($hi,[lindex $tr 1]+$hw)}]
       }
     }
+    if {$tsh ne ""} {
+      # shield: spans both neighbours (and reaches the VSS trunks)
+      foreach nb $tsh {
+        lassign $span($nb,$ch) a b
+        set lo [expr {min($lo,$a)}]; set hi [expr {max($hi,$b)}]
+      }
+    } else { set span($n,$ch) [list $lo $hi] }
     set xa $lo; set xb $hi
     R metal2 $xa [expr {$ty-$tw/2.0}] $xb [expr {$ty+$tw/2.0}]
     lappend features [list block $B(name) kind track net $n rect [list $xa [expr {$ty-$tw/2.0}] $xb [expr {$ty+$tw/2.0}]] ch $ch]
@@ -881,9 +997,11 @@ proc lay::block_end {} {
       if {$w > 1.0} {
         # several vias on wide wires
         for {set xv [expr {$x - $w/2.0 + 0.3}]} {$xv <= $x + $w/2.0 - 0.3 + 1e-6} {set xv [expr {$xv + 0.5}]} {
-          for {set yv [expr {$ty - $tw/2.0 + 0.3}]} {$yv <= $ty + $tw/2.0 - 0.3 + 1e-6} {set yv [expr {$yv + 0.5}]} {
-            v2 ops $xv $yv x $n
-          }
+          set yvs {}
+          for {set yv [expr {$ty - $tw/2.0 + 0.3}]} {$yv <= $ty + $tw/2.0 - 0.3 + 1e-6} {set yv [expr {$yv + 0.5}]} { lappend yvs $yv }
+          # a narrow (shield) track: one via row on its centre line
+          if {![llength $yvs]} { set yvs [list $ty] }
+          foreach yv $yvs { v2 ops $xv $yv x $n }
         }
       } else {
         # a riser of this net overlapping the trunk already has its via here
@@ -916,7 +1034,7 @@ proc lay::block_end {} {
   foreach p $B(ports) {
     incr i
     set tr ""
-    foreach t $trunks { if {[lindex $t 0] eq $p && [lindex $t 3] >= $ytop} { set tr $t } }
+    foreach t $trunks { if {[lindex $t 0] eq $p && [lindex $t 3] >= $ytop && [lindex $t 5] eq ""} { set tr $t } }
     if {$tr eq ""} { error "$B(name): port $p has no trunk (no pin in the block)" }
     lassign $tr n x y1 y2 w
     box [ii [expr {$x-$w/2.0}]]i [ii [expr {$ytop-0.4}]]i [ii [expr {$x+$w/2.0}]]i [ii $ytop]i

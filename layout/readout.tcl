@@ -3,6 +3,7 @@
 # interconnect, the top-level pins end at the top edge.
 # supply rails 5 um wide at this level (metal2 tracks, metal3 trunks)
 lay::block_begin readout {VDD VSS IBIAS r1 r2 si sq g1 g0 inp inn oip oin oqp oqn} 5.0 5.0
+lay::shield_groups {{inp inn} {csap csan} {vgap vgan}}
 lay::row_add [list \
   [lay::macro_item bias $::info(bias) xbias] \
   [lay::macro_item csa $::info(csa) xcsa {IBIAS ib_csa outp csap outn csan}] \

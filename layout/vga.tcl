@@ -5,6 +5,10 @@
 #   reference capacitors, row 5 the C2 units, rows 6-7 the C3 array (common
 #   centroid, 2 x 8 units) with the CM-sense capacitors.
 lay::block_begin vga {VDD VSS IBIAS r2 g1 g0 inp inn outp outn}
+# summing nodes (ap/an), the C3 bit nodes (each a summing node when its bit
+# is on, an output when off), the C2 input node, the VGA input and the output:
+# each group shielded from the others (gain error, see the design note, Layout)
+lay::shield_groups {{outp outn} {inp inn} {xp xn} {tdp tdn} {tcp tcn} {tbp tbn} {ap an}}
 
 # C2 is 31.47 um square in the schematic, above the generator's 30 um limit:
 # four 15.66 um units in parallel have the same capacitance in the model

@@ -26,7 +26,9 @@ proc stamp {} {
 proc g {fmt v} { if {[string is double -strict $v]} { format $fmt $v } else { return $v } }
 proc bench_slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
-foreach ds [glob [file join $::ROOT docs src datasheet_*.tcl]] {
+set bad 0
+foreach ds [lsort [glob [file join $::ROOT docs src datasheet_*.tcl]]] {
   puts "datasheet: [file tail $ds]"
-  source $ds
+  if {[catch {source $ds} err]} { puts stderr "ERROR: [file tail $ds]: $err"; set bad 1 }
 }
+exit $bad

@@ -55,10 +55,11 @@ if {[llength $rows]} {
   set df [plot::data readout_noise $rows]
   source [file join $::ROOT spec readout_noise_ref.tcl]
   set ref [expr {$noise_ref(beh_density)*1e6}]
+  set xmax [expr {[llength $rows]-0.5}]
   plot::gp [file join $img readout_noise_corners.png] [subst -nocommands {
 set title 'Sampled output noise density, transistor chain per corner, against the behavioural value (G = 1)'
 set ylabel 'density (uV/rtHz)'
-set xrange [-0.5:[expr {[llength $rows]-0.5}]]
+set xrange [-0.5:$xmax]
 set xtics rotate by -30
 set yrange [0:*]
 plot $ref*10**(1.5/20) w l dt 2 lc rgb 'red' t 'behavioural value +-1.5 dB (brief)', $ref w l lw 2 lc rgb 'black' t 'behavioural value', $ref*10**(-1.5/20) w l dt 2 lc rgb 'red' notitle, '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 t 'transistor chain (trnoise from .noise), 99.9 % band'

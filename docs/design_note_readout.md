@@ -538,10 +538,13 @@ without LVS seeing it.
 | cell | width × height (µm) | area (µm²) |
 |---|---|---|
 | bias | 23.2 × 52.3 | 1 216 |
-| csa | 206.5 × 130.6 | 26 968 |
-| vga | 177.7 × 264.8 | 47 066 |
+| csa | 206.5 × 132.9 | 27 438 |
+| vga | 183.4 × 280.0 | 51 364 |
 | sampler (×2) | 61.7 × 47.3 | 2 916 |
-| **readout** | **560.7 × 292.5** | **163 973 (0.164 mm²)** |
+| **readout** | **566.4 × 309.2** | **175 110 (0.175 mm²)** |
+
+The shielding of L.3 (VSS shield tracks and spine trunks) cost 11 137 µm² (+6.8 %) against
+the first layout (163 973 µm²: csa 26 968, vga 47 066).
 
 - The top cell `readout` places bias, CSA, VGA and the I and Q samplers left to right in signal
   order; the hierarchy (cell names and pins) is the schematic's, so LVS matches cell by cell.
@@ -556,6 +559,8 @@ without LVS seeing it.
   net), metal3 for the vertical risers (every device terminal rises to its track) and for the
   trunks that join the channels of one net; metal4 only in the MIM top plates. A trunk is
   placed at the first free x next to its pins, else on a spine beside the cell.
+- The items of a row are top-aligned under their channel, so that the risers of small
+  devices in a tall row (the CSA reset switches beside the input pair) stay short.
 - The VGA is the largest cell, and most of its area is capacitance: C2 8 × 245 µm², the C3 array
   16 × 122 µm², COP/CON, CREF, CCM.
 
@@ -607,24 +612,62 @@ Three rules keep the clocks away from the analog nets:
   the cell;
 - twin devices are mirrored (L.2).
 
-The first extraction without these rules showed what they fix. A scratch transient of the
+Shielded net groups (gain error). Each cell names groups of nets that must not couple to each
+other (`lay::shield_groups`): CSA {outp outn} | {inp inn}; VGA {outp outn} | {inp inn} |
+{xp xn} | {tdp tdn} | {tcp tcn} | {tbp tbn} | {ap an} (a C3 bit node is a summing node when its
+bit is on and an output when it is off); readout {inp inn} | {csap csan} | {vgap vgan}. Then:
+- in a channel the tracks of one group lie side by side, the groups in the listed order (the
+  output group lowest, so that output risers are the shortest), with a VSS shield track between
+  two groups;
+- two neighbouring risers of different groups (the source and drain of a reset or C3 switch)
+  get a grounded metal3 riser between them, from the top of the gate riser (which shields the
+  lower part) to above the channel's supply track, where it lands (VSS, or VDD in a PMOS row);
+- trunks of different groups keep 4 µm; on the spine a VSS trunk lies between two groups;
+- the crossings that remain are metal3 risers over metal2 tracks, at right angles.
+
+Input-to-output and summing-node-to-output coupling in the extracted netlist (fF, P | N;
+"same" is in parallel with C1 or C3, "cross" goes to the other side's output and subtracts):
+
+| coupling | first layout | shielded |
+|---|---|---|
+| inp–csap / inn–csan (same) | 8.06 / 11.92 | 5.11 / 5.85 |
+| inp–csan / inn–csap (cross) | 8.27 / 5.89 | 0.76 / 1.19 |
+| ap–vgap / an–vgan (same) | 10.84 / 8.60 | 3.98 / 4.49 |
+| ap–vgan / an–vgap (cross) | 2.42 / 4.33 | 1.30 / 2.10 |
+| {ap,tbp,tcp,tdp}–vgap / {an,…}–vgan (same, all bits on at G = 1) | 54.82 / 60.03 | 18.72 / 19.62 |
+| the same to the other output (cross) | 9.97 / 24.95 | 4.23 / 7.45 |
+| in parallel with C3 at G = 1 (same − cross) | 44.85 / 35.08 | 14.49 / 12.18 |
+| in parallel with C1 (same − cross) | −0.20 / 6.03 | 4.36 / 4.66 |
+| D bits to A/B/C bits (tdp–{ap,tbp,tcp}, adds to C3 at G = 2) | 34.16 / 37.80 | 7.33 / 7.33 |
+
+What is left is mostly inside the kit's generated devices, measured by extracting each
+generated cell alone with the PEX tech file: a MIM unit couples its own plates by 1.88 fF
+(15.66 µm, C1 and C2 units) and 1.31 fF (11.03 µm, C3 units) outside the capm area, and a
+0.15 µm switch couples source to drain by 0.165 fF per µm of width (CSA MS1 + MS2: 1.98 fF,
+VGA MR1 + MR2: 0.99 fF, MH per bit: 0.50 fF). In parallel with C1 that is 3.86 fF of the
+4.5 fF, with C3 12.96 fF of the 13.3 fF. See L.5 for what it does to the gain.
+
+The first extraction without the three clock rules showed what they fix. A scratch transient of the
 extracted readout (zero signal, gain 1, r1 released 2 µs before r2) gave 11.8 mV of differential
 output, against 0 for the schematic. The main culprit was a clock trunk in the sampler running next to
 `outp` only. After the rules, the same check gives 0.11 mV. With the bench's timing at gain 8
 (r1 released 22 µs before r2), it gives 0.66 mV, below the mismatch σ of 0.90 mV (B.8).
+(These transients were run on the layout before the shielding; not repeated since. The chain
+bench's `offset_i` at tt on the extracted view is 0.85 mV now, 0.71 mV before.)
 
-Clock-to-signal coupling in the extracted netlist, P side | N side (fF):
+Clock-to-signal coupling in the extracted netlist, P side | N side (fF), shielded layout
+(first layout in brackets):
 
 | clock | CSA input inp / inn | CSA output csap / csan | VGA summing ap / an | VGA output vgap / vgan |
 |---|---|---|---|---|
-| r1 | 1.89 / 2.10 | 4.16 / 4.18 | - | - |
-| r1b | 1.40 / 2.45 | 2.37 / 2.68 | - | - |
-| r2 | - | - | 0.76 / 0.92 | 4.39 / 1.05 |
-| r2b | - | - | 1.29 / 1.52 | 1.35 / 1.47 |
-| si | - | - | - | 3.12 / 0.74 |
+| r1 | 0.66 / 0.73 (1.89 / 2.10) | 1.38 / 1.36 (4.16 / 4.18) | - | - |
+| r1b | 0.67 / 1.52 (1.40 / 2.45) | 1.04 / 2.08 (2.37 / 2.68) | - | - |
+| r2 | - | - | 0.81 / 0.95 (0.76 / 0.92) | 1.58 / 1.18 (4.39 / 1.05) |
+| r2b | - | - | 1.17 / 1.34 (1.29 / 1.52) | 1.49 / 2.72 (1.35 / 1.47) |
+| si | - | - | - | 0.80 / 0.53 (3.12 / 0.74) |
 
-- The residual CSA injection asymmetry (≈1 fF) gives a 3.0 mV differential step at the CSA output
-  when r1 falls. The VGA reset stores it (A.7).
+- The residual CSA injection asymmetry (≈0.9 fF, r1b) gave a 3.0 mV differential step at the
+  CSA output when r1 falls with ≈1 fF (first layout). The VGA reset stores it (A.7).
 - The VGA output asymmetries load a driven node.
 
 ### L.4 Checks (reports under build/layout/)
@@ -699,18 +742,41 @@ Parasitic capacitance on the main nets (fF, total to all other nodes):
 
 | net | P | N |
 |---|---|---|
-| CSA input (inp / inn) | 159.6 | 156.0 |
-| CSA output (csap / csan) | 155.8 | 151.9 |
-| VGA input node (xp / xn) | 74.5 | 64.1 |
-| VGA summing node (ap / an) | 164.7 | 173.4 |
-| VGA output (vgap / vgan) | 323.5 | 322.4 |
-| sampler outputs (oip / oin) | 45.6 | 48.1 |
+| CSA input (inp / inn) | 153.0 | 141.9 |
+| CSA output (csap / csan) | 142.6 | 142.1 |
+| VGA input node (xp / xn) | 66.0 | 59.9 |
+| VGA summing node (ap / an) | 219.7 | 205.1 |
+| VGA output (vgap / vgan) | 275.0 | 289.6 |
+| sampler outputs (oip / oin) | 26.4 | 29.0 |
 
-The input-to-output coupling that adds to C1 is 8.1 fF (P) and 11.9 fF (N), +1.6 % / +2.4 % of
-C1. This should show as a CSA gain about 2 % lower after extraction, and 0.8 % different between
-the sides.
+(first layout: 159.6 / 156.0, 155.8 / 151.9, 74.5 / 64.1, 164.7 / 173.4, 323.5 / 322.4,
+45.6 / 48.1; the summing nodes carry more now, to the shields.)
 
-**Wire resistance is not extracted.** The sum of all metal segments of a net is at most 244 Ω
+**Gain error of the extracted chain** (`sim/chain` short, extracted view; schematic −0.24 % at
+tt):
+
+| layout | gain error tt / ss_hot / ff_cold | behavioural agreement tt / ss_hot / ff_cold | G = 2 step tt |
+|---|---|---|---|
+| first layout | −2.85 / −3.02 / −2.80 % | −2.77 % (tt) | −2.11 % |
+| shielded (L.3) | −1.68 / −1.85 / −1.65 % | −1.60 / −1.77 / −1.57 % | −0.81 % |
+
+The ±1 % rows still fail. Where the rest comes from (tt, measured by editing scratch copies of
+the extracted netlist under build/, not the flow's output):
+- on an intermediate shielded netlist (−1.86 %), removing every inp/inn–csap/csan capacitor
+  moves the gain error by +0.71 %, every summing-node–output capacitor by +1.01 %, every
+  summing-node–xp/xn capacitor (in parallel with C2) by −0.36 %;
+- with all routing couplings of those groups removed and only the in-device parts of L.3 kept
+  (C1: 3.86 fF, C3: 12.96 fF, C2: 7.50 fF per side), the gain error is −1.53 %; this is the floor
+  that routing can reach;
+- with the MIM plate-to-plate part taken out too (only the switches' 1.98 / 2.50 fF kept), it is
+  −1.01 %; taking only the MIM part out of the shielded netlist gives −1.17 %.
+
+So the remaining error is set by the generated devices, not by the wiring. Whether Magic's
+MIM plate-to-plate fringe outside capm is already in the model's perimeter term (`cpmimc`,
+0.19 fF/µm) is open; the switches' source–drain coupling is physical and is not in the
+transistor model.
+
+**Wire resistance is not extracted.** (Figures of the first layout, not re-measured.) The sum of all metal segments of a net is at most 244 Ω
 (VGA `outn`, including every branch to the C3 array). The series path from the VGA output to
 the sampler capacitors is about 130 Ω: with 1 pF that is a 1.2 GHz pole, against a 20 MHz loop.
 R_bw_lim (799 µm of poly) is a device and is in the netlist. The 5 µm top-level rails are
@@ -729,8 +795,8 @@ something.
 | spacing | a VGA metal2 track (with its vias) moved 0.26 µm towards its neighbour: 0.10 µm where 0.14 is the minimum | Magic met2.2 **and** KLayout m2.2; this also proves the KLayout FEOL/BEOL groups are live |
 | misize | CSA input pair regenerated with 16 µm fingers (W 640 instead of 800) | LVS property error |
 
-`make -C layout ci` (build, both DRCs, LVS, PEX, the four faults) took 45 s wall on this machine
-(KLayout with 2 threads).
+`make -C layout ci` (build, both DRCs, LVS, PEX, the four faults) took 61 s wall on this machine
+(KLayout with 2 threads, load average 4–6 from other jobs; 45 s for the first layout).
 
 ---------------------------------------------------------------------------------------------
 
