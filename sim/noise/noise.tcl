@@ -26,7 +26,7 @@ source [file join $::ROOT spec readout_noise_ref.tcl]
 set fc 6e3; set tp [expr {1/$fc}]
 set c1 0.5e-12; set c2 2e-12; set vdet 9.1; set fpd 100e3; set rbw 796e3
 set kb 1.380649e-23
-set npair [expr {$refmode ? 2000 : [bench::pick 300 800]}]
+set npair [expr {$refmode ? 2000 : [bench::pick 400 800]}]
 # the planted-fault runs need less: the fault moves the noise by ~3 dB
 if {[info exists env(NOISE_PAIRS)]} { set npair $env(NOISE_PAIRS) }
 set nskip 2
