@@ -836,3 +836,11 @@ What the benches changed in this note:
 * **Planted noise fault.** As B.9 found, W/10 of the input pair raises the chain by
   only ~1.3 dB at G = 1; the planted fault uses W/20 (W = 40 um, same L and fingers),
   which the noise row catches (tests/test_faults.tcl).
+* **Noise row, lower bound (first-milestone revision, from hand analysis).** The
+  behavioural value is frozen at 27 C. Every thermal source scales with absolute
+  temperature (-1.1 dB at -40 C) and the CSA's 1/f corner moves with the corner, so
+  a cold corner is quieter than the reference: ff/-40 C/1.98 V measured -0.8 and
+  -1.6 dB in two runs (the spread is wider than the chi-square band of N samples
+  because the CSA's 1/f noise correlates successive windows). Being quieter is no
+  defect; the row keeps the brief's +1.5 dB above and holds -3 dB below, which still
+  catches a lost source (the CSA source alone removed gives -3.6 dB).
