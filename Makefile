@@ -18,11 +18,10 @@ all: setup netlists
 	$(MAKE) --no-print-directory benches-full pex-full
 	@$(MAKE) --no-print-directory check-full; rc=$$?; $(MAKE) --no-print-directory datasheets && exit $$rc
 
-# the extracted layout is held to the same table as the schematic (make);
-# PEX_TEST: the part of it in make test.  Empty while the extracted view
-# misses the gain rows (issue 4 open: parasitics across C1 and C3).
+# the extracted layout is held to the same table as the schematic, at every
+# corner in make and at typical and the two extreme corners in make test
 PEX_BENCHES := chain loop noise
-PEX_TEST :=
+PEX_TEST := chain loop noise
 
 test: setup netlists
 	@rm -rf build/tests build/results build/pex build/faults; mkdir -p build/tests build/results

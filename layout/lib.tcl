@@ -517,7 +517,12 @@ proc lay::group_item {type members {gap 1.0} {margin 0.7}} {
 # top plate (metal4) = first terminal, bottom plate (metal3) = second
 proc lay::cap_item {ntop nbot w l iname} {
   variable RW
-  set cn [gencell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+  # ccov +50: the top-plate contact (and its metal4) covers the west half of
+  # the plate only.  With full coverage the metal4 over the plate fringes to the
+  # metal3 margin of the bottom plate and to the generator's bottom-plate
+  # metal4 strap on the east side: 1.88 fF across a 15.66 um unit (0.37 % of
+  # C1), extracted in parallel with the device.  Half coverage: 0.37 fF.
+  set cn [gencell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l ccov +50]]
   set ops [list [list I $cn 0 0 $iname]]
   set m3 [bbox_of [rects $cn metal3]]
   set mc [bbox_of [rects $cn mimcapcontact]]

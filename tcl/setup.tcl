@@ -34,6 +34,8 @@ if {[llength $missing]} {
       die "apt-get could not install: $missing"
     }
   }
+  # auto_execok caches the misses of the first look; forget them
+  array unset ::auto_execs
   foreach {cmd pkg} $pkgs { if {![have $cmd]} { die "'$cmd' still missing after installing $pkg" } }
 }
 puts "setup: kit $kit, tools and packages present"

@@ -190,11 +190,11 @@ C {devices/lab_pin.sym} 1980 880 0 0 {name=l123 sig_type=std_logic lab=ncm}
 C {devices/lab_pin.sym} 2020 910 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l125 sig_type=std_logic lab=VSS}
 T {MC6} 2040 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=C1P W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=C1P W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l126 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l127 sig_type=std_logic lab=outp}
 T {C1P} 240 1040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1100 0 0 {name=C1N W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1100 0 0 {name=C1N W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 560 1070 0 0 {name=l128 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 560 1130 0 0 {name=l129 sig_type=std_logic lab=outn}
 T {C1N} 600 1040 0 0 0.25 0.25 {}

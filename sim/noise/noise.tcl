@@ -134,6 +134,13 @@ foreach c $corners {
   bench::result cn_csa_eq10 $c [expr {$cnw*1e18}] aF/rtHz
 }
 
+# the one NMOS of the flat extracted readout with gate g and drain d; Magic
+# writes a symmetric device's diffusions in either order, so d may be node 1 or 3
+proc pex_mos {rl d g} {
+  set r [concat [netedit::find_where $rl readout *nfet_01v8 1 $d 2 $g] [netedit::find_where $rl readout *nfet_01v8 3 $d 2 $g]]
+  if {[llength $r] != 1} { error "noise: [llength $r] NMOS with gate $g and drain or source $d in the extracted readout (want exactly one): $r" }
+  return [lindex $r 0]
+}
 # transient jobs: the transistor chain with its own densities
 set tvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {($nskip+$npair)*1.5*$tp}] tmax $ntn]
 set jobs {}
@@ -148,10 +155,10 @@ foreach c [expr {$refmode ? "" : $corners}] {
     # flat extracted readout: find the two input devices and R_bw_lim (P side)
     # by their connections and put the same three sources there
     set rl [netedit::read [file join $::ROOT build netlist pex readout.spice]]
-    set m1 [netedit::find_one $rl readout *nfet_01v8 1 xcsa.f1 2 inp]
+    set m1 [pex_mos $rl xcsa.f1 inp]
     netedit::rename_node rl readout $m1 inp nzc
     netedit::add rl readout "Vnz nzc inp dc 0 [trnoise::spice $pc]"
-    set m2 [netedit::find_one $rl readout *nfet_01v8 1 xvga.f1 2 xvga.ap]
+    set m2 [pex_mos $rl xvga.f1 xvga.ap]
     netedit::rename_node rl readout $m2 xvga.ap nzv
     netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
     set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
