@@ -15,7 +15,9 @@ Two commands, from this folder, with the kit in `$PDK_ROOT/$PDK`
 
 ```
 make          # main job: every bench in full form, the checker over all corners, the datasheets in docs/
-make test     # the tests (CI): every bench in short form, the checker at tt and two extreme corners, self-tests
+make test     # the tests (CI): layout (DRC, LVS, extraction, planted layout faults), every bench in short form on the
+              # schematic and the chain, loop and noise benches on the extracted layout, the checker at tt and two
+              # extreme corners for both views, self-tests and planted faults
 ```
 
 Both first run `tcl/setup.tcl`, which checks the kit path and the tools

@@ -20,7 +20,7 @@ Numbers chosen by this design and needed in `sim/common/design.spice`:
 |---|---|---|
 | CSA input CM `vcmi` | **0.80 V** (0.72-0.93 V over corners, σ 22 mV from mismatch) | the bench sets `vmid = vcmi + 9.1 V` |
 | VGA output CM `vcmo` | **0.89 V** (0.80-1.05 V over corners, σ 36 mV) | |
-| C1 / C2 / C3 / Cs | 0.500 / 2.000 / 2.000·{1, 1/2, 1/4, 1/8} / 1.000 pF | MIM `(W+0.15)(L+0.15)·2 fF/µm²` |
+| C1 / C2 / C3 / Cs | 0.500 / 2.000 / 2.000·{1, 1/2, 1/4, 1/8} / 1.000 pF | MIM `(W+0.15)(L+0.15)·2 fF/µm²`; C1 is drawn 0.75 % small (15.60 µm, 497.0 fF in the typical model) to centre the chain gain between the schematic and the extracted layout (L.5) |
 | R_bw_lim | 795.9 kΩ at 27 °C (L = 799 µm, high_po 0.35): 773 k / 796 k / 845 k at -40 / 27 / 125 °C | fp = 100.0 kHz at 27 °C (102.9 / 94.2 kHz at -40 / 125 °C) |
 | IBIAS | 10 µA in; ib_csa = ib_vga = 10 µA | |
 
@@ -595,6 +595,13 @@ the first layout (163 973 µm²: csa 26 968, vga 47 066).
     side therefore has its centroid at the array centre, as its N twin has.
   - The C2 units run P N N P P N N P.
   - COP/CON, CSP/CSN and C1P/C1N sit side by side.
+  - Every MIM unit is generated with `ccov +50`: the top-plate contact (`mimcapcontact` and
+    its metal4) covers the west half of the plate only. With full coverage the metal4 over the
+    plate fringes to the 0.2 µm metal3 margin of the bottom plate and to the generator's
+    bottom-plate metal4 strap on the east edge: Magic extracts 1.88 fF in parallel with a
+    15.66 µm unit. With half coverage: 0.37 fF (measured on the generated cell alone; ccov +30
+    gives 0.30 fF). The capacitance of the device is set by the `capm` area, which does not
+    change; the contact resistance of half a plate of via3 is negligible at 6 kHz.
 - **Guard rings.** Every group has its own ring: p+ tap to VSS for NMOS, and n+ tap to VDD in an
   nwell around the group for PMOS. The two input pairs each have a ring of their own that
   encloses nothing else. The resistors keep the generator's p+ ring (tied to VSS, the
@@ -688,16 +695,15 @@ Clock-to-signal coupling in the extracted netlist, P side | N side (fF), shielde
   | bias | 5 | 6 |
   | readout | 5 | 21 |
 
-  "Circuits match uniquely", with no property or pin errors, **provided the C2 change below is
-  made in `xschem/vga.sch`**. Until then the flow applies it to the netlist it compares with,
-  and the check is reported as FAIL.
-- **Pending schematic change (requested): C2P/C2N = W 15.66, L 15.66, m 4.**
-  - Why: the schematic's 31.47 µm square C2 is above the MIM generator's 30 µm limit.
-  - Layout: four 15.66 µm units in parallel (the C1 unit size).
+  "Circuits match uniquely", with no property or pin errors.
+- **C2 as four units: C2P/C2N = W 15.66, L 15.66, m 4** (in `xschem/vga.sch`).
+  - Why: a single 31.47 µm square C2 is above the MIM generator's 30 µm limit.
+  - Layout: four 15.66 µm units in parallel.
   - Capacitance, typical model (2.00 fF/µm² on (W − 0.025)², 0.19 fF/µm on the perimeter):
     4 × 500.8 = 2003.2 fF, against 2001.5 fF for the single device (+0.09 %).
-  - Netgen sums parallel capacitors but compares W/L, so the change is needed for a clean
-    match.
+  - Netgen sums parallel capacitors but compares W/L, so the schematic must say it the same
+    way. The flow still checks this: if a schematic ever has the 31.47 µm device again, it
+    applies the split to the netlist it compares with and reports the LVS as FAIL.
 - **Size detail.** The CSA loads M3/M4 (92/2, nf 12) have 7.67 µm fingers: the generator's grid
   is 10 nm, so 92.04 µm (+0.04 %, within the 1 % LVS tolerance).
 - **Snake resistors.** Their segment length is set so that Magic extracts the schematic L to
@@ -760,7 +766,33 @@ tt):
 | first layout | −2.85 / −3.02 / −2.80 % | −2.77 % (tt) | −2.11 % |
 | shielded (L.3) | −1.68 / −1.85 / −1.65 % | −1.60 / −1.77 / −1.57 % | −0.81 % |
 
-The ±1 % rows still fail. Where the rest comes from (tt, measured by editing scratch copies of
+| shielded, MIM contact on half the plate (`ccov +50`) | −1.30 / −1.46 / −1.27 % | −1.22 / −1.38 / −1.19 % | −0.81 % |
+| the same, C1 drawn 15.60 µm (the layout of this commit) | −0.55 / −0.72 / −0.52 % | −0.47 / −0.64 / −0.44 % | |
+
+Schematic at the same three corners with C1 = 15.60 µm: gain error +0.52 / +0.39 / +0.57 %,
+agreement +0.60 / +0.47 / +0.65 % (with 15.66 µm: −0.24 / −0.37 / −0.19 %).
+
+**Half-plate MIM contact.** Couplings in parallel with the feedback capacitors after `ccov +50`
+(same − cross, fF, P / N): C1 2.64 / 3.10 (was 4.36 / 4.66), C3 at G = 1 6.93 / 4.48 (was
+14.49 / 12.18); in parallel with C2 (raises the gain) 2.69 / 3.22 (was 8.74 / 9.20). The gain
+error moved by +0.38 %, as the sum of those changes predicts (+0.32 + 0.38 − 0.30 %).
+
+**Centring C1 (design decision).** After the shielding and the half-plate contacts the layout
+still costs 1.06 % of gain at tt (schematic −0.24 %, extracted −1.30 %): the reset switches'
+source–drain coupling (CSA MS1 + MS2 1.98 fF across C1; VGA MR and MH about 2.5 fF across C3),
+the rest of the routing, and the loading of the summing nodes. A schematic cannot carry those
+parasitics (no ideal capacitor in a signed-off block), and the specification holds both views
+to ±1 %. The schematic and the layout therefore share one drawn C1 that is 0.75 % small:
+15.60 µm instead of 15.66 µm (497.0 instead of 500.8 fF, typical model; the MIM width grid
+of 10 nm moves C1 by 0.13 % per step). The shift was chosen from the measured spans before the
+change (schematic −0.37 .. −0.19 %, extracted −1.46 .. −1.27 %) to leave about the same margin
+on both sides: predicted +0.5 % and −0.55 % at tt, measured +0.52 % and −0.55 %. The
+specification rows and their limits are unchanged; the behavioural view keeps C1 = 0.5 pF,
+because it is the eq. (9) reference. Shrinking the CSA reset switches would cut their 2 fF too,
+but it doubles their on-resistance inside the reset loop, whose margin at 1.62 V is already the
+tightest in the table (Part C), so it was not done.
+
+What follows describes the state before the half-plate contacts. Where the rest came from (tt, measured by editing scratch copies of
 the extracted netlist under build/, not the flow's output):
 - on an intermediate shielded netlist (−1.86 %), removing every inp/inn–csap/csan capacitor
   moves the gain error by +0.71 %, every summing-node–output capacitor by +1.01 %, every
