@@ -20,3 +20,10 @@ set noise_ref(vga_in_white)  1.481e-8     ;# V/rtHz
 set noise_ref(vga_in_kf)     1.3212e-11
 set noise_ref(vga_in_alpha)  0.85
 set noise_ref(beh_density)   2.3114e-6    ;# V/rtHz: the behavioural value
+# R_bw_lim's part of it alone (same chain, only the 4kTR source at 27 C;
+# `noise.tcl reference` of 2026-12-16 after C1 = 15.60 um, N = 4000; the
+# same run gave the total as 2.263e-6, -0.18 dB from the frozen value above,
+# inside its +-0.33 dB band, so the total stays as frozen).  The noise bench
+# scales this part, and only this part, to the corner's temperature: the
+# transistor chain's R_bw_lim source is 4kTR at the corner's temperature.
+set noise_ref(beh_r_density) 1.2537e-6    ;# V/rtHz

@@ -197,6 +197,14 @@ if {$refmode} {
   set fvb [file join $jd vga_beh.spice]; netedit::write $fvb $vl
   lappend jobs [dict create name beh_ref tb tb_eq9 view beh corner tt \
       ctl [file join $here .. common samples.ctl.spice] vars $tvars override [dict create readout $fro vga $fvb]]
+  # R_bw_lim's part alone (the only source whose value is a temperature, 4kTR:
+  # see the comparison below)
+  set vl [netedit::read [file join $::ROOT build netlist beh vga.spice]]
+  netedit::rename_node vl vga Rbwp inp nzr
+  netedit::add vl vga "Vnr nzr inp dc 0 [trnoise::spice $pr]"
+  set fvr [file join $jd vga_beh_r.spice]; netedit::write $fvr $vl
+  lappend jobs [dict create name beh_ref_r tb tb_eq9 view beh corner tt \
+      ctl [file join $here .. common samples.ctl.spice] vars $tvars override [dict create vga $fvr]]
 }
 bench::run $jobs
 
@@ -222,7 +230,14 @@ foreach c [expr {$refmode ? "" : $corners}] {
   bench::result noise_n $c $n 1
   bench::result noise_dens $c $d V/rtHz
   if {$n} {
-    bench::result noise_vs_beh $c [expr {20*log10($d/$noise_ref(beh_density))}] dB
+    # the behavioural value at the corner's temperature: the transistor chain's
+    # R_bw_lim source is 4kTR at that temperature (above), so the reference's
+    # R_bw_lim part is scaled the same way; its op-amp densities stay frozen
+    # at typical, so that a noisier amplifier still fails
+    set tk [expr {[bench::corner_get $c temp]+273.15}]
+    set ref [expr {sqrt($noise_ref(beh_density)**2 + $noise_ref(beh_r_density)**2*($tk/300.15-1))}]
+    bench::result noise_beh_ref $c $ref V/rtHz
+    bench::result noise_vs_beh $c [expr {20*log10($d/$ref)}] dB
     bench::result cn_chain $c [expr {$d/$gain1*1e18}] aF/rtHz
     bench::result rate_chain $c [expr {$d/$gain1*1e18/13}] deg/s/rtHz
   }
@@ -231,6 +246,9 @@ if {$refmode} {
   lassign [sampled beh_ref] d n
   bench::result beh_density tt $d V/rtHz
   bench::result beh_n tt $n 1
+  lassign [sampled beh_ref_r] dr nr
+  bench::result beh_r_density tt $dr V/rtHz
+  puts "                        R_bw_lim part alone $dr V/rtHz from N = $nr samples"
   lassign [dict get $fits tt] fo fi fv
   puts "reference figures (tt): csa_out white [dict get $fo white] kf [dict get $fo kf] alpha [dict get $fo alpha]"
   puts "                        vga_in  white [dict get $fv white] kf [dict get $fv kf] alpha [dict get $fv alpha]"

@@ -876,3 +876,25 @@ What the benches changed in this note:
   because the CSA's 1/f noise correlates successive windows). Being quieter is no
   defect; the row keeps the brief's +1.5 dB above and holds -3 dB below, which still
   catches a lost source (the CSA source alone removed gives -3.6 dB).
+* **Noise row, the behavioural value at the run's temperature (2026-12-16).** The
+  transistor chain's R_bw_lim source is 4kTR at the corner's temperature (a bench
+  source, because ngspice's transient has no device noise), but the behavioural
+  value it was held to had its R_bw_lim part at 27 C. The same resistor in the
+  behavioural view would be as noisy at 125 C, so that was not like for like: it
+  charged the transistor view with +0.40 dB at 125 C and credited it with -0.30 dB
+  at -40 C. The bench now takes the reference's R_bw_lim part (1.254 uV/rtHz alone,
+  29 % of the reference's power, measured by `noise.tcl reference`) to the run's
+  temperature; the amplifier densities of the reference stay frozen at typical, so
+  a noisier CSA or VGA still fails (the planted W/20 fault still fails at tt,
+  where nothing changed). The limits are unchanged. Why now: the extracted view
+  sits 0.2-0.5 dB above the schematic (below), and at ss/125 C its measured value
+  against the 27 C reference scattered over +1.06 .. +1.44 dB in three runs, on
+  the edge of the brief's 1.5 dB for a reason that is not in the circuit.
+* **Noise of the extracted view.** tt / ss_hot / ff_cold against the 27 C reference
+  (N = 400 pairs, three CI runs): +0.50 / +1.12 / -0.06, +0.47 / +1.06 / -0.39,
+  +0.36 / +1.44 / -0.28 dB; the schematic in the same runs: +0.15 / +0.31 / -0.79,
+  +0.12 / +0.83 / -0.59 dB. Expected from the hand analysis of A.8: the layout adds
+  150 fF at each CSA input (noise gain (C1 + Cs0 + Cgg + Cp)/C1, +3.7 %) and 210-220 fF
+  at each VGA summing node (noise gain 1 + (C2 + Cgg + Cp)/C3, about +5 %), about
+  +0.15 to +0.3 dB on the total; the rest is the run-to-run spread of an N = 400
+  estimate (about 0.2 dB sigma, more at the hot corners where 1/f weighs more).
