@@ -771,6 +771,9 @@ tt):
 
 Schematic at the same three corners with C1 = 15.60 µm: gain error +0.52 / +0.39 / +0.57 %,
 agreement +0.60 / +0.47 / +0.65 % (with 15.66 µm: −0.24 / −0.37 / −0.19 %).
+Over the full corner set of `make` (13 corners, same layout): schematic gain error +0.34 .. +0.61 %
+(agreement +0.42 .. +0.69 %), extracted −0.48 .. −0.78 % (agreement −0.40 .. −0.70 %); the
+worst extracted corner is sf/125 °C/1.62 V.
 
 **Half-plate MIM contact.** Couplings in parallel with the feedback capacitors after `ccov +50`
 (same − cross, fF, P / N): C1 2.64 / 3.10 (was 4.36 / 4.66), C3 at G = 1 6.93 / 4.48 (was
