@@ -1,103 +1,147 @@
-# bench.tcl -- what every bench driver (sim/<bench>/<bench>.tcl) uses:
-# corners, ngspice decks, a parallel job pool, sample files and results.
+# bench.tcl -- what every bench driver (blocks/<block>/sim/<bench>/<bench>.tcl)
+# uses: its arguments, the block's manifest and parameters, ngspice decks, a
+# parallel job pool with progress, sample files and results.
 #
-# A job is a dict: name, tb (xschem bench name), view (beh | sch | pex ...),
-# corner, params (dict of .param overrides), vars (dict of ngspice control
-# variables), ctl (control script file), pre (extra deck lines).
-# Decks are written under build/sim/<bench>/<job>/ and run there.
+#   tclsh <bench>.tcl ?short|full? ?beh|sch|pex? ?-corners SET|LIST? ?-fault NAME? ?-set KNOB=VALUE ...?
+#     mode     short (CI sizes) or full (make sizes); default short
+#     view     the view of the cells under test; default the bench's first
+#              view in the manifest
+#     -corners a corner set of tcl/corners.tcl (typical, corners, mc, short,
+#              full) or a list of corners; default the set named like the mode
+#     -fault   a planted netlist fault of the manifest: the bench runs on a
+#              modified copy of the netlists, under build/<block>/faults/<fault>/
+#     -set     a bench knob (bench::knob), e.g. -set noise_pairs=150
+#
+# A job is a dict: name, tb (bench top, sim/<bench>/tb_*.sch) or body (deck
+# lines), view, corner, params (.param overrides), vars (ngspice control
+# variables), ctl (control script file), pre (extra deck lines), override
+# (cell -> netlist file used instead), pidseed (transient-noise seed: the job
+# runs with a fixed process id, see bench::run).
+# Decks go under build/<block>/<view>/sim/<bench>/<job>/ and run there; the
+# figures to build/<block>/<view>/results/<bench>.tsv.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT tcl util.tcl]
 source [file join $::ROOT tcl stats.tcl]
 source [file join $::ROOT tcl trnoise.tcl]
 source [file join $::ROOT tcl netedit.tcl]
+source [file join $::ROOT tcl corners.tcl]
+source [file join $::ROOT tcl manifest.tcl]
+source [file join $::ROOT tcl params.tcl]
+source [file join $::ROOT tcl faults.tcl]
 
 namespace eval bench {
-  variable corners; array set corners {}
-  variable sets;    array set sets {}
   variable bench ""
+  variable block ""
   variable mode short
+  variable view ""
+  variable corners {}
+  variable fault ""
+  variable knobs [dict create]
   variable results {}
   variable failed {}
 }
-proc corner {name spec} { set bench::corners($name) $spec }
-proc corner_set {name list} { set bench::sets($name) $list }
-source [file join $::ROOT spec corners.tcl]
+proc bench::die {msg} { util::die $msg }
 
-proc bench::die {msg} { puts stderr "ERROR: $msg"; exit 2 }
-
-# Start a bench: name and mode (short | full) from the command line.
+# Start a bench: block from the script's folder, arguments from the command line.
 proc bench::start {name argv} {
-  variable bench $name
-  variable mode [expr {[llength $argv] ? [lindex $argv 0] : "short"}]
+  variable bench $name; variable block; variable mode; variable view
+  variable corners; variable fault; variable knobs
+  set script [file normalize $::argv0]
+  set sim [file dirname [file dirname $script]]
+  if {[file tail $sim] ne "sim"} { die "$name: a bench driver lives in blocks/<block>/sim/<bench>/ ($script)" }
+  set block [file tail [file dirname $sim]]
+  manifest::load $block
+  set views [manifest::views $name]
+  set pos {}; set cset ""
+  for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+      -corners { set cset [lindex $argv [incr i]] }
+      -fault   { set fault [lindex $argv [incr i]] }
+      -set     {
+        if {![regexp {^(\w+)=(.*)$} [lindex $argv [incr i]] -> k v]} { die "$name: -set wants KNOB=VALUE" }
+        dict set knobs $k $v
+      }
+      default  { lappend pos $a }
+    }
+  }
+  set mode [expr {[llength $pos] > 0 ? [lindex $pos 0] : "short"}]
   if {$mode ni {short full}} { die "$name: mode must be short or full, not '$mode'" }
+  set view [expr {[llength $pos] > 1 ? [lindex $pos 1] : [lindex $views 0]}]
+  if {$view ni $views} { die "bench $block/$name runs on the views [join $views {, }], not '$view'" }
+  if {$cset eq ""} { set cset $mode }
+  set corners [corners::resolve $cset]
+  if {$fault ne ""} { manifest::nfault $fault }
   if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} {
     die "PDK_ROOT and PDK must be set (for example PDK_ROOT=/opt/pdk PDK=sky130A)"
   }
+  params::load [manifest::params_file]
   file mkdir [dir] [resdir]
-  puts "== bench $name ($mode)"
+  puts "== bench $block/$name ($mode, view $view, corners [join $corners { }][expr {$fault ne "" ? ", planted fault $fault" : ""}])"
 }
-# A planted fault (env FAULT, tcl/faults.tcl) runs the bench on a modified
-# copy of the netlists; its decks and results go under build/faults/<fault>/.
-# env RUNTAG (e.g. pex) keeps another view's run apart: build/<tag>/.
+proc bench::view {} { variable view; return $view }
+proc bench::block {} { variable block; return $block }
+# build/<block>/<view>, or build/<block>/faults/<fault> for a planted fault
 proc bench::base {} {
-  if {[info exists ::env(FAULT)] && $::env(FAULT) ne ""} { return [file join $::ROOT build faults $::env(FAULT)] }
-  if {[info exists ::env(RUNTAG)] && $::env(RUNTAG) ne ""} { return [file join $::ROOT build $::env(RUNTAG)] }
-  return [file join $::ROOT build]
+  variable block; variable view; variable fault
+  if {$fault ne ""} { return [file join $::ROOT build $block faults $fault] }
+  return [file join $::ROOT build $block $view]
 }
 proc bench::dir {} { variable bench; return [file join [base] sim $bench] }
 proc bench::resdir {} { return [file join [base] results] }
+proc bench::here {} { variable bench; return [file join [manifest::dir] sim $bench] }
 proc bench::pick {short full} { variable mode; return [expr {$mode eq "short" ? $short : $full}] }
-# The corners of the mode; env CORNERS narrows them (the planted-fault runs).
-proc bench::corner_names {} {
-  variable sets; variable mode
-  if {[info exists ::env(CORNERS)] && $::env(CORNERS) ne ""} { return $::env(CORNERS) }
-  return $sets($mode)
+# A design constant of the block (params.spice).
+proc bench::param {name} { params::get $name }
+# A bench knob given with -set (else the default).
+proc bench::knob {name default} {
+  variable knobs
+  if {[dict exists $knobs $name]} { return [dict get $knobs $name] }
+  return $default
 }
-proc bench::wants_corner {c} {
-  expr {![info exists ::env(CORNERS)] || $::env(CORNERS) eq "" || $c in $::env(CORNERS)}
-}
-proc bench::corner_get {corner key} {
-  variable corners
-  if {![info exists corners($corner)]} { die "unknown corner '$corner'" }
-  return [dict get $corners($corner) $key]
-}
+# The process/voltage/temperature corners of the run (the Monte Carlo apart).
+proc bench::corner_names {} { variable corners; corners::pvt $corners }
+proc bench::wants_corner {c} { variable corners; expr {$c in $corners} }
+proc bench::corner_get {corner key} { corners::get $corner $key }
 
-# Netlists a view needs, in include order (written by tcl/netlist.tcl).
-# 'over' maps a block name to a file used instead (a modified copy: noise
-# sources, an opened loop, a planted fault).  View pex: the extracted readout.
+# The netlist of a cell in a view (under the run's planted fault, a copy).
+proc bench::netlist {view cell} {
+  variable block
+  set f [file join $::ROOT build $block netlist $view $cell.spice]
+  set f [fault_file $view $cell $f]
+  if {![file exists $f]} { die "no $view netlist of cell '$cell' ($f): run 'make -C blocks/$block netlists'" }
+  return $f
+}
+proc bench::fault_file {view cell f} {
+  variable fault
+  if {$fault eq ""} { return $f }
+  return [::fault::apply $fault $view $cell $f [base]]
+}
+# Netlists a view needs, in include order.  'over' maps a cell name to a
+# file used instead (a modified copy: noise sources, an opened loop).
+# View pex: the extracted top cell, flat.
 proc bench::view_files {view tb {over {}}} {
-  set nl [file join $::ROOT build netlist]
+  variable block
+  set nl [file join $::ROOT build $block netlist]
+  set top [manifest::get top]
+  set cells [expr {$view eq "pex" ? [list $top] : [manifest::get cells]}]
   set files {}
-  if {$view eq "pex"} {
-    set blocks {readout}
-  } else {
-    set blocks {bias csa vga sampler}
-  }
-  foreach b $blocks {
-    set f [file join $nl $view $b.spice]
-    if {[dict exists $over $b]} { set f [dict get $over $b] } else { set f [fault_file $view $b $f] }
-    if {![file exists $f]} { die "no $view netlist of block '$b' ($f): run 'make netlists'" }
-    lappend files $f
+  foreach c $cells {
+    if {[dict exists $over $c]} { lappend files [dict get $over $c] } else { lappend files [netlist $view $c] }
   }
   if {$view ne "pex"} {
-    set f [file join $nl common readout.spice]
-    if {[dict exists $over readout]} { set f [dict get $over readout] }
+    set f [file join $nl common $top.spice]
+    if {[dict exists $over $top]} { set f [dict get $over $top] }
     lappend files $f
   }
-  foreach b {sensor clocks} { lappend files [file join $nl common $b.spice] }
+  foreach m [manifest::get models] { lappend files [file join $nl common $m.spice] }
   set tbf [file join $nl tb $tb.spice]
-  if {![file exists $tbf]} { die "no bench netlist $tbf: run 'make netlists'" }
+  if {![file exists $tbf]} { die "no bench netlist $tbf: run 'make -C blocks/$block netlists'" }
   return [list $tbf {*}$files]
 }
-# The netlist of a block under the planted fault named in env FAULT, if the
-# fault touches that block and view (tcl/faults.tcl); else the file itself.
-proc bench::fault_file {view block f} {
-  if {![info exists ::env(FAULT)] || $::env(FAULT) eq ""} { return $f }
-  if {[info commands ::fault::apply] eq ""} { namespace eval :: [list source [file join $::ROOT tcl faults.tcl]] }
-  return [::fault::apply $::env(FAULT) $view $block $f [base]]
-}
 
-proc bench::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc bench::spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc bench::slurp {f} { util::slurp $f }
+proc bench::spit {f t} { util::spit $f $t }
 
 # Write the deck of one job; returns its directory.
 proc bench::deck {job} {
@@ -106,22 +150,26 @@ proc bench::deck {job} {
   file delete -force $jd; file mkdir $jd
   set view [dict get $job view]
   set corner [dict get $job corner]
-  set lines [list "* bench [set bench::bench], job $name, view $view, corner $corner"]
+  set lines [list "* bench [set bench::block]/[set bench::bench], job $name, view $view, corner $corner"]
   if {$view ne "beh"} {
-    lappend lines ".lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice [corner_get $corner lib]"
+    lappend lines ".lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice [corners::get $corner lib]"
   }
-  lappend lines ".temp [corner_get $corner temp]"
-  lappend lines ".include [file join $::ROOT sim common design.spice]"
-  lappend lines ".param vdd=[corner_get $corner vdd]"
+  lappend lines ".temp [corners::get $corner temp]"
+  lappend lines ".include [manifest::params_file]"
+  lappend lines ".param vdd=[corners::get $corner vdd]"
   if {[dict exists $job params]} {
     dict for {k v} [dict get $job params] { lappend lines ".param $k=$v" }
   }
-  set files [view_files $view [dict get $job tb] [expr {[dict exists $job override] ? [dict get $job override] : {}}]]
-  # the bench's own netlist goes in as text (its .end would stop the deck)
-  foreach l [split [slurp [lindex $files 0]] \n] {
-    if {![regexp -nocase {^\s*\.end\s*$} $l]} { lappend lines $l }
+  if {[dict exists $job body]} {
+    lappend lines {*}[dict get $job body]
+  } else {
+    set files [view_files $view [dict get $job tb] [expr {[dict exists $job override] ? [dict get $job override] : {}}]]
+    # the bench's own netlist goes in as text (its .end would stop the deck)
+    foreach l [split [slurp [lindex $files 0]] \n] {
+      if {![regexp -nocase {^\s*\.end\s*$} $l]} { lappend lines $l }
+    }
+    foreach f [lrange $files 1 end] { lappend lines ".include $f" }
   }
-  foreach f [lrange $files 1 end] { lappend lines ".include $f" }
   if {[dict exists $job pre]} { lappend lines {*}[dict get $job pre] }
   lappend lines ".control" "set num_threads=1"
   if {[dict exists $job vars]} {
@@ -140,19 +188,40 @@ proc bench::ncpu {} {
   return $n
 }
 
-# Run jobs in parallel (at most ncpu at once).  Returns a dict job -> ok|fail.
+# The command that runs one deck.  ngspice 45 seeds its trnoise generator
+# from its process id (../shared/TOOLCHAIN.md sec. 7): a job with a pidseed
+# runs in a new PID namespace where the seed is the number of processes
+# forked before ngspice starts, so the same seed repeats the same noise.
+proc bench::command {pidseed} {
+  set ng "ngspice -b deck.spice -o ngspice.log"
+  if {$pidseed eq ""} { return [list sh -c "exec $ng"] }
+  if {![string is integer -strict $pidseed] || $pidseed < 1} { die "pidseed must be a positive integer, not '$pidseed'" }
+  if {[auto_execok unshare] eq ""} { die "transient-noise jobs need 'unshare' (util-linux) to fix ngspice's process id" }
+  # ngspice must not be pid 1 of the namespace: sh is, and forks the seed's dummies first
+  return [list unshare -pf --mount-proc sh -c "k=0; while \[ \$k -lt $pidseed \]; do true & wait; k=\$((k+1)); done; $ng"]
+}
+
+# Run jobs in parallel (at most ncpu at once), printing progress as they end.
+# Returns a dict job -> ok|fail.
 proc bench::run {jobs} {
   variable pending [list]; variable running 0; variable status [dict create]
-  foreach j $jobs { lappend pending [list [dict get $j name] [deck $j]] }
+  variable ndone 0; variable ntotal [llength $jobs]; variable t0 [util::now]; variable busy 0.0
+  variable started [dict create]
+  foreach j $jobs {
+    set ps [expr {[dict exists $j pidseed] ? [dict get $j pidseed] : ""}]
+    lappend pending [list [dict get $j name] [deck $j] $ps]
+  }
   set max [ncpu]
-  set t0 [clock milliseconds]
+  variable slots $max
   while {[llength $pending] || $running} {
     while {$running < $max && [llength $pending]} {
-      lassign [lindex $pending 0] name jd
+      lassign [lindex $pending 0] name jd ps
       set pending [lrange $pending 1 end]
+      if {$ps ne ""} { puts "   job $name: transient-noise seed $ps (process id fixed)" }
       set here [pwd]; cd $jd
-      set ch [open "|ngspice -b deck.spice -o ngspice.log 2>@1" r]
+      set ch [open "|[command $ps] 2>@1" r]
       cd $here
+      dict set started $name [util::now]
       fconfigure $ch -blocking 0
       fileevent $ch readable [list bench::_done $ch $name $jd]
       incr running
@@ -161,12 +230,13 @@ proc bench::run {jobs} {
   }
   set bad [dict keys [dict filter $status value fail]]
   variable failed; lappend failed {*}$bad
-  puts [format "   %d ngspice jobs in %.1f s%s" [llength $jobs] \
-      [expr {([clock milliseconds]-$t0)/1000.0}] [expr {[llength $bad] ? ", failed: $bad" : ""}]]
+  puts [format "   %d ngspice jobs in %s%s" [llength $jobs] [util::hms [expr {[util::now]-$t0}]] \
+      [expr {[llength $bad] ? ", failed: $bad" : ""}]]
   return $status
 }
 proc bench::_done {ch name jd} {
-  variable running; variable status
+  variable running; variable status; variable ndone; variable ntotal; variable t0; variable busy
+  variable started; variable slots
   read $ch
   if {![eof $ch]} return
   fconfigure $ch -blocking 1
@@ -180,6 +250,15 @@ proc bench::_done {ch name jd} {
     }
   }
   dict set status $name [expr {$ok ? "ok" : "fail"}]
+  incr ndone
+  set dt [expr {[util::now]-[dict get $started $name]}]
+  set busy [expr {$busy+$dt}]
+  set el [expr {[util::now]-$t0}]
+  # time left: the mean job time so far over the remaining jobs, on the slots
+  set left [expr {$busy/$ndone*($ntotal-$ndone)/double(min($slots,max(1,$ntotal-$ndone)))}]
+  puts [format "   \[%d/%d\] %-16s %s in %s; elapsed %s, about %s left" $ndone $ntotal $name \
+      [expr {$ok ? "ok" : "FAILED"}] [util::hms $dt] [util::hms $el] [util::hms $left]]
+  flush stdout
   incr running -1
 }
 
@@ -214,14 +293,9 @@ proc bench::result {figure corner value unit} {
 proc bench::finish {} {
   variable results; variable bench
   set f [file join [resdir] $bench.tsv]
-  set h [open $f w]
-  puts $h "bench\tfigure\tcorner\tvalue\tunit"
-  foreach r $results {
-    lassign $r fig corner v u
-    puts $h [join [list $bench $fig $corner $v $u] \t]
-  }
-  close $h
+  ::results::write $f $bench $results
   puts "   [llength $results] figures -> [file tail $f]"
   variable failed
   if {[llength $failed]} { puts stderr "ERROR: bench $bench: ngspice jobs failed: $failed"; exit 1 }
 }
+source [file join $::ROOT tcl results.tcl]

@@ -1,14 +1,15 @@
-# netlist.tcl -- write every netlist the benches and LVS use, from xschem.
-#   build/netlist/beh/<block>.spice   behavioural view (xschem/beh/)
-#   build/netlist/sch/<block>.spice   transistor view, simulation format
-#   build/netlist/lvs/<block>.spice   transistor view, LVS format (symbols' lvs_format)
-#   build/netlist/common/*.spice      readout top (shared by the views), bench models
-#   build/netlist/tb/tb_<bench>.spice bench tops (sim/<bench>/tb_<bench>.sch)
-# Block symbols are spice_primitive, so each schematic is netlisted on its own.
-set root [file normalize [file join [file dirname [info script]] ..]]
-set rc [file join $root xschem xschemrc]
-set out [file join $root build netlist]
-set blocks {bias csa vga sampler}
+# netlist.tcl -- write every netlist a block's benches and LVS use, from xschem.
+#   tclsh tcl/netlist.tcl ?BLOCK ...?        (default: every block)
+# Under build/<block>/netlist/:
+#   beh/<cell>.spice   behavioural view (xschem/beh/)
+#   sch/<cell>.spice   transistor view, simulation format
+#   lvs/<cell>.spice   transistor view, LVS format (symbols' lvs_format), and the top
+#   common/*.spice     the top cell (shared by the views) and the bench models
+#   tb/tb_*.spice      bench tops (sim/<bench>/tb_*.sch, sim/common/tb_*.sch)
+# Cell symbols are spice_primitive, so each schematic is netlisted on its own.
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT tcl manifest.tcl]
+set rc [file join $::ROOT tcl xschemrc]
 
 proc xnet {sch dir subckt lvs} {
   global rc
@@ -23,32 +24,46 @@ proc xnet {sch dir subckt lvs} {
   if {$tcl ne ""} { lappend cmd --tcl $tcl }
   lappend cmd $sch
   if {[catch {exec {*}$cmd 2>@1} msg] || ![file exists $f] || [file size $f] == 0} {
-    puts stderr "ERROR: xschem could not netlist $sch:\n$msg"
-    exit 1
+    util::die "xschem could not netlist $sch:\n$msg" 1
   }
   # xschem reports unresolved symbols but still writes a netlist
   if {[regexp -nocase {(symbol not found|not found:|cannot open)} $msg]} {
-    puts stderr "ERROR: xschem, $sch: $msg"
-    exit 1
+    util::die "xschem, $sch: $msg" 1
   }
   return $f
 }
+# the pins of a subckt in a netlist
+proc pins_of {f name} {
+  if {![regexp -line -nocase "^\\.subckt $name (.*)$" [util::slurp $f] -> p]} { return "" }
+  return [string trim $p]
+}
 
-set n 0
+set blocks [expr {[llength $argv] ? $argv : [manifest::blocks]}]
 foreach b $blocks {
-  xnet [file join $root xschem beh $b.sch] [file join $out beh] 1 0; incr n
-  set t [file join $root xschem $b.sch]
-  if {[file exists $t]} {
-    xnet $t [file join $out sch] 1 0
-    xnet $t [file join $out lvs] 1 1
-    incr n 2
+  manifest::load $b
+  set d [manifest::dir $b]
+  set x [file join $d xschem]
+  set ::env(XSCHEM_BLOCK) $x
+  set out [file join $::ROOT build $b netlist]
+  set n 0
+  foreach c [manifest::get cells] {
+    foreach f [list [file join $x beh $c.sch] [file join $x $c.sch]] {
+      if {![file exists $f]} { util::die "block $b: cell $c has no view $f" 1 }
+    }
+    xnet [file join $x beh $c.sch] [file join $out beh] 1 0
+    xnet [file join $x $c.sch] [file join $out sch] 1 0
+    xnet [file join $x $c.sch] [file join $out lvs] 1 1
+    incr n 3
   }
+  set top [manifest::get top]
+  xnet [file join $x $top.sch] [file join $out common] 1 0
+  set lf [xnet [file join $x $top.sch] [file join $out lvs] 1 1]
+  incr n 2
+  # the top's pins are the manifest's
+  if {[pins_of $lf $top] ne [manifest::get pins]} {
+    util::die "block $b: the pins of $top.sch are '[pins_of $lf $top]', the manifest says '[manifest::get pins]'" 1
+  }
+  foreach m [manifest::get models] { xnet [file join $x tb $m.sch] [file join $out common] 1 0; incr n }
+  foreach tb [glob -nocomplain [file join $d sim * tb_*.sch]] { xnet $tb [file join $out tb] 0 0; incr n }
+  puts "netlists: block $b, $n written under build/$b/netlist"
 }
-xnet [file join $root xschem readout.sch] [file join $out common] 1 0
-xnet [file join $root xschem readout.sch] [file join $out lvs] 1 1
-foreach m {sensor clocks} { xnet [file join $root xschem tb $m.sch] [file join $out common] 1 0 }
-incr n 4
-foreach tb [glob -nocomplain [file join $root sim * tb_*.sch]] {
-  xnet $tb [file join $out tb] 0 0; incr n
-}
-puts "netlists: $n written under build/netlist"

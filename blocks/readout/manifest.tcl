@@ -1,0 +1,65 @@
+# manifest.tcl -- the readout block, as the engine (tcl/) and the layout flow
+# (tcl/layout/) read it.  Everything block-specific that the engine needs is
+# named here; the engine names no block.  Read by tcl/manifest.tcl.
+
+title  "Readout: fully differential CSA, R_bw_lim + reset VGA, I/Q samplers, bias"
+# leaf cells: xschem/<cell>.sch (transistor view), xschem/beh/<cell>.sch
+# (behavioural view, same subckt name and pins), layout/<cell>.tcl
+cells  {bias csa vga sampler}
+# top cell: xschem/<top>.sch joins the leaf cells (both views share it),
+# layout/<top>.tcl places and routes them
+top    readout
+pins   {VDD VSS IBIAS r1 r2 si sq g1 g0 inp inn oip oin oqp oqn}
+# bench models (xschem/tb/<model>.sch): ideal but realistic sources, the
+# values' origins written in each schematic
+models {sensor clocks}
+# design constants: .included by every deck, read by every bench driver
+params params.spice
+
+# benches: sim/<bench>/<bench>.tcl; 'views' the views it runs (the first is
+# its default), 'pex_short' whether make test also runs it on the extracted view
+bench trnoise_sizing {views beh}
+bench signal_theory  {views beh}
+bench noise_theory   {views beh}
+bench chain          {views {sch pex} pex_short 1}
+bench loop           {views {sch pex} pex_short 1}
+bench noise          {views {sch pex} pex_short 1}
+# corners of the extracted view in make test (make runs the full set on it)
+pex_corners_short {tt ss_hot ff_cold}
+
+# specification tables (spec/<file>) and the view whose results each holds
+spec trnoise_sizing.tcl {view beh}
+spec readout_beh.tcl    {view beh}
+spec readout.tcl        {view sch}
+spec readout.tcl        {view pex}
+
+# layout: clock and logic nets (routed on the lowest channel tracks, below
+# the supply shield; their generated cells get dummy poly at both ends)
+clocks {r1 r1b r2 r2b ph phb si sq g1 g0 eb ebb ec ecb ed edb xd1 xd2}
+# nets whose extracted capacitance the PEX report lists
+pex_nets {inp inn csap csan xvga.xp xvga.xn xvga.ap xvga.an vgap vgan oip oin oqp oqn}
+
+# planted netlist faults: a scripted change of a copy of one cell's netlist
+# (tcl/netedit.tcl edits 'lines'); the benches run on the copy at typical
+# and the checker must fail the first explained row and no unexplained one
+netlist_fault csa_pair_shrink {
+  view sch cell csa
+  desc "CSA input pair M1/M2 shrunk 20x in width (W 800 -> 40 um, L and fingers kept)"
+  edit {
+    netedit::scale lines csa XM1 W 0.05
+    netedit::scale lines csa XM2 W 0.05
+  }
+  benches {chain loop noise}
+  knobs {noise_pairs 150}
+  explains {noise_vs_beh rate_chain cn_csa}
+}
+
+# planted layout faults (tcl/layout/flow.tcl), each caught by its own report:
+#   short    a metal2 bridge between two adjacent signal tracks of a cell -> LVS net mismatch
+#   open     the longest metal3 riser of a net cut in a cell              -> LVS net mismatch
+#   spacing  a metal2 track moved to 0.10 um of its neighbour             -> Magic met2.2 and KLayout m2.2
+#   misize   a device group regenerated with another finger width         -> LVS property error
+layout_fault short   {cell csa}
+layout_fault open    {cell csa net inp}
+layout_fault spacing {cell vga}
+layout_fault misize  {cell csa group PAIR key w value 16 desc "CSA input pair W 640 instead of 800 um"}

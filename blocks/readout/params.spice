@@ -1,0 +1,42 @@
+* params.spice -- design and bench parameters of the readout (global .params),
+* the one place they are written: every deck .includes this file and the
+* bench drivers read it (tcl/params.tcl).  A bench job may override any of
+* them after this file (tcl/bench.tcl).
+*
+* --- supply, bias, clocks -------------------------------------------------
+.param vdd   = 1.8       $ brief: supply 1.8 V (corner value replaces it)
+.param iref  = 10u       $ readout reference current into IBIAS (design note)
+.param fc    = 6k        $ carrier (drive) frequency: the brief's 6 kHz
+.param td    = {0.1/fc}  $ phase origin of the clocks and the sensor; puts every
++                        $ multiple of 1.5/fc inside the hold time of both samplers
+.param dnov  = 200n      $ non-overlap between clock phases
+.param tedge = 10n       $ clock edge time (on-chip logic edge)
+.param gc1   = 0         $ VGA gain code bit 1 (0/1)
+.param gc0   = 0         $ VGA gain code bit 0
+*
+* --- bench sensor (ideal model, xschem/tb/sensor.sch) -----------------------
+.param vdet  = 9.1       $ dc detection voltage, paper Table III
+.param vcmi  = 0.8       $ CSA input common mode held by its CMFB (design_note_readout.md)
+.param vmid  = {vcmi+vdet}
+.param c0s   = 2p        $ static sense capacitance per side: not in the paper;
++                        $ typical parallel-plate electrode (stated assumption)
+.param csfs  = 3.9f      $ full-scale rate signal: 300 deg/s x 13 aF/(deg/s) (paper Table II)
+.param csi   = 0         $ angular-rate signal capacitance (3.9 fF = 300 deg/s)
+.param csq   = 0         $ quadrature signal capacitance
+.param ileak = 0         $ common-mode input leakage per input
+*
+* --- chain design values (hand analysis, docs/design_note_behavioural.md) ---
+.param c1    = 0.5p      $ CSA feedback capacitor
+.param c2    = 2p        $ VGA input capacitor
+.param c3    = 2p        $ VGA feedback capacitor at gain 1 (c3/G for G = 2, 4, 8)
+.param fp    = 100k      $ noise-bandwidth pole of R_bw_lim and C2
+.param rbw   = {1/(6.283185307*fp*c2)}
+.param csamp = 1p        $ sampling capacitor per side
+.param vcmo  = 0.89      $ VGA output common mode (design_note_readout.md)
+*
+* --- behavioural op-amps -----------------------------------------------------
+.param a0_csa  = 1e4     $ dc gain (80 dB)
+.param gbw_csa = 20meg   $ gain-bandwidth
+.param acm_csa = 1e3     $ gain of the input-CM servo
+.param a0_vga  = 1e4
+.param gbw_vga = 20meg

@@ -1,0 +1,2 @@
+BENCH := chain
+include ../../../../tcl/bench.mk

@@ -1,0 +1,153 @@
+# chain.tcl -- bench chain: the transistor readout (view sch, or pex) in the
+# signal path, over corners and mismatch, against eq. (9), the hand analysis
+# and the behavioural view.  Test circuit: sim/common/tb_sensor_readout.sch
+# (bench sensor -> readout).  Jobs per corner:
+#   sig    Cs = 3.9 fF (300 deg/s), G = 1: gain, phase, current, settling, range
+#   lin_k  Cs = 1.3, 2.6 fF (and more in full form): linearity over full scale
+#   g2     Cs = 3.9 and 1.95 fF at the operating gain G = 2: full scale
+#          (0.57 V differential) and half of it; their ratio gives the
+#          compression at full scale (output swing)
+#   lkp/lkn +-1 nA common-mode input leakage at full scale
+# plus the behavioural view at typical (reference for the agreement row) and
+# a fixed-seed Monte Carlo (kit mismatch models, tt_mm) at typical.
+# Usage: tclsh chain.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME]
+source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
+bench::start chain $argv
+set view [bench::view]
+set here [bench::here]
+set ctl [file join $here chain.ctl.spice]
+
+# design constants (params.spice); vmid = vcmi + vdet is a fixed bench source
+foreach k {fc td vmid c1 c2 c3 csfs} { set $k [bench::param $k] }
+set fpd [bench::param fp]
+set tp [expr {1/$fc}]
+set nskip 1; set npair [bench::pick 6 12]
+set m [expr {$nskip+$npair}]
+set tstop [expr {1.5*$m*$tp}]
+set tw [expr {$td+1.5*($m-1)*$tp}]   ;# start of the last I window
+set vars [dict create tperiod [expr {1.5*$tp}] tstop $tstop tmax 0.5u \
+  tcyc0 [expr {$tstop-1.5*$tp}] t_samp [expr {$tw+0.5*$tp-50e-9}] \
+  t_r1end [expr {$tw+0.625*$tp-50e-9}] t_r2end [expr {$tw+0.75*$tp-50e-9}] t_from [expr {$td+0.02*$tp}] seed 0]
+# linearity points: fractions of full scale
+set lincs [lmap k [bench::pick {1/3. 2/3.} {0.1 1/3. 0.5 2/3. 5/6.}] {format %.4g [expr "$csfs*($k)"]}]
+set cshalf [format %.4g [expr {$csfs/2}]]
+set nmc [expr {[bench::wants_corner mc] ? [bench::pick 8 30] : 0}]
+
+proc job {name view corner params {seed 0}} {
+  global ctl vars
+  dict create name $name tb tb_sensor_readout view $view corner $corner ctl $ctl params $params \
+      vars [dict replace $vars seed $seed]
+}
+set jobs {}
+foreach c [bench::corner_names] {
+  lappend jobs [job sig_$c $view $c [list csi $csfs]]
+  set k 0
+  foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
+  lappend jobs [job g2_$c $view $c [list csi $csfs gc1 0 gc0 1]]
+  lappend jobs [job g2h_$c $view $c [list csi $cshalf gc1 0 gc0 1]]
+  lappend jobs [job lkp_$c $view $c [list csi $csfs ileak 1e-9]]
+  lappend jobs [job lkn_$c $view $c [list csi $csfs ileak -1e-9]]
+}
+lappend jobs [job beh_tt beh tt [list csi $csfs]]
+# waveforms for the datasheet (the view under test at typical)
+if {[bench::wants_corner tt]} {
+  lappend jobs [dict create name wave tb tb_sensor_readout view $view corner tt ctl [file join $here .. common wave.ctl.spice] \
+      params [list csi $csfs csq [format %.4g [expr {$csfs/3}]]] vars [dict create tstop [expr {3.2*$tp}] tmax 0.2u]]
+}
+for {set s 1} {$s <= $nmc} {incr s} { lappend jobs [job mc_$s $view mc [list csi $csfs] $s] }
+if {$nmc} { puts "   Monte Carlo: kit mismatch models (tt_mm), ngspice setseed 1..$nmc (one seed per job, repeatable)" }
+bench::run $jobs
+
+# demodulated I and Q of a job, offset (raw mean of I samples), measurements
+proc get {job} {
+  global nskip
+  set d [file join [bench::dir] $job]
+  if {![file exists $d/samples.txt] || ![file exists $d/meas.txt]} { return {} }
+  lassign [bench::read_wrdata $d/samples.txt] vi vq
+  set vi [lrange $vi [expr {$nskip+1}] end]; set vq [lrange $vq [expr {$nskip+1}] end]
+  set s [expr {$nskip % 2 ? -1 : 1}]; set si 0.0; set sq 0.0
+  foreach a $vi b $vq { set si [expr {$si+$s*$a}]; set sq [expr {$sq+$s*$b}]; set s [expr {-$s}] }
+  set n [llength $vi]
+  set r [bench::read_values $d/meas.txt]
+  dict set r I [expr {-$si/$n}]; dict set r Q [expr {-$sq/$n}]
+  dict set r off [stats::mean $vi]
+  dict set r vcm [expr {[dict exists $r vinp] && [dict exists $r vinn] ? ([dict get $r vinp]+[dict get $r vinn])/2 : "nan"}]
+  return $r
+}
+# a measured value, or nan when the run did not produce it
+proc val {r key} { expr {[dict exists $r $key] ? [dict get $r $key] : "nan"} }
+proc eq9 {cs vdet} { global c1 c2 c3; expr {4*$cs*$vdet*$c2/($c1*$c3)} }
+set x [expr {$fc/$fpd}]
+set beh [get beh_tt]
+if {$beh ne ""} { set behk [expr {[val $beh I]/($vmid-[val $beh vcm])}] }
+
+foreach c [bench::corner_names] {
+  set r [get sig_$c]
+  if {$r eq ""} continue
+  set vdet [expr {$vmid-[val $r vcm]}]
+  set I [val $r I]; set fs [eq9 $csfs $vdet]
+  bench::result idd $c [expr {-1e6*[val $r iavg]}] uA
+  bench::result vdd $c [val $r vddavg] V
+  bench::result vcm_in $c [val $r vcm] V
+  bench::result offset_i $c [expr {1e3*[val $r off]}] mV
+  bench::result gain_err $c [expr {100*($I/$fs*(1+$x*$x)-1)}] %
+  bench::result phase_err $c [expr {-atan2([val $r Q],$I)*180/acos(-1)}] deg
+  if {[info exists behk]} { bench::result beh_agree $c [expr {100*($I/$vdet/$behk-1)}] % }
+  bench::result csa_rst_res $c [expr {1e3*abs([val $r vcsa_rst])}] mV
+  bench::result vga_rst_res $c [expr {1e3*abs([val $r vvga_rst])}] mV
+  bench::result track_err $c [expr {100*abs([val $r vtrk_vga]-[val $r vtrk_smp])/$fs}] %FS
+  # linearity: the sampled I against Cs, largest deviation from the line
+  set xs $csfs; set ys [list $I]; set k 0
+  foreach cs $lincs {
+    set l [get lin${k}_$c]; incr k
+    if {$l ne ""} { lappend xs $cs; lappend ys [val $l I] }
+  }
+  if {[llength $xs] == [llength $lincs]+1} {
+    lassign [stats::linfit $xs $ys] a b; set dmax 0.0
+    foreach xx $xs yy $ys { set dmax [expr {max($dmax, abs($yy-$a-$b*$xx))}] }
+    bench::result inl $c [expr {100*$dmax/$I}] %FS
+  }
+  set g [get g2_$c]
+  if {$g ne ""} {
+    bench::result g2_out $c [val $g I] V
+    bench::result g2_step $c [expr {100*([val $g I]/(2*$I)-1)}] %
+    set h [get g2h_$c]
+    if {$h ne ""} { bench::result g2_compr $c [expr {100*(1-[val $g I]/(2*[val $h I]))}] % }
+  }
+  # leakage: shift of the sampled output (% of full scale) and the range of
+  # every amplifier output over the longest interval between resets
+  set lo 1e9; set hi -1e9; set vlo 1e9; set vhi -1e9; set dl 0.0
+  foreach lk {lkp lkn} {
+    set l [get ${lk}_$c]
+    if {$l eq ""} { set dl nan; break }
+    set dl [expr {max($dl, abs([val $l I]-$I)/$I*100)}]
+    set lo [expr {min($lo, [val $l csap_min], [val $l csan_min])}]
+    set hi [expr {max($hi, [val $l csap_max], [val $l csan_max])}]
+    set vlo [expr {min($vlo, [val $l vgap_min], [val $l vgan_min])}]
+    set vhi [expr {max($vhi, [val $l vgap_max], [val $l vgan_max])}]
+  }
+  bench::result leak_shift $c $dl %FS
+  bench::result csa_out_min $c $lo V
+  bench::result csa_out_max $c $hi V
+  bench::result vga_out_min $c $vlo V
+  bench::result vga_out_max $c $vhi V
+}
+# Monte Carlo (corner 'mc': the kit's mismatch models at tt, seeds 1..nmc)
+set offs {}; set gains {}; set vcms {}
+for {set s 1} {$s <= $nmc} {incr s} {
+  set r [get mc_$s]
+  if {$r eq ""} continue
+  lappend offs [expr {1e3*[val $r off]}]
+  lappend gains [val $r I]
+  lappend vcms [val $r vcm]
+  bench::result "mc_offset\[seed=$s\]" mc [expr {1e3*[val $r off]}] mV
+}
+bench::result mc_runs mc [llength $offs] 1
+if {[llength $offs] >= 3} {
+  set om [stats::mean $offs]; set os [stats::stdev $offs]
+  bench::result mc_offset_sigma mc $os mV
+  bench::result mc_offset_max mc [expr {max(abs([tcl::mathfunc::min {*}$offs]), abs([tcl::mathfunc::max {*}$offs]))}] mV
+  bench::result mc_gain_sigma mc [expr {100*[stats::stdev $gains]/[stats::mean $gains]}] %
+  bench::result mc_vcm_sigma mc [expr {1e3*[stats::stdev $vcms]}] mV
+}
+bench::finish

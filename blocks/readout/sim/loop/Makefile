@@ -1,0 +1,2 @@
+BENCH := loop
+include ../../../../tcl/bench.mk

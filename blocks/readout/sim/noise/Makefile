@@ -1,0 +1,2 @@
+BENCH := noise
+include ../../../../tcl/bench.mk

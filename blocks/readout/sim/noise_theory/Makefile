@@ -1,0 +1,2 @@
+BENCH := noise_theory
+include ../../../../tcl/bench.mk

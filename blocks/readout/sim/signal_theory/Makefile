@@ -1,0 +1,2 @@
+BENCH := signal_theory
+include ../../../../tcl/bench.mk

@@ -1,0 +1,2 @@
+BENCH := trnoise_sizing
+include ../../../../tcl/bench.mk

@@ -1,2 +1,0 @@
-BENCH := chain
-include ../bench.mk

@@ -1,2 +1,0 @@
-BENCH := eq8
-include ../bench.mk

@@ -1,2 +1,0 @@
-BENCH := eq9
-include ../bench.mk

@@ -1,2 +1,0 @@
-BENCH := noise
-include ../bench.mk

@@ -1,2 +1,0 @@
-BENCH := trnoise
-include ../bench.mk

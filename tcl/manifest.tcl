@@ -1,0 +1,63 @@
+# manifest.tcl -- read a block's manifest (blocks/<block>/manifest.tcl).
+#   manifest::blocks            the blocks, in the order of their folders
+#   manifest::load BLOCK        read one; then manifest::get KEY, ::benches, ...
+# A manifest is Tcl made of the commands defined below; a key it lacks is an
+# error that names the key and the file.
+source [file join [file dirname [info script]] util.tcl]
+namespace eval manifest {
+  variable m; array set m {}
+  variable block ""
+}
+proc manifest::blocks {} {
+  set r {}
+  foreach f [lsort [glob -nocomplain [file join $::ROOT blocks * manifest.tcl]]] {
+    lappend r [file tail [file dirname $f]]
+  }
+  return $r
+}
+proc manifest::dir {{b ""}} {
+  variable block
+  if {$b eq ""} { set b $block }
+  file join $::ROOT blocks $b
+}
+namespace eval manifest::dsl {
+  foreach k {title cells top pins models params pex_corners_short clocks pex_nets} {
+    proc $k {v} "set ::manifest::m($k) \$v"
+  }
+  proc bench {name opts} { lappend ::manifest::m(benches) $name; set ::manifest::m(bench,$name) $opts }
+  proc spec {file opts} { lappend ::manifest::m(specs) [list $file $opts] }
+  proc netlist_fault {name d} { lappend ::manifest::m(netlist_faults) $name; set ::manifest::m(nfault,$name) $d }
+  proc layout_fault {name d} { lappend ::manifest::m(layout_faults) $name; set ::manifest::m(lfault,$name) $d }
+}
+proc manifest::load {b} {
+  variable m; variable block $b
+  array unset m
+  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt}}
+  set f [file join [dir $b] manifest.tcl]
+  if {![file exists $f]} { util::die "no block '$b': [file join blocks $b manifest.tcl] is missing (blocks: [blocks])" }
+  if {[catch {namespace eval dsl [list source $f]} err]} { util::die "manifest of block $b: $err" }
+  foreach k {title cells top pins models params} {
+    if {![info exists m($k)]} { util::die "manifest of block $b ($f) has no '$k'" }
+  }
+  return $b
+}
+proc manifest::get {k} {
+  variable m; variable block
+  if {![info exists m($k)]} { util::die "manifest of block $block has no '$k'" }
+  return $m($k)
+}
+proc manifest::benches {} { get benches }
+proc manifest::bench_opt {bench key {default ""}} {
+  variable m; variable block
+  if {![info exists m(bench,$bench)]} { util::die "block $block has no bench '$bench' (benches: [get benches])" }
+  if {[dict exists $m(bench,$bench) $key]} { return [dict get $m(bench,$bench) $key] }
+  return $default
+}
+proc manifest::views {bench} { bench_opt $bench views sch }
+proc manifest::nfault {name} {
+  variable m; variable block
+  if {![info exists m(nfault,$name)]} { util::die "block $block has no planted netlist fault '$name'" }
+  return $m(nfault,$name)
+}
+proc manifest::lfault {name} { variable m; return $m(lfault,$name) }
+proc manifest::params_file {} { file join [dir] [get params] }
