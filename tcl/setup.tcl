@@ -20,7 +20,7 @@ foreach t {ngspice xschem magic netgen klayout} {
   if {![have $t]} { die "'$t' is not on PATH: this project needs the open-source analog tools (ngspice 45, xschem, Magic, Netgen, KLayout)" }
 }
 # Debian packages the project installs itself: command -> package
-set pkgs {gnuplot gnuplot-nox xvfb-run xvfb xauth xauth}
+set pkgs {gnuplot gnuplot-nox xvfb-run xvfb xauth xauth unshare util-linux}
 set missing {}
 foreach {cmd pkg} $pkgs { if {![have $cmd]} { lappend missing $pkg } }
 if {[llength $missing]} {

@@ -1,17 +1,22 @@
-# summary.tcl -- count the assertions of a test run (build/tests/log.txt:
-# checker rows, test assertions, planted faults, bench runs) and print
+# summary.tcl -- the end of a test run: the verdicts of build/tests/log.txt
+# (checker rows, test assertions, planted faults, bench runs, layout checks)
+# counted, the failures listed, the open-figures list printed in full, and
 # 'N passed, N failed' as the last line; exit 1 if anything failed or if
 # nothing was asserted at all.
-set f [lindex $argv 0]
-set pass 0; set fail 0
+#   tclsh tcl/summary.tcl LOG ?OPEN?
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT tcl util.tcl]
+lassign $argv f open
+if {$open ne ""} { catch {exec tclsh [file join $::ROOT tcl open.tcl] $open $f >@stdout 2>@stdout} }
+set pass 0; set fail 0; set nopen 0
 if {[file exists $f]} {
-  set h [open $f]
-  foreach l [split [read $h] \n] {
+  foreach l [split [util::slurp $f] \n] {
     if {[string match "PASS *" $l]} { incr pass }
     if {[string match "FAIL *" $l]} { incr fail; puts "  $l" }
+    if {[string match "OPEN *" $l]} { incr nopen; puts "  $l" }
   }
-  close $h
 }
+if {$nopen} { puts "$nopen checked row(s) fail and are on the open-figures list" }
 if {$pass + $fail == 0} { puts "no assertions were recorded in $f"; set fail 1 }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

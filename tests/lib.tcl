@@ -1,12 +1,10 @@
-# lib.tcl -- the tests' assertions.  Every assertion writes one line,
-# PASS or FAIL, to build/tests/log.txt; tcl/summary.tcl counts them.
+# lib.tcl -- the tests' assertions.  Every assertion writes one verdict line,
+# PASS or FAIL, to build/tests/log.txt (util::verdict); tcl/summary.tcl counts them.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
-file mkdir [file join $::ROOT build tests]
-set ::testlog [file join $::ROOT build tests log.txt]
+source [file join $::ROOT tcl util.tcl]
+set ::testlog [util::testlog]
 proc record {ok name {detail ""}} {
-  set h [open $::testlog a]
-  puts $h "[expr {$ok ? "PASS" : "FAIL"}] test $name[expr {$detail ne "" && !$ok ? ": $detail" : ""}]"
-  close $h
+  util::verdict $::testlog $ok "test $name[expr {$detail ne "" && !$ok ? ": $detail" : ""}]"
   puts "  [expr {$ok ? "pass" : "FAIL"}] $name[expr {$detail ne "" && !$ok ? ": $detail" : ""}]"
   return $ok
 }
@@ -21,4 +19,10 @@ proc run {args} {
     set code [expr {$ec eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}]
   }
   return [list $code $out]
+}
+# the blocks a test covers: its arguments after the mode, else every block
+proc test_blocks {} {
+  source [file join $::ROOT tcl manifest.tcl]
+  set b [lrange $::argv 1 end]
+  expr {[llength $b] ? $b : [manifest::blocks]}
 }

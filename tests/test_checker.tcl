@@ -1,9 +1,10 @@
 # test_checker.tcl -- the checker must pass a good result set and fail a
 # figure out of limit, a missing figure or sweep point, a malformed row and a
-# row that cannot fail (tests/cases/checker/).
+# row that cannot fail; a failing row on the open-figures list is OPEN, a
+# passing one on it fails (tests/cases/checker/).
 source [file join [file dirname [info script]] lib.tcl]
 set c [file join $::ROOT tests cases checker]
-set chk [list tclsh [file join $::ROOT tcl checker.tcl] -mode short]
+set chk [list tclsh [file join $::ROOT tcl checker.tcl] -corners short]
 puts "test_checker"
 
 lassign [run {*}$chk -results $c/ok $c/spec.tcl] code out
@@ -28,5 +29,13 @@ assert_match "checker: malformed row named" "*MALFORMED SPEC: row 'idd' in block
 lassign [run {*}$chk -results $c/ok $c/nolimit.tcl] code out
 assert_eq "checker: a row without limits is refused (exit 2)" $code 2
 
-lassign [run {*}$chk -mode full -results $c/ok $c/spec.tcl] code out
-assert_eq "checker: full mode asks for the full corner set" $code 1
+lassign [run {*}$chk -corners full -results $c/ok $c/spec.tcl] code out
+assert_eq "checker: the full corner set asks for every corner" $code 1
+
+lassign [run {*}$chk -results $c/wrong -view test -open $c/open_ok.tcl $c/spec.tcl] code out
+assert_match "checker: a failing row on the open-figures list is OPEN" "*| current | ss_hot |*| 351 | uA | OPEN (issue 0) |*" $out
+assert_match "checker: the other wrong figure still fails" "*checker: 4 pass, 1 fail or missing, 1 open (listed)*" $out
+
+lassign [run {*}$chk -results $c/ok -view test -open $c/open_stale.tcl $c/spec.tcl] code out
+assert_eq "checker: a passing row on the open-figures list exits 1" $code 1
+assert_match "checker: the stale entry is named" "*| gain | tt |*FAIL (passes, but the open-figures list names it)*" $out

@@ -490,6 +490,11 @@ proc step_png {} {
   exec klayout -b -r [file join $here png.py] -rd gds=[file join $bld $top.gds] -rd png=$out -rd lyp=$lyp -rd width=2400 >@stdout 2>@1
 }
 
+# every step after gds needs the layout: a missing GDS is a failure, not an empty pass
+if {$step ne "gds" && ![file exists [file join $bld $top.gds]]} {
+  verdict 0 "layout $block $step: no layout ($top.gds missing: the gds step failed or did not run)"
+  exit 1
+}
 switch -- $step {
   gds { step_gds }
   drc { step_drc }

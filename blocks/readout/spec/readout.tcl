@@ -3,7 +3,7 @@
 # First-release table of the brief; every brief row is kept with the brief's
 # figure beside our limit.  Rows: see tcl/checker.tcl.  'pvt' = the corner
 # set of the mode (spec/corners.tcl), 'mc' = the kit's mismatch models at tt.
-source [file join [file dirname [info script]] readout_noise_ref.tcl]
+source [file join [file dirname [info script]] noise_ref.tcl]
 block readout {Readout chain, transistor view: CSA, R_bw_lim + VGA, I/Q samplers, bias}
 
 # ---- brief rows ------------------------------------------------------------

@@ -11,7 +11,7 @@ proc worst {bench fig how} {
 lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor view: datasheet" "" [stamp] "" \
   "SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po / res_xhigh_po: reasons in the design note), 1.8 V." \
   "Design note: \`docs/design_note_readout.md\`; schematics: \`xschem/{readout,csa,vga,sampler,bias}.sch\`;" \
-  "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\`. Corners run: [join $c_all {, }]." ""
+  "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\` (paths in blocks/readout/). Corners run: [join $c_all {, }]." ""
 lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
   "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | <= 350 (brief) |" \
   "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | +-1.5 (brief) |" \
@@ -30,7 +30,7 @@ lappend L "## Summary" "" "| figure | typical | worst over the corners run | lim
   "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | 2 mV / 0.5 % / 40 mV |" ""
 
 # --- noise plots ---------------------------------------------------------------
-set nf [file join $::ROOT build sim noise ac_csa_tt noise.txt]
+set nf [file join $::BLD sch sim noise ac_csa_tt noise.txt]
 if {[file exists $nf]} {
   set w [results::get noise csa_out_white tt]
   plot::gp [file join $img readout_csa_noise.png] [subst -nocommands {
@@ -53,7 +53,7 @@ foreach c $c_all {
 }
 if {[llength $rows]} {
   set df [plot::data readout_noise $rows]
-  source [file join $::ROOT spec readout_noise_ref.tcl]
+  source [file join $::BDIR spec noise_ref.tcl]
   set ref [expr {$noise_ref(beh_density)*1e6}]
   set xmax [expr {[llength $rows]-0.5}]
   plot::gp [file join $img readout_noise_corners.png] [subst -nocommands {
@@ -66,13 +66,13 @@ plot $ref*10**(1.5/20) w l dt 2 lc rgb 'red' t 'behavioural value +-1.5 dB (brie
 }]
   lappend L {![noise per corner](img/readout_noise_corners.png)} "" \
     "The transistor chain's transient carries trnoise sources sized from \`.noise\` of the netlist under test (CSA and VGA" \
-    "input gates) and R_bw_lim's thermal noise; the behavioural value (\`spec/readout_noise_ref.tcl\`) is the behavioural" \
+    "input gates) and R_bw_lim's thermal noise; the behavioural value (\`spec/noise_ref.tcl\`) is the behavioural" \
     "chain with the signed-off densities at typical. Error bars: 99.9 % chi-square interval of each estimate." ""
 }
 
 # --- waveforms ---------------------------------------------------------------------------
-set wf [file join $::ROOT build sim chain wave wave.txt]
-set bf [file join $::ROOT build sim eq9 wave wave.txt]
+set wf [file join $::BLD sch sim chain wave wave.txt]
+set bf [file join $::BLD beh sim signal_theory wave wave.txt]
 if {[file exists $wf]} {
   plot::gp [file join $img readout_waves.png] [subst -nocommands {
 set multiplot layout 2,1 title 'Transistor chain at tt (lines) and behavioural view (dashed): Cs = 3.9 fF (I) + 1.3 fF (Q), G = 1'
@@ -90,17 +90,17 @@ unset multiplot
 set shots {}
 foreach b {readout csa vga} {
   set png [file join $img sch_$b.png]
-  if {![catch {exec xvfb-run -a xschem -q --rcfile [file join $::ROOT xschem xschemrc] --png --plotfile $png [file join $::ROOT xschem $b.sch] 2>@1}]} {
+  if {![catch {exec env XSCHEM_BLOCK=[file join $::BDIR xschem] xvfb-run -a xschem -q --rcfile [file join $::ROOT tcl xschemrc] --png --plotfile $png [file join $::BDIR xschem $b.sch] 2>@1}]} {
     lappend shots "### $b" "" "!\[$b\](img/sch_$b.png)" ""
   }
 }
 if {[llength $shots]} { lappend L "## Schematics" "" {*}$shots }
 
-lappend L "## Specification table" "" [table_md readout] ""
+lappend L "## Specification table" "" [table_md readout sch] ""
 set h [open $out w]; puts $h [join $L \n]; close $h
 
 # --- layout, checks and the extracted view -------------------------------------------------
-set lay [file join $::ROOT build layout]
+set lay [file join $::BLD layout]
 set L2 {}
 if {[file exists $lay/readout_layout.png]} {
   file copy -force $lay/readout_layout.png [file join $img readout_layout.png]
@@ -137,6 +137,6 @@ foreach {b f u t} $figs {
 }
 if {![catch {results::get pex:chain idd tt}]} {
   lappend L2 "## Schematic and extracted layout side by side" "" {*}$tab "" \
-    "The full table of the extracted view:" "" [table_md readout_pex] ""
+    "The full table of the extracted view:" "" [table_md readout pex] ""
 }
 set h [open $out a]; puts $h [join $L2 \n]; close $h

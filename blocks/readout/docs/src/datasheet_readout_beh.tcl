@@ -6,7 +6,7 @@ lappend L "# Readout chain, behavioural view: datasheet" "" [stamp] "" \
   "fully differential CSA (feedback C1, reset r1 shorting C1 and the outputs, input common mode held by" \
   "feedback from the input), R_bw_lim in series with C2 at the VGA input (improved topology, Fig. 12(b))," \
   "VGA integrating on C3 = C2/G (G = 1, 2, 4, 8 from g1,g0), reset r2, and two samplers (I and Q) that hold" \
-  "the VGA output at the end of each Tp/2 window. Schematics: \`xschem/beh/\`, parameters \`sim/common/design.spice\`," \
+  "the VGA output at the end of each Tp/2 window. Schematics: \`xschem/beh/\`, parameters \`params.spice\`," \
   "hand analysis \`docs/design_note_behavioural.md\`." "" \
   "| pin | direction | function |" "|---|---|---|" \
   "| VDD, VSS | supply | 1.8 V |" "| IBIAS | in | reference current, 10 uA into the pin |" \
@@ -15,7 +15,7 @@ lappend L "# Readout chain, behavioural view: datasheet" "" [stamp] "" \
   "| oip, oin / oqp, oqn | out | held angular-rate (I) and quadrature (Q) samples, each at 2fc/3 |" ""
 
 # --- timing diagram from the eq9 'wave' job ---------------------------------
-set wf [file join $::ROOT build sim eq9 wave wave.txt]
+set wf [file join $::BLD beh sim signal_theory wave wave.txt]
 if {[file exists $wf]} {
   set fc 6e3
   plot::gp [file join $img readout_beh_timing.png] [subst -nocommands {
@@ -43,17 +43,17 @@ unset multiplot
     "the quadrature current; each output is updated at 2fc/3 = 4 kS/s." ""
 }
 
-lappend L "## Specification table (typical; behavioural view)" "" [table_md readout_beh] "" [table_md trnoise] ""
+lappend L "## Specification table (typical; behavioural view)" "" [table_md readout_beh beh] "" [table_md trnoise_sizing beh] ""
 
 # --- eq. (8) ------------------------------------------------------------------
 set rows {}; set tab {}
-foreach t [results::tags eq8 dens] {
+foreach t [results::tags noise_theory dens] {
   regexp {fp=([0-9.]+)k} $t -> fk
-  set n [results::get eq8 "n\[$t\]"]
-  set d [results::get eq8 "dens\[$t\]"]; set e8 [results::get eq8 "eq8\[$t\]"]; set e7 [results::get eq8 "eq7\[$t\]"]
+  set n [results::get noise_theory "n\[$t\]"]
+  set d [results::get noise_theory "dens\[$t\]"]; set e8 [results::get noise_theory "eq8\[$t\]"]; set e7 [results::get noise_theory "eq7\[$t\]"]
   lappend rows [list $fk [expr {$d*1e6}] [expr {$e8*1e6}] [expr {$e7*1e6}] \
       [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}]]
-  lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get eq8 "dev8\[$t\]"]] | [g %+.2f [results::get eq8 "dev7\[$t\]"]] | [g %.2f [results::get eq8 "aerr8\[$t\]"]] | [g %.2f [stats::chi2_lo_db $n 0.999]] .. [g %.2f [stats::chi2_hi_db $n 0.999]] |"
+  lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get noise_theory "dev8\[$t\]"]] | [g %+.2f [results::get noise_theory "dev7\[$t\]"]] | [g %.2f [results::get noise_theory "aerr8\[$t\]"]] | [g %.2f [stats::chi2_lo_db $n 0.999]] .. [g %.2f [stats::chi2_hi_db $n 0.999]] |"
 }
 set df [plot::data eq8_sim $rows]
 plot::gp [file join $img readout_beh_eq8.png] [subst -nocommands {
@@ -76,11 +76,11 @@ lappend L "## Folded output noise: eq. (8) and eq. (7)" "" \
 
 # --- eq. (9) ------------------------------------------------------------------
 set rows {}; set tab {}
-foreach t [results::tags eq9 eq9_out] {
+foreach t [results::tags signal_theory eq9_out] {
   regexp {cs=([0-9.]+)fF} $t -> cs
-  set o [results::get eq9 "eq9_out\[$t\]"]; set p [results::get eq9 "eq9_pred\[$t\]"]
+  set o [results::get signal_theory "eq9_out\[$t\]"]; set p [results::get signal_theory "eq9_pred\[$t\]"]
   lappend rows [list $cs [expr {$o*1e3}] [expr {$p*1e3}]]
-  lappend tab "| $cs | [g %.2f [expr {$cs/13e-3}]] | [g %.3f [expr {$o*1e3}]] | [g %.3f [expr {$p*1e3}]] | [g %+.3f [results::get eq9 "eq9_err\[$t\]"]] |"
+  lappend tab "| $cs | [g %.2f [expr {$cs/13e-3}]] | [g %.3f [expr {$o*1e3}]] | [g %.3f [expr {$p*1e3}]] | [g %+.3f [results::get signal_theory "eq9_err\[$t\]"]] |"
 }
 set df [plot::data eq9_sim $rows]
 plot::gp [file join $img readout_beh_eq9.png] [subst -nocommands {
@@ -94,13 +94,13 @@ plot 4*x*1e-15*9.1*2/(0.5*2)*1e15 w l lw 2 t 'eq. (9)', '$df' u 1:2 w p pt 7 ps 
 lappend L "## Signal: eq. (9)" "" \
   "Bench sensor: 2 pF static per side, Vdet = 9.1 V, signal capacitance Cs at fc (13 aF per deg/s, paper Table II)." "" \
   "| Cs (fF) | rate (deg/s) | sampled I (mV) | eq. (9) (mV) | error (%) |" "|---|---|---|---|---|" {*}$tab "" \
-  "Nonlinearity over Cs: [g %.4f [results::get eq9 eq9_inl]] % of full scale." "" \
+  "Nonlinearity over Cs: [g %.4f [results::get signal_theory eq9_inl]] % of full scale." "" \
   "At the design pole fp = 100 kHz the hand analysis predicts gain 1/(1+(fc/fp)^2) and phase error atan(fc/fp):" "" \
   "| figure | measured | predicted |" "|---|---|---|" \
-  "| gain / eq. (9) | [g %.5f [results::get eq9 gain_pole]] | [g %.5f [results::get eq9 gain_pole_pred]] |" \
-  "| phase error (deg) | [g %.3f [results::get eq9 phase_err]] | [g %.3f [results::get eq9 phase_err_pred]] |" \
-  "| quadrature output gain, far pole | [g %.4f [results::get eq9 quad_gain]] | 1 |" \
-  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get eq9 quad_to_i]] | [g %.2f [expr {100*6e3/300e3}]] |" \
-  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get eq9 quad_to_i_pole]] | [g %.2f [expr {100*6e3/100e3}]] |" \
+  "| gain / eq. (9) | [g %.5f [results::get signal_theory gain_pole]] | [g %.5f [results::get signal_theory gain_pole_pred]] |" \
+  "| phase error (deg) | [g %.3f [results::get signal_theory phase_err]] | [g %.3f [results::get signal_theory phase_err_pred]] |" \
+  "| quadrature output gain, far pole | [g %.4f [results::get signal_theory quad_gain]] | 1 |" \
+  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get signal_theory quad_to_i]] | [g %.2f [expr {100*6e3/300e3}]] |" \
+  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get signal_theory quad_to_i_pole]] | [g %.2f [expr {100*6e3/100e3}]] |" \
   "" {![eq9](img/readout_beh_eq9.png)} ""
 set h [open $out w]; puts $h [join $L \n]; close $h

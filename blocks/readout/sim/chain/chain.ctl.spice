@@ -1,4 +1,4 @@
-* chain.ctl.spice -- control script of the chain bench (tb_eq9: bench sensor
+* chain.ctl.spice -- control script of the chain bench (tb_sensor_readout: bench sensor
 * -> readout).  The runner sets: tperiod (1.5/fc, the I/Q sample period),
 * tstop, tmax, tcyc0 (start of the last full I/Q cycle), and the instants of
 * the last window: t_samp (50 ns before si falls), t_r1end, t_r2end (50 ns

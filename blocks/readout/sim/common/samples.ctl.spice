@@ -1,5 +1,5 @@
 * samples.ctl.spice -- control script shared by the benches that read the
-* held I and Q samples (tb_eq9 / tb_eq8).  The runner sets tperiod (1.5/fc),
+* held I and Q samples (tb_sensor_readout / tb_noise_theory).  The runner sets tperiod (1.5/fc),
 * tstop and tmax.  The clock phase origin td = 0.1/fc puts every multiple of
 * 1.5/fc in the hold time of both samplers, so ngspice's interpolated output
 * at step 1.5/fc is exactly one I sample and one Q sample per row.

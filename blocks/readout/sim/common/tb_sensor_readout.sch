@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_eq9: sampled angular-rate and quadrature outputs against the paper's eq. (9)} 0 -700 0 0 0.4 0.4 {}
+T {tb_sensor_readout: sampled angular-rate and quadrature outputs against the paper's eq. (9)} 0 -700 0 0 0.4 0.4 {}
 T {bench sensor -> readout (CSA, R_bw_lim + C2, VGA, I/Q samplers); the view of the leaf blocks is chosen when netlists are included} 0 -660 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 100 -100 0 0 {name=Vdd value="\{vdd\}"}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l1 sig_type=std_logic lab=VDD}

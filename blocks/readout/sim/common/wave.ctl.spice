@@ -1,4 +1,4 @@
-* eq9_wave.ctl.spice -- waveforms of tb_eq9 for the timing diagram of the
+* wave.ctl.spice -- waveforms of tb_sensor_readout for the timing diagram of the
 * datasheet (clocks, CSA, VGA and sampler outputs over three VGA cycles).
 tran 0.2u $tstop 0 $tmax
 let csa = v(xdut.csap) - v(xdut.csan)

@@ -84,7 +84,7 @@ proc rbw_line {view} {
     set rl [netedit::read [bench::netlist pex readout]]
     set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
     if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
-    return [lindex $rl [lindex $rb 0]]
+    return [lindex $rl [netedit::find $rl readout [lindex $rb 0]]]
   }
   set vl [netedit::read [bench::netlist $view vga]]
   return [lindex $vl [netedit::find $vl vga XRBWP]]

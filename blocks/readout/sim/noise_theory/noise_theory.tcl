@@ -33,17 +33,25 @@ set ntf [bench::pick 0.02 0.01]
 set nskip 1
 set corner tt
 
+# each pole placement in chunks of about 100 I/Q pairs, run in parallel, one
+# transient-noise seed each (distinct over the whole bench), pooled below
+set nchunk [expr {max(1, round($npair/100.0))}]
+set cpair [expr {int(ceil($npair/double($nchunk)))}]
 set jobs {}
 set seed 0
 foreach fp $fps {
   set p [trnoise::params -white $vn -nt [expr {$ntf/$fp}]]
   dict set nts $fp $p
-  lappend jobs [dict create name fp[expr {round($fp/1e3)}]k tb tb_noise_theory view beh corner $corner pidseed [incr seed] \
-      ctl [file join $here .. common samples.ctl.spice] \
-      params [dict create c2 $c2 c3 $c3 gc1 0 gc0 0 fp $fp rbw [expr {1/(6.283185307*$fp*$c2)}] \
-                  vn_na [dict get $p na] vn_nt [dict get $p nt]] \
-      vars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$npair)*1.5/$fc}] tmax [dict get $p nt]]]
+  for {set k 1} {$k <= $nchunk} {incr k} {
+    lappend jobs [dict create name fp[expr {round($fp/1e3)}]k_$k tb tb_noise_theory view beh corner $corner pidseed [incr seed] \
+        ctl [file join $here .. common samples.ctl.spice] \
+        params [dict create c2 $c2 c3 $c3 gc1 0 gc0 0 fp $fp rbw [expr {1/(6.283185307*$fp*$c2)}] \
+                    vn_na [dict get $p na] vn_nt [dict get $p nt]] \
+        vars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$cpair)*1.5/$fc}] tmax [dict get $p nt]]]
+  }
 }
+# the long pole placements first, so that the pool ends together
+set jobs [lsort -decreasing -command {apply {{a b} {expr {[dict get $a params fp] < [dict get $b params fp] ? -1 : ([dict get $a params fp] > [dict get $b params fp] ? 1 : 0)}}}} $jobs]
 bench::run $jobs
 
 # eq. (7) integrated over 0..inf: smooth part s(f) = 2 S(f)/S0 / (1 + (f/fp)^2)
@@ -78,11 +86,12 @@ set pi [expr {acos(-1)}]
 foreach fp $fps {
   set job fp[expr {round($fp/1e3)}]k
   set tag [format "fp=%gk" [expr {$fp/1e3}]]
-  set f [file join [bench::dir] $job samples.txt]
   set v {}
-  if {[file exists $f]} {
+  for {set k 1} {$k <= $nchunk} {incr k} {
+    set f [file join [bench::dir] ${job}_$k samples.txt]
+    if {![file exists $f]} { set v {}; break }
     lassign [bench::read_wrdata $f] vi vq
-    set v [concat [lrange $vi [expr {$nskip+1}] end] [lrange $vq [expr {$nskip+1}] end]]
+    lappend v {*}[lrange $vi [expr {$nskip+1}] end] {*}[lrange $vq [expr {$nskip+1}] end]
   }
   set n [llength $v]
   set dens [expr {$n ? [stats::rms $v]/sqrt($fc/3) : "nan"}]

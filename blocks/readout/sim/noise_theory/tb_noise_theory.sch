@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_eq8: folded output noise of the VGA + sampler against the paper's eqs. (7) and (8)} 0 -700 0 0 0.4 0.4 {}
+T {tb_noise_theory: folded output noise of the VGA + sampler against the paper's eqs. (7) and (8)} 0 -700 0 0 0.4 0.4 {}
 T {white noise of one-sided density vndens (trnoise NA = vndens/sqrt(2 NT)) drives the VGA input differentially; no CSA} 0 -660 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 100 -100 0 0 {name=Vdd value="\{vdd\}"}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l1 sig_type=std_logic lab=VDD}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_trnoise: trnoise sources sized by tcl/trnoise.tcl, alone, through known filters} 0 -600 0 0 0.4 0.4 {}
+T {tb_trnoise_sizing: trnoise sources sized by tcl/trnoise.tcl, alone, through known filters} 0 -600 0 0 0.4 0.4 {}
 T {white: RC low-pass (tau_w); white + 1/f: RC high-pass (tau_h), ideal buffer, RC low-pass (tau_l)} 0 -560 0 0 0.25 0.25 {}
 T {the filter outputs are sampled far apart (10 time constants) so that the samples are independent} 0 -535 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 100 -350 0 0 {name=Vw value="0 trnoise(\{w_na\} \{w_nt\} 0 0)"}

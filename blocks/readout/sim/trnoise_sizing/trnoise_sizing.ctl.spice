@@ -1,4 +1,4 @@
-* trnoise.ctl.spice -- control script of tb_trnoise (the runner sets
+* trnoise_sizing.ctl.spice -- control script of tb_trnoise_sizing (the runner sets
 * tperiod = sample spacing, tstop, tmax, and 'probe', the node to sample).
 option interp
 tran $tperiod $tstop 0 $tmax

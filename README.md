@@ -14,55 +14,79 @@ Two commands, from this folder, with the kit in `$PDK_ROOT/$PDK`
 (for example `export PDK_ROOT=/opt/pdk PDK=sky130A`):
 
 ```
-make          # main job: every bench in full form, the checker over all corners, the datasheets in docs/
-make test     # the tests (CI): layout (DRC, LVS, extraction, planted layout faults), every bench in short form on the
-              # schematic and the chain, loop and noise benches on the extracted layout, the checker at tt and two
-              # extreme corners for both views, self-tests and planted faults
+make          # main job: for every block the layout (DRC, LVS, PEX), every bench in full form on every view,
+              # the checker over all corners and the Monte Carlo, the datasheets (blocks/<block>/docs/)
+make test     # the tests (CI): layout with planted faults, every bench in short form, the extracted-view benches
+              # at each block's short PEX corners, the test scripts, the checker, the open-figures list
 ```
 
 Both first run `tcl/setup.tcl`, which checks the kit path and the tools
 (ngspice, xschem, Magic, Netgen, KLayout) and installs the Debian packages the
-project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, by
-`apt-get`). Anything that cannot be found or installed stops the build with a
-message naming it. `make test` ends with the line `N passed, N failed`;
-`.ci/run` calls it.
+project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, and
+`util-linux` for `unshare`, by `apt-get`). Anything that cannot be found or
+installed stops the build with a message naming it. `make test` prints the
+open-figures list and ends with the line `N passed, N failed`; `.ci/run` calls it.
 
 Packages named in the brief: all are served here (ngspice 45 with XSPICE,
-xschem, Magic, Netgen, KLayout, the SKY130 kit). Tcllib is not installed on
-these machines and is not needed: `tcl/stats.tcl` carries the few statistics
-the checker uses. gnuplot is not installed by default; `make` installs
-Debian's `gnuplot-nox` for the plots.
+xschem, Magic, Netgen, KLayout, the SKY130 kit). Tcllib is not needed:
+`tcl/stats.tcl` carries the few statistics the checker uses. gnuplot is not
+installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 
 ## Layout of the repository
 
 | folder | what it holds |
 |---|---|
-| `xschem/` | block symbols (`csa`, `vga`, `sampler`, `bias`, `readout`) and the transistor schematics; `beh/` the behavioural views (same subckt names and pins); `tb/` bench models (sensor, clocks) |
-| `sim/<bench>/` | one folder per bench: `tb_<bench>.sch`, the ngspice control script `<bench>.ctl.spice`, the driver `<bench>.tcl` (jobs, measurements), a `Makefile` with `short` and `full` |
-| `sim/common/design.spice` | design and bench parameters every bench includes |
-| `spec/` | one specification table per block (Tcl), `corners.tcl` (corner sets of `make test` and `make`) |
-| `tcl/` | glue: `netlist.tcl` (xschem netlists of every view), `bench.tcl` (decks, parallel ngspice jobs, results), `checker.tcl`, `trnoise.tcl` (trnoise sizing from a `.noise` density), `stats.tcl`, `datasheet.tcl`, `setup.tcl` |
-| `layout/` | Magic Tcl scripts that draw and route the readout (`lib.tcl`, one script per cell, `build.tcl`), the DRC (Magic drc(full) and KLayout `sky130A_mr.drc` with all groups on), Netgen LVS, extraction and the planted layout faults, driven by `flow.tcl` and `layout/Makefile` |
-| `tests/` | self-tests (`test_checker.tcl`, `test_faults.tcl`); `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
-| `docs/` | design notes and generated datasheets |
-| `build/` | everything generated (netlists, decks, waveforms, logs, results); ignored by git |
+| `blocks/<block>/` | one block, always the same skeleton (below); `blocks/readout/` is the first |
+| `blocks/<block>/manifest.tcl` | what the engine needs to know of the block: leaf cells, top cell, pins, bench models, parameter file, benches and their views, which run on the extracted view in CI, specification tables, clock nets for the router, PEX nets, planted netlist and layout faults |
+| `blocks/<block>/params.spice` | the design constants, written once: every deck includes it, every bench driver reads it (`tcl/params.tcl`) |
+| `blocks/<block>/xschem/` | cell symbols and transistor schematics; `beh/` behavioural views (same subckt names and pins); `tb/` bench models |
+| `blocks/<block>/sim/<bench>/` | one bench: `tb_*.sch`, control scripts, the driver `<bench>.tcl`, a `Makefile` (`short full typical corners mc`, `VIEW=`); `sim/common/` what several benches share |
+| `blocks/<block>/spec/` | the specification tables (Tcl) and their reference figures |
+| `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
+| `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
+| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (table and open-list reader), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
+| `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts |
+| `spec/open.tcl` | the open-figures list: every table row not yet met, with the issue that closes it |
+| `tests/` | engine tests (`test_checker`, `test_faults` over every block's planted faults, `test_seed`, `test_open`); `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
 
-Views: the block symbols are netlisted as primitives, so a bench names the
-view of its leaf blocks when its deck is written (`beh` from `xschem/beh/`,
-`sch` from the transistor schematics, `pex` the extracted layout of the whole
-readout, `build/netlist/pex/readout.spice`). `RUNTAG=pex` keeps the extracted
-view's decks and results under `build/pex/`; a planted fault (`FAULT=<name>`,
-`tcl/faults.tcl`) runs under `build/faults/<name>/`.
+### Make targets
 
-Benches: `sim/eq8` (eq. 8 noise theory), `sim/eq9` (eq. 9 signal), `sim/trnoise`
-(trnoise sizing helper), `sim/chain` (transistor chain: signal, current,
-leakage, swing, settling, Monte Carlo), `sim/loop` (loop gain and phase margin
-of every amplifier loop, Tian's method), `sim/noise` (`.noise` fits and the
-transient noise against the behavioural value). Each: `make -C sim/<bench>
-short|full`, or `tclsh sim/<bench>/<bench>.tcl short|full [view]`. Measured figures go to
-`build/results/<bench>.tsv` (`bench figure corner value unit`) and
-`tcl/checker.tcl` prints one table per block:
+- `make`, `make test`: every block.
+- `make -C blocks/<block>` (= `all`), `test`, `short`, `full`, `typical`,
+  `corners`, `mc`, `check`, `layout`, `netlists`; `VIEW=beh|sch|pex` picks the
+  view of the bench targets (default: each bench on its first view).
+- `make -C blocks/<block>/sim/<bench> short|full|typical|corners|mc [VIEW=...]`: one bench.
+- Directly: `tclsh blocks/<block>/sim/<bench>/<bench>.tcl [short|full] [beh|sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]`.
+
+Corner sets (`tcl/corners.tcl`): `typical` (tt), `corners` (13 PVT corners),
+`mc` (the kit's mismatch models at tt, fixed seeds), `short` (tt, ss/125 C/1.62 V,
+ff/-40 C/1.98 V and the Monte Carlo), `full` (all of them). Results go to
+`build/<block>/<view>/results/<bench>.tsv` (`bench figure corner value unit`);
+`tcl/checker.tcl` prints one table per block and view:
 `parameter | corner | brief | limit | measured | unit | status`.
+
+Transient noise is reproducible: ngspice 45 seeds trnoise from its process
+id, so every transient-noise job runs in its own PID namespace
+(`unshare -pf --mount-proc`) with its seed as the number of processes forked
+before ngspice starts; each job prints its seed, and `tests/test_seed.tcl`
+shows that one seed repeats its samples and another does not.
+
+### Adding a block
+
+1. Make `blocks/<name>/` with the skeleton above (copy nothing from another block's circuits).
+2. Write `manifest.tcl`: cells, top, pins, models, params, benches with their views, specs with their views, clocks, faults.
+3. Draw `xschem/<cell>.sch` and `xschem/beh/<cell>.sch` for every cell, the top and the bench models; put design constants in `params.spice`.
+4. Write each bench as `sim/<bench>/<bench>.tcl` (source `tcl/bench.tcl`, `bench::start <bench> $argv`) with a two-line `Makefile` including `tcl/bench.mk`, and its table in `spec/`.
+5. Add `layout/<cell>.tcl`, a two-line block `Makefile` including `tcl/block.mk`, and a datasheet generator in `docs/src/`; `make` and `make test` pick the block up.
+
+### The open-figures list
+
+`spec/open.tcl` names every figure of a table not yet met (block, view, row,
+corner, limit, what was measured, why, which issue closes it). CI prints it in
+full before the last line, reports such rows OPEN, and fails a failing row the
+list does not name or a listed row that now passes. No release (git tag) is
+cut while it holds a row (`tests/test_open.tcl`).
 
 ## Rules every contributor (and every helper agent) follows
 

@@ -1,7 +1,7 @@
 # Design note: behavioural view of the readout chain
 
 Block: `readout` (CSA, R_bw_lim + C2 + VGA, I and Q samplers, bias), behavioural
-view in `xschem/beh/`, benches `sim/eq8`, `sim/eq9`, `sim/trnoise`.
+view in `xschem/beh/`, benches `sim/noise_theory`, `sim/signal_theory`, `sim/trnoise_sizing`.
 Reference: Aaltonen and Halonen, JSSC 2009, Sec. III (the paper below).
 This note predicts what the behavioural benches must show; the last section
 says which predictions the simulations confirmed.
@@ -95,7 +95,7 @@ fp = 20, 63.2 and 200 kHz.
 
 The bench source is not exactly white: trnoise interpolates its samples
 linearly, which shapes the density by sinc^4(f NT). The eq. (7) integral is
-evaluated with that spectrum (exactly, in `sim/eq8/eq8.tcl`); eq. (8) is not,
+evaluated with that spectrum (exactly, in `sim/noise_theory/noise_theory.tcl`); eq. (8) is not,
 and the difference (aerr8, 0.25 dB at NT = 0.02/fp, 0.13 dB at 0.01/fp) is
 the known error added to the eq. (8) band. NT is a trade: the run time grows as
 1/NT because ngspice breaks its step at every trnoise sample (about 4.5 steps

@@ -14,7 +14,7 @@ Conventions, which match the behavioural views in `xschem/beh/`:
 - Each block makes its own complementary clock phase (`r1b`, `r2b`, `phb`) with an inverter.
 - Clock levels of 0/1.8 V and of 0/VDD both work (checked at ss/-40 °C/1.62 V).
 
-Numbers chosen by this design and needed in `sim/common/design.spice`:
+Numbers chosen by this design and needed in `params.spice`:
 
 | quantity | value | note |
 |---|---|---|
@@ -487,8 +487,8 @@ transistor view at G = 1:
 
 ```
 cd /work/main
-xschem -n -s -q -x --rcfile /work/main/xschem/xschemrc --tcl "set top_is_subckt 1" xschem/csa.sch -o OUTDIR
-xschem -n -s -q -x --rcfile /work/main/xschem/xschemrc --tcl "set lvs_netlist 1; set top_is_subckt 1" xschem/csa.sch -o OUTDIR
+XSCHEM_BLOCK=blocks/readout/xschem xschem -n -s -q -x --rcfile tcl/xschemrc --tcl "set top_is_subckt 1" blocks/readout/xschem/csa.sch -o OUTDIR
+XSCHEM_BLOCK=blocks/readout/xschem xschem -n -s -q -x --rcfile tcl/xschemrc --tcl "set lvs_netlist 1; set top_is_subckt 1" blocks/readout/xschem/csa.sch -o OUTDIR
 (same for vga.sch, sampler.sch, bias.sch)
 ```
 
@@ -518,20 +518,20 @@ The subckt headers follow the existing symbols:
 The layout of CSA, VGA, both samplers and the bias is drawn by Magic Tcl scripts under
 `layout/` from the kit's device generators only (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`,
 `res_high_po_0p35`, `res_xhigh_po_0p35`); every guard ring, strap, via and wire is painted by
-the scripts. `make -C layout all` builds `build/layout/readout.gds` (nothing generated is
+the scripts. `make -C blocks/readout layout` builds `build/readout/layout/readout.gds` (nothing generated is
 committed), checks it and writes the reports named below. The devices (W, L, nf, m, resistor L,
 MIM W/L) are read from the xschem LVS netlists, so the layout cannot drift from the schematic
 without LVS seeing it.
 
 | file | content |
 |---|---|
-| `layout/lib.tcl` | primitives (device items, guard rings, via stacks) and the row/channel router |
-| `layout/{bias,csa,vga,sampler,readout}.tcl` | floorplan of each cell: rows of device groups and capacitors |
-| `layout/build.tcl` | Magic driver: builds the cells, writes the GDS and the geometry list used by the faults |
-| `layout/drc_magic.tcl`, `extract_lvs.tcl`, `extract_pex.tcl` | Magic DRC, LVS extraction, parasitic extraction |
-| `layout/flow.tcl` | Tcl glue: build, KLayout deck, Netgen and its verdict, PEX post-processing, faults |
-| `layout/png.py` | headless picture (KLayout Python) |
-| `layout/Makefile` | targets `gds drc lvs pex faults png all ci` |
+| `tcl/layout/lib.tcl` (engine) | primitives (device items, guard rings, via stacks) and the row/channel router |
+| `layout/{bias,csa,vga,sampler,readout}.tcl` (this block) | floorplan of each cell: rows of device groups and capacitors |
+| `tcl/layout/build.tcl` (engine) | Magic driver: builds the cells, writes the GDS and the geometry list used by the faults |
+| `tcl/layout/drc_magic.tcl`, `extract_lvs.tcl`, `extract_pex.tcl` (engine) | Magic DRC, LVS extraction, parasitic extraction |
+| `tcl/layout/flow.tcl` (engine; reads the manifest) | Tcl glue: build, KLayout deck, Netgen and its verdict, PEX post-processing, faults |
+| `tcl/layout/png.py` (engine) | headless picture (KLayout Python) |
+| `tcl/block.mk` | `make -C blocks/readout layout` (gds drc lvs pex png); the faults run in `make test` |
 
 ### L.1 Floorplan and area
 
@@ -677,7 +677,7 @@ Clock-to-signal coupling in the extracted netlist, P side | N side (fF), shielde
   CSA output when r1 falls with ≈1 fF (first layout). The VGA reset stores it (A.7).
 - The VGA output asymmetries load a driven node.
 
-### L.4 Checks (reports under build/layout/)
+### L.4 Checks (reports under build/readout/layout/)
 
 - **DRC.** 0 errors in Magic (`drc(full)` on the flattened top cell, because Magic checks every
   generated cell on its own too, where context rules fail). 0 errors in KLayout `sky130A_mr.drc`
@@ -720,7 +720,7 @@ Clock-to-signal coupling in the extracted netlist, P side | N side (fF), shielde
 
 ### L.5 Parasitic extraction for the benches
 
-`make -C layout pex` writes `build/netlist/pex/readout.spice`: `.subckt readout VDD VSS IBIAS r1 r2
+the PEX step writes `build/readout/netlist/pex/readout.spice`: `.subckt readout VDD VSS IBIAS r1 r2
 si sq g1 g0 inp inn oip oin oqp oqn`, the schematic's pin order (checked). It is a flat Magic
 extraction with parasitic capacitance to substrate and between nets (cthresh 0). Internal nodes
 carry the schematic names (`xcsa.f1`, `xvga.ap`, `csap`, `vgap`, ...).
@@ -819,7 +819,7 @@ R_bw_lim (799 µm of poly) is a device and is in the netlist. The 5 µm top-leve
 
 ### L.6 Planted layout faults (`make -C layout faults`, part of `ci`)
 
-Each fault is one scripted change to a copy of the layout under `build/layout/faults/<name>/`.
+Each fault is one scripted change to a copy of the layout under `build/readout/layout/faults/<name>/`.
 The flow first checks that the unmodified layout passes the same check, so that a catch means
 something.
 
@@ -859,7 +859,7 @@ What the benches changed in this note:
   noise referred there by `.noise` with a 0 V source at the gate of M1), at the VGA
   input gate (same method, R_bw_lim noiseless in that run) and in series with
   R_bw_lim (4kTR). The behavioural value carries, at the same places, the signed-off
-  densities at typical (spec/readout_noise_ref.tcl). Reason for putting R_bw_lim and
+  densities at typical (spec/noise_ref.tcl). Reason for putting R_bw_lim and
   the VGA into the reference: B.5 shows them of the same size as the CSA (80.8 uV
   CSA, 91 uV R_bw_lim, up to 97 uV VGA at G = 1); a reference of the CSA alone would
   fail a correct circuit by about 4 dB and hide what the row must catch (a change of
