@@ -1,7 +1,7 @@
 # checker.tcl -- holds every measured figure against the specification tables.
 #
 #   tclsh tcl/checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE?
-#                         ?-md FILE? ?-log FILE? SPEC.tcl ...
+#                         ?-narrow {BENCH CORNERS ...}? ?-md FILE? ?-log FILE? SPEC.tcl ...
 #
 # Tables: see tcl/spec.tcl.  min/max are Tcl expressions (either may be
 # "none"); they may use the other figures of the same bench, corner and sweep
@@ -9,7 +9,8 @@
 # chi2_hi_db(N, conf).  Row corners: 'pvt' = the run's corners without the
 # Monte Carlo, 'tt', 'mc' or a list; a row is held at those of its corners
 # that the run has (-corners: a set of tcl/corners.tcl or a list; default
-# short).  With 'sweep 1' the figure is measured at several points, named
+# short); -narrow holds the rows of a bench to fewer corners (a bench the run
+# made at fewer corners, as the manifest's pex_corners).  With 'sweep 1' the figure is measured at several points, named
 # F[tag] in the results, and every point is a line.
 # Results: DIR/*.tsv (tcl/results.tcl).  -view names the view the results
 # belong to (the table heading, the log lines and the open-figures list).
@@ -30,7 +31,7 @@ namespace eval ::ctx {}
 proc ::tcl::mathfunc::chi2_lo_db {k conf} { stats::chi2_lo_db $k $conf }
 proc ::tcl::mathfunc::chi2_hi_db {k conf} { stats::chi2_hi_db $k $conf }
 
-array set opt [list -corners short -results [file join $::ROOT build results] -md "" -log "" -view "" -open ""]
+array set opt [list -corners short -results [file join $::ROOT build results] -md "" -log "" -view "" -open "" -narrow {}]
 set specs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
@@ -92,6 +93,9 @@ foreach tbl $tables {
       pvt { set cs [corners::pvt $run_corners] }
       default { set cs [lmap c $cs { expr {$c in $run_corners ? $c : [continue]} }] }
     }
+    if {[dict exists $opt(-narrow) $bench]} {
+      set cs [lmap c $cs { expr {$c in [dict get $opt(-narrow) $bench] ? $c : [continue]} }]
+    }
     set sweep [expr {[dict exists $r sweep] && [dict get $r sweep]}]
     foreach c $cs {
       set inst {}
@@ -140,14 +144,14 @@ foreach tbl $tables {
         if {$o ne "" && $status ne "pass"} {
           set status "OPEN (issue [dict get $o issue])"
           incr nopen
-          lappend log "OPEN $what (open-figures list, issue [dict get $o issue])"
+          lappend log [list open "$what (open-figures list, issue [dict get $o issue])"]
         } elseif {$o ne ""} {
           set status "FAIL (passes, but the open-figures list names it)"
           incr nfail
-          lappend log "FAIL $what: passes, but spec/open.tcl still lists it as open (issue [dict get $o issue]): remove the entry"
+          lappend log [list 0 "$what: passes, but spec/open.tcl still lists it as open (issue [dict get $o issue]): remove the entry"]
         } else {
           if {$status eq "pass"} { incr npass } else { incr nfail }
-          lappend log "[expr {$status eq "pass" ? "PASS" : "FAIL"}] $what ($status)"
+          lappend log [list [expr {$status eq "pass"}] "$what ($status)"]
         }
         lappend md "| $p | $c | [dict get $r brief] | $ltxt | [fmt $v] | [dict get $r unit] | $status |"
       }
@@ -158,5 +162,11 @@ foreach tbl $tables {
 puts [join $md \n]
 puts "checker: $npass pass, $nfail fail or missing[expr {$nopen ? ", $nopen open (listed)" : ""}]"
 if {$opt(-md) ne ""} { util::spit $opt(-md) [join $md \n]\n }
-if {$opt(-log) ne ""} { foreach l $log { util::append_to $opt(-log) $l } }
+# the log: a verdict line per row (util::verdict), OPEN for a listed failing row
+if {$opt(-log) ne ""} {
+  foreach l $log {
+    lassign $l ok text
+    if {$ok eq "open"} { util::append_to $opt(-log) "OPEN $text" } else { util::verdict $opt(-log) $ok $text }
+  }
+}
 exit [expr {$nfail ? 1 : 0}]

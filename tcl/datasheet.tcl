@@ -7,13 +7,17 @@
 # A block's generators are its docs/src/datasheet_*.tcl; they see: docs, img,
 # ::BLD (build/<block>), ::BDIR (blocks/<block>), results::get (figures of the
 # beh and sch views by bench name, of the extracted view as pex:<bench>),
-# table_md SPEC VIEW, stamp, g FMT VALUE, plot::gp / plot::data.
+# table_md SPEC VIEW, stamp, g FMT VALUE, P NAME (a design constant of
+# params.spice), plot::gp / plot::data.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
 source [file join $::ROOT tcl stats.tcl]
 source [file join $::ROOT tcl plot.tcl]
 source [file join $::ROOT tcl results.tcl]
 source [file join $::ROOT tcl manifest.tcl]
+source [file join $::ROOT tcl params.tcl]
+# a design constant of the block (params.spice), formatted
+proc P {name {fmt %.4g}} { format $fmt [params::get $name] }
 proc table_md {spec view} {
   set f [file join $::BLD tables ${spec}_$view.md]
   if {![file exists $f]} { error "no checker table $f: run the checker over the full set first (make, or make -C blocks/$::BLOCK check)" }
@@ -34,6 +38,7 @@ foreach ::BLOCK $blocks {
   manifest::load $::BLOCK
   set ::BLD [file join $::ROOT build $::BLOCK]
   set ::BDIR [manifest::dir $::BLOCK]
+  params::load [manifest::params_file]
   array unset results::res
   results::load [file join $::BLD beh results]
   results::load [file join $::BLD sch results]

@@ -112,7 +112,8 @@ proc plan_test {blocks} {
     }
     foreach bench [manifest::benches] {
       if {[manifest::bench_opt $bench pex_short 0]} {
-        lappend pex [list "$b $bench short pex" [bench_cmd $b $bench short pex [manifest::get pex_corners_short]] "bench $b/$bench ran (pex, short)"]
+        set pc [manifest::bench_opt $bench pex_corners [manifest::get pex_corners_short]]
+        lappend pex [list "$b $bench short pex" [bench_cmd $b $bench short pex $pc] "bench $b/$bench ran (pex, short)"]
       }
     }
     foreach {bench v} [bench_views $b default] {
@@ -124,6 +125,16 @@ proc plan_test {blocks} {
   }
   return [list benches $main extracted $pex tests $tests]
 }
+# the extracted view's benches that CI runs at fewer corners (manifest pex_corners)
+proc narrow {view} {
+  if {$view ne "pex"} { return {} }
+  set d {}
+  foreach bench [manifest::benches] {
+    set pc [manifest::bench_opt $bench pex_corners ""]
+    if {$pc ne ""} { dict set d $bench $pc }
+  }
+  expr {[llength $d] ? [list -narrow $d] : {}}
+}
 proc checks_test {blocks} {
   foreach b $blocks {
     manifest::load $b
@@ -131,7 +142,7 @@ proc checks_test {blocks} {
       lassign $s spec opts
       set v [dict get $opts view]
       set cs [expr {$v eq "pex" ? [manifest::get pex_corners_short] : "short"}]
-      catch {exec {*}[check_cmd $b $cs $v $spec] >@stdout 2>@stdout}
+      catch {exec {*}[check_cmd $b $cs $v $spec {*}[narrow $v]] >@stdout 2>@stdout}
     }
   }
 }
@@ -248,8 +259,9 @@ switch -- $cmd {
     foreach s [manifest::get specs] {
       lassign $s spec opts
       set v [dict get $opts view]
-      set cs [expr {$v eq "pex" && $corners eq "short" ? [manifest::get pex_corners_short] : $corners}]
-      if {[catch {exec {*}[check_cmd $b $cs $v $spec] >@stdout 2>@stdout}]} { set rc 1 }
+      set pexshort [expr {$v eq "pex" && $corners eq "short"}]
+      set cs [expr {$pexshort ? [manifest::get pex_corners_short] : $corners}]
+      if {[catch {exec {*}[check_cmd $b $cs $v $spec {*}[expr {$pexshort ? [narrow pex] : ""}]] >@stdout 2>@stdout}]} { set rc 1 }
     }
     exit $rc
   }

@@ -17,13 +17,19 @@ models {sensor clocks}
 params params.spice
 
 # benches: sim/<bench>/<bench>.tcl; 'views' the views it runs (the first is
-# its default), 'pex_short' whether make test also runs it on the extracted view
+# its default), 'pex_short' whether make test also runs it on the extracted
+# view, 'pex_corners' its corners there if not pex_corners_short
 bench trnoise_sizing {views beh}
 bench signal_theory  {views beh}
 bench noise_theory   {views beh}
 bench chain          {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
-bench noise          {views {sch pex} pex_short 1}
+# the extracted view's transient noise in CI at typical and at the hot slow
+# corner only: ss/125 C/1.62 V is where the extracted chain sits closest to
+# the upper bound (+0.98 dB on the landed main, +0.71 dB here), ff/-40 C the
+# quietest (its lower bound is held on the schematic in CI and on the
+# extracted view in make); this keeps the readout's CI share under 30 minutes
+bench noise          {views {sch pex} pex_short 1 pex_corners {tt ss_hot}}
 # corners of the extracted view in make test (make runs the full set on it)
 pex_corners_short {tt ss_hot ff_cold}
 

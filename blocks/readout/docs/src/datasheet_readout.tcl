@@ -74,10 +74,12 @@ plot $ref*10**(1.5/20) w l dt 2 lc rgb 'red' t 'behavioural value +-1.5 dB (brie
 set wf [file join $::BLD sch sim chain wave wave.txt]
 set bf [file join $::BLD beh sim signal_theory wave wave.txt]
 if {[file exists $wf]} {
+  set ttl "Cs = [expr {[P csfs]*1e15}] fF (I) + [format %.3g [expr {[P csfs]/3*1e15}]] fF (Q)"
+  set xmx [expr {3.2/[P fc]*1e3}]
   plot::gp [file join $img readout_waves.png] [subst -nocommands {
-set multiplot layout 2,1 title 'Transistor chain at tt (lines) and behavioural view (dashed): Cs = 3.9 fF (I) + 1.3 fF (Q), G = 1'
+set multiplot layout 2,1 title 'Transistor chain at tt (lines) and behavioural view (dashed): $ttl, G = 1'
 set ylabel 'V (differential)'
-set xrange [0:3.2/6e3*1e3]
+set xrange [0:$xmx]
 plot '$wf' u (\$1*1e3):6 w l lw 2 t 'CSA output', '' u (\$1*1e3):7 w l lw 2 t 'VGA output', '$bf' u (\$1*1e3):6 w l dt 2 lc rgb 'black' t 'behavioural CSA', '' u (\$1*1e3):7 w l dt 2 lc rgb 'gray' t 'behavioural VGA'
 set xlabel 'time (ms)'
 plot '$wf' u (\$1*1e3):8 w l lw 2 t 'I sample', '' u (\$1*1e3):9 w l lw 2 t 'Q sample', '$bf' u (\$1*1e3):8 w l dt 2 lc rgb 'black' t 'behavioural I', '' u (\$1*1e3):9 w l dt 2 lc rgb 'gray' t 'behavioural Q'

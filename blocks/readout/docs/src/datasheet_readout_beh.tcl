@@ -17,9 +17,10 @@ lappend L "# Readout chain, behavioural view: datasheet" "" [stamp] "" \
 # --- timing diagram from the eq9 'wave' job ---------------------------------
 set wf [file join $::BLD beh sim signal_theory wave wave.txt]
 if {[file exists $wf]} {
-  set fc 6e3
+  set fc [P fc]
+  set ttl "fc = [expr {[P fc]/1e3}] kHz, Cs = [expr {[P csfs]*1e15}] fF (I) + [format %.3g [expr {[P csfs]/3*1e15}]] fF (Q)"
   plot::gp [file join $img readout_beh_timing.png] [subst -nocommands {
-set multiplot layout 3,1 title 'Clock phases (paper Fig. 6) and chain waveforms, fc = 6 kHz, Cs = 3.9 fF (I) + 1.3 fF (Q)'
+set multiplot layout 3,1 title 'Clock phases (paper Fig. 6) and chain waveforms, $ttl'
 set lmargin 12
 set rmargin 22
 set key at screen 0.99, graph 1 right top
@@ -56,6 +57,7 @@ foreach t [results::tags noise_theory dens] {
   lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get noise_theory "dev8\[$t\]"]] | [g %+.2f [results::get noise_theory "dev7\[$t\]"]] | [g %.2f [results::get noise_theory "aerr8\[$t\]"]] | [g %.2f [stats::chi2_lo_db $n 0.999]] .. [g %.2f [stats::chi2_hi_db $n 0.999]] |"
 }
 set df [plot::data eq8_sim $rows]
+set fcv [P fc]
 plot::gp [file join $img readout_beh_eq8.png] [subst -nocommands {
 set title 'Folded output noise density after sampling (cf. paper Fig. 13(a)): 13 uV/rtHz, fc = 6 kHz, C2 = C3 = 1 pF'
 set logscale x
@@ -64,7 +66,7 @@ set ylabel 'output noise density (uV/rtHz)'
 set key left top
 set xrange [10:400]
 set xtics (10, 20, 50, 100, 200, 400)
-plot 13*sqrt(pi*x*1e3*3/6e3) w l lw 2 t 'eq. (8), closed form', '$df' u 1:4 w p pt 6 ps 2 t 'eq. (7) integrated (source spectrum)', '$df' u 1:2:5:6 w yerrorbars pt 7 ps 1.5 t 'behavioural chain, transient (trnoise), 99.9 % band'
+plot 13*sqrt(pi*x*1e3*3/$fcv) w l lw 2 t 'eq. (8), closed form', '$df' u 1:4 w p pt 6 ps 2 t 'eq. (7) integrated (source spectrum)', '$df' u 1:2:5:6 w yerrorbars pt 7 ps 1.5 t 'behavioural chain, transient (trnoise), 99.9 % band'
 }]
 lappend L "## Folded output noise: eq. (8) and eq. (7)" "" \
   "White trnoise of 13 uV/rtHz drives the VGA input differentially; fc = 6 kHz; C2 = C3 = 1 pF; the density is" \
@@ -83,16 +85,18 @@ foreach t [results::tags signal_theory eq9_out] {
   lappend tab "| $cs | [g %.2f [expr {$cs/13e-3}]] | [g %.3f [expr {$o*1e3}]] | [g %.3f [expr {$p*1e3}]] | [g %+.3f [results::get signal_theory "eq9_err\[$t\]"]] |"
 }
 set df [plot::data eq9_sim $rows]
+set ttl "Vdet = [P vdet] V, C1 = [expr {[P c1]*1e12}] pF, C2 = [expr {[P c2]*1e12}] pF, C3 = [expr {[P c3]*1e12}] pF"
+set k9 [expr {4e-15*[P vdet]*[P c2]/([P c1]*[P c3])*1e15}]
 plot::gp [file join $img readout_beh_eq9.png] [subst -nocommands {
-set title 'Sampled angular-rate output against eq. (9), fp = 50 fc (Vdet = 9.1 V, C1 = 0.5 pF, C2 = C3 = 2 pF)'
+set title 'Sampled angular-rate output against eq. (9), fp = 50 fc ($ttl)'
 set xlabel 'signal capacitance Cs (fF)'
 set ylabel 'sampled output, differential (mV)'
 set key left top
 set xrange [0:4.2]
-plot 4*x*1e-15*9.1*2/(0.5*2)*1e15 w l lw 2 t 'eq. (9)', '$df' u 1:2 w p pt 7 ps 1.5 t 'behavioural chain'
+plot $k9*x w l lw 2 t 'eq. (9)', '$df' u 1:2 w p pt 7 ps 1.5 t 'behavioural chain'
 }]
 lappend L "## Signal: eq. (9)" "" \
-  "Bench sensor: 2 pF static per side, Vdet = 9.1 V, signal capacitance Cs at fc (13 aF per deg/s, paper Table II)." "" \
+  "Bench sensor: [expr {[P c0s]*1e12}] pF static per side, Vdet = [P vdet] V, signal capacitance Cs at fc (13 aF per deg/s, paper Table II)." "" \
   "| Cs (fF) | rate (deg/s) | sampled I (mV) | eq. (9) (mV) | error (%) |" "|---|---|---|---|---|" {*}$tab "" \
   "Nonlinearity over Cs: [g %.4f [results::get signal_theory eq9_inl]] % of full scale." "" \
   "At the design pole fp = 100 kHz the hand analysis predicts gain 1/(1+(fc/fp)^2) and phase error atan(fc/fp):" "" \
@@ -100,7 +104,7 @@ lappend L "## Signal: eq. (9)" "" \
   "| gain / eq. (9) | [g %.5f [results::get signal_theory gain_pole]] | [g %.5f [results::get signal_theory gain_pole_pred]] |" \
   "| phase error (deg) | [g %.3f [results::get signal_theory phase_err]] | [g %.3f [results::get signal_theory phase_err_pred]] |" \
   "| quadrature output gain, far pole | [g %.4f [results::get signal_theory quad_gain]] | 1 |" \
-  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get signal_theory quad_to_i]] | [g %.2f [expr {100*6e3/300e3}]] |" \
-  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get signal_theory quad_to_i_pole]] | [g %.2f [expr {100*6e3/100e3}]] |" \
+  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get signal_theory quad_to_i]] | [g %.2f [expr {100/50.0}]] |" \
+  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get signal_theory quad_to_i_pole]] | [g %.2f [expr {100*[P fc]/[P fp]}]] |" \
   "" {![eq9](img/readout_beh_eq9.png)} ""
 set h [open $out w]; puts $h [join $L \n]; close $h

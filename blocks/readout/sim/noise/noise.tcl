@@ -35,8 +35,10 @@ set kb 1.380649e-23
 # the fault moves the noise by ~3 dB
 set npair [bench::knob noise_pairs [expr {$refmode ? 2000 : [bench::pick 400 800]}]]
 set nskip 2
-# chunks of about 100 pairs (2 of start-up each), one transient-noise seed each
-set nchunk [expr {max(1, round($npair/100.0))}]
+# chunks of about 200 pairs (2 of start-up each), one transient-noise seed
+# each: few enough that the start-up and the model parsing cost little, many
+# enough that every core has a job (2 per corner in make test, 4 in make)
+set nchunk [expr {max(1, round($npair/200.0))}]
 set cpair [expr {int(ceil($npair/double($nchunk)))}]
 # trnoise sample interval, the same in both views so that the comparison is
 # like for like: 1 us passes what R_bw_lim C2 lets through (fp = 100 kHz)
