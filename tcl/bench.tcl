@@ -152,7 +152,7 @@ proc bench::deck {job} {
   set corner [dict get $job corner]
   set lines [list "* bench [set bench::block]/[set bench::bench], job $name, view $view, corner $corner"]
   if {$view ne "beh"} {
-    lappend lines ".lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice [corners::get $corner lib]"
+    lappend lines [corners::lib_line $corner]
   }
   lappend lines ".temp [corners::get $corner temp]"
   lappend lines ".include [manifest::params_file]"

@@ -29,6 +29,27 @@ corners::corner tt_hv   {lib tt temp 27  vdd 1.98}
 # Monte Carlo: the kit's mismatch models at typical (seeds fixed by the bench)
 corners::corner mc      {lib tt_mm temp 27 vdd 1.8}
 
+# Resistor and capacitor corners.  The kit's tt/ss/ff/sf/fs sections hold R
+# and C at nominal; only its hh/ll/hl/lh sections move them (res high/low,
+# cap high/low), with the MOS at tt.  'rc' composes a MOS section with an R/C
+# corner at run time (corners::lib_line): the kit's MOS section with its
+# res/cap parameter and rescap files swapped for the R/C corner's, written
+# under build/corners/, including the kit's files where they lie.
+corners::corner hh        {lib tt rc hh temp 27  vdd 1.8}
+corners::corner ll        {lib tt rc ll temp 27  vdd 1.8}
+corners::corner hl        {lib tt rc hl temp 27  vdd 1.8}
+corners::corner lh        {lib tt rc lh temp 27  vdd 1.8}
+corners::corner hh_hot_lv {lib tt rc hh temp 125 vdd 1.62}
+corners::corner ll_cold_hv {lib tt rc ll temp -40 vdd 1.98}
+corners::corner ss_hot_hh  {lib ss rc hh temp 125 vdd 1.62}
+corners::corner ss_hot_ll  {lib ss rc ll temp 125 vdd 1.62}
+corners::corner ss_cold_hh {lib ss rc hh temp -40 vdd 1.62}
+corners::corner ss_cold_ll {lib ss rc ll temp -40 vdd 1.62}
+corners::corner ff_hot_hh  {lib ff rc hh temp 125 vdd 1.98}
+corners::corner ff_hot_ll  {lib ff rc ll temp 125 vdd 1.98}
+corners::corner ff_cold_hh {lib ff rc hh temp -40 vdd 1.98}
+corners::corner ff_cold_ll {lib ff rc ll temp -40 vdd 1.98}
+
 # Sets, as make targets name them: 'short' is what make test runs, 'full'
 # what make runs; 'typical', 'corners' and 'mc' are the Wulff-style targets.
 corners::set_ typical {tt}
@@ -36,6 +57,9 @@ corners::set_ corners {tt ss_hot ff_cold ss_cold ff_hot sf fs sf_hot fs_hot sf_c
 corners::set_ mc      {mc}
 corners::set_ short   {tt ss_hot ff_cold mc}
 corners::set_ full    [concat $corners::sets(corners) mc]
+# the R/C corners and the MOS x R/C combinations (issue 9: not yet in 'full';
+# run with -corners rc)
+corners::set_ rc      {hh ll hl lh hh_hot_lv ll_cold_hv ss_hot_hh ss_hot_ll ss_cold_hh ss_cold_ll ff_hot_hh ff_hot_ll ff_cold_hh ff_cold_ll}
 
 proc corners::exists {name} { variable c; info exists c($name) }
 proc corners::get {name key} {
@@ -54,3 +78,39 @@ proc corners::resolve {arg} {
 # the process/voltage/temperature corners of a list (without the Monte Carlo)
 proc corners::pvt {list} { lmap x $list { expr {$x eq "mc" ? [continue] : $x} } }
 proc corners::has_mc {list} { expr {"mc" in $list} }
+
+# The .lib line of a corner's models.  Nominal R/C: the kit's combined
+# library and section.  Another R/C corner: a section <mos>_<rc> of a library
+# composed under build/corners/ from the kit's own section text.
+proc corners::lib_line {name} {
+  set kit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined]
+  set lib [get $name lib]
+  variable c
+  set rc [expr {[dict exists $c($name) rc] ? [dict get $c($name) rc] : "nom"}]
+  if {$rc eq "nom"} { return ".lib [file join $kit sky130.lib.spice] $lib" }
+  set f [compose $kit $lib $rc]
+  return ".lib $f ${lib}_$rc"
+}
+proc corners::compose {kit mos rc} {
+  set out [file join $::ROOT build corners sky130_${mos}_$rc.lib.spice]
+  if {[file exists $out]} { return $out }
+  set txt [util::slurp [file join $kit sky130.lib.spice]]
+  if {![regexp "(?w)^\.lib $mos\n(.*?)^\.endl $mos" $txt -> body]} { util::die "the kit's combined library has no section '$mos'" }
+  array set word {h high l low}
+  set r $word([string index $rc 0]); set k $word([string index $rc 1])
+  set n 0
+  set lines {}
+  foreach l [split $body \n] {
+    if {[regsub {parameters_res_nom\.spice} $l "parameters_res_$r.spice" l]} { incr n }
+    if {[regsub {parameters_cap_nom\.spice} $l "parameters_cap_$k.spice" l]} { incr n }
+    if {[regsub {rescap/res_typical__cap_typical} $l "rescap/res_${r}__cap_$k" l]} { incr n }
+    if {[regexp {^\.include\s+(\S+)} $l -> inc]} { set l ".include [file join $kit $inc]" }
+    lappend lines $l
+  }
+  if {$n != 4} { util::die "corner composition: the kit's section '$mos' has another shape ($n of 4 res/cap lines found)" }
+  # written whole, then renamed: parallel jobs may compose the same file
+  set tmp $out.[pid]
+  util::spit $tmp "* composed by tcl/corners.tcl: the kit's section '$mos' with resistors $r, capacitors $k\n.lib ${mos}_$rc\n[join $lines \n]\n.endl ${mos}_$rc\n"
+  file rename -force $tmp $out
+  return $out
+}

@@ -88,6 +88,36 @@ full before the last line, reports such rows OPEN, and fails a failing row the
 list does not name or a listed row that now passes. No release (git tag) is
 cut while it holds a row (`tests/test_open.tcl`).
 
+## Run times
+
+`make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
+2026-12-16, commit of the block-major tree): **27 min 11 s** in total (54 min
+of CPU). After the netlists, three groups run side by side, so the stage
+times overlap; each is printed as the stage ends and again in a table at the
+end of the run:
+
+| group | stage | time |
+|---|---|---|
+| | netlists | 2 s |
+| benches | readout trnoise_sizing (beh) | 19 s |
+| benches | readout signal_theory (beh) | 2 s |
+| benches | readout noise_theory (beh) | 2 min 11 s |
+| benches | readout chain (sch) | 5 min 52 s |
+| benches | readout loop (sch) | 1 min 26 s |
+| benches | readout noise (sch) | 17 min 19 s |
+| extracted | readout layout gds / drc / lvs / pex / faults | 49 s / 23 s / 2 s / 3 s / 1 min 35 s |
+| extracted | readout chain (pex) | 5 min 04 s |
+| extracted | readout loop (pex) | 1 min 39 s |
+| extracted | readout noise (pex, tt and ss_hot) | 17 min 05 s |
+| tests | test_faults (planted netlist fault: chain, loop, noise at tt) | 7 min 37 s |
+| tests | test_checker, test_open, test_seed | < 1 s each |
+| | checker (all tables) | < 1 s |
+
+The readout's share is the whole run (27 min), inside the 30 minutes that
+leave room for the ADC and the notch filter in the brief's 60. The two
+transient-noise benches are most of it: they run as seeded chunks of 200 I/Q
+pairs so that both cores stay busy.
+
 ## Rules every contributor (and every helper agent) follows
 
 (from the project's developers' guide; no exceptions)
