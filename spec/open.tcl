@@ -7,7 +7,12 @@
 # fails CI.  No release (git tag) is cut while the list holds a row
 # (tests/test_open.tcl).  'measured' says which run measured it and when.
 
-# --- found by the full make (2 h 41 min, 6 cores) on the landed main, 2026-12-16
+# --- found by the full make on the landed main (2 h 41 min, 6 cores) and again
+# on the block-major tree (1 h 21 min, 6 cores), 2026-12-16
+open {block readout view sch figure vga_rst_res corner ss_cold limit "<= 0.28 mV"
+  measured "0.898 mV (make, schematic, 2026-12-16)"
+  why "not yet analysed; at this corner issue 9 finds the CMFB tails of the CSA and VGA out of saturation (Vds - Vdsat -0.032/-0.034 V), the likely cause of a slow reset"
+  issue 9}
 open {block readout view pex figure vga_rst_res corner ss_cold limit "<= 0.28 mV"
   measured "0.889 mV (make, extracted view, 2026-12-16)"
   why "not yet analysed; at this corner issue 9 finds the CMFB tails of the CSA and VGA out of saturation (Vds - Vdsat -0.032/-0.034 V), the likely cause of a slow reset"

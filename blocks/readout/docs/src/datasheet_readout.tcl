@@ -2,10 +2,21 @@
 set out [file join $docs datasheet_readout.md]
 set L {}
 set c_all [lsort -unique [lmap k [array names results::res "chain|idd|*"] {lindex [split $k |] 2}]]
+# the value nearest its limit over the corners run: the largest (max), the
+# smallest (min), or the largest in magnitude with its sign (absmax, for a
+# limit symmetric about zero)
 proc worst {bench fig how} {
   set v {}
-  foreach k [array names results::res "$bench|$fig|*"] { lappend v $results::res($k) }
+  foreach k [array names results::res "$bench|$fig|*"] {
+    if {[lindex [split $k |] 2] eq "mc"} continue
+    lappend v $results::res($k)
+  }
   if {![llength $v]} { return nan }
+  if {$how eq "absmax"} {
+    set w [lindex $v 0]
+    foreach x $v { if {abs($x) > abs($w)} { set w $x } }
+    return $w
+  }
   return [tcl::mathfunc::$how {*}$v]
 }
 lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor view: datasheet" "" [stamp] "" \
@@ -14,14 +25,14 @@ lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor
   "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\` (paths in blocks/readout/). Corners run: [join $c_all {, }]." ""
 lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
   "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | <= 350 (brief) |" \
-  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | +-1.5 (brief) |" \
+  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | -3 .. +1.5 (brief: +-1.5; lower bound revised, spec/readout.tcl) |" \
   "| sampled output noise density (uV/rtHz), G = 1 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
   "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [g %.1f [expr {1e9*[results::get noise csa_out_white tt]}]] / [g %.0f [expr {1e-3*[results::get noise csa_out_fcorner tt]}]] | | |" \
   "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | <= 0.12 (paper Table II: 0.12 x, 0.22 y) |" \
   "| rate noise floor, chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | <= 0.015 (paper: 0.015 x, 0.041 y) |" \
   "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | <= 0.5 |" \
   "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | 0.38 .. VDD-0.35 |" \
-  "| gain error vs eq. (9) with the pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err min]] | +-1 |" \
+  "| gain error vs eq. (9) with the pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err absmax]] | +-1 |" \
   "| phase error (deg) | [g %.2f [results::get chain phase_err tt]] | [g %.2f [worst chain phase_err max]] | 2.5 .. 4.5 |" \
   "| phase margin, CSA differential, integration (deg) | [g %.1f [results::get loop pm_csa_dm_int tt]] | [g %.1f [worst loop pm_csa_dm_int min]] | >= 45 |" \
   "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | >= 45 |" \
