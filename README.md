@@ -113,6 +113,15 @@ end of the run:
 | tests | test_checker, test_open, test_seed | < 1 s each |
 | | checker (all tables) | < 1 s |
 
+The full `make` on a clean clone pinned to six cores (`taskset -c 2-7 make`,
+same day, with transient-noise chunks of 100 pairs; they are 200 now):
+**1 h 20 min 46 s** (444 min of CPU, so every core busy), against 2 h 41 min
+before the noise jobs were split. Its longest stages: the transient noise of
+the schematic (26 min) and of the extracted view (36 min) over the 13 PVT
+corners, the chain bench (5 and 8 min), noise theory (3 min); layout,
+checker and datasheets take a few minutes. Every bench prints its jobs done,
+elapsed and estimated time left, and each stage its number of the total.
+
 The readout's share is the whole run (27 min), inside the 30 minutes that
 leave room for the ADC and the notch filter in the brief's 60. The two
 transient-noise benches are most of it: they run as seeded chunks of 200 I/Q
