@@ -71,7 +71,7 @@ proc limit {expr bench corner tag} {
 # the open-figures entry naming this line, if any
 proc open_entry {block fig corner} {
   foreach o $::opens {
-    if {[dict get $o block] eq $block && [dict get $o figure] eq $fig && [dict get $o corner] eq $corner
+    if {[dict get $o block] eq $block && [dict get $o figure] eq $fig && $corner in [dict get $o corner]
         && [dict get $o view] eq $::opt(-view)} { return $o }
   }
   return ""

@@ -32,8 +32,15 @@ foreach o $opens {
     regsub {\[.*\]$} $figure "" fbase
     if {![llength $views]} { set err "block $block holds no table on view '$view'" } elseif {$fbase ni $figs} {
       set err "no row '$fbase' in the $view tables of block $block"
-    } elseif {![corners::exists $corner]} {
-      puts "     (corner '$corner' is not in tcl/corners.tcl yet: this row cannot be checked until issue $issue adds it)"
+    } else {
+      foreach c $corner {
+        if {![corners::exists $c]} { set err "no corner '$c' in tcl/corners.tcl"; break }
+      }
+      set unchecked {}
+      foreach c $corner { if {$c ni [corners::resolve full]} { lappend unchecked $c } }
+      if {$err eq "" && [llength $unchecked]} {
+        puts "     (not in make's corner set yet, so not checked until issue $issue adds [expr {[llength $unchecked] > 1 ? "them" : "it"}]: [join $unchecked {, }])"
+      }
     }
   }
   if {$err ne ""} {

@@ -6,7 +6,7 @@
 #        corners tt|pvt|mc|{list} cond TEXT reason TEXT ?sweep 1 minpoints N?}
 # The open-figures list (spec/open.tcl) holds one 'open' entry per figure not
 # yet met:
-#   open {block B view V figure F corner C limit TEXT measured TEXT why TEXT issue N}
+#   open {block B view V figure F corner C|{C ...} limit TEXT measured TEXT why TEXT issue N}
 #   spec::read FILE     -> list of {block title rows}; rows as dicts
 #   spec::open FILE     -> list of dicts
 if {[info commands util::slurp] eq ""} { source [file join [file dirname [info script]] util.tcl] }
