@@ -53,13 +53,19 @@ corners::corner ff_cold_ll {lib ff rc ll temp -40 vdd 1.98}
 # Sets, as make targets name them: 'short' is what make test runs, 'full'
 # what make runs; 'typical', 'corners' and 'mc' are the Wulff-style targets.
 corners::set_ typical {tt}
-corners::set_ corners {tt ss_hot ff_cold ss_cold ff_hot sf fs sf_hot fs_hot sf_cold fs_cold tt_lv tt_hv}
+corners::set_ mos     {tt ss_hot ff_cold ss_cold ff_hot sf fs sf_hot fs_hot sf_cold fs_cold tt_lv tt_hv}
 corners::set_ mc      {mc}
-corners::set_ short   {tt ss_hot ff_cold mc}
-corners::set_ full    [concat $corners::sets(corners) mc]
-# the R/C corners and the MOS x R/C combinations (issue 9: not yet in 'full';
-# run with -corners rc)
+# the R/C corners and the MOS x R/C combinations
 corners::set_ rc      {hh ll hl lh hh_hot_lv ll_cold_hv ss_hot_hh ss_hot_ll ss_cold_hh ss_cold_ll ff_hot_hh ff_hot_ll ff_cold_hh ff_cold_ll}
+# every PVT corner: the MOS corners at nominal R/C and the R/C corners
+corners::set_ corners [concat $corners::sets(mos) $corners::sets(rc)]
+corners::set_ full    [concat $corners::sets(corners) mc]
+# make test: typical, the two MOS extremes, the two worst MOS x R/C corners
+# of the full run (ss_cold_hh: slowest reset and settling, the smallest phase
+# margin of the CSA's common-mode reset loop, 46 deg; hh_hot_lv: the input
+# common mode highest, the 1 nA leakage row and the G = 2 compression worst)
+# and the Monte Carlo
+corners::set_ short   {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
 
 proc corners::exists {name} { variable c; info exists c($name) }
 proc corners::get {name key} {

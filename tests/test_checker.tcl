@@ -4,7 +4,8 @@
 # passing one on it fails (tests/cases/checker/).
 source [file join [file dirname [info script]] lib.tcl]
 set c [file join $::ROOT tests cases checker]
-set chk [list tclsh [file join $::ROOT tcl checker.tcl] -corners short]
+# the cases hold three corners: the run names them (the project's short set may grow)
+set chk [list tclsh [file join $::ROOT tcl checker.tcl] -corners {tt ss_hot ff_cold}]
 puts "test_checker"
 
 lassign [run {*}$chk -results $c/ok $c/spec.tcl] code out

@@ -2,7 +2,8 @@
 # netlist_fault entries of its manifest, tcl/faults.tcl).  Each fault runs its
 # benches at typical on a modified copy of one cell's netlist
 # (build/<block>/faults/<fault>/), then the checker: the fault's first
-# explained row must fail, and every failing row must be one it explains.
+# explained row must fail, and every failing row must be one it explains
+# (a row the open-figures list names at tt is OPEN there, with or without it).
 #   tclsh tests/test_faults.tcl ?short|full? ?BLOCK ...?
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl faults.tcl]
@@ -27,7 +28,10 @@ foreach blk [test_blocks] {
       lassign $s spec opts
       if {[dict get $opts view] eq [dict get $d view]} { lappend specs [file join [manifest::dir] spec $spec] }
     }
-    lassign [run tclsh [file join $::ROOT tcl checker.tcl] -corners tt -results $res {*}$specs] code out
+    # rows of the open-figures list that fail without the fault too are OPEN
+    # here, not a failure the fault would have to explain
+    lassign [run tclsh [file join $::ROOT tcl checker.tcl] -corners tt -results $res -view [dict get $d view] \
+        -open [file join $::ROOT spec open.tcl] {*}$specs] code out
     set failed {}
     foreach l [split $out \n] {
       if {[regexp {\| (FAIL|MISSING)[^|]*\|$} $l]} { lappend failed $l }

@@ -23,6 +23,8 @@ bench trnoise_sizing {views beh}
 bench signal_theory  {views beh}
 bench noise_theory   {views beh}
 bench chain          {views {sch pex} pex_short 1}
+# the quiescent operating point: saturation margins
+bench op             {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
 # the extracted view's transient noise in CI at typical and at the hot slow
 # corner only: ss/125 C/1.62 V is where the extracted chain sits closest to
@@ -30,8 +32,9 @@ bench loop           {views {sch pex} pex_short 1}
 # quietest (its lower bound is held on the schematic in CI and on the
 # extracted view in make); this keeps the readout's CI share under 30 minutes
 bench noise          {views {sch pex} pex_short 1 pex_corners {tt ss_hot}}
-# corners of the extracted view in make test (make runs the full set on it)
-pex_corners_short {tt ss_hot ff_cold}
+# corners of the extracted view in make test (make runs the full set on it):
+# those of the schematic's short set (tcl/corners.tcl)
+pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
 
 # specification tables (spec/<file>) and the view whose results each holds
 spec trnoise_sizing.tcl {view beh}
@@ -55,7 +58,7 @@ netlist_fault csa_pair_shrink {
     netedit::scale lines csa XM1 W 0.05
     netedit::scale lines csa XM2 W 0.05
   }
-  benches {chain loop noise}
+  benches {chain loop noise op}
   knobs {noise_pairs 150}
   explains {noise_vs_beh rate_chain cn_csa}
 }

@@ -54,6 +54,14 @@ row [list parameter "sampled output noise / behavioural value" bench noise figur
   cond [format "G = 1, no signal; trnoise at the CSA and VGA input gates sized from .noise of the netlist under test, R_bw_lim 4kTR at the corner's temperature; behavioural value %.4g V/rtHz at 27 C (spec/readout_noise_ref.tcl), its R_bw_lim part (%.4g V/rtHz) taken to the same temperature as the transistor chain's" $noise_ref(beh_density) $noise_ref(beh_r_density)] \
   reason "upper bound: the brief's 1.5 dB, unchanged; the behavioural value's amplifier densities are frozen at typical so that a noisier netlist fails, and its R_bw_lim part is 4kTR at the temperature of the run, as in the transistor chain (like for like: the same resistor in both views; until 2026-12-16 it was held at 27 C, which charged the transistor view with +0.40 dB at 125 C that the behavioural view's own resistor would show too). Lower bound revised once at this first milestone from hand analysis: the thermal part of every source scales with absolute temperature (-1.1 dB at -40 C against the 27 C reference) and the 1/f part of the CSA with the corner, so a cold corner is legitimately quieter than the reference (measured -0.8 .. -1.6 dB at ff/-40 C); being quieter is no defect, and -3 dB still catches a lost noise source (the CSA source alone removed gives -3.6 dB)"]
 
+# ---- operating point (sim/op) -----------------------------------------------------
+row {
+  parameter "saturation margin Vds - Vdsat, smallest of the cell's amplifying devices" bench op figure sat_margin brief none unit V corners pvt
+  min 0.08 max none sweep 1 minpoints 3
+  cond "quiescent operating point (power-on reset, no signal), every MOS of bias, CSA and VGA whose gate is not a clock or logic net; PMOS as |Vds| - |Vdsat|"
+  reason "issue 9: 80 mV keeps every current source and cascode in saturation against mismatch (3 sigma of Vth ~ 15 mV), the signal's swing at the folding nodes and the corners' drift of Vdsat; below it the output resistance and the gain of the stage collapse"
+}
+
 # ---- stability (sim/loop, Tian's method) --------------------------------------
 foreach {fig what} {
   pm_csa_dm_int "CSA differential loop, integration"
@@ -97,23 +105,38 @@ row {
 }
 
 # ---- signal (sim/chain) --------------------------------------------------------
+# gain and phase: what the circuit sets (against eq. (9) and the pole with
+# the corner's own C1, C2, C3 and R_bw_lim, sim/common/passives.tcl) apart
+# from what the process sets (against the nominal design values)
 row {
-  parameter "gain error against eq. (9) with the pole, 1/(1+(fc/fp)^2)" bench chain figure gain_err brief none unit % corners pvt
+  parameter "gain error against eq. (9) with the corner's own C1, C2, C3 and pole" bench chain figure gain_err brief none unit % corners pvt
   min -1 max 1
-  cond "Cs = 3.9 fF (300 deg/s), G = 1, Vdet = vmid - measured input CM"
-  reason "the 1 % eq. (9) accuracy of the behavioural view (issue 2), held by the transistor view"
+  cond "Cs = 3.9 fF (300 deg/s), G = 1; eq. (9) 4 Cs Vdet C2/(C1 C3)/(1+(fc/fp)^2) with the corner's own C1, C2, C3 (G = 1) and fp = 1/(2 pi R_bw_lim C2): the design values times the drawn devices' value at the corner over that at tt (sim/common/passives.tcl); Vdet = vmid - measured input CM"
+  reason "the 1 % eq. (9) accuracy of the behavioural view (issue 2), held by the transistor view: what the amplifiers, switches and parasitics add to the ideal charge transfer"
 }
 row {
-  parameter "agreement with the behavioural view (gain per volt of Vdet)" bench chain figure beh_agree brief none unit % corners pvt
+  parameter "agreement with the behavioural view at the same corner (gain per volt of Vdet)" bench chain figure beh_agree brief none unit % corners pvt
   min -1 max 1
-  cond "same bench, behavioural view at typical as reference"
-  reason "the two views must agree within the eq. (9) accuracy; Vdet is normalised out because the input CM is set by the transistor view's own reference"
+  cond "same bench; the behavioural view with the corner's own C1, C2, C3 and R_bw_lim; Vdet normalised out (each view sets its own input CM)"
+  reason "the two views must agree within the eq. (9) accuracy, like for like"
+}
+row {
+  parameter "untrimmed sensitivity against the nominal eq. (9)" bench chain figure sens_err brief none unit % corners pvt
+  min -13.5 max 16.5
+  cond "as the gain error, against eq. (9) with the design values C1 = 0.5 pF, C2 = C3 = 2 pF, fp = 100 kHz, Vdet = 9.1 V; the system removes it with a one-point gain trim at test (design note, sensitivity and trim)"
+  reason "hand analysis: C2/(C1 C3) follows 1/C of the MIM corner (the kit's hh/ll: C x 1.128 / 0.879, so the gain x 0.886 .. 1.137), Vdet +-1.1 % from the input CM band 0.8 +-0.1 V, the pole +-0.3 %, the circuit's own +-1 %: -13.5 .. +16.4 %"
 }
 row {
   parameter "phase error (quadrature leak into I)" bench chain figure phase_err brief none unit deg corners pvt
-  min 2.5 max 4.5
+  min 1.9 max 5.35
   cond "angular-rate input, G = 1"
-  reason "atan(fc/fp) = 3.4 deg at the design pole; R_bw_lim moves fp by -6 / +3 % over temperature (3.3 to 3.7 deg) and the amplifiers add < 0.3 deg; outside the band the pole is more than 25 % off"
+  reason "hand analysis of R_bw_lim C2 over the corner set: atan(fc/fp) with the kit's high_po spread (hh/ll x 1.138 / 0.852, the MOS section's poly correlation ff/ss x 1.035 / 0.967, -40 .. 125 C x 0.971 .. 1.062: R x 0.80 .. 1.25) and the MIM's (C2 x 0.879 .. 1.128): fp 71 .. 142 kHz, 2.42 .. 4.84 deg; +-0.5 deg for the amplifiers (the phase_rc_err row). Revised from 2.5 .. 4.5 deg, which held only nominal R and C"
+}
+row {
+  parameter "phase error against the corner's own pole, atan(fc/fp)" bench chain figure phase_rc_err brief none unit deg corners pvt
+  min -0.5 max 0.5
+  cond "as above, fp = 1/(2 pi R_bw_lim C2) with the corner's own R_bw_lim and C2 (as the gain error)"
+  reason "what the amplifiers add: the CSA loop (UGF > 2 MHz) and the VGA's finite gain add < 0.3 deg at the carrier (design note A.5); 0.5 deg is 0.9 % quadrature into I, inside the notch filter's rejection"
 }
 row {
   parameter "nonlinearity over full scale" bench chain figure inl brief none unit %FS corners pvt

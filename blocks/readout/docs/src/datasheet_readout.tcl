@@ -24,21 +24,24 @@ lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor
   "Design note: \`docs/design_note_readout.md\`; schematics: \`xschem/{readout,csa,vga,sampler,bias}.sch\`;" \
   "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\` (paths in blocks/readout/). Corners run: [join $c_all {, }]." ""
 lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
-  "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | <= 350 (brief) |" \
-  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | -3 .. +1.5 (brief: +-1.5; lower bound revised, spec/readout.tcl) |" \
+  "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | [limit_of readout.tcl idd] |" \
+  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | [limit_of readout.tcl noise_vs_beh] |" \
   "| sampled output noise density (uV/rtHz), G = 1 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
   "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [g %.1f [expr {1e9*[results::get noise csa_out_white tt]}]] / [g %.0f [expr {1e-3*[results::get noise csa_out_fcorner tt]}]] | | |" \
-  "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | <= 0.12 (paper Table II: 0.12 x, 0.22 y) |" \
-  "| rate noise floor, chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | <= 0.015 (paper: 0.015 x, 0.041 y) |" \
-  "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | <= 0.5 |" \
-  "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | 0.38 .. VDD-0.35 |" \
-  "| gain error vs eq. (9) with the pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err absmax]] | +-1 |" \
-  "| phase error (deg) | [g %.2f [results::get chain phase_err tt]] | [g %.2f [worst chain phase_err max]] | 2.5 .. 4.5 |" \
-  "| phase margin, CSA differential, integration (deg) | [g %.1f [results::get loop pm_csa_dm_int tt]] | [g %.1f [worst loop pm_csa_dm_int min]] | >= 45 |" \
-  "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | >= 45 |" \
-  "| phase margin, VGA differential G=1 / G=8 / reset (deg) | [g %.1f [results::get loop pm_vga_dm_g1 tt]] / [g %.1f [results::get loop pm_vga_dm_g8 tt]] / [g %.1f [results::get loop pm_vga_dm_rst tt]] | [g %.1f [worst loop pm_vga_dm_g1 min]] / [g %.1f [worst loop pm_vga_dm_g8 min]] / [g %.1f [worst loop pm_vga_dm_rst min]] | >= 45 |" \
-  "| phase margin, VGA common mode (deg) | [g %.1f [results::get loop pm_vga_cm tt]] | [g %.1f [worst loop pm_vga_cm min]] | >= 45 |" \
-  "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | 2 mV / 0.5 % / 40 mV |" ""
+  "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | [limit_of readout.tcl cn_csa] (paper Table II: 0.12 x, 0.22 y) |" \
+  "| rate noise floor, chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | [limit_of readout.tcl rate_chain] (paper: 0.015 x, 0.041 y) |" \
+  "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | [limit_of readout.tcl leak_shift] |" \
+  "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | [limit_of readout.tcl csa_out_min] / [limit_of readout.tcl csa_out_max] |" \
+  "| gain error vs eq. (9) with the corner's own C1, C2, C3 and pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err absmax]] | [limit_of readout.tcl gain_err] |" \
+  "| agreement with the behavioural view at the same corner (%) | [g %+.2f [results::get chain beh_agree tt]] | [g %+.2f [worst chain beh_agree absmax]] | [limit_of readout.tcl beh_agree] |" \
+  "| untrimmed sensitivity against the nominal eq. (9) (%) | [g %+.2f [results::get chain sens_err tt]] | [g %+.2f [worst chain sens_err min]] / [g %+.2f [worst chain sens_err max]] | [limit_of readout.tcl sens_err] |" \
+  "| phase error (deg) | [g %.2f [results::get chain phase_err tt]] | [g %.2f [worst chain phase_err min]] / [g %.2f [worst chain phase_err max]] | [limit_of readout.tcl phase_err] |" \
+  "| phase error against the corner's own pole (deg) | [g %+.2f [results::get chain phase_rc_err tt]] | [g %+.2f [worst chain phase_rc_err absmax]] | [limit_of readout.tcl phase_rc_err] |" \
+  "| phase margin, CSA differential, integration (deg) | [g %.1f [results::get loop pm_csa_dm_int tt]] | [g %.1f [worst loop pm_csa_dm_int min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
+  "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
+  "| phase margin, VGA differential G=1 / G=8 / reset (deg) | [g %.1f [results::get loop pm_vga_dm_g1 tt]] / [g %.1f [results::get loop pm_vga_dm_g8 tt]] / [g %.1f [results::get loop pm_vga_dm_rst tt]] | [g %.1f [worst loop pm_vga_dm_g1 min]] / [g %.1f [worst loop pm_vga_dm_g8 min]] / [g %.1f [worst loop pm_vga_dm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
+  "| phase margin, VGA common mode (deg) | [g %.1f [results::get loop pm_vga_cm tt]] | [g %.1f [worst loop pm_vga_cm min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
+  "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | [limit_of readout.tcl mc_offset_sigma] / [limit_of readout.tcl mc_gain_sigma] / [limit_of readout.tcl mc_vcm_sigma] |" ""
 
 # --- noise plots ---------------------------------------------------------------
 set nf [file join $::BLD sch sim noise ac_csa_tt noise.txt]
@@ -99,15 +102,9 @@ unset multiplot
   lappend L "## Signal waveforms" "" {![waveforms](img/readout_waves.png)} ""
 }
 
-# --- schematics (xschem, headless under xvfb) -----------------------------------------
-set shots {}
-foreach b {readout csa vga} {
-  set png [file join $img sch_$b.png]
-  if {![catch {exec env XSCHEM_BLOCK=[file join $::BDIR xschem] xvfb-run -a xschem -q --rcfile [file join $::ROOT tcl xschemrc] --png --plotfile $png [file join $::BDIR xschem $b.sch] 2>@1}]} {
-    lappend shots "### $b" "" "!\[$b\](img/sch_$b.png)" ""
-  }
-}
-if {[llength $shots]} { lappend L "## Schematics" "" {*}$shots }
+# --- schematics (xschem under xvfb, tcl/datasheet.tcl) ------------------------------------
+lappend L "## Schematics" "" "Transistor view as drawn (\`blocks/readout/xschem/\`): the top cell, then each leaf cell." ""
+foreach c {readout csa vga bias sampler} { lappend L "### $c" "" [schematic_png $c] "" }
 
 lappend L "## Specification table" "" [table_md readout sch] ""
 set h [open $out w]; puts $h [join $L \n]; close $h

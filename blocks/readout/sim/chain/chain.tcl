@@ -8,17 +8,25 @@
 #          (0.57 V differential) and half of it; their ratio gives the
 #          compression at full scale (output swing)
 #   lkp/lkn +-1 nA common-mode input leakage at full scale
-# plus the behavioural view at typical (reference for the agreement row) and
-# a fixed-seed Monte Carlo (kit mismatch models, tt_mm) at typical.
+#   pas    the drawn C1, C2, C3 and R_bw_lim at the corner and at tt
+#          (sim/common/passives.tcl), run first: the design values times
+#          their ratio are the corner's own, and eq. (9) and the pole with
+#          them what the circuit is held to; the nominal eq. (9) gives the
+#          untrimmed sensitivity
+#   beh    the behavioural view with those C1, C2, C3 and R_bw_lim (the
+#          reference of the agreement row at the same corner)
+# plus a fixed-seed Monte Carlo (kit mismatch models, tt_mm) at typical.
 # Usage: tclsh chain.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME]
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start chain $argv
 set view [bench::view]
 set here [bench::here]
 set ctl [file join $here chain.ctl.spice]
+source [file join $here .. common passives.tcl]
 
 # design constants (params.spice); vmid = vcmi + vdet is a fixed bench source
 foreach k {fc td vmid c1 c2 c3 csfs} { set $k [bench::param $k] }
+set vdet0 [bench::param vdet]
 set fpd [bench::param fp]
 set tp [expr {1/$fc}]
 set nskip 1; set npair [bench::pick 6 12]
@@ -38,8 +46,34 @@ proc job {name view corner params {seed 0}} {
   dict create name $name tb tb_sensor_readout view $view corner $corner ctl $ctl params $params \
       vars [dict replace $vars seed $seed]
 }
+# the corner's own passives first: the behavioural reference at each corner uses them
+# (and at tt, against which each corner's factors are taken)
+set jobs {}
+foreach c [lsort -unique [concat tt [bench::corner_names]]] { lappend jobs [passives::job pas_$c $view $c] }
+bench::run $jobs
+# the design's C1, C2, C3 and R_bw_lim (params.spice) at a corner: each
+# design value times its drawn device's value at the corner over that at tt
+# (the kit's MIM and poly factors, temperature included).  The drawn C1 is
+# 0.75 % below the design value on purpose (it makes room for the layout's
+# parasitics across C1, design note L.5): that is the circuit's, not the
+# process's, so the reference keeps the design value.
+proc own {c} {
+  global c1 c2 c3
+  set p [passives::read pas_$c]; set t [passives::read pas_tt]
+  if {$p eq "" || $t eq ""} { return {} }
+  set o [dict create]
+  foreach k {c1 c2 c3 rbw} d [list $c1 $c2 $c3 [bench::param rbw]] {
+    dict set o $k [expr {$d*[dict get $p $k]/[dict get $t $k]}]
+  }
+  dict set o fp [expr {1/(2*acos(-1)*[dict get $o rbw]*[dict get $o c2])}]
+  return $o
+}
 set jobs {}
 foreach c [bench::corner_names] {
+  set o [own $c]
+  if {$o ne ""} {
+    lappend jobs [job beh_$c beh $c [list csi $csfs {*}[dict filter $o key c1 c2 c3 rbw]]]
+  }
   lappend jobs [job sig_$c $view $c [list csi $csfs]]
   set k 0
   foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
@@ -48,7 +82,6 @@ foreach c [bench::corner_names] {
   lappend jobs [job lkp_$c $view $c [list csi $csfs ileak 1e-9]]
   lappend jobs [job lkn_$c $view $c [list csi $csfs ileak -1e-9]]
 }
-lappend jobs [job beh_tt beh tt [list csi $csfs]]
 # waveforms for the datasheet (the view under test at typical)
 if {[bench::wants_corner tt]} {
   lappend jobs [dict create name wave tb tb_sensor_readout view $view corner tt ctl [file join $here .. common wave.ctl.spice] \
@@ -76,23 +109,39 @@ proc get {job} {
 }
 # a measured value, or nan when the run did not produce it
 proc val {r key} { expr {[dict exists $r $key] ? [dict get $r $key] : "nan"} }
-proc eq9 {cs vdet} { global c1 c2 c3; expr {4*$cs*$vdet*$c2/($c1*$c3)} }
-set x [expr {$fc/$fpd}]
-set beh [get beh_tt]
-if {$beh ne ""} { set behk [expr {[val $beh I]/($vmid-[val $beh vcm])}] }
+# eq. (9) with the pole, 4 Cs Vdet C2/(C1 C3)/(1+(fc/fp)^2), and the phase
+# of the pole, atan(fc/fp)
+proc eq9 {cs vdet c1 c2 c3 fp} { global fc; expr {4*$cs*$vdet*$c2/($c1*$c3)/(1+($fc/$fp)**2)} }
+set deg [expr {180/acos(-1)}]
 
 foreach c [bench::corner_names] {
   set r [get sig_$c]
   if {$r eq ""} continue
   set vdet [expr {$vmid-[val $r vcm]}]
-  set I [val $r I]; set fs [eq9 $csfs $vdet]
+  set I [val $r I]; set fs [eq9 $csfs $vdet $c1 $c2 $c3 $fpd]
+  set phi [expr {-atan2([val $r Q],$I)*$deg}]
   bench::result idd $c [expr {-1e6*[val $r iavg]}] uA
   bench::result vdd $c [val $r vddavg] V
   bench::result vcm_in $c [val $r vcm] V
   bench::result offset_i $c [expr {1e3*[val $r off]}] mV
-  bench::result gain_err $c [expr {100*($I/$fs*(1+$x*$x)-1)}] %
-  bench::result phase_err $c [expr {-atan2([val $r Q],$I)*180/acos(-1)}] deg
-  if {[info exists behk]} { bench::result beh_agree $c [expr {100*($I/$vdet/$behk-1)}] % }
+  # what the process sets: the untrimmed sensitivity against the nominal
+  # eq. (9) (design C1, C2, C3, fp and Vdet); the phase of the pole
+  bench::result sens_err $c [expr {100*($I/[eq9 $csfs $vdet0 $c1 $c2 $c3 $fpd]-1)}] %
+  bench::result phase_err $c $phi deg
+  # what the circuit sets: eq. (9) and the pole with the design's C1, C2, C3
+  # and R_bw_lim at the corner (own) and the measured Vdet; the behavioural
+  # view with the same values
+  set o [own $c]
+  if {$o ne ""} {
+    lassign [lmap k {c1 c2 c3 rbw fp} {dict get $o $k}] pc1 pc2 pc3 prbw pfp
+    foreach k {c1 c2 c3} { bench::result ${k}_drawn $c [dict get [passives::read pas_$c] $k] F; bench::result $k $c [dict get $o $k] F }
+    bench::result rbw $c $prbw Ohm
+    bench::result fp $c $pfp Hz
+    bench::result gain_err $c [expr {100*($I/[eq9 $csfs $vdet $pc1 $pc2 $pc3 $pfp]-1)}] %
+    bench::result phase_rc_err $c [expr {$phi-atan($fc/$pfp)*$deg}] deg
+  }
+  set b [get beh_$c]
+  if {$b ne ""} { bench::result beh_agree $c [expr {100*($I/$vdet/([val $b I]/($vmid-[val $b vcm]))-1)}] % }
   bench::result csa_rst_res $c [expr {1e3*abs([val $r vcsa_rst])}] mV
   bench::result vga_rst_res $c [expr {1e3*abs([val $r vvga_rst])}] mV
   bench::result track_err $c [expr {100*abs([val $r vtrk_vga]-[val $r vtrk_smp])/$fs}] %FS

@@ -25,6 +25,7 @@ bench::start noise $argv
 set view [bench::view]
 set here [bench::here]
 source [file join [manifest::dir] spec noise_ref.tcl]
+source [file join $here .. common passives.tcl]
 
 # design constants (params.spice)
 foreach k {fc c1 c2 vdet} { set $k [bench::param $k] }
@@ -79,18 +80,6 @@ set jd [file join [bench::dir] netlists]
 # view the same device noise is injected into the flat extracted netlist
 set acview [expr {$view eq "pex" ? "sch" : $view}]
 
-# R_bw_lim (P side) as the netlist under test draws it: its element line,
-# from the VGA's schematic netlist or the flat extracted one
-proc rbw_line {view} {
-  if {$view eq "pex"} {
-    set rl [netedit::read [bench::netlist pex readout]]
-    set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
-    if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
-    return [lindex $rl [netedit::find $rl readout [lindex $rb 0]]]
-  }
-  set vl [netedit::read [bench::netlist $view vga]]
-  return [lindex $vl [netedit::find $vl vga XRBWP]]
-}
 # its resistance at the corner: an operating-point job with the same element
 # (model, length) biased at the input common mode, 50 mV across it
 set vcm [bench::param vcmi]
@@ -98,7 +87,7 @@ set rviews [lsort -unique [list $acview $view]]
 set jobs {}
 foreach c $corners {
   foreach rv $rviews {
-    set toks [rbw_line $rv]
+    set toks [passives::rbw_line $rv]
     lappend jobs [dict create name rbw_${rv}_$c view $rv corner $c ctl [file join $here rbw_op.ctl.spice] \
         body [list "Va ra 0 dc [expr {$vcm+0.05}]" "Vb rb 0 dc $vcm" "XRT ra rb 0 [join [lrange $toks 4 end] { }]"]]
   }

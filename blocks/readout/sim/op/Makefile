@@ -1,0 +1,2 @@
+BENCH := op
+include ../../../../tcl/bench.mk

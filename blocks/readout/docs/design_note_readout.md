@@ -901,3 +901,110 @@ What the benches changed in this note:
   at each VGA summing node (noise gain 1 + (C2 + Cgg + Cp)/C3, about +5 %), about
   +0.15 to +0.3 dB on the total; the rest is the run-to-run spread of an N = 400
   estimate (about 0.2 dB sigma, more at the hot corners where 1/f weighs more).
+
+## Part D: the whole process (issue 9), first step: resistor and capacitor corners
+
+### D.1 What the kit moves
+
+The kit's tt/ss/ff/sf/fs sections hold resistors and capacitors at nominal; its
+hh/ll/hl/lh sections move them (first letter the resistors, second the capacitors).
+`tcl/corners.tcl` composes every MOS section with an R/C corner at run time under
+`build/corners/` from the kit's own parameter files, and the corner set `rc` puts them at
+the temperature and supply extremes. Measured with `sim/common/passives.tcl`, which copies
+the drawn elements of the netlist under test into a small deck at the corner:
+
+| element | tt 27 C | hh | ll | other factors |
+|---|---|---|---|---|
+| C1 as drawn (15.60 um MIM) | 496.1 fF | 559.9 fF (x 1.128) | 436.2 fF (x 0.879) | no temperature or supply term in the model |
+| C2 (4 x 15.66 um) | 2.000 pF | 2.256 pF | 1.758 pF | |
+| R_bw_lim (high_po 0.35, L = 799 um) | 795.9 kOhm | 906.1 kOhm (x 1.138) | 678.4 kOhm (x 0.852) | -40 / 125 C x 0.971 / 1.062; **the MOS section moves it too**: ff x 1.035, ss x 0.967 at hh/125 C (the kit correlates the poly with the MOS corner); 995 kOhm at ff/hh/125 C |
+
+### D.2 Gain and phase: what the circuit sets and what the process sets
+
+eq. (9) is a ratio of absolute capacitors, 4 Cs Vdet C2/(C1 C3): every MIM capacitor moving
+by the same factor k moves the gain by 1/k (-11.4 % at hh, +13.7 % at ll). That is not an
+error of the circuit, and the first table held it as one (gain error against the nominal
+eq. (9), -11.5 % / +15.0 % at hh / ll). The table now splits it:
+
+* **What the circuit sets**: the gain against eq. (9) and the pole evaluated with the
+  corner's own C1, C2, C3 and R_bw_lim, held to +-1 %, and the behavioural view run with the
+  same values, held to +-1 %. The corner's own value of each element is its design value
+  (params.spice) times the drawn device's value at the corner over that at tt: the drawn C1
+  is 0.75 % below the design value on purpose (L.5: it makes room for the layout's
+  parasitics across C1), which belongs to the circuit, so the reference keeps the design
+  value. Measured (chain, short form, schematic, all 14 R/C corners): gain error
+  -0.13 .. -0.49 %, agreement -0.03 .. -0.36 %; extracted view at tt / hh_hot_lv /
+  ff_hot_hh: -0.55 / -0.74 / -0.49 %.
+* **What the process sets**: the untrimmed sensitivity against the nominal eq. (9) (design
+  C1, C2, C3, fp and Vdet = 9.1 V). Hand analysis of its spread: 1/k of the MIM corner,
+  0.886 .. 1.137; Vdet = vmid - Vcm_in moves +-1.1 % if the input common mode stays in
+  0.8 +-0.1 V; the pole factor 1/(1+(fc/fp)^2) -0.35 .. +0.18 % over fp 71 .. 142 kHz; the
+  circuit's own +-1 %: **-13.5 .. +16.4 %**, the row's limits. Measured: -14.16 % at
+  ff/125 C/1.98 V/hh (schematic), outside, because the present reference puts the input
+  common mode at 1.05 V there (Vdet -2.8 %): the tracking bias of this issue's item 2
+  closes it (open-figures list).
+* **The trim a system applies.** The sensitivity spread is the same for every gyroscope on
+  a wafer and is removed by the one-point rate calibration that every MEMS gyroscope
+  receives at final test (a known rate on a turntable): the digital back end multiplies
+  the code by 1/(1 + sens_err), a word of 10 bits covering 0.85 .. 1.17 in 0.03 % steps.
+  What stays after trim is the drift of the gain over temperature at one die (the capacitor
+  ratio does not move; R_bw_lim's tc moves the pole factor by 0.1 %), a row of item 3.
+* **Phase.** atan(fc/fp) with the spread above: R_bw_lim x 0.80 .. 1.25 (hh/ll, the MOS
+  section's poly correlation, -40 .. 125 C) and C2 x 0.879 .. 1.128 give fp 71 .. 142 kHz
+  and 2.42 .. 4.84 deg. The absolute row holds 1.9 .. 5.35 deg (the amplifiers' +-0.5 deg
+  beside it), and a second row holds the phase against the corner's own pole to +-0.5 deg
+  (hand analysis A.5: the CSA loop and the VGA's finite gain add < 0.3 deg). Measured on
+  the schematic: +0.12 .. +0.31 deg at every R/C corner but ss/-40 C/1.62 V/hh, where it is
+  +1.13 deg: the same corner where the VGA's reset does not settle (0.898 mV at ss_cold,
+  2.88 mV at ss_cold_hh against 0.28 mV) and the CSA's common-mode reset loop has its
+  smallest margin (46.2 deg). Issue 9's saturation-margin work (the CMFB tails at
+  -0.03 V there) is the fix; the rows stand in the open-figures list until then.
+
+### D.3 Which corners CI runs
+
+`make` runs all 27 PVT corners (13 MOS corners at nominal R/C, 14 R/C corners) and the
+Monte Carlo. `make test` runs tt, the two MOS extremes (ss/125 C/1.62 V, ff/-40 C/1.98 V)
+and the two worst MOS x R/C corners of the R/C run: ss/-40 C/1.62 V/hh (slowest reset and
+settling, phase +1.13 deg off its pole, CSA common-mode reset margin 46.2 deg) and
+tt/125 C/1.62 V/hh (input common mode highest, 0.94 V: the 1 nA leakage row 1.54 %FS and
+the G = 2 compression 0.73 %, both brief-related rows that fail there today).
+
+### D.4 Saturation margins (bench `sim/op`, row `sat_margin`)
+
+The bench reads Vds and Vdsat of every MOS of bias, CSA and VGA whose gate is not a clock or
+logic net (the switches and the gain decoder work in triode or as logic by design) at the
+quiescent operating point (power-on reset, no signal: the state every integration starts
+from), at every corner, and reports the smallest Vds - Vdsat of each cell (|Vds| - |Vdsat|
+for a PMOS). The extracted view adds only capacitance, so its operating point is the
+schematic's. Limit: 80 mV (issue 9).
+
+Measured on the present circuit (all 27 PVT corners): the bias cell +0.24 V or more; the CSA
++0.083 V at best (hh), down to -0.042 V (ss/-40 C/1.62 V/ll: the CMFB tail MC0); the VGA
++0.011 V at best, 0.000 V at tt (the sinks M11/M12, whose Vds is set by vbnc - VGS(M7)) and
+-0.046 V at ff/125 C/1.98 V/ll. Every corner fails one of the two cells, so the row stands
+in the open-figures list at every corner until the redesign of item 2 of issue 9.
+
+What the redesign needs, from the operating points (worst devices, ss/-40 C/1.62 V):
+* the CMFB tails (MC0 of both amplifiers): Vds = Vcm - VGS(MC1); the CMFB pairs run in
+  moderate inversion (VGS 0.69 V) at an input common mode that the present reference puts at
+  0.73 V there. Weak-inversion pairs (W x 4) at an input common mode that holds 0.8 V or
+  more at 1.62 V give +0.08 V, but raise the CMFB's gm and cost common-mode phase margin
+  (the CSA's reset CM loop fell from 46 to 39 deg at ss/-40 C/hh in a scratch run): the
+  CMFB needs its own compensation, not only new sizes;
+* the VGA sinks M11/M12: W 8 -> 24 um (L 6) and a higher vbnc (MNB3 L 4 -> 6, M7/M8 W 4 -> 8)
+  give +0.09 V or more at every corner in a scratch run;
+* the PMOS loads M3/M4 of both amplifiers: their Vsd is VSG(MPB3) - VSG(M5), which rises
+  from 0.22 V at -40 C to 0.34 V at 125 C (a strong-inversion diode against a weak-inversion
+  cascode): it wastes 0.1 V of the CSA's output window at 125 C, exactly where the 1 nA
+  leakage swing runs out of room at 1.62 V. A cascode bias that tracks Vdsat(M3) is the fix.
+* the references: a divider of VDD (two equal xhigh_po resistors, ratio independent of the
+  R/C corner) puts both common modes at VDD/2 (0.81 .. 0.99 V), centred in the output
+  windows at every supply; in a scratch run this alone took the 1 nA leakage row at
+  tt/125 C/1.62 V/hh from 1.54 to 0.12 %FS and the G = 2 compression there from 0.73 to
+  0.02 %.
+* the VGA's reset switches MR1-MR4 (2/4 um): at ss/-40 C/1.62 V the summing node sits at
+  VDD/2 where neither device of the gate conducts well, and C2's displacement current
+  (the CSA integrates the signal during the 20 us between the end of r1 and the end of r2)
+  drops i Ron across them: 2.9 mV at the end of r2 (hh), a signal-proportional error that
+  shows as +1.1 deg of phase. Ten times wider gates (20/40 um) gave 0.11 mV and +0.48 deg in
+  a scratch run.
