@@ -117,7 +117,8 @@ proc plan_test {blocks} {
       }
     }
     foreach {bench v} [bench_views $b default] {
-      lappend main [list "$b $bench short $v" [bench_cmd $b $bench short $v short] "bench $b/$bench ran ($v, short)"]
+      set cs [manifest::bench_opt $bench ci_corners short]
+      lappend main [list "$b $bench short $v" [bench_cmd $b $bench short $v $cs] "bench $b/$bench ran ($v, short)"]
     }
   }
   foreach t [lsort [glob -nocomplain [file join $::ROOT tests test_*.tcl]]] {
@@ -125,12 +126,12 @@ proc plan_test {blocks} {
   }
   return [list benches $main extracted $pex tests $tests]
 }
-# the extracted view's benches that CI runs at fewer corners (manifest pex_corners)
+# the benches that CI runs at fewer corners than the short set: on the
+# extracted view the manifest's pex_corners, on the others its ci_corners
 proc narrow {view} {
-  if {$view ne "pex"} { return {} }
   set d {}
   foreach bench [manifest::benches] {
-    set pc [manifest::bench_opt $bench pex_corners ""]
+    set pc [manifest::bench_opt $bench [expr {$view eq "pex" ? "pex_corners" : "ci_corners"}] ""]
     if {$pc ne ""} { dict set d $bench $pc }
   }
   expr {[llength $d] ? [list -narrow $d] : {}}
@@ -259,9 +260,9 @@ switch -- $cmd {
     foreach s [manifest::get specs] {
       lassign $s spec opts
       set v [dict get $opts view]
-      set pexshort [expr {$v eq "pex" && $corners eq "short"}]
-      set cs [expr {$pexshort ? [manifest::get pex_corners_short] : $corners}]
-      if {[catch {exec {*}[check_cmd $b $cs $v $spec {*}[expr {$pexshort ? [narrow pex] : ""}]] >@stdout 2>@stdout}]} { set rc 1 }
+      set short [expr {$corners eq "short"}]
+      set cs [expr {$short && $v eq "pex" ? [manifest::get pex_corners_short] : $corners}]
+      if {[catch {exec {*}[check_cmd $b $cs $v $spec {*}[expr {$short ? [narrow $v] : ""}]] >@stdout 2>@stdout}]} { set rc 1 }
     }
     exit $rc
   }

@@ -18,7 +18,9 @@ params params.spice
 
 # benches: sim/<bench>/<bench>.tcl; 'views' the views it runs (the first is
 # its default), 'pex_short' whether make test also runs it on the extracted
-# view, 'pex_corners' its corners there if not pex_corners_short
+# view, 'pex_corners' its corners there if not pex_corners_short,
+# 'ci_corners' its corners in make test on its default view if not the
+# short set (make runs every bench at every corner)
 bench trnoise_sizing {views beh}
 bench signal_theory  {views beh}
 bench noise_theory   {views beh}
@@ -26,12 +28,15 @@ bench chain          {views {sch pex} pex_short 1}
 # the quiescent operating point: saturation margins
 bench op             {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
-# the extracted view's transient noise in CI at typical and at the hot slow
-# corner only: ss/125 C/1.62 V is where the extracted chain sits closest to
-# the upper bound (+0.98 dB on the landed main, +0.71 dB here), ff/-40 C the
-# quietest (its lower bound is held on the schematic in CI and on the
-# extracted view in make); this keeps the readout's CI share under 30 minutes
-bench noise          {views {sch pex} pex_short 1 pex_corners {tt ss_hot}}
+# the transient noise is most of CI's time (about 1 s of CPU per I/Q pair,
+# 400 pairs per corner): in CI the schematic at typical and the two MOS
+# extremes, the extracted view at typical and at the hot slow corner, where
+# it sits closest to the upper bound; ff/-40 C is the quietest (its lower
+# bound is held on the schematic in CI and on the extracted view in make).
+# The R/C corners' noise runs in make (all 14 passed on 2026-12-16, the
+# highest +1.32 dB at ff/125 C/1.98 V/ll).  This keeps CI inside 60 minutes
+# on 2 cores with the R/C corners added to the other benches.
+bench noise          {views {sch pex} pex_short 1 pex_corners {tt ss_hot} ci_corners {tt ss_hot ff_cold}}
 # corners of the extracted view in make test (make runs the full set on it):
 # those of the schematic's short set (tcl/corners.tcl)
 pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}

@@ -16,8 +16,11 @@
 *
 * --- bench sensor (ideal model, xschem/tb/sensor.sch) -----------------------
 .param vdet  = 9.1       $ dc detection voltage, paper Table III
-.param vcmi  = 0.8       $ CSA input common mode held by its CMFB (design_note_readout.md)
-.param vmid  = {vcmi+vdet}
+.param vddnom = 1.8      $ nominal supply (the brief's 1.8 V); vdd is the run's
+.param kcmi  = 0.5       $ CSA input common mode / VDD: the divider RDT = RDB in the CSA
++                        $ (two equal xhigh_po resistors, ratio free of the R corner)
+.param vcmi  = {kcmi*vdd}  $ held by the CSA's CMFB (design note D.5)
+.param vmid  = {kcmi*vddnom+vdet}  $ proof-mass bias, fixed: Vdet = 9.1 V at 1.8 V
 .param c0s   = 2p        $ static sense capacitance per side: not in the paper;
 +                        $ typical parallel-plate electrode (stated assumption)
 .param csfs  = 3.9f      $ full-scale rate signal: 300 deg/s x 13 aF/(deg/s) (paper Table II)
@@ -32,7 +35,8 @@
 .param fp    = 100k      $ noise-bandwidth pole of R_bw_lim and C2
 .param rbw   = {1/(6.283185307*fp*c2)}
 .param csamp = 1p        $ sampling capacitor per side
-.param vcmo  = 0.89      $ VGA output common mode (design_note_readout.md)
+.param kcmo  = 0.52      $ VGA output common mode / VDD: its divider RDT:RDB = 0.48:0.52
+.param vcmo  = {kcmo*vdd}  $ held by the VGA's CMFB (design note D.5)
 *
 * --- behavioural op-amps -----------------------------------------------------
 .param a0_csa  = 1e4     $ dc gain (80 dB)

@@ -16,12 +16,12 @@ lay::shield_groups {{outp outn} {inp inn} {xp xn} {tdp tdn} {tcp tcn} {tbp tbn} 
 set c2split {15.66 15.66 4}
 
 lay::row_add [list \
-  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AA|AA M0] 0 0] [lay::mos XMNB0 A] [lrange [lay::mos XM0 AA|AA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 A]] \
+  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AA|AA M0] 0 0] [lay::mos XMNB0 A] [lrange [lay::mos XM0 AA|AA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 AA]] \
   [lay::group nfet [lay::mos {XM1 XM2} ABBAABBAABBAABBAABBA PAIR {f1 ap tail an f2}]] \
   [lay::group nfet [lay::mos XM7 A] [lay::mos {XM11 XM12} ABBA SINK {s1 VSS ncm s2}] [lay::mos XM8 A~]] \
   [lay::group nfet [lay::mos XMC1 A] [lay::mos XMC3 A]] ]
 lay::row_add [list \
-  [lay::group pfet [lay::mos XMPB0 A] [lay::mos XMPB5 A] [lay::mos XMPB6 AA] [lay::mos XMPB4 A] [lay::mos XMPB3 A]] \
+  [lay::group pfet [lay::mos XMPB0 A] [lay::mos XMPB4 A] [lay::mos XMPB3 A]] \
   [lay::group pfet [lay::mos {XM3 XM4} ABBAABBAAB LOAD {f1 VDD pb f2}]] \
   [lay::group pfet [lay::mos {XM5 XM6} A|B|B~|A~ CASC]] \
   [lay::group pfet [lay::mos XMC4 A] [lay::mos XMC5 A] [lay::mos XMC7 A]] ]
@@ -36,7 +36,7 @@ lay::row_add [list \
   [lay::group pfet [lay::mos XMD1 A] [lay::mos XMD2 A] [lay::mos XMD5 A] [lay::mos XMD7 A] [lay::mos XMD9 A] \
                    [lay::mos XMD11 A] [lay::mos XMD12 A] [lay::mos XMD15 A] [lay::mos XMI1 A]] ]
 # resistors in the middle of the row, the output capacitors on its ends
-lay::row_add [concat [lay::cap XCOP] [lay::res XRBWP 16] [lay::res XRCMP 6] [lay::res XRREF 4] [lay::res XRCMN 6] [lay::res XRBWN 16] [lay::cap XCREF] [lay::cap XCON]]
+lay::row_add [concat [lay::cap XCOP] [lay::res XRBWP 16] [lay::res XRCMP 6] [lay::res XRDT 4] [lay::res XRDB 4] [lay::res XRCMN 6] [lay::res XRBWN 16] [lay::cap XCREF] [lay::cap XCON]]
 # C2 units P N N P P N N P
 set p [lay::cap XC2P $c2split]; set n [lay::cap XC2N $c2split]
 lay::row_add [list [lindex $p 0] [lindex $n 0] [lindex $n 1] [lindex $p 1] [lindex $p 2] [lindex $n 2] [lindex $n 3] [lindex $p 3]] 1.6

@@ -14,24 +14,22 @@ C {devices/opin.sym} 1120 -210 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 1120 -290 0 0 {name=p8 lab=outn}
 C {sky130_fd_pr/nfet_01v8.sym} -2380 -120 0 1 {name=MNB0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -2200 -120 0 0 {name=MNB1 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -2200 -500 0 0 {name=MPB0 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -2000 -500 0 0 {name=MPB4 L=2 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -2200 -500 0 0 {name=MPB0 L=2 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -2000 -500 0 0 {name=MPB4 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -2000 -120 0 0 {name=MNB3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} -1980 -300 0 0 {name=l1 sig_type=std_logic lab=vbnc}
 C {sky130_fd_pr/nfet_01v8.sym} -1800 -120 0 0 {name=MNB2 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1800 -500 0 0 {name=MPB3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1600 -500 0 0 {name=MPB5 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1600 -380 0 0 {name=MPB6 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_wire.sym} -1580 -430 0 0 {name=l2 sig_type=std_logic lab=xref}
-C {devices/lab_pin.sym} -1490 -380 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1580 -200 0 0 {name=RREF L=81 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -1800 -500 0 0 {name=MPB3 L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} -1780 -300 0 0 {name=l2 sig_type=std_logic lab=vbpc}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1580 -440 2 1 {name=RDT L=78.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1580 -130 2 1 {name=RDB L=78.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1690 -440 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1380 -200 0 0 {name=CREF W=20 L=20 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} -1460 -280 0 0 {name=l4 sig_type=std_logic lab=vref}
-C {devices/lab_wire.sym} -1680 -380 0 0 {name=l5 sig_type=std_logic lab=vbpc}
 C {devices/lab_wire.sym} -1900 -40 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
-C {devices/lab_wire.sym} -1700 -575 0 0 {name=l7 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=92 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} -2120 -575 0 0 {name=l7 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=138 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=64 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 -110 0 1 {name=M11 L=6 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -670 -350 0 0 {name=l8 sig_type=std_logic lab=VDD}
@@ -43,8 +41,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -220 0 0 {name=COP W=25 L=25 MF=1 m=1 spi
 C {devices/lab_wire.sym} -700 -290 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {devices/lab_wire.sym} -330 -415 0 0 {name=l14 sig_type=std_logic lab=f1}
 C {devices/lab_wire.sym} -580 -165 0 0 {name=l15 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=92 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=138 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=64 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=M12 L=6 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -350 0 1 {name=l16 sig_type=std_logic lab=VDD}
@@ -70,16 +68,16 @@ C {sky130_fd_pr/pfet_01v8.sym} -2300 300 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} -2300 380 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2280 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -2180 340 0 1 {name=l32 sig_type=std_logic lab=r1b}
-C {sky130_fd_pr/nfet_01v8.sym} -2020 620 0 1 {name=MS1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1880 620 2 1 {name=MS2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -2020 620 0 1 {name=MS1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1880 620 2 1 {name=MS2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2300 620 0 0 {name=C1P W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -2130 620 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1770 620 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -2000 620 0 1 {name=l35 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} -1900 620 0 0 {name=l36 sig_type=std_logic lab=r1b}
 C {devices/lab_wire.sym} -2200 680 0 0 {name=l37 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} -780 620 0 0 {name=MS3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -920 620 2 0 {name=MS4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -780 620 0 0 {name=MS3 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -920 620 2 0 {name=MS4 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 620 0 0 {name=C1N W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -670 620 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1030 620 0 0 {name=l39 sig_type=std_logic lab=VDD}
@@ -92,9 +90,9 @@ C {devices/lab_pin.sym} -1600 740 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1200 740 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1470 740 0 1 {name=l45 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} -1330 740 0 0 {name=l46 sig_type=std_logic lab=r1b}
-C {sky130_fd_pr/nfet_01v8.sym} -20 600 0 0 {name=MC1 L=1 W=5.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=MC2 L=1 W=5.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 1 {name=MC3 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 600 0 0 {name=MC1 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=MC2 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 1 {name=MC3 L=1 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 740 0 0 {name=MC0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 600 0 0 {name=l47 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l48 sig_type=std_logic lab=inn}
@@ -104,10 +102,10 @@ C {devices/lab_pin.sym} 90 600 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 350 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 490 600 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 540 660 0 0 {name=l54 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8.sym} 130 350 0 0 {name=MC4 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -150 350 0 1 {name=MC5 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -150 600 0 1 {name=MC6 L=6 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 1 {name=MC7 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 130 350 0 0 {name=MC4 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -150 350 0 1 {name=MC5 L=2 W=32 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 600 0 1 {name=MC6 L=6 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 1 {name=MC7 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 150 500 0 0 {name=l55 sig_type=std_logic lab=cmd}
 C {devices/lab_wire.sym} -170 470 0 0 {name=l56 sig_type=std_logic lab=ncm}
 C {devices/lab_wire.sym} 580 500 0 0 {name=l57 sig_type=std_logic lab=cmr}
@@ -155,25 +153,19 @@ N -1780 -420 -1780 -470 {lab=vbpc}
 N -1780 -420 -1840 -420 {lab=vbpc}
 N -1840 -420 -1840 -500 {lab=vbpc}
 N -1840 -500 -1820 -500 {lab=vbpc}
-N -1780 -380 -1620 -380 {lab=vbpc}
-N -1620 -500 -1640 -500 {lab=pb}
-N -1640 -500 -1640 -575 {lab=pb}
-N -1580 -500 -1580 -530 {lab=VDD}
-N -1580 -530 -1580 -620 {lab=VDD}
-N -1580 -470 -1580 -410 {lab=xref}
-N -1580 -380 -1490 -380 {lab=VDD}
-N -1580 -350 -1580 -280 {lab=vref}
-N -1580 -280 -1580 -230 {lab=vref}
+N -1580 -470 -1580 -620 {lab=VDD}
+N -1600 -440 -1690 -440 {lab=VSS}
+N -1580 -410 -1580 -280 {lab=vref}
+N -1580 -280 -1580 -160 {lab=vref}
 N -1580 -280 -1380 -280 {lab=vref}
 N -1380 -280 -1380 -230 {lab=vref}
-N -1580 -170 -1580 0 {lab=VSS}
-N -1600 -200 -1600 -150 {lab=VSS}
-N -1600 -150 -1580 -150 {lab=VSS}
+N -1580 -100 -1580 0 {lab=VSS}
+N -1600 -130 -1600 -70 {lab=VSS}
+N -1600 -70 -1580 -70 {lab=VSS}
 N -1380 -170 -1380 0 {lab=VSS}
 N -2340 -40 -2240 -40 {lab=IBIAS}
 N -2240 -40 -1840 -40 {lab=IBIAS}
 N -2240 -575 -2040 -575 {lab=pb}
-N -2040 -575 -1640 -575 {lab=pb}
 N -2520 -620 -1580 -620 {lab=VDD}
 N -2520 0 -1380 0 {lab=VSS}
 N -580 -480 -580 -510 {lab=VDD}
@@ -319,7 +311,7 @@ N 580 320 580 200 {lab=VDD}
 N -2520 200 580 200 {lab=VDD}
 N -2520 920 400 920 {lab=VSS}
 T {CSA: NMOS-input folded cascode, CMFB senses the INPUT common mode, reset r1: C1 shorted, outputs shorted} -2520 -860 0 0 0.45 0.45 {}
-T {bias and cascode references} -2520 -720 0 0 0.35 0.35 {}
+T {bias, cascode references, vref = VDD/2 (RDT/RDB divider)} -2520 -720 0 0 0.35 0.35 {}
 T {input pair and folded cascode (mirrored about the axis), output load caps} -900 -720 0 0 0.35 0.35 {}
 T {C1 feedback caps and reset switches (r1)} -2520 80 0 0 0.35 0.35 {}
 T {CMFB (senses the input common mode)} -300 80 0 0 0.35 0.35 {}

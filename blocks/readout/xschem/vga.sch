@@ -24,10 +24,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 -260 2 1 {name=C2N W=15.66 L=15.66 MF=4 
 C {devices/lab_pin.sym} -1490 -400 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -1600 -340 0 0 {name=l5 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -1690 -180 0 0 {name=l6 sig_type=std_logic lab=an}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=40 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=60 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -560 -110 0 1 {name=M11 L=6 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 -110 0 1 {name=M11 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -670 -350 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -670 -230 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -540 -350 0 1 {name=l9 sig_type=std_logic lab=vbpc}
@@ -37,10 +37,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -220 0 0 {name=COP W=22.21 L=22.21 MF=1 m
 C {devices/lab_wire.sym} -700 -290 0 0 {name=l12 sig_type=std_logic lab=outp}
 C {devices/lab_wire.sym} -330 -415 0 0 {name=l13 sig_type=std_logic lab=f1}
 C {devices/lab_wire.sym} -580 -165 0 0 {name=l14 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=40 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=60 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=M12 L=6 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=M12 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -350 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 670 -230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -350 0 0 {name=l17 sig_type=std_logic lab=vbpc}
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1970 -340 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -440 0 0 {name=l32 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1560 -160 0 1 {name=l33 sig_type=std_logic lab=cmo}
 C {devices/lab_wire.sym} 2020 -440 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} -2460 340 0 1 {name=MR1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -2340 340 2 1 {name=MR2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -2460 340 0 1 {name=MR1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -2340 340 2 1 {name=MR2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2440 340 0 1 {name=l35 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} -2360 340 0 0 {name=l36 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} -2570 340 0 0 {name=l37 sig_type=std_logic lab=VSS}
@@ -120,8 +120,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=C3DP W=11.03 L=11.03 MF=4 m
 C {devices/lab_wire.sym} -220 340 0 0 {name=l65 sig_type=std_logic lab=tdp}
 C {devices/lab_pin.sym} -2600 220 0 0 {name=l66 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -2600 460 0 0 {name=l67 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 340 0 0 {name=MR3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 340 2 0 {name=MR4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 340 0 0 {name=MR3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 340 2 0 {name=MR4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 340 0 0 {name=l68 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2360 340 0 1 {name=l69 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} 2570 340 0 1 {name=l70 sig_type=std_logic lab=VSS}
@@ -209,24 +209,22 @@ C {sky130_fd_pr/nfet_01v8.sym} -220 1140 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 
 C {devices/lab_pin.sym} -80 930 0 1 {name=l118 sig_type=std_logic lab=r2b}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1140 0 1 {name=MNB0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1140 0 0 {name=MNB1 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 760 0 0 {name=MPB0 L=2 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=MPB4 L=2 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1140 0 0 {name=MNB3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 760 0 0 {name=MPB0 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=MPB4 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1140 0 0 {name=MNB3 L=6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 620 960 0 0 {name=l119 sig_type=std_logic lab=vbnc}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=MNB2 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 760 0 0 {name=MPB3 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=MPB5 L=2 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 880 0 0 {name=MPB6 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_wire.sym} 1020 830 0 0 {name=l120 sig_type=std_logic lab=xref}
-C {devices/lab_pin.sym} 1110 880 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1060 0 0 {name=RREF L=178 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 760 0 0 {name=MPB3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 820 960 0 0 {name=l120 sig_type=std_logic lab=vbpc}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 820 2 1 {name=RDT L=75.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 1130 2 1 {name=RDB L=81.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 910 820 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1060 0 0 {name=CREF W=20 L=20 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} 1140 980 0 0 {name=l122 sig_type=std_logic lab=vref}
-C {devices/lab_wire.sym} 920 880 0 0 {name=l123 sig_type=std_logic lab=vbpc}
 C {devices/lab_wire.sym} 700 1220 0 0 {name=l124 sig_type=std_logic lab=IBIAS}
-C {devices/lab_wire.sym} 900 685 0 0 {name=l125 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 1000 0 0 {name=MC1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 1 {name=MC3 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 480 685 0 0 {name=l125 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 1000 0 0 {name=MC1 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 1 {name=MC3 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1140 0 0 {name=MC0 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l126 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2120 1000 0 1 {name=l127 sig_type=std_logic lab=vref}
@@ -235,8 +233,8 @@ C {devices/lab_pin.sym} 1850 1000 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1990 1000 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2060 1060 0 0 {name=l131 sig_type=std_logic lab=ctail}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 760 0 0 {name=MC4 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 1 {name=MC5 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 1 {name=MC6 L=6 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 1 {name=MC5 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 1 {name=MC6 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 760 0 1 {name=MC7 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 1760 900 0 0 {name=l132 sig_type=std_logic lab=cmd}
 C {devices/lab_wire.sym} 1440 880 0 0 {name=l133 sig_type=std_logic lab=ncm}
@@ -602,25 +600,19 @@ N 820 840 820 790 {lab=vbpc}
 N 820 840 760 840 {lab=vbpc}
 N 760 840 760 760 {lab=vbpc}
 N 760 760 780 760 {lab=vbpc}
-N 820 880 980 880 {lab=vbpc}
-N 980 760 960 760 {lab=pb}
-N 960 760 960 685 {lab=pb}
-N 1020 760 1020 730 {lab=VDD}
-N 1020 730 1020 640 {lab=VDD}
-N 1020 790 1020 850 {lab=xref}
-N 1020 880 1110 880 {lab=VDD}
-N 1020 910 1020 980 {lab=vref}
-N 1020 980 1020 1030 {lab=vref}
+N 1020 790 1020 640 {lab=VDD}
+N 1000 820 910 820 {lab=VSS}
+N 1020 850 1020 980 {lab=vref}
+N 1020 980 1020 1100 {lab=vref}
 N 1020 980 1220 980 {lab=vref}
 N 1220 980 1220 1030 {lab=vref}
-N 1020 1090 1020 1260 {lab=VSS}
-N 1000 1060 1000 1110 {lab=VSS}
-N 1000 1110 1020 1110 {lab=VSS}
+N 1020 1160 1020 1260 {lab=VSS}
+N 1000 1130 1000 1190 {lab=VSS}
+N 1000 1190 1020 1190 {lab=VSS}
 N 1220 1090 1220 1260 {lab=VSS}
 N 260 1220 360 1220 {lab=IBIAS}
 N 360 1220 760 1220 {lab=IBIAS}
 N 360 685 560 685 {lab=pb}
-N 560 685 960 685 {lab=pb}
 N 1760 1000 1850 1000 {lab=VSS}
 N 2080 1000 1990 1000 {lab=VSS}
 N 1760 1030 1760 1060 {lab=ctail}
@@ -664,5 +656,5 @@ T {C3 bank and gain-select switches, P side (ap -> outp): reset MR1/MR2 (r2), C3
 T {C3 bank and gain-select switches, N side (mirror)} 80 90 0 0 0.3 0.3 {}
 T {gain decoder: eb = NAND(g1,g0), ec = not g1, ed = NOR(g1,g0); ebb/ecb/edb inverted} -2720 560 0 0 0.3 0.3 {}
 T {reset inverter (r2)} -420 560 0 0 0.3 0.3 {}
-T {bias and cascode references} 40 560 0 0 0.3 0.3 {}
+T {bias, cascode references, vref = 0.52 VDD (RDT/RDB divider)} 40 560 0 0 0.3 0.3 {}
 T {CMFB (senses the output CM, cmo)} 1300 560 0 0 0.3 0.3 {}

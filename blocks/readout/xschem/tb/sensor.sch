@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sensor (bench model, ideal): capacitive gyro sense electrodes seen by the CSA} -40 -560 0 0 0.4 0.4 {}
-T {C(t) = c0s +- (csi cos(2 pi fc (t-td)) + csq sin(2 pi fc (t-td))) per side, biased by vmid = vcmi + vdet (vdet = 9.1 V, paper Table III)} -40 -520 0 0 0.25 0.25 {}
+T {C(t) = c0s +- (csi cos(2 pi fc (t-td)) + csq sin(2 pi fc (t-td))) per side, biased by vmid = kcmi vddnom + vdet, fixed (vdet = 9.1 V at 1.8 V, paper Table III)} -40 -520 0 0 0.25 0.25 {}
 T {csi: Coriolis (angular-rate) amplitude, 3.9 fF at 300 deg/s full scale (paper Table III); csq: quadrature; c0s: static 2 pF per side (stated assumption)} -40 -495 0 0 0.25 0.25 {}
 T {current = v(mid,in) dC/dt (analytic) + C(t) dv(mid,in)/dt: an analytic derivative keeps the signal phase exact at any time step} -40 -445 0 0 0.25 0.25 {}
 T {ileak: common-mode leakage into each input (the paper's 1 nA tolerance)} -40 -470 0 0 0.25 0.25 {}

@@ -59,9 +59,15 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 - `make -C blocks/<block>/sim/<bench> short|full|typical|corners|mc [VIEW=...]`: one bench.
 - Directly: `tclsh blocks/<block>/sim/<bench>/<bench>.tcl [short|full] [beh|sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]`.
 
-Corner sets (`tcl/corners.tcl`): `typical` (tt), `corners` (13 PVT corners),
-`mc` (the kit's mismatch models at tt, fixed seeds), `short` (tt, ss/125 C/1.62 V,
-ff/-40 C/1.98 V and the Monte Carlo), `full` (all of them). Results go to
+Corner sets (`tcl/corners.tcl`): `typical` (tt); `mos` (13 MOS corners at
+nominal R/C: tt/ss/ff/sf/fs at the temperature and supply extremes); `rc` (14
+resistor/capacitor corners: the kit's hh/ll/hl/lh, and MOS x R/C combinations at
+the extremes, composed at run time under `build/corners/` from the kit's own
+parameter files); `corners` (`mos` and `rc`, 27 PVT corners); `mc` (the kit's
+mismatch models at tt, fixed seeds); `short` (what `make test` runs: tt,
+ss/125 C/1.62 V, ff/-40 C/1.98 V, the two worst MOS x R/C corners of the full run,
+ss/-40 C/1.62 V/hh and tt/125 C/1.62 V/hh, and the Monte Carlo); `full` (`corners`
+and `mc`, what `make` runs). Results go to
 `build/<block>/<view>/results/<bench>.tsv` (`bench figure corner value unit`);
 `tcl/checker.tcl` prints one table per block and view:
 `parameter | corner | brief | limit | measured | unit | status`.

@@ -978,7 +978,7 @@ from), at every corner, and reports the smallest Vds - Vdsat of each cell (|Vds|
 for a PMOS). The extracted view adds only capacitance, so its operating point is the
 schematic's. Limit: 80 mV (issue 9).
 
-Measured on the present circuit (all 27 PVT corners): the bias cell +0.24 V or more; the CSA
+Measured on the circuit before the redesign of D.5 (all 27 PVT corners): the bias cell +0.24 V or more; the CSA
 +0.083 V at best (hh), down to -0.042 V (ss/-40 C/1.62 V/ll: the CMFB tail MC0); the VGA
 +0.011 V at best, 0.000 V at tt (the sinks M11/M12, whose Vds is set by vbnc - VGS(M7)) and
 -0.046 V at ff/125 C/1.98 V/ll. Every corner fails one of the two cells, so the row stands
@@ -1008,3 +1008,36 @@ What the redesign needs, from the operating points (worst devices, ss/-40 C/1.62
   drops i Ron across them: 2.9 mV at the end of r2 (hh), a signal-proportional error that
   shows as +1.1 deg of phase. Ten times wider gates (20/40 um) gave 0.11 mV and +0.48 deg in
   a scratch run.
+
+### D.5 The redesign of the references and the margins (issue 9, item 2, first pass)
+
+What changed, and why (the scratch runs of D.4, confirmed by the project's benches below):
+
+| cell | change | reason |
+|---|---|---|
+| CSA, VGA | the I x R references (MPB5/MPB6 current source into a high_po RREF) replaced by a divider of the supply, RDT (VDD - vref) and RDB (vref - VSS), xhigh_po 0.35 um: CSA 78.75 + 78.75 um (VDD/2), VGA 75.6 + 81.9 um (0.52 VDD), 2 x 225 kOhm nominal, 4.0 uA per divider at 1.8 V | a ratio of two equal resistors is free of the R/C corner and of temperature; VDD/2 sits in the middle of both output windows at every supply (CSA window 0.38 .. VDD - 0.35 V); the input common mode now reads 0.805 V at 1.62 V, 0.901 V at 1.8 V, 0.998 V at 1.98 V at every corner. xhigh_po because the divider's noise is common mode only and its model's missing tc cancels in the ratio (A.2); 0.52 VDD for the VGA because its CMFB pair needs the extra 32 mV of input common mode at ss/-40 C |
+| CSA | CMFB pair MC1/MC2 5 -> 20 um, MC3 10 -> 40 um (nf 2), PMOS diodes MC4/MC7 4 -> 16 um | weak inversion: VGS(MC1) 0.69 -> 0.62 V at ss/-40 C, so the tail MC0 keeps 0.083 V |
+| CSA | MC5 4 -> 32 um (nf 2), MC6 8 -> 16 um: the CMFB's output branch at twice the current, the sinks' mirror 1:1 | the weak-inversion pair raises the CM loop gain by its gm/Id (the loop gain is (gm/Id) x I_sink); a faster ncm node (twice gm(MC6)) buys the phase back: CM reset margin 45 -> 51 deg at ss/-40 C |
+| CSA | loads M3/M4 92 -> 138 um with MPB0 16 -> 24 um and MPB4 8 -> 12 um (same currents), cascodes M5/M6 32 -> 64 um, MPB3 4 -> 5 um | Vdsat(M3) 0.149 -> 0.124 V at ss/-40 C; Vsd(M3) 0.34 -> 0.31 V at 125 C (top of the output window +0.03 V): the 1 nA leakage at ss/125 C/1.62 V/ll 0.68 -> 0.28 %FS |
+| CSA | reset gates MS1-MS4 4/8 -> 6/12 um | the CM loop in reset runs through them: at ss/-40 C/1.62 V their resistance sets the loop's phase (45.2 deg with 4/8, 47.2 with 6/12, 51 with 8/16); wider gates add source-drain coupling across C1 in the layout (8/16 cost the extracted gain 0.22 %), so 6/12 |
+| VGA | CMFB pair MC1/MC3 2 -> 16 um; MC5 4 -> 8 um and MC6 4 -> 24 um (nf 2), sinks M11/M12 8 -> 24 um (mirror 1:1) | as the CSA: the tail MC0 keeps 0.090 V at ss/-40 C, CM margin 54.8 deg at worst (ss/125 C/ll) |
+| VGA | M7/M8 4 -> 8 um, MNB3 L 4 -> 6 um, MPB3 3 -> 4 um, loads M3/M4 40 -> 60 um with MPB0 8 -> 12 um and MPB4 4 -> 6 um | Vds(M11) = vbnc - VGS(M7) now above Vdsat(M11) + 0.08 V at ff/125 C; MNB2 (Vds = vbpc) keeps 0.09 V at ss/-40 C |
+| VGA | reset gates MR1-MR4 2/4 -> 8/8 um | C2's displacement current times the gate's resistance at the end of r2: 3.70 mV (2/4) -> 0.46 mV (8/8) -> 0.16 mV (20/20) at ss/-40 C/1.62 V/hh; but each um of gate adds source-drain coupling across C3 in the layout: 20/20 took the extracted gain error from -0.66 to -1.23 % at tt, outside +-1 %. 8/8 is the compromise; the residual at the cold corners stays open (a low-threshold gate, nfet_01v8_lvt, would conduct there at 2/4 um: next step) |
+
+Measured on the committed schematic, all 27 PVT corners (chain, loop, op in short form):
+smallest saturation margin +0.082 V (CSA, MC0, ss/-40 C); smallest loop phase margin 47.2 deg
+(CSA common mode in reset, ss/-40 C/1.62 V/ll); supply current 245 .. 286 uA (267.2 at tt);
+1 nA leakage at most 0.30 %FS (ss/125 C/1.62 V/ll; tt/125 C/1.62 V/hh 0.08, was 1.54); lowest
+CSA output with leakage 0.42 V; G = 2 compression at most 0.05 % (hh_hot_lv 0.01, was 0.73);
+gain against eq. (9) with the corner's own capacitors +0.39 .. +0.68 %, agreement with the
+behavioural view +0.49 .. +0.79 %; untrimmed sensitivity -12.5 .. +16.1 %; phase 2.63 .. 5.02 deg.
+Extracted view at make test's corners: gain error -0.67 .. -0.92 %, agreement -0.56 .. -0.79 %.
+Sampled noise against the behavioural value (N = 400 pairs): schematic +0.11 (tt), +0.58
+(ss_hot), -0.38 (ff_cold), -1.22 (ss_cold_hh), +0.06 dB (hh_hot_lv); extracted +0.58 (tt),
++1.06 dB (ss_hot).
+
+What is still open: at ss/-40 C/1.62 V the VGA's reset residual (0.46 mV with the 8/8 um gates,
+limit 0.28) and the phase against the corner's own pole (+0.65 deg, limit +-0.5; +0.13 .. +0.19 deg
+elsewhere). With 20/20 um gates the residual was 0.16 mV but the phase still +0.58 deg, so part
+of the cold corner's extra phase is not the reset residual and is not yet identified
+(open-figures list).
