@@ -97,41 +97,44 @@ cut while it holds a row (`tests/test_open.tcl`).
 ## Run times
 
 `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-2026-12-16, commit of the block-major tree): **27 min 11 s** in total (54 min
-of CPU). After the netlists, three groups run side by side, so the stage
-times overlap; each is printed as the stage ends and again in a table at the
-end of the run:
+2026-12-16, commit of the ratiometric references, nothing else running on the
+machine): **43 min 23 s** in total (86 min of CPU), 402 passed, 0 failed. After
+the netlists, three groups run side by side, so the stage times overlap; each is
+printed as the stage ends and again in a table at the end of the run:
 
 | group | stage | time |
 |---|---|---|
 | | netlists | 2 s |
-| benches | readout trnoise_sizing (beh) | 19 s |
-| benches | readout signal_theory (beh) | 2 s |
-| benches | readout noise_theory (beh) | 2 min 11 s |
-| benches | readout chain (sch) | 5 min 52 s |
-| benches | readout loop (sch) | 1 min 26 s |
-| benches | readout noise (sch) | 17 min 19 s |
-| extracted | readout layout gds / drc / lvs / pex / faults | 49 s / 23 s / 2 s / 3 s / 1 min 35 s |
-| extracted | readout chain (pex) | 5 min 04 s |
-| extracted | readout loop (pex) | 1 min 39 s |
-| extracted | readout noise (pex, tt and ss_hot) | 17 min 05 s |
-| tests | test_faults (planted netlist fault: chain, loop, noise at tt) | 7 min 37 s |
-| tests | test_checker, test_open, test_seed | < 1 s each |
+| benches | readout trnoise_sizing / signal_theory (beh) | 26 s / 2 s |
+| benches | readout noise_theory (beh) | 2 min 55 s |
+| benches | readout chain (sch, 5 corners + Monte Carlo) | 8 min 45 s |
+| benches | readout op (sch) | 14 s |
+| benches | readout loop (sch) | 1 min 39 s |
+| benches | readout noise (sch, tt / ss_hot / ff_cold) | 29 min 20 s |
+| extracted | readout layout gds / drc / lvs / pex / faults | 34 s / 36 s / 3 s / 5 s / 2 min 16 s |
+| extracted | readout chain (pex, 5 corners) | 8 min 38 s |
+| extracted | readout op (pex) | 11 s |
+| extracted | readout loop (pex) | 2 min 07 s |
+| extracted | readout noise (pex, tt / ss_hot) | 28 min 00 s |
+| tests | test_faults (planted netlist fault: chain, loop, noise, op at tt) | 11 min 09 s |
+| tests | test_checker, test_corners, test_open, test_seed | < 1 s, 32 s, < 1 s, 1 s |
 | | checker (all tables) | < 1 s |
 
-The full `make` on a clean clone pinned to six cores (`taskset -c 2-7 make`,
-same day, with transient-noise chunks of 100 pairs; they are 200 now):
-**1 h 20 min 46 s** (444 min of CPU, so every core busy), against 2 h 41 min
-before the noise jobs were split. Its longest stages: the transient noise of
-the schematic (26 min) and of the extracted view (36 min) over the 13 PVT
-corners, the chain bench (5 and 8 min), noise theory (3 min); layout,
-checker and datasheets take a few minutes. Every bench prints its jobs done,
-elapsed and estimated time left, and each stage its number of the total.
+The same tree with this session's simulations running on the other six cores
+took 50 min 04 s (the transient noise slows by about 1.6 times under load).
 
-The readout's share is the whole run (27 min), inside the 30 minutes that
-leave room for the ADC and the notch filter in the brief's 60. The two
-transient-noise benches are most of it: they run as seeded chunks of 200 I/Q
-pairs so that both cores stay busy.
+The readout alone takes 43 of the brief's 60 minutes: more than the 30-minute
+share issue 8 set, because issue 9 brought the R/C corners into CI (chain, loop
+and op now run at five corners on both views). The two transient-noise benches
+are 60 % of the CPU (about 1.5 s of CPU per I/Q pair, 400 pairs per corner);
+they must get cheaper before the ADC and the notch filter add their benches
+(fewer, better-placed pairs, or a coarser trnoise step whose shaping is in the
+reference).
+
+The full `make` now runs every bench at the 27 PVT corners and the Monte Carlo
+(the transient noise at 800 pairs per corner on both views): expect about three
+hours on six cores. It has not yet run on these commits; the last full `make`
+(13 corners, 2026-12-16) took 1 h 20 min 46 s pinned to six cores.
 
 ## Rules every contributor (and every helper agent) follows
 
