@@ -48,8 +48,7 @@ proc limit_of {spec fig} {
   }
   error "no row '$fig' in [file join blocks $::BLOCK spec $spec]"
 }
-# a picture of one of the block's schematics (xschem/<name>.sch, or a path
-# under the block) drawn by xschem into docs/img/<block>_sch_<name>.png; xschem
+# a picture of one of the block's schematics (xschem/<name>.sch) drawn by xschem into docs/img/<block>_sch_<name>.png; xschem
 # draws PNGs only on an X display, so it runs under xvfb-run (tcl/setup.tcl
 # installs xvfb).  Returns the Markdown image line, or a line that says why
 # there is no picture.

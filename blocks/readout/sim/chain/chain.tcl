@@ -57,21 +57,25 @@ bench::run $jobs
 # 0.75 % below the design value on purpose (it makes room for the layout's
 # parasitics across C1, design note L.5): that is the circuit's, not the
 # process's, so the reference keeps the design value.
-proc own {c} {
-  global c1 c2 c3
-  set p [passives::read pas_$c]; set t [passives::read pas_tt]
-  if {$p eq "" || $t eq ""} { return {} }
-  set o [dict create]
+# own: corner -> dict c1 c2 c3 rbw fp (the corner's own values) and drawn
+# (the drawn devices' values at the corner); a corner whose passives job
+# failed has no entry
+set own [dict create]
+set t [passives::read pas_tt]
+foreach c [bench::corner_names] {
+  set p [passives::read pas_$c]
+  if {$p eq "" || $t eq ""} continue
+  set o [dict create drawn $p]
   foreach k {c1 c2 c3 rbw} d [list $c1 $c2 $c3 [bench::param rbw]] {
     dict set o $k [expr {$d*[dict get $p $k]/[dict get $t $k]}]
   }
   dict set o fp [expr {1/(2*acos(-1)*[dict get $o rbw]*[dict get $o c2])}]
-  return $o
+  dict set own $c $o
 }
 set jobs {}
 foreach c [bench::corner_names] {
-  set o [own $c]
-  if {$o ne ""} {
+  if {[dict exists $own $c]} {
+    set o [dict get $own $c]
     lappend jobs [job beh_$c beh $c [list csi $csfs {*}[dict filter $o key c1 c2 c3 rbw]]]
   }
   lappend jobs [job sig_$c $view $c [list csi $csfs]]
@@ -131,10 +135,10 @@ foreach c [bench::corner_names] {
   # what the circuit sets: eq. (9) and the pole with the design's C1, C2, C3
   # and R_bw_lim at the corner (own) and the measured Vdet; the behavioural
   # view with the same values
-  set o [own $c]
-  if {$o ne ""} {
+  if {[dict exists $own $c]} {
+    set o [dict get $own $c]
     lassign [lmap k {c1 c2 c3 rbw fp} {dict get $o $k}] pc1 pc2 pc3 prbw pfp
-    foreach k {c1 c2 c3} { bench::result ${k}_drawn $c [dict get [passives::read pas_$c] $k] F; bench::result $k $c [dict get $o $k] F }
+    foreach k {c1 c2 c3} { bench::result ${k}_drawn $c [dict get $o drawn $k] F; bench::result $k $c [dict get $o $k] F }
     bench::result rbw $c $prbw Ohm
     bench::result fp $c $pfp Hz
     bench::result gain_err $c [expr {100*($I/[eq9 $csfs $vdet $pc1 $pc2 $pc3 $pfp]-1)}] %

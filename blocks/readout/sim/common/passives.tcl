@@ -5,6 +5,7 @@
 # with the corner's own values (what the circuit sets) and apart from that
 # against the nominal ones (what the process sets).
 #   passives::rbw_line VIEW           R_bw_lim's element line (flat extracted netlist for pex)
+#   passives::rbw_pex_inst LINES      its instance name in the flat extracted netlist's lines
 #   passives::job NAME VIEW CORNER    an ngspice job: the elements copied into a small deck
 #   passives::read NAME               dict c1 c2 c3 rbw fp (F, Ohm, Hz) of a finished job, or {}
 # The capacitors come from the schematic netlists (the drawn MIM devices; the
@@ -13,12 +14,18 @@
 namespace eval passives {
   variable ctl [file join [file dirname [info script]] passives.ctl.spice]
 }
+# the instance name of R_bw_lim (P side) in the flat extracted readout's
+# lines: the high_po resistor with one end on the VGA's node xp (Magic writes
+# its ends in either order)
+proc passives::rbw_pex_inst {rl} {
+  set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
+  if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
+  return [lindex $rb 0]
+}
 proc passives::rbw_line {view} {
   if {$view eq "pex"} {
     set rl [netedit::read [bench::netlist pex readout]]
-    set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
-    if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
-    return [lindex $rl [netedit::find $rl readout [lindex $rb 0]]]
+    return [lindex $rl [netedit::find $rl readout [rbw_pex_inst $rl]]]
   }
   set vl [netedit::read [bench::netlist $view vga]]
   return [lindex $vl [netedit::find $vl vga XRBWP]]

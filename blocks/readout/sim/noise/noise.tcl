@@ -195,9 +195,7 @@ foreach c [expr {$refmode ? "" : $corners}] {
     set m2 [pex_mos $rl xvga.f1 xvga.ap]
     netedit::rename_node rl readout $m2 xvga.ap nzv
     netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
-    set rb [netedit::find_where $rl readout *res_high_po* 1 xvga.xp]
-    if {[llength $rb] == 0} { set rb [netedit::find_one $rl readout *res_high_po* 2 xvga.xp] }
-    netedit::rename_node rl readout [lindex $rb 0] csap nzr
+    netedit::rename_node rl readout [passives::rbw_pex_inst $rl] csap nzr
     netedit::add rl readout "Vnr nzr csap dc 0 [trnoise::spice $pr]"
     set fro [file join $jd readout_tr_$c.spice]; netedit::write $fro $rl
     set over [dict create readout $fro]

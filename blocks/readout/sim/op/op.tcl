@@ -7,7 +7,8 @@
 # and their inverters, the gain decoder) work in triode or as logic by
 # design and are not held.  The margin of a PMOS is |Vds| - |Vdsat|.
 # On the extracted view (flat) the devices are found by their nets; the
-# number held is printed and recorded, and must equal the schematic's.
+# number held is printed and recorded (op_devices), so that the two views'
+# counts can be compared (56 on both views of the present circuit).
 # Usage: tclsh op.tcl [short|full] [sch|pex] [-corners SET|LIST]
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start op $argv
