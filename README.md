@@ -97,8 +97,11 @@ cut while it holds a row (`tests/test_open.tcl`).
 ## Run times
 
 `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-2026-12-16, commit of the ratiometric references, nothing else running on the
-machine): **43 min 23 s** in total (86 min of CPU), 402 passed, 0 failed. After
+2026-12-16, nothing else running on the machine): **46 min 01 s** on the last
+commit of the session (91 min of CPU), 402 passed, 0 failed; the stage table
+below is from the run of the commit before it (the ratiometric references;
+43 min 23 s, 86 min of CPU), which the last commit changed only by a review of
+the bench drivers: the two runs differ by the machine's own spread. After
 the netlists, three groups run side by side, so the stage times overlap; each is
 printed as the stage ends and again in a table at the end of the run:
 
