@@ -26,8 +26,16 @@ corners::corner sf_cold {lib sf temp -40 vdd 1.98}
 corners::corner fs_cold {lib fs temp -40 vdd 1.98}
 corners::corner tt_lv   {lib tt temp 27  vdd 1.62}
 corners::corner tt_hv   {lib tt temp 27  vdd 1.98}
+# typical devices at the temperature extremes: the reference points of hand
+# analyses that depend on temperature only (in no set of their own)
+corners::corner tt_hot  {lib tt temp 125 vdd 1.8}
+corners::corner tt_cold {lib tt temp -40 vdd 1.8}
 # Monte Carlo: the kit's mismatch models at typical (seeds fixed by the bench)
 corners::corner mc      {lib tt_mm temp 27 vdd 1.8}
+# the same mismatch models at the temperature extremes (offset drift; a seed
+# draws the same mismatch instance at every temperature)
+corners::corner mc_cold {lib tt_mm temp -40 vdd 1.8}
+corners::corner mc_hot  {lib tt_mm temp 125 vdd 1.8}
 
 # Resistor and capacitor corners.  The kit's tt/ss/ff/sf/fs sections hold R
 # and C at nominal; only its hh/ll/hl/lh sections move them (res high/low,

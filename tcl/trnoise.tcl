@@ -53,9 +53,12 @@ proc trnoise::psd {p f} {
   set x [expr {acos(-1)*$f*$nt}]
   set sinc4 [expr {$x == 0 ? 1.0 : (sin($x)/$x)**4}]
   set s [expr {2.0*[dict get $p na]**2*$nt}]
-  if {[dict get $p namp] > 0} {
+  # the sampled sequence's spectrum repeats every 1/NT: |sin| beyond the
+  # first Nyquist zone; at its zeros sinc^4 vanishes faster than the 1/f part grows
+  set sx [expr {abs(sin($x))}]
+  if {[dict get $p namp] > 0 && $sx > 1e-9} {
     set a [dict get $p nalpha]
-    set s [expr {$s + 2.0*[dict get $p namp]**2*$nt/(2*sin($x))**$a}]
+    set s [expr {$s + 2.0*[dict get $p namp]**2*$nt/(2*$sx)**$a}]
   }
   return [expr {$s*$sinc4}]
 }

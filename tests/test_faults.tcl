@@ -28,10 +28,21 @@ foreach blk [test_blocks] {
       lassign $s spec opts
       if {[dict get $opts view] eq [dict get $d view]} { lappend specs [file join [manifest::dir] spec $spec] }
     }
+    # the checker holds the rows of the benches the fault ran (a bench it did
+    # not run has no results here: its rows are left out, not MISSING)
+    set narrow {}
+    foreach s $specs {
+      foreach t [spec::read $s] {
+        foreach r [lindex $t 2] {
+          set b [dict get $r bench]
+          if {$b ni [dict get $d benches] && ![dict exists $narrow $b]} { dict set narrow $b {} }
+        }
+      }
+    }
     # rows of the open-figures list that fail without the fault too are OPEN
     # here, not a failure the fault would have to explain
     lassign [run tclsh [file join $::ROOT tcl checker.tcl] -corners tt -results $res -view [dict get $d view] \
-        -open [file join $::ROOT spec open.tcl] {*}$specs] code out
+        -narrow $narrow -open [file join $::ROOT spec open.tcl] {*}$specs] code out
     set failed {}
     foreach l [split $out \n] {
       if {[regexp {\| (FAIL|MISSING)[^|]*\|$} $l]} { lappend failed $l }

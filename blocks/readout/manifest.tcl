@@ -28,15 +28,11 @@ bench chain          {views {sch pex} pex_short 1}
 # the quiescent operating point: saturation margins
 bench op             {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
-# the transient noise is most of CI's time (about 1 s of CPU per I/Q pair,
-# 400 pairs per corner): in CI the schematic at typical and the two MOS
-# extremes, the extracted view at typical and at the hot slow corner, where
-# it sits closest to the upper bound; ff/-40 C is the quietest (its lower
-# bound is held on the schematic in CI and on the extracted view in make).
-# The R/C corners' noise runs in make (all 14 passed on 2026-12-16, the
-# highest +1.32 dB at ff/125 C/1.98 V/ll).  This keeps CI inside 60 minutes
-# on 2 cores with the R/C corners added to the other benches.
-bench noise          {views {sch pex} pex_short 1 pex_corners {tt ss_hot} ci_corners {tt ss_hot ff_cold}}
+# the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
+# held value per switch instant, about 0.5 s of CPU per I/Q pair on the
+# schematic, 400 pairs per corner) runs at every corner of make test's short
+# set on both views, like the other benches
+bench noise          {views {sch pex} pex_short 1}
 # corners of the extracted view in make test (make runs the full set on it):
 # those of the schematic's short set (tcl/corners.tcl)
 pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
@@ -58,14 +54,24 @@ pex_nets {inp inn csap csan xvga.xp xvga.xn xvga.ap xvga.an vgap vgan oip oin oq
 # and the checker must fail the first explained row and no unexplained one
 netlist_fault csa_pair_shrink {
   view sch cell csa
-  desc "CSA input pair M1/M2 shrunk 20x in width (W 800 -> 40 um, L and fingers kept)"
+  desc "CSA input pair M1/M2 shrunk 10x in width (W 800 -> 80 um, L and fingers kept)"
   edit {
-    netedit::scale lines csa XM1 W 0.05
-    netedit::scale lines csa XM2 W 0.05
+    netedit::scale lines csa XM1 W 0.1
+    netedit::scale lines csa XM2 W 0.1
   }
   benches {chain loop noise op}
   knobs {noise_pairs 150}
   explains {noise_vs_beh rate_chain cn_csa}
+}
+# the bench's fault: R_bw_lim's noise source left out of the transistor
+# chain's transient (the netlist copy is unchanged; the knob drops the source)
+netlist_fault rbw_noise_missing {
+  view sch cell vga
+  desc "R_bw_lim's thermal noise left out of the transistor chain's sampled noise"
+  edit {}
+  benches {noise}
+  knobs {noise_pairs 150 noise_rbw_src 0}
+  explains {noise_vs_beh}
 }
 
 # planted layout faults (tcl/layout/flow.tcl), each caught by its own report:

@@ -27,6 +27,11 @@
 .param csi   = 0         $ angular-rate signal capacitance (3.9 fF = 300 deg/s)
 .param csq   = 0         $ quadrature signal capacitance
 .param ileak = 0         $ common-mode input leakage per input
+.param vcmrip = 0        $ CMRR runs: ripple of the proof-mass bias at fc (V amplitude)
+.param vrip  = 0         $ PSRR runs: supply ripple at fc in series with VDD (V amplitude)
+.param vstart = 1        $ supply at t = 0 as a fraction of vdd (0 in the start-up run)
+.param tramp = 10u       $ supply ramp of the start-up run: a regulator's soft start is
++                        $ 10 us to 1 ms; 10 us is the fast (harder) end
 *
 * --- chain design values (hand analysis, docs/design_note_behavioural.md) ---
 .param c1    = 0.5p      $ CSA feedback capacitor

@@ -3,7 +3,6 @@
 # First-release table of the brief; every brief row is kept with the brief's
 # figure beside our limit.  Rows: see tcl/checker.tcl.  'pvt' = the corner
 # set of the mode (spec/corners.tcl), 'mc' = the kit's mismatch models at tt.
-source [file join [file dirname [info script]] noise_ref.tcl]
 block readout {Readout chain, transistor view: CSA, R_bw_lim + VGA, I/Q samplers, bias}
 
 # ---- brief rows ------------------------------------------------------------
@@ -49,17 +48,26 @@ row {
   cond "as above"
   reason "as above"
 }
-row [list parameter "sampled output noise / behavioural value" bench noise figure noise_vs_beh \
-  brief "within 1.5 dB of the behavioural value" unit dB corners pvt min -3.0 max 1.5 \
-  cond [format "G = 1, no signal; trnoise at the CSA and VGA input gates sized from .noise of the netlist under test, R_bw_lim 4kTR at the corner's temperature; behavioural value %.4g V/rtHz at 27 C (spec/readout_noise_ref.tcl), its R_bw_lim part (%.4g V/rtHz) taken to the same temperature as the transistor chain's" $noise_ref(beh_density) $noise_ref(beh_r_density)] \
-  reason "upper bound: the brief's 1.5 dB, unchanged; the behavioural value's amplifier densities are frozen at typical so that a noisier netlist fails, and its R_bw_lim part is 4kTR at the temperature of the run, as in the transistor chain (like for like: the same resistor in both views; until 2026-12-16 it was held at 27 C, which charged the transistor view with +0.40 dB at 125 C that the behavioural view's own resistor would show too). Lower bound revised once at this first milestone from hand analysis: the thermal part of every source scales with absolute temperature (-1.1 dB at -40 C against the 27 C reference) and the 1/f part of the CSA with the corner, so a cold corner is legitimately quieter than the reference (measured -0.8 .. -1.6 dB at ff/-40 C); being quieter is no defect, and -3 dB still catches a lost noise source (the CSA source alone removed gives -3.6 dB)"]
+row {
+  parameter "sampled output noise / behavioural value" bench noise figure noise_vs_beh
+  brief "within 1.5 dB of the behavioural value" unit dB corners pvt min -1.5 max 1.5
+  cond "G = 2 (the operating gain), no signal, complete: CSA and VGA (every device, .noise of the netlist under test, trnoise at their input gates), R_bw_lim on both sides (4kTR, the netlist's R at the corner's temperature), the VGA's wideband noise, the kT/C of the CSA reset, VGA reset and sampler gates (one held value per instant, sim/noise/noise.tcl); behavioural value: the behavioural chain at the corner's temperature with the same mechanisms sized by the hand budget (sim/noise/budget.tcl, design note A.8)"
+  reason "the brief's figure on both sides. Until issue 9 the lower bound was revised to -3 dB because the reference was frozen at 27 C and lacked mechanisms; the reference is now a hand derivation at the corner's own temperature that carries every mechanism, so the brief's +-1.5 dB is restored"
+}
 
 # ---- operating point (sim/op) -----------------------------------------------------
 row {
   parameter "saturation margin Vds - Vdsat, smallest of the cell's amplifying devices" bench op figure sat_margin brief none unit V corners pvt
   min 0.08 max none sweep 1 minpoints 3
-  cond "quiescent operating point (power-on reset, no signal), every MOS of bias, CSA and VGA whose gate is not a clock or logic net; PMOS as |Vds| - |Vdsat|"
+  cond "quiescent operating point (power-on reset, no signal), every MOS of bias, CSA and VGA whose gate is not a clock or logic net; PMOS as |Vds| - |Vdsat|; at IBIAS = 10 uA and at the pin's limits 8 and 12 uA (tags ib=)"
   reason "issue 9: 80 mV keeps every current source and cascode in saturation against mismatch (3 sigma of Vth ~ 15 mV), the signal's swing at the folding nodes and the corners' drift of Vdsat; below it the output resistance and the gain of the stage collapse"
+}
+
+row {
+  parameter "IBIAS pin: quiescent supply current over the pin's range" bench op figure idd_q brief "<= 350 uA" unit uA corners pvt
+  min none max 350 sweep 1 minpoints 3
+  cond "quiescent operating point (power-on reset), IBIAS = 8, 10 and 12 uA: what the pin must guarantee is 10 uA +-20 % (design note D.7); with the saturation margins above at the same three currents"
+  reason "the brief's current limit held over the range a reference current from an on-chip bandgap and poly resistor spans (the kit's high_po +-15 % plus mirror errors): every current of the readout is mirrored from that pin"
 }
 
 # ---- stability (sim/loop, Tian's method) --------------------------------------
@@ -151,6 +159,24 @@ row {
   reason "G = 2 is the operating gain: full scale is 75 % of the VGA window the hand analysis gives at 1.62 V (A.4: 0.38 V per side above vcmo = 0.89 V); 0.5 % stays inside the 1 % eq. (9) budget. (A first version tested 0.75 V at G = 4, which is the predicted edge of that window, not a usable range: 0.69 % at ss/125 C/1.62 V.)"
 }
 row {
+  parameter "output swing: compression at full scale, G = 4" bench chain figure g4_compr brief none unit % corners pvt
+  min none max 0.5
+  cond "G = 4 at its full scale, Cs = 1.95 fF (150 deg/s, 0.57 V differential), against 0.975 fF"
+  reason "each code's full-scale input is the one that gives the operating output, 0.57 V differential (A.4: the window holds it at 1.62 V); the same 0.5 % as G = 2. G = 1 at 300 deg/s (0.28 V) is the linearity row"
+}
+row {
+  parameter "output swing: compression at full scale, G = 8" bench chain figure g8_compr brief none unit % corners pvt
+  min none max 0.5
+  cond "G = 8 at its full scale, Cs = 0.975 fF (75 deg/s, 0.57 V differential), against 0.4875 fF"
+  reason "as G = 4; at G = 8 the VGA's loop gain is lowest (beta = C3/(C3 + C2 + Cp) = 0.06 at low frequency), so its dc gain error grows, which is the gain rows' matter, not compression"
+}
+row {
+  parameter "output common mode at the ADC interface, minus 0.52 VDD" bench chain figure ocm_err brief none unit mV corners pvt
+  min -30 max 30
+  cond "common mode of the held I sample, full-scale signal, G = 1, against kcmo x VDD (the VGA's CM reference)"
+  reason "the ADC's input common mode window (issue 11) is set from 0.52 VDD: the VGA's CMFB error (loop gain ~40 dB on ~0.1 V of excursion) and the samplers' charge injection (A.7, about 1 mV) predict a few mV; 30 mV leaves the ADC's comparator (issue 11) its own margin"
+}
+row {
   parameter "CSA reset: residual differential output at the end of r1" bench chain figure csa_rst_res brief none unit mV corners pvt
   min none max 1
   cond "end of the last r1 window (20.4 us long)"
@@ -171,16 +197,56 @@ row {
 
 # ---- noise (sim/noise) ------------------------------------------------------------
 row {
-  parameter "rate noise floor of the chain (transient, CSA + R_bw_lim + VGA)" bench noise figure rate_chain brief none unit deg/s/rtHz corners pvt
-  min none max 0.015
-  cond "sampled density / (4 Vdet / C1) / 13 aF per deg/s (paper Table II); sampler kT/C not included"
-  reason "no worse than the paper's measured x-channel floor, 0.015 deg/s/rtHz (Table III)"
+  parameter "behavioural value / analytic hand budget" bench noise figure beh_vs_hand brief none unit dB corners pvt
+  min {chi2_lo_db($beh_n, 0.999)} max {chi2_hi_db($beh_n, 0.999)}
+  cond "the behavioural chain's transient (trnoise sources and per-instant values sized by sim/noise/budget.tcl, N samples) against the budget's own integral of the same mechanisms, at the corner's temperature"
+  reason "two evaluations of one hand analysis: they may differ only by the transient estimate's statistics (99.9 % chi-square interval of an rms of N samples); this holds the split into continuous sources and per-instant values to the spectrum it was sized from"
+}
+row {
+  parameter "rate noise floor of the complete chain" bench noise figure rate_chain brief none unit deg/s/rtHz corners pvt
+  min none max 0.003
+  cond "complete sampled density (the noise row's) / (4 Vdet G / C1) / 13 aF per deg/s (the paper's sensor, Table II), G = 2"
+  reason "issue 9's target for the complete chain (the paper measured 0.015 deg/s/rtHz on its x-channel, Table III)"
 }
 row {
   parameter "equivalent noise capacitance of the CSA alone (eq. 7 with its .noise spectrum)" bench noise figure cn_csa brief none unit aF/rtHz corners pvt
   min none max 0.12
   cond "CSA output density (white + 1/f fit, 10 Hz - 1 MHz) through eq. (7), fp = 100 kHz"
   reason "the paper's x-channel Cn due to the op-amp and input noise, 0.12 aF/rtHz (Table II)"
+}
+
+# ---- supply, common mode, start-up (sim/chain) ---------------------------------------
+row {
+  parameter "start-up: first valid sample after a supply ramp" bench chain figure t_startup brief none unit us corners pvt
+  min none max 500
+  cond "VDD ramps from 0 over 10 us at t = 0 (clocks running), full-scale signal, G = 1: the time of the first I sample from which on every sample equals the steady run's within 0.1 % FS"
+  reason "hand analysis: the references (supply dividers into 0.8 pF, tau 0.1 us), the CM loops (1-2 MHz) and R_bw_lim C2 (1.6 us) settle within microseconds, but the bench clock's power-on reset of the CSA ends at td/2 = 8.3 us, before a 10 us ramp is up, so the C0s charge that follows the rising input common mode lands in the first window: the second I sample, 2 x 1.5/fc = 500 us, is the first valid one"
+}
+row {
+  parameter "supply ripple at the carrier: rejection, worst of the Monte Carlo seeds" bench chain figure mc_psrr_min brief none unit dB corners mc
+  min 40 max none
+  cond "10 mV at fc in series with VDD, no signal, G = 1: 20 log(10 mV / amplitude of the sampled differential output at fc), kit mismatch models, the Monte Carlo's first seeds"
+  reason "hand analysis: the input common mode is VDD/2, so 10 mV of ripple moves 10 fC of common-mode charge through each C0s; mismatch of C1 and of the CSA's common-mode path converts about 0.5 % of it (0.05 fC against the 142 fC of full scale): 0.1 mV at the output, 40 dB (0.1 deg/s per 10 mV)"
+}
+row {
+  parameter "input common mode at the carrier: rejection, worst of the Monte Carlo seeds" bench chain figure mc_cmrr_min brief none unit dB corners mc
+  min 34 max none
+  cond "10 mV at fc on the proof-mass bias (both inputs through C0s, common mode), no signal, G = 1, as above"
+  reason "hand analysis as the supply ripple, with twice the common-mode charge (20 fC: the whole 10 mV across C0s): 34 dB"
+}
+
+# ---- drift over temperature (sim/chain, typical devices) ----------------------------
+row {
+  parameter "gain drift over temperature" bench chain figure gain_drift brief none unit ppm/K corners tt
+  min -50 max 50
+  cond "sampled I at full scale, typical devices at -40 C and 125 C, (I(125 C) - I(-40 C)) / I(27 C) / 165 K, G = 1"
+  reason "hand analysis: the gain 4 Cs Vdet C2/(C1 C3)/(1 + (fc/fp)^2) moves with temperature only through the pole (R_bw_lim +0.05 %/K moves (fc/fp)^2 = 0.36 % by 5 ppm/K), the MIM ratio (none) and Vdet (the input common mode is VDD/2 at every temperature): about -5 ppm/K; ten times that catches a charge loss that grows with temperature (junction leakage, the reset residue)"
+}
+row {
+  parameter "offset drift over temperature, largest of the Monte Carlo seeds" bench chain figure mc_offset_drift_max brief none unit uV/K corners mc
+  min none max 10
+  cond "mean of the raw I samples of one mismatch instance (kit mismatch models, the Monte Carlo's first seeds) at -40 C and 125 C, (hot - cold) / 165 K, G = 1"
+  reason "hand analysis: the raw offset (sigma about 1.2 mV, B.8) is charge injection and reset residue that mismatch leaves; it scales with the switches' overdrive, which moves about 1 mV/K on some 0.4 V (0.25 %/K): about 3 uV/K for a 1.2 mV offset, 9 uV/K at 3 sigma; 10 uV/K (1.7 mV, 1.7 deg/s at G = 1 over the whole range) is what a one-temperature offset trim can leave"
 }
 
 # ---- mismatch (Monte Carlo, fixed seeds) ------------------------------------------------

@@ -26,10 +26,11 @@ lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor
 lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
   "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | [limit_of readout.tcl idd] |" \
   "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | [limit_of readout.tcl noise_vs_beh] |" \
-  "| sampled output noise density (uV/rtHz), G = 1 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
+  "| sampled output noise density, complete (uV/rtHz), G = 2 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
+  "| equivalent noise capacitance, complete chain (aF/rtHz) | [g %.4f [results::get noise cn_chain tt]] | [g %.4f [worst noise cn_chain max]] | (paper Table II: 0.12 x, op-amp and input only) |" \
   "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [g %.1f [expr {1e9*[results::get noise csa_out_white tt]}]] / [g %.0f [expr {1e-3*[results::get noise csa_out_fcorner tt]}]] | | |" \
   "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | [limit_of readout.tcl cn_csa] (paper Table II: 0.12 x, 0.22 y) |" \
-  "| rate noise floor, chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | [limit_of readout.tcl rate_chain] (paper: 0.015 x, 0.041 y) |" \
+  "| rate noise floor, complete chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | [limit_of readout.tcl rate_chain] (paper: 0.015 x, 0.041 y) |" \
   "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | [limit_of readout.tcl leak_shift] |" \
   "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | [limit_of readout.tcl csa_out_min] / [limit_of readout.tcl csa_out_max] |" \
   "| gain error vs eq. (9) with the corner's own C1, C2, C3 and pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err absmax]] | [limit_of readout.tcl gain_err] |" \
@@ -58,30 +59,46 @@ plot '$nf' u 1:3 w l lw 2 t 'CSA output (.noise)', '$nf' u 1:2 w l lw 2 t 'refer
 }]
   lappend L "## Noise" "" {![csa noise](img/readout_csa_noise.png)} ""
 }
+# the noise budget at typical: the hand analysis per mechanism and the
+# transistor chain's per-instant values (rms per sample, differential)
+if {![catch {results::get noise hand_total tt}]} {
+  set k [expr {1e6*sqrt([P fc]/3)}]
+  lappend L "### Noise budget at tt, G = 2 (uV rms per sample, differential)" "" \
+    "| mechanism | hand budget (sim/noise/budget.tcl) | transistor chain |" "|---|---|---|" \
+    "| CSA (every device, through R_bw_lim C2 and the VGA's reset-to-sample difference) | [g %.1f [expr {$k*[results::get noise hand_csa tt]}]] | in the transient (trnoise at its input gate); above the trnoise band [g %.1f [expr {1e6*[results::get noise rem_csa_rms tt]}]] per instant |" \
+    "| R_bw_lim, both sides | [g %.1f [expr {$k*[results::get noise hand_rbw tt]}]] | in the transient (4kTR); above the band [g %.1f [expr {1e6*[results::get noise rem_r_rms tt]}]] per instant |" \
+    "| VGA amplifier (low band through the reset's CDS, wideband at the sample and at the reset's release) | [g %.1f [expr {$k*[results::get noise hand_vga tt]}]] | low band in the transient; wideband [g %.1f [expr {1e6*[results::get noise rem_vs_rms tt]}]] at the sample, [g %.1f [expr {1e6*[results::get noise rem_vr_rms tt]}]] at the reset (with its gates) |" \
+    "| VGA reset gates | [g %.1f [expr {$k*[results::get noise hand_vga_gates tt]}]] | (in the reset value above, .noise in reset) |" \
+    "| samplers' kT/C | [g %.1f [expr {$k*[results::get noise hand_sampler tt]}]] | kT/Cs with the corner's Cs |" \
+    "| CSA reset kT/C1 | cancels (the VGA's reset brackets it) | [g %.1f [expr {1e6*[results::get noise d_crst_rms tt]}]] per instant, in the transient |" \
+    "| **total** | **[g %.1f [expr {$k*[results::get noise hand_total tt]}]]** (behavioural chain: [g %.1f [expr {$k*[results::get noise noise_beh_ref tt]}]]) | **[g %.1f [expr {$k*[results::get noise noise_dens tt]}]]** |" ""
+}
 set rows {}; set i 0
 foreach c $c_all {
   if {[catch {results::get noise noise_dens $c} d]} continue
   set n [results::get noise noise_n $c]
-  lappend rows [list $i $c [expr {$d*1e6}] [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}]]
+  set ref [expr {1e6*[results::get noise noise_beh_ref $c]}]
+  lappend rows [list $i $c [expr {$d*1e6}] [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}] \
+      $ref [expr {$ref*10**(-1.5/20)}] [expr {$ref*10**(1.5/20)}]]
   incr i
 }
 if {[llength $rows]} {
   set df [plot::data readout_noise $rows]
-  source [file join $::BDIR spec noise_ref.tcl]
-  set ref [expr {$noise_ref(beh_density)*1e6}]
   set xmax [expr {[llength $rows]-0.5}]
   plot::gp [file join $img readout_noise_corners.png] [subst -nocommands {
-set title 'Sampled output noise density, transistor chain per corner, against the behavioural value (G = 1)'
+set title 'Complete sampled output noise density per corner against the behavioural value at its temperature (G = 2)'
 set ylabel 'density (uV/rtHz)'
 set xrange [-0.5:$xmax]
 set xtics rotate by -30
 set yrange [0:*]
-plot $ref*10**(1.5/20) w l dt 2 lc rgb 'red' t 'behavioural value +-1.5 dB (brief)', $ref w l lw 2 lc rgb 'black' t 'behavioural value', $ref*10**(-1.5/20) w l dt 2 lc rgb 'red' notitle, '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 t 'transistor chain (trnoise from .noise), 99.9 % band'
+plot '$df' u (\$1+0.1):6:7:8 w yerrorbars pt 5 ps 1.2 lc rgb 'red' t 'behavioural value, +-1.5 dB (brief)', '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 lc rgb 'blue' t 'transistor chain, 99.9 % band'
 }]
   lappend L {![noise per corner](img/readout_noise_corners.png)} "" \
-    "The transistor chain's transient carries trnoise sources sized from \`.noise\` of the netlist under test (CSA and VGA" \
-    "input gates) and R_bw_lim's thermal noise; the behavioural value (\`spec/noise_ref.tcl\`) is the behavioural" \
-    "chain with the signed-off densities at typical. Error bars: 99.9 % chi-square interval of each estimate." ""
+    "The transistor chain's transient carries every mechanism that lands in a sample: trnoise at the CSA and VGA" \
+    "input gates sized from \`.noise\` of the netlist under test, R_bw_lim's 4kTR on both sides, and one held value per" \
+    "switch instant (kT/C of the reset and sampling gates, the VGA's wideband noise, what the trnoise band leaves out)." \
+    "The behavioural value is the behavioural chain at the corner's temperature with the same mechanisms sized by the" \
+    "hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the brief's +-1.5 dB." ""
 }
 
 # --- waveforms ---------------------------------------------------------------------------

@@ -21,6 +21,10 @@ meas tran vcsa_rst find csad at=$t_r1end
 meas tran vvga_rst find vgad at=$t_r2end
 meas tran vtrk_vga find vgad at=$t_samp
 meas tran vtrk_smp find oid at=$t_samp
+* common mode of the held I sample at the end of the run (a multiple of
+* tperiod, inside both samplers' hold): the ADC interface
+let ocmv = (v(oip) + v(oin))/2
+meas tran ocm find ocmv at=$tstop
 * input common mode (sets the detection voltage vmid - vcm_in)
 meas tran vinp find v(inp) at=$t_samp
 meas tran vinn find v(inn) at=$t_samp
@@ -40,6 +44,7 @@ echo "vvga_rst=$&vvga_rst" >> meas.txt
 echo "vtrk_vga=$&vtrk_vga" >> meas.txt
 echo "vtrk_smp=$&vtrk_smp" >> meas.txt
 echo "vinp=$&vinp" >> meas.txt
+echo "ocm=$&ocm" >> meas.txt
 echo "vinn=$&vinn" >> meas.txt
 echo "csap_max=$&csap_max" >> meas.txt
 echo "csan_max=$&csan_max" >> meas.txt

@@ -7,7 +7,12 @@
 #   g2     Cs = 3.9 and 1.95 fF at the operating gain G = 2: full scale
 #          (0.57 V differential) and half of it; their ratio gives the
 #          compression at full scale (output swing)
+#   g4, g4h, g8, g8h  the other two gain codes at their full scale (the input
+#          that gives the operating output, 0.57 V differential: 150 deg/s at
+#          G = 4, 75 deg/s at G = 8) and half of it: their compression
 #   lkp/lkn +-1 nA common-mode input leakage at full scale
+#   up     start-up: the supply ramps from 0 over tramp (10 us), full scale:
+#          the first sample after which every sample equals the steady run's
 #   pas    the drawn C1, C2, C3 and R_bw_lim at the corner and at tt
 #          (sim/common/passives.tcl), run first: the design values times
 #          their ratio are the corner's own, and eq. (9) and the pole with
@@ -15,6 +20,13 @@
 #          untrimmed sensitivity
 #   beh    the behavioural view with those C1, C2, C3 and R_bw_lim (the
 #          reference of the agreement row at the same corner)
+#   drift  at typical devices, -40 C and 125 C (and tt): the gain and the
+#          offset against temperature (when the run holds tt); with the
+#          Monte Carlo, the first seeds again at -40 C and 125 C: the offset
+#          drift of mismatched circuits; and, no signal, 10 mV of supply
+#          ripple at fc (PSRR) or of the proof-mass bias at fc (CMRR: both
+#          inputs, common mode), converted to a differential output by the
+#          seed's mismatch
 # plus a fixed-seed Monte Carlo (kit mismatch models, tt_mm) at typical.
 # Usage: tclsh chain.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME]
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
@@ -36,15 +48,21 @@ set tw [expr {$td+1.5*($m-1)*$tp}]   ;# start of the last I window
 set vars [dict create tperiod [expr {1.5*$tp}] tstop $tstop tmax 0.5u \
   tcyc0 [expr {$tstop-1.5*$tp}] t_samp [expr {$tw+0.5*$tp-50e-9}] \
   t_r1end [expr {$tw+0.625*$tp-50e-9}] t_r2end [expr {$tw+0.75*$tp-50e-9}] t_from [expr {$td+0.02*$tp}] seed 0]
+# the gain-code runs need the output amplitude only: 3 pairs after the first
+set gm [expr {$nskip+3}]
+set gvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {1.5*$gm*$tp}] tmax 0.5u \
+  tcyc0 [expr {1.5*($gm-1)*$tp}] t_samp [expr {$td+1.5*($gm-1)*$tp+0.5*$tp-50e-9}] \
+  t_r1end [expr {$td+1.5*($gm-1)*$tp+0.625*$tp-50e-9}] t_r2end [expr {$td+1.5*($gm-1)*$tp+0.75*$tp-50e-9}] t_from [expr {$td+0.02*$tp}] seed 0]
 # linearity points: fractions of full scale
 set lincs [lmap k [bench::pick {1/3. 2/3.} {0.1 1/3. 0.5 2/3. 5/6.}] {format %.4g [expr "$csfs*($k)"]}]
 set cshalf [format %.4g [expr {$csfs/2}]]
 set nmc [expr {[bench::wants_corner mc] ? [bench::pick 8 30] : 0}]
 
-proc job {name view corner params {seed 0}} {
+proc job {name view corner params {seed 0} {v ""}} {
   global ctl vars
+  if {$v eq ""} { set v $vars }
   dict create name $name tb tb_sensor_readout view $view corner $corner ctl $ctl params $params \
-      vars [dict replace $vars seed $seed]
+      vars [dict replace $v seed $seed]
 }
 # the corner's own passives first: the behavioural reference at each corner uses them
 # (and at tt, against which each corner's factors are taken)
@@ -83,6 +101,13 @@ foreach c [bench::corner_names] {
   foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
   lappend jobs [job g2_$c $view $c [list csi $csfs gc1 0 gc0 1]]
   lappend jobs [job g2h_$c $view $c [list csi $cshalf gc1 0 gc0 1]]
+  foreach G {4 8} gc {{1 0} {1 1}} {
+    lassign $gc g1 g0
+    set cf [format %.4g [expr {$csfs*2.0/$G}]]; set ch [format %.4g [expr {$csfs/$G}]]
+    lappend jobs [job g${G}_$c $view $c [list csi $cf gc1 $g1 gc0 $g0] 0 $gvars]
+    lappend jobs [job g${G}h_$c $view $c [list csi $ch gc1 $g1 gc0 $g0] 0 $gvars]
+  }
+  lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
   lappend jobs [job lkp_$c $view $c [list csi $csfs ileak 1e-9]]
   lappend jobs [job lkn_$c $view $c [list csi $csfs ileak -1e-9]]
 }
@@ -91,7 +116,17 @@ if {[bench::wants_corner tt]} {
   lappend jobs [dict create name wave tb tb_sensor_readout view $view corner tt ctl [file join $here .. common wave.ctl.spice] \
       params [list csi $csfs csq [format %.4g [expr {$csfs/3}]]] vars [dict create tstop [expr {3.2*$tp}] tmax 0.2u]]
 }
+# drift: typical devices at the temperature extremes (the run's tt is the middle point)
+set drift [bench::wants_corner tt]
+if {$drift} { foreach c {tt_cold tt_hot} { lappend jobs [job sig_$c $view $c [list csi $csfs]] } }
 for {set s 1} {$s <= $nmc} {incr s} { lappend jobs [job mc_$s $view mc [list csi $csfs] $s] }
+# offset drift with mismatch: the first seeds again at -40 C and 125 C
+set ndr [expr {min($nmc, [bench::pick 4 10])}]
+for {set s 1} {$s <= $ndr} {incr s} {
+  foreach c {mc_cold mc_hot} { lappend jobs [job ${c}_$s $view $c [list csi $csfs] $s] }
+  lappend jobs [job psr_$s $view mc [list csi 0 vrip 0.01] $s]
+  lappend jobs [job cmr_$s $view mc [list csi 0 vcmrip 0.01] $s]
+}
 if {$nmc} { puts "   Monte Carlo: kit mismatch models (tt_mm), ngspice setseed 1..$nmc (one seed per job, repeatable)" }
 bench::run $jobs
 
@@ -160,6 +195,17 @@ foreach c [bench::corner_names] {
     foreach xx $xs yy $ys { set dmax [expr {max($dmax, abs($yy-$a-$b*$xx))}] }
     bench::result inl $c [expr {100*$dmax/$I}] %FS
   }
+  # the common mode of the held samples at the ADC interface, against the
+  # VGA's reference 0.52 VDD (kcmo)
+  bench::result ocm $c [val $r ocm] V
+  bench::result ocm_err $c [expr {1e3*([val $r ocm]-[bench::param kcmo]*[val $r vddavg])}] mV
+  foreach G {4 8} {
+    set g [get g${G}_$c]; set h [get g${G}h_$c]
+    if {$g ne "" && $h ne ""} {
+      bench::result g${G}_out $c [val $g I] V
+      bench::result g${G}_compr $c [expr {100*(1-[val $g I]/(2*[val $h I]))}] %
+    }
+  }
   set g [get g2_$c]
   if {$g ne ""} {
     bench::result g2_out $c [val $g I] V
@@ -184,6 +230,31 @@ foreach c [bench::corner_names] {
   bench::result csa_out_max $c $hi V
   bench::result vga_out_min $c $vlo V
   bench::result vga_out_max $c $vhi V
+  # start-up: the first I sample from which on every sample equals the
+  # steady run's within 0.1 % of full scale; its time from the start of the ramp
+  set fu [file join [bench::dir] up_$c samples.txt]
+  set fs0 [file join [bench::dir] sig_$c samples.txt]
+  if {[file exists $fu] && [file exists $fs0]} {
+    set a [lindex [bench::read_wrdata $fu] 0]; set b [lindex [bench::read_wrdata $fs0] 0]
+    set kv [llength $a]
+    for {set k [expr {[llength $a]-1}]} {$k >= 1} {incr k -1} {
+      if {abs([lindex $a $k]-[lindex $b $k]) > 0.001*abs($I)} break
+      set kv $k
+    }
+    bench::result t_startup $c [expr {$kv < [llength $a] ? 1e6*$kv*1.5*$tp : "nan"}] us
+  }
+}
+# drift over temperature at typical devices: end points -40 C and 125 C
+if {$drift} {
+  set rc [get sig_tt_cold]; set rh [get sig_tt_hot]; set rt [get sig_tt]
+  if {$rc ne "" && $rh ne "" && $rt ne ""} {
+    foreach {c r} [list tt_cold $rc tt_hot $rh] {
+      bench::result drift_gain $c [val $r I] V
+      bench::result drift_offset $c [expr {1e3*[val $r off]}] mV
+    }
+    bench::result gain_drift tt [expr {1e6*([val $rh I]-[val $rc I])/[val $rt I]/165.0}] ppm/K
+    bench::result offset_drift tt [expr {1e6*([val $rh off]-[val $rc off])/165.0}] uV/K
+  }
 }
 # Monte Carlo (corner 'mc': the kit's mismatch models at tt, seeds 1..nmc)
 set offs {}; set gains {}; set vcms {}
@@ -196,6 +267,34 @@ for {set s 1} {$s <= $nmc} {incr s} {
   bench::result "mc_offset\[seed=$s\]" mc [expr {1e3*[val $r off]}] mV
 }
 bench::result mc_runs mc [llength $offs] 1
+set drs {}
+for {set s 1} {$s <= $ndr} {incr s} {
+  set rc [get mc_cold_$s]; set rh [get mc_hot_$s]
+  if {$rc eq "" || $rh eq ""} continue
+  set d [expr {1e6*([val $rh off]-[val $rc off])/165.0}]
+  lappend drs $d
+  bench::result "mc_offset_drift\[seed=$s\]" mc $d uV/K
+}
+# supply and input common-mode ripple at fc through mismatch: the sampled
+# output's amplitude at fc (demodulated I and Q), against the ripple (dB) and
+# as the angular rate it reads as (deg/s per 10 mV, against the typical full scale)
+set rfs [get sig_tt]
+foreach {kind par} {psr psrr cmr cmrr} {
+  set ws {}
+  for {set s 1} {$s <= $ndr} {incr s} {
+    set r [get ${kind}_$s]
+    if {$r eq ""} continue
+    set a [expr {hypot([val $r I], [val $r Q])}]
+    set db [expr {20*log10(0.01/max($a,1e-12))}]
+    lappend ws $db
+    bench::result "mc_$par\[seed=$s\]" mc $db dB
+    if {$rfs ne ""} { bench::result "mc_${par}_dps\[seed=$s\]" mc [expr {300.0*$a/abs([val $rfs I])}] deg/s }
+  }
+  if {[llength $ws]} { bench::result mc_${par}_min mc [tcl::mathfunc::min {*}$ws] dB }
+}
+if {[llength $drs] >= 2} {
+  bench::result mc_offset_drift_max mc [expr {max(abs([tcl::mathfunc::min {*}$drs]), abs([tcl::mathfunc::max {*}$drs]))}] uV/K
+}
 if {[llength $offs] >= 3} {
   set om [stats::mean $offs]; set os [stats::stdev $offs]
   bench::result mc_offset_sigma mc $os mV

@@ -1,13 +1,13 @@
 # passives.tcl -- the readout's passive elements as the netlist under test
 # draws them, measured at a corner: C1 (CSA feedback, P side), C2 (VGA input,
 # P side), C3 at G = 1 (the four units of the VGA's feedback bank, P side) and
-# R_bw_lim (P side).  The benches hold a figure against eq. (9) or eq. (7)
+# R_bw_lim (P side), and the sampling capacitor (P side).  The benches hold a figure against eq. (9) or eq. (7)
 # with the corner's own values (what the circuit sets) and apart from that
 # against the nominal ones (what the process sets).
 #   passives::rbw_line VIEW           R_bw_lim's element line (flat extracted netlist for pex)
 #   passives::rbw_pex_inst LINES      its instance name in the flat extracted netlist's lines
 #   passives::job NAME VIEW CORNER    an ngspice job: the elements copied into a small deck
-#   passives::read NAME               dict c1 c2 c3 rbw fp (F, Ohm, Hz) of a finished job, or {}
+#   passives::read NAME               dict c1 c2 c3 cs rbw fp (F, Ohm, Hz) of a finished job, or {}
 # The capacitors come from the schematic netlists (the drawn MIM devices; the
 # extracted view's parasitics are part of the circuit, not of eq. (9)); the
 # resistor from the view under test, at the input common mode with 50 mV across it.
@@ -36,8 +36,9 @@ proc passives::job {name view corner} {
   variable ctl
   set cl [netedit::read [bench::netlist sch csa]]
   set vl [netedit::read [bench::netlist sch vga]]
+  set sl [netedit::read [bench::netlist sch sampler]]
   set body {}
-  foreach {src sub lines insts} [list vc1 csa $cl XC1P vc2 vga $vl XC2P vc3 vga $vl {XC3AP XC3BP XC3CP XC3DP}] {
+  foreach {src sub lines insts} [list vc1 csa $cl XC1P vc2 vga $vl XC2P vc3 vga $vl {XC3AP XC3BP XC3CP XC3DP} vcs sampler $sl XCSP] {
     lappend body "$src n$src 0 dc 0 ac 1"
     foreach inst $insts {
       lappend body "$inst n$src 0 [tail [lindex $lines [netedit::find $lines $sub $inst]] 2]"

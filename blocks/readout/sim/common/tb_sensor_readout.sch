@@ -6,10 +6,12 @@ S {}
 E {}
 T {tb_sensor_readout: sampled angular-rate and quadrature outputs against the paper's eq. (9)} 0 -700 0 0 0.4 0.4 {}
 T {bench sensor -> readout (CSA, R_bw_lim + C2, VGA, I/Q samplers); the view of the leaf blocks is chosen when netlists are included} 0 -660 0 0 0.25 0.25 {}
-C {devices/vsource.sym} 100 -100 0 0 {name=Vdd value="\{vdd\}"}
-C {devices/lab_pin.sym} 100 -130 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/vsource.sym} 100 -100 0 0 {name=Vdd value="dc \{vdd\} pwl(0 \{vdd*vstart\} \{tramp\} \{vdd\})"}
+N 100 -160 100 -130 {lab=vdd0}
+C {devices/vsource.sym} 100 -190 0 0 {name=Vrip value="dc 0 sin(0 \{vrip\} \{fc\} \{td\})"}
+C {devices/lab_pin.sym} 100 -220 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l2 sig_type=std_logic lab=0}
-T {VDD: ideal supply at the corner's vdd} 40 -30 0 0 0.2 0.2 {}
+T {VDD: ideal supply at the corner's vdd (start-up runs: a ramp from vstart x vdd over tramp) with a ripple vrip at fc in series (PSRR runs)} 40 -30 0 0 0.2 0.2 {}
 C {devices/isource.sym} 250 -100 0 0 {name=Iref value="\{iref\}"}
 C {devices/lab_pin.sym} 250 -130 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 250 -70 0 0 {name=l4 sig_type=std_logic lab=IBIAS}

@@ -1,116 +1,121 @@
-# noise.tcl -- bench noise: the readout's sampled output noise, as the brief
-# asks: ngspice's transient carries no device noise, so
-#  1. .noise of each amplifier in its integration configuration, on a copy of
-#     its netlist with a 0 V source at the input-pair gate (XM1): the noise
-#     referred to that gate, white + 1/f fitted (tcl/trnoise.tcl);
-#     the CSA run also gives the CSA output density;
-#  2. a transient of the whole chain (sensor without signal -> readout) with
-#     trnoise sources of those densities at the CSA and VGA input gates and
-#     R_bw_lim's thermal noise (4kTR, R read from the netlist under test at
-#     the corner, by an operating-point job) in series with it; the held I
-#     and Q samples give the sampled output density rms/sqrt(fc/3).  Each
-#     corner's transient is split into chunks with distinct transient-noise
-#     seeds (tcl/bench.tcl, pidseed) that run in parallel and are pooled;
-#  3. the behavioural value it is held to (spec/noise_ref.tcl): the
-#     behavioural chain with, at the same places, the VGA-input density (the
-#     signed-off CSA output density at typical), R_bw_lim's thermal noise and
-#     the VGA's input noise at typical.  Mode 'reference' recomputes it.
+# noise.tcl -- bench noise: the readout's complete sampled output noise, as
+# the brief asks, and the behavioural value it is held to.  ngspice's
+# transient carries no device noise, so every mechanism that lands in a
+# sample enters the transient as a source (design note A.8 and D.6):
+#  continuous (trnoise, one sample every NT, linearly interpolated: density
+#  shaped by sinc^4(f NT)):
+#   * the CSA's noise referred to its input gate and the VGA's referred to
+#     its input gate, from .noise of the netlist under test (a 0 V source at
+#     the gate of XM1; white + 1/f fitted, tcl/trnoise.tcl); this covers
+#     every device of each amplifier and its common-mode network;
+#   * R_bw_lim's thermal noise, 4kTR on each side (R read from the netlist
+#     under test at the corner, by the passives job, at the corner's temperature);
+#  per instant (trrandom, one Gaussian value held per period, in series with
+#  the switch whose opening freezes it, drawn while that switch is open):
+#   * sampler: kT/Cs per side (the corner's own Cs) plus what the continuous
+#     sources carry above their band at the sampling instant: the VGA's own
+#     wideband noise (the .noise spectrum of the VGA in integration, minus
+#     what its trnoise source carries) and the CSA's and R_bw_lim's noise
+#     above the trnoise band through R_bw_lim C2;
+#   * VGA reset: the charge that the opening of the reset gates freezes over
+#     C3, from .noise of the VGA in reset (the gates' own thermal noise and
+#     the amplifier's, output NG v(sum) - v(out) - G v(xp)), minus what the
+#     trnoise source carries, plus the same CSA and R_bw_lim remainder;
+#   * CSA reset: kT/C1 per side (the corner's own C1); the VGA's reset
+#     brackets the CSA's, so this one cancels in every sample (which the
+#     transient shows rather than assumes).
+#  The remainders are independent from instant to instant because what the
+#  trnoise sources leave out lies above ~1/(4 NT), whose correlation time is
+#  far below the 83 us between a reset and its sample.  NT = 4 us (instead of
+#  the 1 us that carried everything up to ~300 kHz before) makes the
+#  transient ~3x cheaper and, with the remainders, loses nothing.
+# The behavioural value: the behavioural chain at the corner's temperature
+# with the same mechanisms at the same places, sized by the hand budget
+# (budget.tcl: the design's devices characterised one at a time, the hand
+# circuit around them), not by any run of the readout's netlists.
 # Also: the CSA part alone through eq. (7), the equivalent noise capacitance
-# (eq. 10) and the rate noise floor with the paper's 13 aF/(deg/s).
-# Usage: tclsh noise.tcl [short|full|reference] [sch|pex] [-corners SET|LIST] [-fault NAME] [-set noise_pairs=N]
+# (eq. 10), the rate noise floor with the paper's 13 aF/(deg/s).
+# Usage: tclsh noise.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]
+#   knobs: noise_gain (2), noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
+#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
-set refmode [expr {[lindex $argv 0] eq "reference"}]
-if {$refmode} { set argv [lreplace $argv 0 0 full] }
 bench::start noise $argv
 set view [bench::view]
 set here [bench::here]
-source [file join [manifest::dir] spec noise_ref.tcl]
+source [file join $here budget.tcl]
 source [file join $here .. common passives.tcl]
 
-# design constants (params.spice)
-foreach k {fc c1 c2 vdet} { set $k [bench::param $k] }
-set fpd [bench::param fp]
-set tp [expr {1/$fc}]
+foreach k {fc c1 c2 vdet td} { set $k [bench::param $k] }
 set kb 1.380649e-23
-# I/Q pairs per corner; the planted-fault runs need fewer (-set noise_pairs=N):
-# the fault moves the noise by ~3 dB
-set npair [bench::knob noise_pairs [expr {$refmode ? 2000 : [bench::pick 400 800]}]]
+# the operating gain (300 deg/s -> 0.57 V differential, design note C)
+set G [bench::knob noise_gain 2]
+if {![dict exists {1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}} $G]} { bench::die "noise: gain $G is not a code of the VGA (1 2 4 8)" }
+lassign [dict get {1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}} $G] gc1 gc0
+set npair [bench::knob noise_pairs [bench::pick 400 800]]
+set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
+set rbw_src [bench::knob noise_rbw_src 1]
+set ntn [bench::knob noise_nt 4e-6]
 set nskip 2
-# chunks of about 200 pairs (2 of start-up each), one transient-noise seed
-# each: few enough that the start-up and the model parsing cost little, many
-# enough that every core has a job (2 per corner in make test, 4 in make)
+# chunks of about 200 pairs (2 of start-up each), one transient-noise seed each
 set nchunk [expr {max(1, round($npair/200.0))}]
 set cpair [expr {int(ceil($npair/double($nchunk)))}]
-# trnoise sample interval, the same in both views so that the comparison is
-# like for like: 1 us passes what R_bw_lim C2 lets through (fp = 100 kHz)
-# and cuts the VGA's own wideband noise above ~300 kHz in both views.  The
-# transistor chain costs ~0.8 ms per time point and ngspice takes ~4.5 points
-# per trnoise sample: 1 s per I/Q pair at NT = 1 us.
-set ntn [expr {0.1/$fpd}]
-set corners [expr {$refmode ? "tt" : [bench::corner_names]}]
+set bchunk [expr {max(1, round($nbeh/500.0))}]
+set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
+set corners [bench::corner_names]
+set hands [lsort -unique [lmap c $corners {budget::hand_corner [bench::corner_get $c temp]}]]
+set acview [expr {$view eq "pex" ? "sch" : $view}]
+set jd [file join [bench::dir] netlists]
+file mkdir $jd
 
-# copies of the block netlists with a 0 V (ac) or trnoise source at the gate
-proc gate_source {view block gatenet value out} {
+# ---- 1. the passives at each corner, the hand budget's single devices --------
+budget::write_ctl
+set jobs {}
+foreach c $corners {
+  foreach v [lsort -unique [list $acview $view]] { lappend jobs [passives::job pas_${v}_$c $v $c] }
+}
+foreach h $hands { lappend jobs {*}[budget::jobs $h] }
+bench::run $jobs
+proc pas {v c} {
+  set d [passives::read pas_${v}_$c]
+  if {$d eq ""} { bench::die "noise: the passives job pas_${v}_$c did not finish" }
+  return $d
+}
+
+# ---- 2. .noise of each amplifier ---------------------------------------------
+# copies of a block netlist with a 0 V (ac) or trnoise source at the gate of XM1
+proc gate_source {view block gatenet value} {
   set lines [netedit::read [bench::netlist $view $block]]
   netedit::rename_node lines $block XM1 $gatenet nzg
   netedit::add lines $block "Vnz nzg $gatenet $value"
   return $lines
 }
-proc vga_copy {view value rvalue acmode out {rbw ""}} {
-  set lines [gate_source $view vga ap $value $out]
-  foreach s {P N} n {inp inn} {
-    if {$acmode} {
-      # R_bw_lim noiseless here: its noise enters as a source of its own
-      set i [netedit::find $lines vga XRBW$s]
-      lset lines $i "XRBW$s [lindex [lindex $lines $i] 1] $n VSS rbwq"
-      netedit::add lines vga "Rdc$s a[string tolower [string index $s 0]] out[string tolower [string index $s 0]] 1e12 noisy=0"
-    } elseif {$s eq "P"} {
-      netedit::rename_node lines vga XRBWP inp nzr
-      netedit::add lines vga "Vnr nzr inp $rvalue"
-    }
+# the VGA for .noise: R_bw_lim noiseless (its noise is a source of its own), a
+# 1 Tohm noiseless DC path across C3 (integration), and for the reset the
+# frozen charge over C3 as a node: fr = NG v(ap,an) - v(outp,outn) - G v(xp,xn)
+proc vga_ac {rbw {ng ""} {g ""}} {
+  set lines [gate_source sch vga ap "dc 0 ac 0"]
+  foreach s {P N} a {ap an} o {outp outn} n {inp inn} {
+    set i [netedit::find $lines vga XRBW$s]
+    lset lines $i "XRBW$s [lindex [lindex $lines $i] 1] $n VSS rbwq"
+    netedit::add lines vga "Rdc$s $a $o 1e12 noisy=0"
   }
-  if {$acmode} {
-    lappend lines ".subckt rbwq a b c" "R1 a b $rbw noisy=0" ".ends"
-  }
-  netedit::write $out $lines
-  return $out
+  if {$ng ne ""} { netedit::add lines vga "Efr fr 0 POLY(3) ap an outp outn xp xn 0 $ng -1 -$g" }
+  lappend lines ".subckt rbwq a b c" "R1 a b $rbw noisy=0" ".ends"
+  return $lines
 }
-set jd [file join [bench::dir] netlists]
-# .noise runs on the transistor schematic of each block; for the extracted
-# view the same device noise is injected into the flat extracted netlist
-set acview [expr {$view eq "pex" ? "sch" : $view}]
-
-# its resistance at the corner: an operating-point job with the same element
-# (model, length) biased at the input common mode, 50 mV across it
-set vcm [bench::param vcmi]
-set rviews [lsort -unique [list $acview $view]]
+set gpar [dict create gc1 $gc1 gc0 $gc0]
 set jobs {}
 foreach c $corners {
-  foreach rv $rviews {
-    set toks [passives::rbw_line $rv]
-    lappend jobs [dict create name rbw_${rv}_$c view $rv corner $c ctl [file join $here rbw_op.ctl.spice] \
-        body [list "Va ra 0 dc [expr {$vcm+0.05}]" "Vb rb 0 dc $vcm" "XRT ra rb 0 [join [lrange $toks 4 end] { }]"]]
-  }
-}
-bench::run $jobs
-proc rbw_at {rv c} {
-  set f [file join [bench::dir] rbw_${rv}_$c rbw.txt]
-  if {![file exists $f]} { return nan }
-  return [dict get [bench::read_values $f] rbw]
-}
-set jobs {}
-foreach c $corners {
-  set rbw [rbw_at $acview $c]
   set f [file join $jd csa_ac_$c.spice]
-  netedit::write $f [gate_source $acview csa inp "dc 0 ac 0" $f]
+  netedit::write $f [gate_source $acview csa inp "dc 0 ac 0"]
   lappend jobs [dict create name ac_csa_$c tb tb_noise_csa view $acview corner $c \
-      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xcsa.vnz} override [dict create csa $f]]
-  set f [vga_copy $acview "dc 0 ac 0" {} 1 [file join $jd vga_ac_$c.spice] $rbw]
-  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $acview corner $c \
-      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz} override [dict create vga $f]]
+      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xcsa.vnz nout v(outp,outn)} override [dict create csa $f]]
+  set f [file join $jd vga_ac_$c.spice]
+  netedit::write $f [vga_ac [dict get [pas $acview $c] rbw]]
+  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $acview corner $c params [dict merge $gpar {r2lvl 0}] \
+      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(outp,outn)} override [dict create vga $f]]
 }
 bench::run $jobs
-
 proc spectrum {job} {
   set f [file join [bench::dir] $job noise.txt]
   if {![file exists $f]} { return {} }
@@ -122,11 +127,29 @@ proc spectrum {job} {
   }
   return [list $fr $in $on]
 }
+# the VGA's low-frequency noise gain 1 + (C2 + Cp)/C3: output over gate at 1 kHz
+proc ng_lf {fr in on} {
+  foreach f $fr i $in o $on { if {$f >= 1000} { return [expr {$o/$i}] } }
+}
+set jobs {}
+foreach c $corners {
+  lassign [spectrum ac_vga_$c] fr in on
+  if {$fr eq ""} continue
+  set ng [ng_lf $fr $in $on]
+  bench::result vga_ng_lf $c $ng 1
+  set f [file join $jd vgr_ac_$c.spice]
+  netedit::write $f [vga_ac [dict get [pas $acview $c] rbw] $ng $G]
+  lappend jobs [dict create name ac_vgr_$c tb tb_noise_vga view $acview corner $c params [dict merge $gpar {r2lvl 1}] \
+      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(xvga.fr)} override [dict create vga $f]]
+}
+bench::run $jobs
+
+# ---- 3. sources, per-instant variances ----------------------------------------
 # eq. (7) through R_bw_lim C2 (pole fpd), G = 1, for a fitted density: the
 # sampled density rms/sqrt(fc/3) (Simpson on a grid fine against the cosine,
 # up to 200 fp; beyond, the 1/f^2 tail alone)
-proc eq7_fit {fit} {
-  global fc fpd
+proc eq7_fit {fit fpd} {
+  global fc
   set w [dict get $fit white]; set k [dict get $fit kf]; set a [dict get $fit alpha]
   set h [expr {$fc/40.0}]; set n [expr {int(200*$fpd/$h)}]; set s 0.0
   for {set i 1} {$i <= $n} {incr i} {
@@ -137,16 +160,82 @@ proc eq7_fit {fit} {
   set s [expr {$s*$h/3 + 2*$w*$w*$fpd*$fpd/($n*$h)}]
   return [expr {sqrt($s/($fc/3))}]
 }
+# what a gate source of parameters p (fitted over the band up to fhi) leaves
+# out of the output, from a .noise table (trapezoid on its grid, from 1 kHz:
+# below, the source carries everything, sinc^4 > 0.999): within the band the
+# fit less what the source carries, above it the whole table less what the
+# source carries, through the table's own gate-to-output gain on/in.  With
+# 'own' the table holds sources besides the gate (the reset gates, in
+# reset): what it has above the fitted gate noise is left out too.  (Within
+# the band the transient carries the fit, not the table: their difference is
+# the fit error, below 1 % rms and of low frequency, which a per-instant
+# value must not stand for.)
+proc leftout {fr in on p fit fhi own} {
+  set s 0.0; set fo ""; set go 0.0
+  foreach f $fr i $in o $on {
+    if {$f < 1000} continue
+    set h2 [expr {($o/$i)**2}]
+    set c [trnoise::psd $p $f]
+    set sf [budget::s_true $fit $f]
+    if {$f <= $fhi} {
+      set g [expr {($sf-$c)*$h2 + ($own ? max(0.0, $o*$o-$sf*$h2) : 0.0)}]
+    } else {
+      set g [expr {$o*$o-$c*$h2}]
+    }
+    if {$fo ne ""} { set s [expr {$s+0.5*($g+$go)*($f-$fo)}] }
+    set fo $f; set go $g
+  }
+  return $s
+}
+# a held Gaussian value per period, drawn at td + phase/fc
+proc trr {sigma period phase} {
+  global fc td
+  format "dc 0 trrandom(2 %.6g %.6g %.6g 0)" [expr {$period/$fc}] [expr {$td+$phase/$fc}] $sigma
+}
+# the instants (in carrier periods, clocks of xschem/tb/clocks.sch): the CSA
+# and VGA reset gates are open at 0.25/fc of every 0.75/fc; both samplers hold
+# at 1.375/fc of every 1.5/fc
+set at {crst {0.75 0.25} vrst {0.75 0.25} samp {1.5 1.375}}
+# put a source (element name src, value) in series with the transmission gate
+# between nodes a and b of .subckt sub (the two MOS with their gate on one of
+# 'gates'): their b terminals move to node 'new', the source joins new and b
+proc add_tg {linesVar sub gates a b new src value} {
+  upvar $linesVar lines
+  set hits {}
+  foreach g $gates {
+    foreach {p q} {1 3 3 1} {
+      lappend hits {*}[netedit::find_where $lines $sub *fet_01v8 $p $a 2 $g $q $b]
+    }
+  }
+  set hits [lsort -unique $hits]
+  if {[llength $hits] != 2} { error "noise: [llength $hits] MOS of gate $gates between $a and $b in $sub (want the two of a transmission gate): $hits" }
+  foreach m $hits { netedit::rename_node lines $sub $m $b $new }
+  netedit::add lines $sub "$src $new $b $value"
+}
+# the one NMOS of the flat extracted readout with gate g and drain d
+proc pex_mos {rl d g} {
+  set r [concat [netedit::find_where $rl readout *nfet_01v8 1 $d 2 $g] [netedit::find_where $rl readout *nfet_01v8 3 $d 2 $g]]
+  if {[llength $r] != 1} { error "noise: [llength $r] NMOS with gate $g and drain or source $d in the extracted readout (want exactly one): $r" }
+  return [lindex $r 0]
+}
+proc pex_res {rl node} {
+  set r [concat [netedit::find_where $rl readout *res_high_po* 1 $node] [netedit::find_where $rl readout *res_high_po* 2 $node]]
+  if {[llength $r] != 1} { error "noise: [llength $r] high_po resistors on $node in the extracted readout (want R_bw_lim alone)" }
+  return [lindex $r 0]
+}
 
-set fits {}
+set tvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$cpair)*1.5/$fc}] tmax $ntn]
+set bvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$bpair)*1.5/$fc}] tmax $ntn]
+set jobs {}
+set info [dict create]
 foreach c $corners {
   lassign [spectrum ac_csa_$c] fr in on
   lassign [spectrum ac_vga_$c] vfr vin von
-  if {$fr eq "" || $vfr eq ""} continue
+  lassign [spectrum ac_vgr_$c] rfr rin ron
+  if {$fr eq "" || $vfr eq "" || $rfr eq ""} continue
   set fo [trnoise::fit $fr $on 10 1e6]       ;# CSA output density
   set fi [trnoise::fit $fr $in 10 1e6]       ;# CSA, referred to its input gate
   set fv [trnoise::fit $vfr $vin 10 2e6]     ;# VGA, referred to its input gate
-  dict set fits $c [list $fo $fi $fv]
   bench::result csa_out_white $c [dict get $fo white] V/rtHz
   bench::result csa_out_fcorner $c [dict get $fo fcorner] Hz
   bench::result csa_out_alpha $c [dict get $fo alpha] 1
@@ -154,40 +243,44 @@ foreach c $corners {
   bench::result csa_in_white $c [dict get $fi white] V/rtHz
   bench::result vga_in_white $c [dict get $fv white] V/rtHz
   bench::result vga_in_fcorner $c [dict get $fv fcorner] Hz
+  set p [pas $view $c]
+  set temp [bench::corner_get $c temp]
+  set kt [expr {$kb*($temp+273.15)}]
+  set rbw [dict get $p rbw]; set fpd [dict get $p fp]
+  bench::result rbw $c $rbw Ohm
   # the CSA alone through eq. (7), eq. (10) and the rate floor (13 aF per deg/s)
-  set vs [eq7_fit $fo]
+  set vs [eq7_fit $fo $fpd]
   bench::result csa_sampled $c $vs V/rtHz
   set cn [expr {$vs*$c1/(4*$vdet)}]
   bench::result cn_csa $c [expr {$cn*1e18}] aF/rtHz
   bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
-  set cnw [expr {$c1/$vdet*sqrt(2*acos(-1)*$fpd/32*3/$fc)*[dict get $fo white]}]
-  bench::result cn_csa_eq10 $c [expr {$cnw*1e18}] aF/rtHz
-}
-
-# the one NMOS of the flat extracted readout with gate g and drain d; Magic
-# writes a symmetric device's diffusions in either order, so d may be node 1 or 3
-proc pex_mos {rl d g} {
-  set r [concat [netedit::find_where $rl readout *nfet_01v8 1 $d 2 $g] [netedit::find_where $rl readout *nfet_01v8 3 $d 2 $g]]
-  if {[llength $r] != 1} { error "noise: [llength $r] NMOS with gate $g and drain or source $d in the extracted readout (want exactly one): $r" }
-  return [lindex $r 0]
-}
-# transient jobs: the transistor chain with its own densities, in chunks
-set tvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {($nskip+$cpair)*1.5*$tp}] tmax $ntn]
-set rvars [dict create tperiod [expr {1.5*$tp}] tstop [expr {($nskip+$npair)*1.5*$tp}] tmax $ntn]
-puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk"
-set jobs {}
-foreach c [expr {$refmode ? "" : $corners}] {
-  if {![dict exists $fits $c]} continue
-  lassign [dict get $fits $c] fo fi fv
-  set temp [bench::corner_get $c temp]
-  set rbw [rbw_at $view $c]
-  bench::result rbw $c $rbw Ohm
-  set pr [trnoise::params -white [expr {sqrt(4*$kb*($temp+273.15)*$rbw)}] -nt $ntn]
+  # continuous sources
   set pc [trnoise::params -white [dict get $fi white] -kf [dict get $fi kf] -alpha [dict get $fi alpha] -nt $ntn]
   set pv [trnoise::params -white [dict get $fv white] -kf [dict get $fv kf] -alpha [dict get $fv alpha] -nt $ntn]
+  set wr [expr {sqrt(4*$kt*$rbw)}]
+  set pr [trnoise::params -white $wr -nt $ntn]
+  # remainders: CSA (its output density; its gate source carries psd x the
+  # CSA's gain) and R_bw_lim (both sides) through R_bw_lim C2 and C2/C3 = G
+  set hrc [list apply {{G fp f} {expr {$G*$G/(1+($f/$fp)**2)}}} $G $fpd]
+  set rem_csa [budget::integrate [list apply {{fo fi pc hrc f} {
+      set so [budget::s_true $fo $f]
+      expr {($so-[trnoise::psd $pc $f]*$so/[budget::s_true $fi $f])*[{*}$hrc $f]} }} $fo $fi $pc $hrc]]
+  set rem_r [expr {$rbw_src ? 2*[budget::integrate [list apply {{w pr hrc f} {
+      expr {($w*$w-[trnoise::psd $pr $f])*[{*}$hrc $f]} }} $wr $pr $hrc]] : 0.0}]
+  set rem_vs [leftout $vfr $vin $von $pv $fv 2e6 0]
+  set rem_vr [leftout $rfr $rin $ron $pv $fv 2e6 1]
+  set d_samp [expr {2*$kt/[dict get $p cs] + $rem_vs + $rem_csa + $rem_r}]
+  set d_vrst [expr {$rem_vr + $rem_csa + $rem_r}]
+  set d_crst [expr {2*$kt/[dict get $p c1]}]
+  foreach k {rem_csa rem_r rem_vs rem_vr d_samp d_vrst d_crst} {
+    bench::result ${k}_rms $c [expr {sqrt(max(0,[set $k]))}] V
+  }
+  foreach k {d_samp d_vrst d_crst} { set s($k) [expr {sqrt(max(0,[set $k])/2)}] }
+  set crst [trr $s(d_crst) {*}[dict get $at crst]]
+  set vrst [trr $s(d_vrst) {*}[dict get $at vrst]]
+  set samp [trr $s(d_samp) {*}[dict get $at samp]]
   if {$view eq "pex"} {
-    # flat extracted readout: find the two input devices and R_bw_lim (P side)
-    # by their connections and put the same three sources there
+    # flat extracted readout: the same sources found by their connections
     set rl [netedit::read [bench::netlist pex readout]]
     set m1 [pex_mos $rl xcsa.f1 inp]
     netedit::rename_node rl readout $m1 inp nzc
@@ -195,53 +288,83 @@ foreach c [expr {$refmode ? "" : $corners}] {
     set m2 [pex_mos $rl xvga.f1 xvga.ap]
     netedit::rename_node rl readout $m2 xvga.ap nzv
     netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
-    netedit::rename_node rl readout [passives::rbw_pex_inst $rl] csap nzr
-    netedit::add rl readout "Vnr nzr csap dc 0 [trnoise::spice $pr]"
+    if {$rbw_src} {
+      foreach x {p n} {
+        netedit::rename_node rl readout [pex_res $rl xvga.x$x] csa$x nzr$x
+        netedit::add rl readout "Vnr$x nzr$x csa$x dc 0 [trnoise::spice $pr]"
+      }
+    }
+    foreach x {p n} {
+      add_tg rl readout {r1 xcsa.r1b} in$x csa$x nzcr$x Vcr$x $crst
+      add_tg rl readout {r2 xvga.r2b} xvga.a$x vga$x nzvr$x Vvr$x $vrst
+      add_tg rl readout {si xsi.phb} oi$x vga$x nzsi$x Vsi$x $samp
+      add_tg rl readout {sq xsq.phb} oq$x vga$x nzsq$x Vsq$x $samp
+    }
     set fro [file join $jd readout_tr_$c.spice]; netedit::write $fro $rl
     set over [dict create readout $fro]
   } else {
-    set fcsa [file join $jd csa_tr_$c.spice]
-    netedit::write $fcsa [gate_source $view csa inp "dc 0 [trnoise::spice $pc]" $fcsa]
-    set fvga [vga_copy $view "dc 0 [trnoise::spice $pv]" "dc 0 [trnoise::spice $pr]" 0 [file join $jd vga_tr_$c.spice]]
-    set over [dict create csa $fcsa vga $fvga]
+    set cl [gate_source $view csa inp "dc 0 [trnoise::spice $pc]"]
+    set vl [gate_source $view vga ap "dc 0 [trnoise::spice $pv]"]
+    set sl [netedit::read [bench::netlist $view sampler]]
+    foreach x {p n} X {P N} {
+      add_tg cl csa {r1 r1b} in$x out$x nzr$x Vr$x $crst
+      add_tg vl vga {r2 r2b} a$x out$x nzr$x Vr$x $vrst
+      add_tg sl sampler {ph phb} out$x in$x nzs$x Vs$x $samp
+      if {$rbw_src} {
+        netedit::rename_node vl vga XRBW$X in$x nzb$x
+        netedit::add vl vga "Vb$x nzb$x in$x dc 0 [trnoise::spice $pr]"
+      }
+    }
+    set over [dict create]
+    foreach b {csa vga sampler} l [list $cl $vl $sl] {
+      set f [file join $jd ${b}_tr_$c.spice]; netedit::write $f $l; dict set over $b $f
+    }
   }
   for {set k 1} {$k <= $nchunk} {incr k} {
     lappend jobs [dict create name tr_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
-        ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
+        params $gpar ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
   }
 }
-# the behavioural value: densities at typical from the reference file, or
-# (mode reference) from this run's tt fits
-if {$refmode} {
-  lassign [dict get $fits tt] fo fi fv
-  set rcsa [dict create white [dict get $fo white] kf [dict get $fo kf] alpha [dict get $fo alpha]]
-  set rvga [dict create white [dict get $fv white] kf [dict get $fv kf] alpha [dict get $fv alpha]]
-  set pr [trnoise::params -white [expr {sqrt(4*$kb*300.15*[bench::param rbw])}] -nt $ntn]
-  set po [trnoise::params -white [dict get $rcsa white] -kf [dict get $rcsa kf] -alpha [dict get $rcsa alpha] -nt $ntn]
-  set pv [trnoise::params -white [dict get $rvga white] -kf [dict get $rvga kf] -alpha [dict get $rvga alpha] -nt $ntn]
-  set rl [netedit::read [file join $::ROOT build readout netlist common readout.spice]]
+
+# ---- 4. the behavioural value at each hand corner (temperature) ---------------
+set hb [dict create]
+foreach h $hands {
+  if {[catch {budget::eval $h $G $ntn} b]} { bench::die "noise: hand budget at $h: $b" }
+  dict set hb $h $b
+  set crst [trr [expr {sqrt([dict get $b d_crst]/2)}] {*}[dict get $at crst]]
+  set vrst [trr [expr {sqrt([dict get $b d_vrst]/2)}] {*}[dict get $at vrst]]
+  set samp [trr [expr {sqrt([dict get $b d_samp]/2)}] {*}[dict get $at samp]]
+  set rl [netedit::read [file join $::ROOT build [bench::block] netlist common readout.spice]]
   netedit::rename_node rl readout xvga csap nzc
-  netedit::add rl readout "Vnc nzc csap dc 0 [trnoise::spice $po]"
-  set fro [file join $jd readout_beh.spice]; netedit::write $fro $rl
+  netedit::add rl readout "Vnc nzc csap dc 0 [trnoise::spice [dict get $b pco]]"
   set vl [netedit::read [bench::netlist beh vga]]
   set i [lsearch -regexp $vl {^Vnz }]
-  lset vl $i "Vnz vgps vgp dc 0 [trnoise::spice $pv]"
-  netedit::rename_node vl vga Rbwp inp nzr
-  netedit::add vl vga "Vnr nzr inp dc 0 [trnoise::spice $pr]"
-  set fvb [file join $jd vga_beh.spice]; netedit::write $fvb $vl
-  lappend jobs [dict create name beh_ref tb tb_sensor_readout view beh corner tt pidseed 1 \
-      ctl [file join $here .. common samples.ctl.spice] vars $rvars override [dict create readout $fro vga $fvb]]
-  # R_bw_lim's part alone (the only source whose value is a temperature, 4kTR:
-  # see the comparison below)
-  set vl [netedit::read [bench::netlist beh vga]]
-  netedit::rename_node vl vga Rbwp inp nzr
-  netedit::add vl vga "Vnr nzr inp dc 0 [trnoise::spice $pr]"
-  set fvr [file join $jd vga_beh_r.spice]; netedit::write $fvr $vl
-  lappend jobs [dict create name beh_ref_r tb tb_sensor_readout view beh corner tt pidseed 2 \
-      ctl [file join $here .. common samples.ctl.spice] vars $rvars override [dict create vga $fvr]]
+  lset vl $i "Vnz vgps vgp dc 0 [trnoise::spice [dict get $b pv]]"
+  set cl [netedit::read [bench::netlist beh csa]]
+  set sl [netedit::read [bench::netlist beh sampler]]
+  foreach x {p n} {
+    netedit::rename_node vl vga Rbw$x in$x nzb$x
+    netedit::add vl vga "Vb$x nzb$x in$x dc 0 [trnoise::spice [dict get $b pr]]"
+    netedit::rename_node vl vga Sr$x out$x nzr$x
+    netedit::add vl vga "Vr$x nzr$x out$x $vrst"
+    netedit::rename_node cl csa S1$x out$x nzr$x
+    netedit::add cl csa "Vr$x nzr$x out$x $crst"
+    netedit::rename_node sl sampler S$x in$x nzs$x
+    netedit::add sl sampler "Vs$x nzs$x in$x $samp"
+  }
+  set over [dict create]
+  foreach n {readout vga csa sampler} l [list $rl $vl $cl $sl] {
+    set f [file join $jd ${n}_beh_$h.spice]; netedit::write $f $l; dict set over $n $f
+  }
+  for {set k 1} {$k <= $bchunk} {incr k} {
+    lappend jobs [dict create name beh_${h}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
+        params $gpar ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
+  }
 }
+puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per temperature; NT = $ntn s, G = $G"
 bench::run $jobs
 
+# ---- 5. results ----------------------------------------------------------------
 # the pooled I and Q samples of one or more jobs (chunks of one corner)
 proc sampled {jobs} {
   global nskip fc
@@ -253,8 +376,7 @@ proc sampled {jobs} {
     lappend si {*}[lrange $vi [expr {$nskip+1}] end]
     lappend sq {*}[lrange $vq [expr {$nskip+1}] end]
   }
-  # noise is the fluctuation: each stream's mean (the offset, a layout or
-  # mismatch figure of its own, the same in every chunk) is removed, which
+  # noise is the fluctuation: each stream's mean (the offset) is removed, which
   # costs one degree of freedom
   set v {}
   foreach s [list $si $sq] {
@@ -264,37 +386,39 @@ proc sampled {jobs} {
   set n [expr {[llength $v]-2}]
   return [list [expr {sqrt([llength $v]/double($n))*[stats::rms $v]/sqrt($fc/3)}] $n]
 }
-set gain1 [expr {4*$vdet/$c1}]      ;# d(Vout)/d(Cs) at G = 1 (eq. 9)
-foreach c [expr {$refmode ? "" : $corners}] {
-  if {![dict exists $fits $c]} continue
+set gain [expr {4*$vdet*$G/$c1}]      ;# d(Vout)/d(Cs) at gain G (eq. 9)
+set bref [dict create]; set bn [dict create]; set bvh [dict create]
+foreach h $hands {
+  set chunks {}
+  for {set k 1} {$k <= $bchunk} {incr k} { lappend chunks beh_${h}_$k }
+  lassign [sampled $chunks] d n
+  dict set bref $h $d
+  set b [dict get $hb $h]
+  # the hand budget per mechanism, as densities rms/sqrt(fc/3)
+  foreach k {v_csa v_r v_vga v_swvga v_samp total} m {csa rbw vga vga_gates sampler total} {
+    bench::result hand_$m $h [expr {sqrt([dict get $b $k])/sqrt($fc/3)}] V/rtHz
+  }
+  foreach {k u} {csa_out_white V/rtHz csa_out_fcorner Hz vga_in_white V/rtHz ngc 1 cp_vga F gbw Hz fcl Hz ron Ohm} {
+    bench::result hand_$k $h [dict get $b $k] $u
+  }
+  dict set bn $h $n
+  dict set bvh $h [expr {20*log10($d/(sqrt([dict get $b total])/sqrt($fc/3)))}]
+}
+foreach c $corners {
   set chunks {}
   for {set k 1} {$k <= $nchunk} {incr k} { lappend chunks tr_${c}_$k }
   lassign [sampled $chunks] d n
   bench::result noise_n $c $n 1
   bench::result noise_dens $c $d V/rtHz
-  if {$n} {
-    # the behavioural value at the corner's temperature: the transistor chain's
-    # R_bw_lim source is 4kTR at that temperature (above), so the reference's
-    # R_bw_lim part is scaled the same way; its op-amp densities stay frozen
-    # at typical, so that a noisier amplifier still fails
-    set tk [expr {[bench::corner_get $c temp]+273.15}]
-    set ref [expr {sqrt($noise_ref(beh_density)**2 + $noise_ref(beh_r_density)**2*($tk/300.15-1))}]
+  set h [budget::hand_corner [bench::corner_get $c temp]]
+  if {$n && [dict exists $bref $h]} {
+    set ref [dict get $bref $h]
     bench::result noise_beh_ref $c $ref V/rtHz
+    bench::result beh_n $c [dict get $bn $h] 1
+    bench::result beh_vs_hand $c [dict get $bvh $h] dB
     bench::result noise_vs_beh $c [expr {20*log10($d/$ref)}] dB
-    bench::result cn_chain $c [expr {$d/$gain1*1e18}] aF/rtHz
-    bench::result rate_chain $c [expr {$d/$gain1*1e18/13}] deg/s/rtHz
+    bench::result cn_chain $c [expr {$d/$gain*1e18}] aF/rtHz
+    bench::result rate_chain $c [expr {$d/$gain*1e18/13}] deg/s/rtHz
   }
-}
-if {$refmode} {
-  lassign [sampled beh_ref] d n
-  bench::result beh_density tt $d V/rtHz
-  bench::result beh_n tt $n 1
-  lassign [sampled beh_ref_r] dr nr
-  bench::result beh_r_density tt $dr V/rtHz
-  puts "                        R_bw_lim part alone $dr V/rtHz from N = $nr samples"
-  lassign [dict get $fits tt] fo fi fv
-  puts "reference figures (tt): csa_out white [dict get $fo white] kf [dict get $fo kf] alpha [dict get $fo alpha]"
-  puts "                        vga_in  white [dict get $fv white] kf [dict get $fv kf] alpha [dict get $fv alpha]"
-  puts "                        behavioural density $d V/rtHz from N = $n samples"
 }
 bench::finish

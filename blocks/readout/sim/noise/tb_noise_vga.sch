@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_noise_vga: .noise of the VGA alone in its integration configuration (r2 low, gain code from gc1 gc0)} 0 -700 0 0 0.4 0.4 {}
+T {tb_noise_vga: .noise of the VGA alone, in integration (r2lvl = 0) or in reset (r2lvl = 1), gain code from gc1 gc0} 0 -700 0 0 0.4 0.4 {}
 T {inputs held at the CSA output common mode; load: the tracking sampler capacitor; the copy of the VGA netlist} 0 -660 0 0 0.25 0.25 {}
 T {used here has R_bw_lim noiseless (its noise is a source of its own) and a 1 Tohm noiseless DC path across C3} 0 -635 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 100 -100 0 0 {name=Vdd value="\{vdd\}"}
@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 100 -70 0 0 {name=l2 sig_type=std_logic lab=0}
 C {devices/isource.sym} 250 -100 0 0 {name=Iref value="\{iref\}"}
 C {devices/lab_pin.sym} 250 -130 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 250 -70 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
-C {devices/vsource.sym} 400 -100 0 0 {name=Vr2 value=0}
+C {devices/vsource.sym} 400 -100 0 0 {name=Vr2 value="\{vdd*r2lvl\}"}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l5 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l6 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 500 -100 0 0 {name=Vg1 value="\{vdd*gc1\}"}

@@ -9,6 +9,10 @@
 # On the extracted view (flat) the devices are found by their nets; the
 # number held is printed and recorded (op_devices), so that the two views'
 # counts can be compared (56 on both views of the present circuit).
+# The IBIAS pin's guarantee (design note D.7): the operating point is also
+# taken with the bench's reference current 20 % low and 20 % high, and the
+# margins there are points of the same row (tags 'cell ib=8u', 'cell ib=12u');
+# the quiescent supply current at 12 uA is recorded too.
 # Usage: tclsh op.tcl [short|full] [sch|pex] [-corners SET|LIST]
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start op $argv
@@ -63,7 +67,7 @@ if {$view eq "pex"} {
 if {![llength $devs]} { bench::die "op: no amplifying MOS found in the cells [manifest::get cells]" }
 puts "   [llength [lsort -unique [lmap d $devs {lindex $d 1}]]] amplifying devices held (switches and logic, gates on [llength $logic] clock nets, left out)"
 # the control script: operating point, then Vds and Vdsat of every device
-set ctl [list "op" "echo \"* device vds vdsat\" > op.txt"]
+set ctl [list "op" "let idd = -i(vdd)" "echo \"* idd \$&idd\" > op.txt" "echo \"* device vds vdsat\" >> op.txt"]
 set k 0
 foreach d $devs {
   lassign $d cell path model
@@ -73,17 +77,25 @@ foreach d $devs {
 }
 set cf [file join [bench::dir] op.ctl.spice]
 bench::spit $cf [join $ctl \n]\n
+set iref [bench::param iref]
+# the reference current's range the pin must hold (design note D.7)
+set ibs [dict create "" 1.0 " ib=8u" 0.8 " ib=12u" 1.2]
 set jobs {}
 foreach c [bench::corner_names] {
-  lappend jobs [dict create name op_$c tb tb_sensor_readout view $view corner $c ctl $cf params {csi 0}]
+  dict for {tag k} $ibs {
+    set n op_$c[string map {" ib=" _ib} $tag]
+    lappend jobs [dict create name $n tb tb_sensor_readout view $view corner $c ctl $cf params [list csi 0 iref [expr {$k*$iref}]]]
+  }
 }
 bench::run $jobs
 
 foreach c [bench::corner_names] {
-  set f [file join [bench::dir] op_$c op.txt]
+ dict for {tag k} $ibs {
+  set f [file join [bench::dir] op_$c[string map {" ib=" _ib} $tag] op.txt]
   if {![file exists $f]} continue
   set m [dict create]
   foreach l [split [bench::slurp $f] \n] {
+    if {[regexp {^\* idd (\S+)} $l -> idd]} { bench::result "idd_q\[ib=[format %g [expr {$k*$iref*1e6}]]u\]" $c [expr {1e6*$idd}] uA }
     if {[llength $l] != 3 || ![string is double -strict [lindex $l 1]]} continue
     lassign $l path vds vdsat
     dict set m $path [expr {abs($vds)-abs($vdsat)}]
@@ -97,10 +109,11 @@ foreach c [bench::corner_names] {
       if {[dict get $m $path] < $wv} { set wv [dict get $m $path]; set worst $path }
     }
     if {$worst eq ""} continue
-    bench::result sat_margin\[$cell\] $c $wv V
-    puts [format "   %-12s %-8s smallest Vds - Vdsat %+.3f V (%s)" $c $cell $wv $worst]
+    bench::result sat_margin\[$cell$tag\] $c $wv V
+    puts [format "   %-12s %-16s smallest Vds - Vdsat %+.3f V (%s)" $c $cell$tag $wv $worst]
   }
   # devices held (each once, though one on top-level nets counts for each cell it serves)
-  bench::result op_devices $c [dict size $m] 1
+  if {$tag eq ""} { bench::result op_devices $c [dict size $m] 1 }
+ }
 }
 bench::finish

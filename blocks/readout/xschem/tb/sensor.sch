@@ -8,11 +8,11 @@ T {sensor (bench model, ideal): capacitive gyro sense electrodes seen by the CSA
 T {C(t) = c0s +- (csi cos(2 pi fc (t-td)) + csq sin(2 pi fc (t-td))) per side, biased by vmid = kcmi vddnom + vdet, fixed (vdet = 9.1 V at 1.8 V, paper Table III)} -40 -520 0 0 0.25 0.25 {}
 T {csi: Coriolis (angular-rate) amplitude, 3.9 fF at 300 deg/s full scale (paper Table III); csq: quadrature; c0s: static 2 pF per side (stated assumption)} -40 -495 0 0 0.25 0.25 {}
 T {current = v(mid,in) dC/dt (analytic) + C(t) dv(mid,in)/dt: an analytic derivative keeps the signal phase exact at any time step} -40 -445 0 0 0.25 0.25 {}
-T {ileak: common-mode leakage into each input (the paper's 1 nA tolerance)} -40 -470 0 0 0.25 0.25 {}
+T {ileak: common-mode leakage into each input (the paper's 1 nA tolerance); vcmrip: a ripple of the proof-mass bias at fc (CMRR runs: it reaches both inputs through c0s, common mode)} -40 -470 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -20 -420 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} -20 -390 0 0 {name=p2 lab=inp}
 C {devices/iopin.sym} -20 -360 0 0 {name=p3 lab=inn}
-C {devices/vsource.sym} 200 -250 0 0 {name=Vmid value="\{vmid\}"}
+C {devices/vsource.sym} 200 -250 0 0 {name=Vmid value="dc \{vmid\} sin(\{vmid\} \{vcmrip\} \{fc\} \{td\})"}
 C {devices/lab_pin.sym} 200 -280 0 0 {name=l4 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 200 -220 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 320 -300 0 0 {name=C0p value="\{c0s\}" m=1}

@@ -220,29 +220,62 @@ vcmo ≈ 0.89 V, and the NMOS pair must work from 0.76 V upwards.
   about 0.1 mV.
 - **Sampler ph falling edge.** About 1 fC lands on 1 pF, which is about 1 mV, mostly common-mode.
 
-### A.8 Noise budget
+### A.8 Noise budget (rewritten for issue 9: every mechanism, at the operating gain)
 
-All figures are differential rms at the sampler, for one sample, at G = 1, 27 °C.
+All figures are differential rms at the sampler output, for one sample, at the operating gain
+G = 2 (C3 = 1 pF), 27 °C; a sampled density is that rms over sqrt(fc/3) (2 000 Hz). The budget
+is the behavioural value the transistor chain is held to (the brief's 1.5 dB row), so it is
+derived here and evaluated by `sim/noise/budget.tcl`, independently of the readout's netlists:
 
-| source | hand value | how |
-|---|---|---|
-| R_bw_lim | √(4kT/C2)·C2/C3 = **91.0 µV** (×G) | independent of R |
-| CSA amplifier | **~75 µV** (×G) | see the bullets below |
-| sampler kT/C | √(2kT/1 pF) = **91.0 µV** | independent of G |
-| VGA amplifier, direct term | ~15-20 nV/√Hz over a ~20 MHz closed-loop bandwidth, **~90 µV** | independent of G; the CDS of the reset removes its flicker |
+- **Device data.** Each transistor that sets a noise term is characterised alone in ngspice at
+  the design's size and drain current (Vds = 0.9 V; a servo holds the drain, a 1 GH choke opens
+  the servo at the .noise frequencies): gm, Cgg and its gate-referred density. At 27 °C:
 
-How the CSA amplifier figure is built:
-- **Thermal.** The input-referred white density is
-  2·4kT·γ/gm1·(1 + gm3/gm1 + gm11/gm1) = 2 × 1.66e-20 × 0.7 / 1.156 mS × 1.57, which is
-  (5.6 nV/√Hz)² differential.
-- **Noise gain.** (C1 + Cs0 + Cgg + Cp)/C1 ≈ 8.0, so the white output level is ≈ 45 nV/√Hz.
-- **Flicker.** Scaling the characterised nfet (47 nV/√Hz at 80 µm²) to 400 µm² gives
-  21 nV/√Hz per device, ×√2 ×8 ≈ 240 nV/√Hz at 6 kHz.
-- **Sampled value.** Integrated through eq. (7), this gives ~75 µV.
+  | device | size (W/L, nf) | Id | gm | gate-referred white | at 1 kHz | gamma_eff = S gm/4kT |
+  |---|---|---|---|---|---|---|
+  | CSA pair M1 | 800/0.5, 40 | 48 uA | 1.129 mS | 4.40 nV/rtHz | 45.4 nV/rtHz | 1.32 |
+  | CSA load M3 (pfet) | 138/2, 12 | 58 uA | 0.651 mS | 4.89 | 27.4 | 0.94 |
+  | CSA sink M11 | 16/6, 2 | 10 uA | 0.111 mS | 18.3 | 101 | |
+  | VGA pair M1 | 100/0.5, 10 | 19 uA | 0.424 mS | 7.68 | 127 | 1.51 |
+  | VGA load M3 (pfet) | 60/2, 5 | 24 uA | 0.274 mS | 7.53 | 41.4 | |
+  | VGA sink M11 | 24/6, 2 | 5 uA | 0.082 mS | 20.2 | 78.4 | |
 
-**Prediction: R_bw_lim and the CSA amplifier are comparable (R_bw_lim slightly larger), and both
-scale with G.** At G = 1 the sampler kT/C and the VGA's own noise are of the same size. At G = 8,
-R_bw_lim (728 µV) and the CSA (~600 µV) dominate.
+  The short-channel nfet's white noise is twice what 4kT (2/3)/gm predicts (gamma_eff 1.3-1.5):
+  the first version of this budget assumed 0.7 and came out 3.5 dB low on the amplifiers' white
+  noise. The reset gate (8/8 um TG at the output common mode) measures 1.24 kOhm (2.55 k at -40 °C,
+  0.68 k at 125 °C).
+- **CSA.** A folded cascode's input-referred density is 2 [S1 + (gm3/gm1)^2 S3 + (gm11/gm1)^2 S11]
+  (7.8 nV/rtHz white); the input node's noise gain is (C1 + C0s + Cgg1 + Cp)/C1 = (0.5 + 2 + 1.494
+  + 0.14)/0.5 = 8.27 (Cp: the CMFB gate MC1, 0.12 pF, and the reset gates' junctions). Output:
+  64.6 nV/rtHz white, 1/f corner 159 kHz. Through R_bw_lim C2 (G^2/(1 + (f/fp)^2)) and the VGA's
+  reset-to-sample difference 2(1 - cos(2 pi f Tp/2)): **151 uV**.
+- **R_bw_lim**, both sides: 4kTR through the same transfer, about 4kT G^2/C2 independent of R:
+  **185 uV**.
+- **VGA amplifier.** Input-referred as the CSA's: 14.0 nV/rtHz white (fit 13.7), Cp = Cgg1 + 0.05 pF
+  (gates' junctions) = 0.258 pF. GBW = gm1/(2 pi CL) with CL = COP + sampler + CM network = 2.1 pF:
+  32 MHz; in integration the loop's bandwidth is fcl = GBW C3/(C3 + Cp) = 25.5 MHz. Its noise
+  reaches a sample twice: at the sample through NG(f)/(1 + j f/fcl), NG(f) = 1 + Cp/C3 +
+  G/(1 + j f/fp), and at the reset's release through the charge it leaves over C3,
+  (Cp/C3 + G/(1 + j f/fp))/(1 + j f/GBW) (the node between R_bw_lim and C2 follows the summing
+  node above fp, so the C2 term cancels there); the two are correlated over Tp/2 at low frequency
+  (the reset's CDS removes the 1/f part). The wideband part dominates: **133 uV**.
+- **VGA reset gates**, both sides: 4kT Ron through the reset loop (bandwidth GBW):
+  8kT Ron (pi/2) GBW: **46 uV**.
+- **Samplers**: kT/Cs per side, sqrt(2kT/1 pF) = **91 uV**.
+- **CSA reset**: kT/C1 per side is frozen when r1 opens, but r1 falls while r2 still holds the VGA
+  in reset, so the VGA's reset stores it and its sample subtracts it: **0**.
+
+**Total: 292 uV, 6.52 uV/rtHz** (tt, 27 °C); 5.92 at -40 °C, 7.48 at 125 °C (thermal terms with T,
+the amplifiers' gm with T). Referred to the sensor (4 Vdet G/C1 = 1.456e14 V/F at G = 2):
+Cn = 0.045 aF/rtHz, rate noise floor **0.0034 deg/s/rtHz** with 13 aF/(deg/s).
+
+How the behavioural view carries it: the behavioural chain's transient has trnoise sources at the
+same places as the transistor chain's (the CSA output density at the VGA input, the VGA's at its
+op-amp's noise port, 4kTR on each side of R_bw_lim) sampled every NT = 4 us, and one held
+Gaussian value per switch instant in series with the CSA reset, VGA reset and sampler switches:
+kT/C, the VGA's wideband terms and what the trnoise band leaves out above ~1/(4 NT). The budget's
+integral and the behavioural transient are compared by a row (`beh_vs_hand`); D.6 gives the check
+that the split does not depend on NT.
 
 ---------------------------------------------------------------------------------------------
 
