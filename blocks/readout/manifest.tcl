@@ -61,7 +61,7 @@ netlist_fault csa_pair_shrink {
   }
   benches {chain loop noise op}
   knobs {noise_pairs 150}
-  explains {noise_vs_beh rate_chain cn_csa}
+  explains {noise_vs_beh noise_vs_beh_g8 rate_chain cn_csa}
 }
 # the bench's fault: R_bw_lim's noise source left out of the transistor
 # chain's transient (the netlist copy is unchanged; the knob drops the source)
@@ -70,8 +70,8 @@ netlist_fault rbw_noise_missing {
   desc "R_bw_lim's thermal noise left out of the transistor chain's sampled noise"
   edit {}
   benches {noise}
-  knobs {noise_pairs 150 noise_rbw_src 0}
-  explains {noise_vs_beh}
+  knobs {noise_pairs 400 noise_rbw_src 0}
+  explains {noise_vs_beh_g8 noise_vs_beh}
 }
 
 # planted layout faults (tcl/layout/flow.tcl), each caught by its own report:

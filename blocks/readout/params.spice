@@ -35,11 +35,11 @@
 *
 * --- chain design values (hand analysis, docs/design_note_behavioural.md) ---
 .param c1    = 0.5p      $ CSA feedback capacitor
-.param c2    = 2p        $ VGA input capacitor
-.param c3    = 2p        $ VGA feedback capacitor at gain 1 (c3/G for G = 2, 4, 8)
+.param c2    = 4p        $ VGA input capacitor (issue 9: 2 -> 4 pF, R_bw_lim's noise ~ 1/C2)
+.param c3    = 4p        $ VGA feedback capacitor at gain 1 (c3/G for G = 2, 4, 8)
 .param fp    = 100k      $ noise-bandwidth pole of R_bw_lim and C2
 .param rbw   = {1/(6.283185307*fp*c2)}
-.param csamp = 1p        $ sampling capacitor per side
+.param csamp = 2p        $ sampling capacitor per side (issue 9: 1 -> 2 pF, kT/C)
 .param kcmo  = 0.52      $ VGA output common mode / VDD: its divider RDT:RDB = 0.48:0.52
 .param vcmo  = {kcmo*vdd}  $ held by the VGA's CMFB (design note D.5)
 *

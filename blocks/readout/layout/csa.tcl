@@ -9,7 +9,7 @@ lay::block_begin csa {VDD VSS IBIAS r1 inp inn outp outn}
 lay::shield_groups {{outp outn} {inp inn}}
 set pair [string repeat AABBBBAA 10]
 lay::row_add [list \
-  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AAAAA|AAAAA M0] 0 0] [lay::mos XMNB0 A] [lrange [lay::mos XM0 AAAAA|AAAAA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 A]] \
+  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 AA] [lrange [lay::mos XM0 AAAAAAAAAA|AAAAAAAAAA M0] 0 0] [lay::mos XMNB0 AA] [lrange [lay::mos XM0 AAAAAAAAAA|AAAAAAAAAA M0] 1 1] [lay::mos XMC0 AA] [lay::mos XMNB3 A] [lay::mos XMC6 A]] \
   [lay::group nfet [lay::mos {XM1 XM2} $pair PAIR {f1 inp tail inn f2}]] \
   [lay::group nfet [lay::mos XM7 A] [lay::mos {XM11 XM12} ABBA SINK {s1 VSS ncm s2}] [lay::mos XM8 A~]] \
   [lay::group nfet [lay::mos {XMC1 XMC2} AB CMS {ctail inp inn cmd}] [lay::mos XMC3 AA]] \

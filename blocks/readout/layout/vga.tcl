@@ -10,13 +10,11 @@ lay::block_begin vga {VDD VSS IBIAS r2 g1 g0 inp inn outp outn}
 # each group shielded from the others (gain error, see the design note, Layout)
 lay::shield_groups {{outp outn} {inp inn} {xp xn} {tdp tdn} {tcp tcn} {tbp tbn} {ap an}}
 
-# C2 is 31.47 um square in the schematic, above the generator's 30 um limit:
-# four 15.66 um units in parallel have the same capacitance in the model
-# ((W+0.15)(L+0.15) summed) -- see the design note, Layout.
-set c2split {15.66 15.66 4}
+# C2 is four 22.21 um units per side (1 pF each; 4 pF, issue 9), placed
+# P N N P P N N P in one row.
 
 lay::row_add [list \
-  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AA|AA M0] 0 0] [lay::mos XMNB0 A] [lrange [lay::mos XM0 AA|AA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 AA]] \
+  [lay::group nfet [lay::mos XMNB2 A] [lay::mos XMNB1 A] [lrange [lay::mos XM0 AAAA|AAAA M0] 0 0] [lay::mos XMNB0 AA] [lrange [lay::mos XM0 AAAA|AAAA M0] 1 1] [lay::mos XMC0 A] [lay::mos XMNB3 A] [lay::mos XMC6 AA]] \
   [lay::group nfet [lay::mos {XM1 XM2} ABBAABBAABBAABBAABBA PAIR {f1 ap tail an f2}]] \
   [lay::group nfet [lay::mos XM7 A] [lay::mos {XM11 XM12} ABBA SINK {s1 VSS ncm s2}] [lay::mos XM8 A~]] \
   [lay::group nfet [lay::mos XMC1 A] [lay::mos XMC3 A]] ]
@@ -26,19 +24,19 @@ lay::row_add [list \
   [lay::group pfet [lay::mos {XM5 XM6} A|B|B~|A~ CASC]] \
   [lay::group pfet [lay::mos XMC4 A] [lay::mos XMC5 A] [lay::mos XMC7 A]] ]
 lay::row_add [list \
-  [lay::group nfet [lay::mos XMG1 A] [lay::mos XMG5 A] [lay::mos XMG9 A] [lay::mos XMR1 A] [lay::mos XMR3 A~] [lay::mos XMG11 A~] [lay::mos XMG7 A~] [lay::mos XMG3 A~]] \
+  [lay::group nfet [lay::mos XMG1 A] [lay::mos XMG5 A] [lay::mos XMG9 A] [lay::mos XMR1 A|A] [lay::mos XMR3 A~|A~] [lay::mos XMG11 A~] [lay::mos XMG7 A~] [lay::mos XMG3 A~]] \
   [lay::group nfet [lay::mos XMH1 A] [lay::mos XMH5 A] [lay::mos XMH9 A] [lay::mos XMH11 A~] [lay::mos XMH7 A~] [lay::mos XMH3 A~]] \
   [lay::group nfet [lay::mos XMD3 A] [lay::mos XMD4 A] [lay::mos XMD6 A] [lay::mos XMD8 A] [lay::mos XMD10 A] \
                    [lay::mos XMD13 A] [lay::mos XMD14 A] [lay::mos XMD16 A] [lay::mos XMI2 A]] ]
 lay::row_add [list \
-  [lay::group pfet [lay::mos XMG2 A] [lay::mos XMG6 A] [lay::mos XMG10 A] [lay::mos XMR2 A] [lay::mos XMR4 A~] [lay::mos XMG12 A~] [lay::mos XMG8 A~] [lay::mos XMG4 A~]] \
+  [lay::group pfet [lay::mos XMG2 A] [lay::mos XMG6 A] [lay::mos XMG10 A] [lay::mos XMR2 A|A] [lay::mos XMR4 A~|A~] [lay::mos XMG12 A~] [lay::mos XMG8 A~] [lay::mos XMG4 A~]] \
   [lay::group pfet [lay::mos XMH2 A] [lay::mos XMH6 A] [lay::mos XMH10 A] [lay::mos XMH12 A~] [lay::mos XMH8 A~] [lay::mos XMH4 A~]] \
   [lay::group pfet [lay::mos XMD1 A] [lay::mos XMD2 A] [lay::mos XMD5 A] [lay::mos XMD7 A] [lay::mos XMD9 A] \
                    [lay::mos XMD11 A] [lay::mos XMD12 A] [lay::mos XMD15 A] [lay::mos XMI1 A]] ]
 # resistors in the middle of the row, the output capacitors on its ends
-lay::row_add [concat [lay::cap XCOP] [lay::res XRBWP 16] [lay::res XRCMP 6] [lay::res XRDT 4] [lay::res XRDB 4] [lay::res XRCMN 6] [lay::res XRBWN 16] [lay::cap XCREF] [lay::cap XCON]]
+lay::row_add [concat [lay::cap XCOP] [lay::res XRBWP 8] [lay::res XRCMP 6] [lay::res XRDT 4] [lay::res XRDB 4] [lay::res XRCMN 6] [lay::res XRBWN 8] [lay::cap XCREF] [lay::cap XCON]]
 # C2 units P N N P P N N P
-set p [lay::cap XC2P $c2split]; set n [lay::cap XC2N $c2split]
+set p [lay::cap XC2P]; set n [lay::cap XC2N]
 lay::row_add [list [lindex $p 0] [lindex $n 0] [lindex $n 1] [lindex $p 1] [lindex $p 2] [lindex $n 2] [lindex $n 3] [lindex $p 3]] 1.6
 # C3 array: point-symmetric (P <-> N) common centroid of the units
 #   A = C3A (1 unit), B = C3B (1), C = C3C (2), D = C3D (4)

@@ -54,6 +54,12 @@ row {
   cond "G = 2 (the operating gain), no signal, complete: CSA and VGA (every device, .noise of the netlist under test, trnoise at their input gates), R_bw_lim on both sides (4kTR, the netlist's R at the corner's temperature), the VGA's wideband noise, the kT/C of the CSA reset, VGA reset and sampler gates (one held value per instant, sim/noise/noise.tcl); behavioural value: the behavioural chain at the corner's temperature with the same mechanisms sized by the hand budget (sim/noise/budget.tcl, design note A.8)"
   reason "the brief's figure on both sides. Until issue 9 the lower bound was revised to -3 dB because the reference was frozen at 27 C and lacked mechanisms; the reference is now a hand derivation at the corner's own temperature that carries every mechanism, so the brief's +-1.5 dB is restored"
 }
+row {
+  parameter "sampled output noise / behavioural value, G = 8" bench noise figure noise_vs_beh_g8
+  brief "within 1.5 dB of the behavioural value" unit dB corners tt min -1.5 max 1.5
+  cond "as the row above at the highest gain, G = 8, typical"
+  reason "the brief's figure; at G = 8 R_bw_lim and the CSA are four fifths of every sample's noise power (A.8), so this point holds the two mechanisms the readout's noise theory is about at full weight: R_bw_lim's noise left out moves it by -2.2 dB, where at G = 2 it moves the total by only -1.7 dB"
+}
 
 # ---- operating point (sim/op) -----------------------------------------------------
 row {
@@ -203,10 +209,22 @@ row {
   reason "two evaluations of one hand analysis: they may differ only by the transient estimate's statistics (99.9 % chi-square interval of an rms of N samples); this holds the split into continuous sources and per-instant values to the spectrum it was sized from"
 }
 row {
-  parameter "rate noise floor of the complete chain" bench noise figure rate_chain brief none unit deg/s/rtHz corners pvt
+  parameter "behavioural value / analytic hand budget, G = 8" bench noise figure beh_vs_hand_g8 brief none unit dB corners tt
+  min {chi2_lo_db($beh_n_g8, 0.999)} max {chi2_hi_db($beh_n_g8, 0.999)}
+  cond "as above, G = 8"
+  reason "as above"
+}
+row {
+  parameter "rate noise floor of the complete chain, typical" bench noise figure rate_chain brief none unit deg/s/rtHz corners tt
   min none max 0.003
-  cond "complete sampled density (the noise row's) / (4 Vdet G / C1) / 13 aF per deg/s (the paper's sensor, Table II), G = 2"
-  reason "issue 9's target for the complete chain (the paper measured 0.015 deg/s/rtHz on its x-channel, Table III)"
+  cond "complete sampled density (the noise row's) / (4 Vdet G / C1) / 13 aF per deg/s (the paper's sensor, Table II), G = 2, tt 27 C 1.8 V"
+  reason "issue 9's target for the complete chain (the paper measured 0.015 deg/s/rtHz on its x-channel, Table III); the hand budget gives 0.0027 (design note A.8)"
+}
+row {
+  parameter "rate noise floor of the complete chain, over the corners" bench noise figure rate_chain brief none unit deg/s/rtHz corners pvt
+  min none max 0.0036
+  cond "as above, at every corner of the run"
+  reason "the 0.003 target taken to the corners by hand analysis: the budget at 125 C is 1.15 times that at 27 C (thermal terms with T, the amplifiers' gm with T: A.8), and high R/C lowers the sensitivity by 10 % (C1) while lowering the kT/C terms by 5 %: 0.003 x 1.15 x 1.05 = 0.0036"
 }
 row {
   parameter "equivalent noise capacitance of the CSA alone (eq. 7 with its .noise spectrum)" bench noise figure cn_csa brief none unit aF/rtHz corners pvt

@@ -12,13 +12,13 @@ C {devices/iopin.sym} -2500 510 0 1 {name=p5 lab=inp}
 C {devices/iopin.sym} -2500 470 0 1 {name=p6 lab=inn}
 C {devices/opin.sym} 1120 -210 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 1120 -290 0 0 {name=p8 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} -2380 -120 0 1 {name=MNB0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -2200 -120 0 0 {name=MNB1 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -2380 -120 0 1 {name=MNB0 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -2200 -120 0 0 {name=MNB1 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -2200 -500 0 0 {name=MPB0 L=2 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -2000 -500 0 0 {name=MPB4 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -2000 -120 0 0 {name=MNB3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} -1980 -300 0 0 {name=l1 sig_type=std_logic lab=vbnc}
-C {sky130_fd_pr/nfet_01v8.sym} -1800 -120 0 0 {name=MNB2 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 -120 0 0 {name=MNB2 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1800 -500 0 0 {name=MPB3 L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} -1780 -300 0 0 {name=l2 sig_type=std_logic lab=vbpc}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1580 -440 2 1 {name=RDT L=78.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -30,7 +30,7 @@ C {devices/lab_wire.sym} -1900 -40 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {devices/lab_wire.sym} -2120 -575 0 0 {name=l7 sig_type=std_logic lab=pb}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=138 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=64 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 -110 0 1 {name=M11 L=6 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -670 -350 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -670 -230 0 0 {name=l9 sig_type=std_logic lab=VSS}
@@ -43,7 +43,7 @@ C {devices/lab_wire.sym} -330 -415 0 0 {name=l14 sig_type=std_logic lab=f1}
 C {devices/lab_wire.sym} -580 -165 0 0 {name=l15 sig_type=std_logic lab=s1}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=138 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=64 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=M12 L=6 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -350 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 670 -230 0 1 {name=l17 sig_type=std_logic lab=VSS}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} -150 -250 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 150 -250 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l27 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 280 -250 0 1 {name=l28 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -110 0 0 {name=M0 L=2 W=180 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -110 0 0 {name=M0 L=2 W=360 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -110 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
 C {devices/lab_wire.sym} -100 -170 0 0 {name=l30 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} -2300 300 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} -2280 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -2180 340 0 1 {name=l32 sig_type=std_logic lab=r1b}
 C {sky130_fd_pr/nfet_01v8.sym} -2020 620 0 1 {name=MS1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1880 620 2 1 {name=MS2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2300 620 0 0 {name=C1P W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2300 620 0 0 {name=C1P W=15.62 L=15.62 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -2130 620 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1770 620 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -2000 620 0 1 {name=l35 sig_type=std_logic lab=r1}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -1900 620 0 0 {name=l36 sig_type=std_logic lab=r1b}
 C {devices/lab_wire.sym} -2200 680 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/nfet_01v8.sym} -780 620 0 0 {name=MS3 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -920 620 2 0 {name=MS4 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 620 0 0 {name=C1N W=15.60 L=15.60 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 620 0 0 {name=C1N W=15.62 L=15.62 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -670 620 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1030 620 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -800 620 0 0 {name=l40 sig_type=std_logic lab=r1}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} -1330 740 0 0 {name=l46 sig_type=std_logic lab=r1b}
 C {sky130_fd_pr/nfet_01v8.sym} -20 600 0 0 {name=MC1 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=MC2 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 1 {name=MC3 L=1 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 740 0 0 {name=MC0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 740 0 0 {name=MC0 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 600 0 0 {name=l47 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l48 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l49 sig_type=std_logic lab=vref}

@@ -14,18 +14,18 @@ C {devices/ipin.sym} -2700 -500 0 0 {name=p7 lab=inp}
 C {devices/ipin.sym} -2700 -540 0 0 {name=p8 lab=inn}
 C {devices/opin.sym} 2160 -380 0 0 {name=p9 lab=outp}
 C {devices/opin.sym} 2160 -440 0 0 {name=p10 lab=outn}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1900 -400 0 0 {name=RBWP L=799 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 -260 2 0 {name=C2P W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1900 -400 0 0 {name=RBWP L=399.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 -260 2 0 {name=C2P W=22.21 L=22.21 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -2010 -400 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -1900 -340 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -1810 -180 0 1 {name=l3 sig_type=std_logic lab=ap}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1600 -400 0 1 {name=RBWN L=799 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 -260 2 1 {name=C2N W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1600 -400 0 1 {name=RBWN L=399.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 -260 2 1 {name=C2N W=22.21 L=22.21 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -1490 -400 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -1600 -340 0 0 {name=l5 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -1690 -180 0 0 {name=l6 sig_type=std_logic lab=an}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -480 0 1 {name=M3 L=2 W=60 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -350 0 1 {name=M5 L=1 W=32 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 -230 0 1 {name=M7 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 -110 0 1 {name=M11 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -670 -350 0 0 {name=l7 sig_type=std_logic lab=VDD}
@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} -670 -230 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -540 -350 0 1 {name=l9 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} -540 -230 0 1 {name=l10 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} -540 -110 0 1 {name=l11 sig_type=std_logic lab=ncm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -220 0 0 {name=COP W=22.21 L=22.21 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -220 0 0 {name=COP W=22.21 L=22.21 MF=3 m=3 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} -700 -290 0 0 {name=l12 sig_type=std_logic lab=outp}
 C {devices/lab_wire.sym} -330 -415 0 0 {name=l13 sig_type=std_logic lab=f1}
 C {devices/lab_wire.sym} -580 -165 0 0 {name=l14 sig_type=std_logic lab=s1}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M4 L=2 W=60 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -350 0 0 {name=M6 L=1 W=32 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -230 0 0 {name=M8 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=M12 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -350 0 1 {name=l15 sig_type=std_logic lab=VDD}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 670 -230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -350 0 0 {name=l17 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 540 -230 0 0 {name=l18 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 540 -110 0 0 {name=l19 sig_type=std_logic lab=ncm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -220 0 0 {name=CON W=22.21 L=22.21 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -220 0 0 {name=CON W=22.21 L=22.21 MF=3 m=3 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} 760 -290 0 0 {name=l20 sig_type=std_logic lab=outn}
 C {devices/lab_wire.sym} 390 -415 0 0 {name=l21 sig_type=std_logic lab=f2}
 C {devices/lab_wire.sym} 580 -165 0 0 {name=l22 sig_type=std_logic lab=s2}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -150 -250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 150 -250 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l26 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 280 -250 0 1 {name=l27 sig_type=std_logic lab=an}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -110 0 0 {name=M0 L=2 W=72 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -110 0 0 {name=M0 L=2 W=144 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -110 0 0 {name=l28 sig_type=std_logic lab=IBIAS}
 C {devices/lab_wire.sym} -100 -170 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 -340 0 0 {name=RCMP L=298 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -69,13 +69,13 @@ C {devices/lab_pin.sym} 1970 -340 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -440 0 0 {name=l32 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1560 -160 0 1 {name=l33 sig_type=std_logic lab=cmo}
 C {devices/lab_wire.sym} 2020 -440 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} -2460 340 0 1 {name=MR1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -2340 340 2 1 {name=MR2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -2460 340 0 1 {name=MR1 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -2340 340 2 1 {name=MR2 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2440 340 0 1 {name=l35 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} -2360 340 0 0 {name=l36 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} -2570 340 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -2230 340 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2100 340 0 0 {name=C3AP W=11.03 L=11.03 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2100 340 0 0 {name=C3AP W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {sky130_fd_pr/nfet_01v8.sym} -1840 280 0 1 {name=MG1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1720 280 2 1 {name=MG2 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1820 280 0 1 {name=l39 sig_type=std_logic lab=eb}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} -1820 400 0 1 {name=l43 sig_type=std_logic lab=ebb}
 C {devices/lab_pin.sym} -1740 400 0 0 {name=l44 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} -1950 400 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1610 400 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1480 400 0 0 {name=C3BP W=11.03 L=11.03 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1480 400 0 0 {name=C3BP W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} -1500 340 0 0 {name=l47 sig_type=std_logic lab=tbp}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 280 0 1 {name=MG5 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 280 2 1 {name=MG6 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} -1180 400 0 1 {name=l52 sig_type=std_logic lab=ecb}
 C {devices/lab_pin.sym} -1100 400 0 0 {name=l53 sig_type=std_logic lab=ec}
 C {devices/lab_pin.sym} -1310 400 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -970 400 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -840 400 0 0 {name=C3CP W=11.03 L=11.03 MF=2 m=2 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -840 400 0 0 {name=C3CP W=15.66 L=15.66 MF=2 m=2 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} -860 340 0 0 {name=l56 sig_type=std_logic lab=tcp}
 C {sky130_fd_pr/nfet_01v8.sym} -560 280 0 1 {name=MG9 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -440 280 2 1 {name=MG10 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -116,17 +116,17 @@ C {devices/lab_pin.sym} -540 400 0 1 {name=l61 sig_type=std_logic lab=edb}
 C {devices/lab_pin.sym} -460 400 0 0 {name=l62 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} -670 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -330 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=C3DP W=11.03 L=11.03 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=C3DP W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} -220 340 0 0 {name=l65 sig_type=std_logic lab=tdp}
 C {devices/lab_pin.sym} -2600 220 0 0 {name=l66 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -2600 460 0 0 {name=l67 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 340 0 0 {name=MR3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 340 2 0 {name=MR4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 340 0 0 {name=MR3 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 340 2 0 {name=MR4 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 340 0 0 {name=l68 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2360 340 0 1 {name=l69 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} 2570 340 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2230 340 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 340 0 1 {name=C3AN W=11.03 L=11.03 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 340 0 1 {name=C3AN W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 280 0 0 {name=MG3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 280 2 0 {name=MG4 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l72 sig_type=std_logic lab=eb}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1820 400 0 0 {name=l76 sig_type=std_logic lab=ebb}
 C {devices/lab_pin.sym} 1740 400 0 1 {name=l77 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1950 400 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1610 400 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 400 0 1 {name=C3BN W=11.03 L=11.03 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 400 0 1 {name=C3BN W=15.66 L=15.66 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} 1660 340 0 0 {name=l80 sig_type=std_logic lab=tbn}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MG7 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 280 2 0 {name=MG8 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l85 sig_type=std_logic lab=ecb}
 C {devices/lab_pin.sym} 1100 400 0 1 {name=l86 sig_type=std_logic lab=ec}
 C {devices/lab_pin.sym} 1310 400 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 970 400 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 1 {name=C3CN W=11.03 L=11.03 MF=2 m=2 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 1 {name=C3CN W=15.66 L=15.66 MF=2 m=2 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} 1020 340 0 0 {name=l89 sig_type=std_logic lab=tcn}
 C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=MG11 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 440 280 2 0 {name=MG12 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 540 400 0 0 {name=l94 sig_type=std_logic lab=edb}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l95 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 670 400 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 330 400 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 1 {name=C3DN W=11.03 L=11.03 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 1 {name=C3DN W=15.66 L=15.66 MF=4 m=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_wire.sym} 380 340 0 0 {name=l98 sig_type=std_logic lab=tdn}
 C {devices/lab_pin.sym} 2600 220 0 1 {name=l99 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 2600 460 0 1 {name=l100 sig_type=std_logic lab=outn}
@@ -207,14 +207,14 @@ C {devices/lab_pin.sym} -480 1040 0 1 {name=l117 sig_type=std_logic lab=edb}
 C {sky130_fd_pr/pfet_01v8.sym} -220 760 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -220 1140 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 930 0 1 {name=l118 sig_type=std_logic lab=r2b}
-C {sky130_fd_pr/nfet_01v8.sym} 220 1140 0 1 {name=MNB0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1140 0 0 {name=MNB1 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1140 0 1 {name=MNB0 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1140 0 0 {name=MNB1 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 760 0 0 {name=MPB0 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=MPB4 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1140 0 0 {name=MNB3 L=6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 620 960 0 0 {name=l119 sig_type=std_logic lab=vbnc}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=MNB2 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 760 0 0 {name=MPB3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=MNB2 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 760 0 0 {name=MPB3 L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 820 960 0 0 {name=l120 sig_type=std_logic lab=vbpc}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 820 2 1 {name=RDT L=75.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 1130 2 1 {name=RDB L=81.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -225,17 +225,17 @@ C {devices/lab_wire.sym} 700 1220 0 0 {name=l124 sig_type=std_logic lab=IBIAS}
 C {devices/lab_wire.sym} 480 685 0 0 {name=l125 sig_type=std_logic lab=pb}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 1000 0 0 {name=MC1 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 1 {name=MC3 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1140 0 0 {name=MC0 L=2 W=9.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1140 0 0 {name=MC0 L=2 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l126 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2120 1000 0 1 {name=l127 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1880 1140 0 0 {name=l128 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1850 1000 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1990 1000 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2060 1060 0 0 {name=l131 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 760 0 0 {name=MC4 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 1 {name=MC5 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 760 0 0 {name=MC4 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 1 {name=MC5 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 1 {name=MC6 L=6 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 760 0 1 {name=MC7 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 760 0 1 {name=MC7 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 1760 900 0 0 {name=l132 sig_type=std_logic lab=cmd}
 C {devices/lab_wire.sym} 1440 880 0 0 {name=l133 sig_type=std_logic lab=ncm}
 C {devices/lab_wire.sym} 2080 900 0 0 {name=l134 sig_type=std_logic lab=cmr}

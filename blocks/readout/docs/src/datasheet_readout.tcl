@@ -7,7 +7,7 @@ set c_all [lsort -unique [lmap k [array names results::res "chain|idd|*"] {linde
 # limit symmetric about zero)
 proc worst {bench fig how} {
   set v {}
-  foreach k [array names results::res "$bench|$fig|*"] {
+  foreach k [array names results::res "$bench|[string map {\[ \\[ \] \\]} $fig]|*"] {
     if {[lindex [split $k |] 2] eq "mc"} continue
     lappend v $results::res($k)
   }
@@ -42,6 +42,14 @@ lappend L "## Summary" "" "| figure | typical | worst over the corners run | lim
   "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
   "| phase margin, VGA differential G=1 / G=8 / reset (deg) | [g %.1f [results::get loop pm_vga_dm_g1 tt]] / [g %.1f [results::get loop pm_vga_dm_g8 tt]] / [g %.1f [results::get loop pm_vga_dm_rst tt]] | [g %.1f [worst loop pm_vga_dm_g1 min]] / [g %.1f [worst loop pm_vga_dm_g8 min]] / [g %.1f [worst loop pm_vga_dm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
   "| phase margin, VGA common mode (deg) | [g %.1f [results::get loop pm_vga_cm tt]] | [g %.1f [worst loop pm_vga_cm min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
+  "| compression at full scale, G = 2 / 4 / 8 (%) | [g %.3f [results::get chain g2_compr tt]] / [g %.3f [results::get chain g4_compr tt]] / [g %.3f [results::get chain g8_compr tt]] | [g %.3f [worst chain g2_compr max]] / [g %.3f [worst chain g4_compr max]] / [g %.3f [worst chain g8_compr max]] | [limit_of readout.tcl g2_compr] |" \
+  "| output common mode at the ADC interface (V) / minus 0.52 VDD (mV) | [g %.3f [results::get chain ocm tt]] / [g %+.1f [results::get chain ocm_err tt]] | [g %+.1f [worst chain ocm_err absmax]] | [limit_of readout.tcl ocm_err] |" \
+  "| start-up: first valid sample after a 10 us supply ramp (us) | [g %.0f [results::get chain t_startup tt]] | [g %.0f [worst chain t_startup max]] | [limit_of readout.tcl t_startup] |" \
+  "| gain drift (ppm/K), typical devices | [g %+.1f [results::get chain gain_drift tt]] | | [limit_of readout.tcl gain_drift] |" \
+  "| offset drift, largest of the Monte Carlo seeds (uV/K) | [g %.3f [results::get chain mc_offset_drift_max mc]] | | [limit_of readout.tcl mc_offset_drift_max] |" \
+  "| supply ripple at fc: rejection, worst seed (dB) | [g %.1f [results::get chain mc_psrr_min mc]] | | [limit_of readout.tcl mc_psrr_min] |" \
+  "| input common mode at fc: rejection, worst seed (dB) | [g %.1f [results::get chain mc_cmrr_min mc]] | | [limit_of readout.tcl mc_cmrr_min] |" \
+  "| IBIAS 8 / 10 / 12 uA: quiescent current (uA) | [g %.1f [results::get op {idd_q[ib=8u]} tt]] / [g %.1f [results::get op {idd_q[ib=10u]} tt]] / [g %.1f [results::get op {idd_q[ib=12u]} tt]] | [g %.1f [worst op {idd_q[ib=12u]} max]] | [limit_of readout.tcl idd_q] |" \
   "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | [limit_of readout.tcl mc_offset_sigma] / [limit_of readout.tcl mc_gain_sigma] / [limit_of readout.tcl mc_vcm_sigma] |" ""
 
 # --- noise plots ---------------------------------------------------------------

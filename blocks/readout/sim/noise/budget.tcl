@@ -33,8 +33,8 @@ namespace eval budget {
   #  cl_vga  VGA output load besides C3: COP 1 pF + the tracking sampler 1 pF
   #          + the CM sense network's 0.1 pF
   variable cp_csa 0.14e-12
-  variable cp_vga 0.05e-12
-  variable cl_vga 2.1e-12
+  variable cp_vga 0.10e-12
+  variable cl_vga 5.1e-12
   # R_bw_lim's temperature coefficient (high_po, design note A.2)
   variable tc_rbw 5e-4
 }

@@ -36,7 +36,8 @@
 # Also: the CSA part alone through eq. (7), the equivalent noise capacitance
 # (eq. 10), the rate noise floor with the paper's 13 aF/(deg/s).
 # Usage: tclsh noise.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]
-#   knobs: noise_gain (2), noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
+#   knobs: noise_gain (2), noise_g8 (1: also G = 8 at typical, figures *_g8),
+#          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
 #          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start noise $argv
@@ -49,8 +50,12 @@ foreach k {fc c1 c2 vdet td} { set $k [bench::param $k] }
 set kb 1.380649e-23
 # the operating gain (300 deg/s -> 0.57 V differential, design note C)
 set G [bench::knob noise_gain 2]
-if {![dict exists {1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}} $G]} { bench::die "noise: gain $G is not a code of the VGA (1 2 4 8)" }
-lassign [dict get {1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}} $G] gc1 gc0
+set codes {1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}}
+if {![dict exists $codes $G]} { bench::die "noise: gain $G is not a code of the VGA (1 2 4 8)" }
+# and G = 8 at typical (knob noise_g8, 1): the highest gain, where R_bw_lim and
+# the CSA are most of every sample (design note D.6), so that the row also
+# sees a change of either at full weight
+set g8 [bench::knob noise_g8 1]
 set npair [bench::knob noise_pairs [bench::pick 400 800]]
 set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
@@ -63,6 +68,10 @@ set bchunk [expr {max(1, round($nbeh/500.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
 set hands [lsort -unique [lmap c $corners {budget::hand_corner [bench::corner_get $c temp]}]]
+# runs: gain, suffix of its figures and jobs, corners
+set runs [list [list $G "" $corners]]
+if {$g8 && $G != 8 && "tt" in $corners} { lappend runs [list 8 _g8 tt] }
+proc gpar {G} { lassign [dict get $::codes $G] g1 g0; dict create gc1 $g1 gc0 $g0 }
 set acview [expr {$view eq "pex" ? "sch" : $view}]
 set jd [file join [bench::dir] netlists]
 file mkdir $jd
@@ -103,7 +112,6 @@ proc vga_ac {rbw {ng ""} {g ""}} {
   lappend lines ".subckt rbwq a b c" "R1 a b $rbw noisy=0" ".ends"
   return $lines
 }
-set gpar [dict create gc1 $gc1 gc0 $gc0]
 set jobs {}
 foreach c $corners {
   set f [file join $jd csa_ac_$c.spice]
@@ -112,8 +120,13 @@ foreach c $corners {
       ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xcsa.vnz nout v(outp,outn)} override [dict create csa $f]]
   set f [file join $jd vga_ac_$c.spice]
   netedit::write $f [vga_ac [dict get [pas $acview $c] rbw]]
-  lappend jobs [dict create name ac_vga_$c tb tb_noise_vga view $acview corner $c params [dict merge $gpar {r2lvl 0}] \
-      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(outp,outn)} override [dict create vga $f]]
+}
+foreach run $runs {
+  lassign $run g sfx rcs
+  foreach c $rcs {
+    lappend jobs [dict create name ac_vga${sfx}_$c tb tb_noise_vga view $acview corner $c params [dict merge [gpar $g] {r2lvl 0}] \
+        ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(outp,outn)} override [dict create vga [file join $jd vga_ac_$c.spice]]]
+  }
 }
 bench::run $jobs
 proc spectrum {job} {
@@ -132,15 +145,18 @@ proc ng_lf {fr in on} {
   foreach f $fr i $in o $on { if {$f >= 1000} { return [expr {$o/$i}] } }
 }
 set jobs {}
-foreach c $corners {
-  lassign [spectrum ac_vga_$c] fr in on
-  if {$fr eq ""} continue
-  set ng [ng_lf $fr $in $on]
-  bench::result vga_ng_lf $c $ng 1
-  set f [file join $jd vgr_ac_$c.spice]
-  netedit::write $f [vga_ac [dict get [pas $acview $c] rbw] $ng $G]
-  lappend jobs [dict create name ac_vgr_$c tb tb_noise_vga view $acview corner $c params [dict merge $gpar {r2lvl 1}] \
-      ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(xvga.fr)} override [dict create vga $f]]
+foreach run $runs {
+  lassign $run g sfx rcs
+  foreach c $rcs {
+    lassign [spectrum ac_vga${sfx}_$c] fr in on
+    if {$fr eq ""} continue
+    set ng [ng_lf $fr $in $on]
+    bench::result vga_ng_lf$sfx $c $ng 1
+    set f [file join $jd vgr_ac${sfx}_$c.spice]
+    netedit::write $f [vga_ac [dict get [pas $acview $c] rbw] $ng $g]
+    lappend jobs [dict create name ac_vgr${sfx}_$c tb tb_noise_vga view $acview corner $c params [dict merge [gpar $g] {r2lvl 1}] \
+        ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(xvga.fr)} override [dict create vga $f]]
+  }
 }
 bench::run $jobs
 
@@ -227,26 +243,30 @@ proc pex_res {rl node} {
 set tvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$cpair)*1.5/$fc}] tmax $ntn]
 set bvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$bpair)*1.5/$fc}] tmax $ntn]
 set jobs {}
-set info [dict create]
-foreach c $corners {
+foreach run $runs {
+ lassign $run G sfx rcs
+ foreach c $rcs {
   lassign [spectrum ac_csa_$c] fr in on
-  lassign [spectrum ac_vga_$c] vfr vin von
-  lassign [spectrum ac_vgr_$c] rfr rin ron
+  lassign [spectrum ac_vga${sfx}_$c] vfr vin von
+  lassign [spectrum ac_vgr${sfx}_$c] rfr rin ron
   if {$fr eq "" || $vfr eq "" || $rfr eq ""} continue
   set fo [trnoise::fit $fr $on 10 1e6]       ;# CSA output density
   set fi [trnoise::fit $fr $in 10 1e6]       ;# CSA, referred to its input gate
   set fv [trnoise::fit $vfr $vin 10 2e6]     ;# VGA, referred to its input gate
+  bench::result vga_in_white$sfx $c [dict get $fv white] V/rtHz
+  bench::result vga_in_fcorner$sfx $c [dict get $fv fcorner] Hz
+  if {$sfx eq ""} {
   bench::result csa_out_white $c [dict get $fo white] V/rtHz
   bench::result csa_out_fcorner $c [dict get $fo fcorner] Hz
   bench::result csa_out_alpha $c [dict get $fo alpha] 1
   bench::result csa_out_fiterr $c [expr {100*[dict get $fo rmserr]}] %
   bench::result csa_in_white $c [dict get $fi white] V/rtHz
-  bench::result vga_in_white $c [dict get $fv white] V/rtHz
-  bench::result vga_in_fcorner $c [dict get $fv fcorner] Hz
+  }
   set p [pas $view $c]
   set temp [bench::corner_get $c temp]
   set kt [expr {$kb*($temp+273.15)}]
   set rbw [dict get $p rbw]; set fpd [dict get $p fp]
+  if {$sfx eq ""} {
   bench::result rbw $c $rbw Ohm
   # the CSA alone through eq. (7), eq. (10) and the rate floor (13 aF per deg/s)
   set vs [eq7_fit $fo $fpd]
@@ -254,6 +274,7 @@ foreach c $corners {
   set cn [expr {$vs*$c1/(4*$vdet)}]
   bench::result cn_csa $c [expr {$cn*1e18}] aF/rtHz
   bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
+  }
   # continuous sources
   set pc [trnoise::params -white [dict get $fi white] -kf [dict get $fi kf] -alpha [dict get $fi alpha] -nt $ntn]
   set pv [trnoise::params -white [dict get $fv white] -kf [dict get $fv kf] -alpha [dict get $fv alpha] -nt $ntn]
@@ -273,7 +294,7 @@ foreach c $corners {
   set d_vrst [expr {$rem_vr + $rem_csa + $rem_r}]
   set d_crst [expr {2*$kt/[dict get $p c1]}]
   foreach k {rem_csa rem_r rem_vs rem_vr d_samp d_vrst d_crst} {
-    bench::result ${k}_rms $c [expr {sqrt(max(0,[set $k]))}] V
+    bench::result ${k}_rms$sfx $c [expr {sqrt(max(0,[set $k]))}] V
   }
   foreach k {d_samp d_vrst d_crst} { set s($k) [expr {sqrt(max(0,[set $k])/2)}] }
   set crst [trr $s(d_crst) {*}[dict get $at crst]]
@@ -300,7 +321,7 @@ foreach c $corners {
       add_tg rl readout {si xsi.phb} oi$x vga$x nzsi$x Vsi$x $samp
       add_tg rl readout {sq xsq.phb} oq$x vga$x nzsq$x Vsq$x $samp
     }
-    set fro [file join $jd readout_tr_$c.spice]; netedit::write $fro $rl
+    set fro [file join $jd readout_tr${sfx}_$c.spice]; netedit::write $fro $rl
     set over [dict create readout $fro]
   } else {
     set cl [gate_source $view csa inp "dc 0 [trnoise::spice $pc]"]
@@ -317,20 +338,23 @@ foreach c $corners {
     }
     set over [dict create]
     foreach b {csa vga sampler} l [list $cl $vl $sl] {
-      set f [file join $jd ${b}_tr_$c.spice]; netedit::write $f $l; dict set over $b $f
+      set f [file join $jd ${b}_tr${sfx}_$c.spice]; netedit::write $f $l; dict set over $b $f
     }
   }
   for {set k 1} {$k <= $nchunk} {incr k} {
-    lappend jobs [dict create name tr_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
-        params $gpar ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
+    lappend jobs [dict create name tr${sfx}_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
+        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
   }
+ }
 }
 
 # ---- 4. the behavioural value at each hand corner (temperature) ---------------
 set hb [dict create]
-foreach h $hands {
+foreach run $runs {
+ lassign $run G sfx rcs
+ foreach h [lsort -unique [lmap c $rcs {budget::hand_corner [bench::corner_get $c temp]}]] {
   if {[catch {budget::eval $h $G $ntn} b]} { bench::die "noise: hand budget at $h: $b" }
-  dict set hb $h $b
+  dict set hb $sfx$h $b
   set crst [trr [expr {sqrt([dict get $b d_crst]/2)}] {*}[dict get $at crst]]
   set vrst [trr [expr {sqrt([dict get $b d_vrst]/2)}] {*}[dict get $at vrst]]
   set samp [trr [expr {sqrt([dict get $b d_samp]/2)}] {*}[dict get $at samp]]
@@ -354,14 +378,15 @@ foreach h $hands {
   }
   set over [dict create]
   foreach n {readout vga csa sampler} l [list $rl $vl $cl $sl] {
-    set f [file join $jd ${n}_beh_$h.spice]; netedit::write $f $l; dict set over $n $f
+    set f [file join $jd ${n}_beh${sfx}_$h.spice]; netedit::write $f $l; dict set over $n $f
   }
   for {set k 1} {$k <= $bchunk} {incr k} {
-    lappend jobs [dict create name beh_${h}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
-        params $gpar ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
+    lappend jobs [dict create name beh${sfx}_${h}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
+        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
   }
+ }
 }
-puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per temperature; NT = $ntn s, G = $G"
+puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per temperature; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
 bench::run $jobs
 
 # ---- 5. results ----------------------------------------------------------------
@@ -386,39 +411,44 @@ proc sampled {jobs} {
   set n [expr {[llength $v]-2}]
   return [list [expr {sqrt([llength $v]/double($n))*[stats::rms $v]/sqrt($fc/3)}] $n]
 }
-set gain [expr {4*$vdet*$G/$c1}]      ;# d(Vout)/d(Cs) at gain G (eq. 9)
-set bref [dict create]; set bn [dict create]; set bvh [dict create]
-foreach h $hands {
+foreach run $runs {
+ lassign $run G sfx rcs
+ set gain [expr {4*$vdet*$G/$c1}]      ;# d(Vout)/d(Cs) at gain G (eq. 9)
+ set bref [dict create]; set bn [dict create]; set bvh [dict create]
+ foreach h [lsort -unique [lmap c $rcs {budget::hand_corner [bench::corner_get $c temp]}]] {
   set chunks {}
-  for {set k 1} {$k <= $bchunk} {incr k} { lappend chunks beh_${h}_$k }
+  for {set k 1} {$k <= $bchunk} {incr k} { lappend chunks beh${sfx}_${h}_$k }
   lassign [sampled $chunks] d n
   dict set bref $h $d
-  set b [dict get $hb $h]
+  set b [dict get $hb $sfx$h]
   # the hand budget per mechanism, as densities rms/sqrt(fc/3)
   foreach k {v_csa v_r v_vga v_swvga v_samp total} m {csa rbw vga vga_gates sampler total} {
-    bench::result hand_$m $h [expr {sqrt([dict get $b $k])/sqrt($fc/3)}] V/rtHz
+    bench::result hand_$m$sfx $h [expr {sqrt([dict get $b $k])/sqrt($fc/3)}] V/rtHz
   }
-  foreach {k u} {csa_out_white V/rtHz csa_out_fcorner Hz vga_in_white V/rtHz ngc 1 cp_vga F gbw Hz fcl Hz ron Ohm} {
-    bench::result hand_$k $h [dict get $b $k] $u
+  if {$sfx eq ""} {
+    foreach {k u} {csa_out_white V/rtHz csa_out_fcorner Hz vga_in_white V/rtHz ngc 1 cp_vga F gbw Hz fcl Hz ron Ohm} {
+      bench::result hand_$k $h [dict get $b $k] $u
+    }
   }
   dict set bn $h $n
   dict set bvh $h [expr {20*log10($d/(sqrt([dict get $b total])/sqrt($fc/3)))}]
-}
-foreach c $corners {
+ }
+ foreach c $rcs {
   set chunks {}
-  for {set k 1} {$k <= $nchunk} {incr k} { lappend chunks tr_${c}_$k }
+  for {set k 1} {$k <= $nchunk} {incr k} { lappend chunks tr${sfx}_${c}_$k }
   lassign [sampled $chunks] d n
-  bench::result noise_n $c $n 1
-  bench::result noise_dens $c $d V/rtHz
+  bench::result noise_n$sfx $c $n 1
+  bench::result noise_dens$sfx $c $d V/rtHz
   set h [budget::hand_corner [bench::corner_get $c temp]]
   if {$n && [dict exists $bref $h]} {
     set ref [dict get $bref $h]
-    bench::result noise_beh_ref $c $ref V/rtHz
-    bench::result beh_n $c [dict get $bn $h] 1
-    bench::result beh_vs_hand $c [dict get $bvh $h] dB
-    bench::result noise_vs_beh $c [expr {20*log10($d/$ref)}] dB
-    bench::result cn_chain $c [expr {$d/$gain*1e18}] aF/rtHz
-    bench::result rate_chain $c [expr {$d/$gain*1e18/13}] deg/s/rtHz
+    bench::result noise_beh_ref$sfx $c $ref V/rtHz
+    bench::result beh_n$sfx $c [dict get $bn $h] 1
+    bench::result beh_vs_hand$sfx $c [dict get $bvh $h] dB
+    bench::result noise_vs_beh$sfx $c [expr {20*log10($d/$ref)}] dB
+    bench::result cn_chain$sfx $c [expr {$d/$gain*1e18}] aF/rtHz
+    bench::result rate_chain$sfx $c [expr {$d/$gain*1e18/13}] deg/s/rtHz
   }
+ }
 }
 bench::finish
