@@ -163,13 +163,14 @@ proc lay::columns {rlist} {
 # keys (one per finger, left to right); devs: key -> {name d g s}.
 # Finger i has its source on the left if i is even, on the right if odd, so
 # neighbouring fingers share a stripe; the nets on shared stripes must agree.
-proc lay::mos_item {type w l fingers devs iname {mirror 0} {rorder {}}} {
+proc lay::mos_item {type w l fingers devs iname {mirror 0} {rorder {}} {vt ""}} {
   variable RW
   set nf [llength $fingers]
-  set cn [gencell sky130_fd_pr__${type}_01v8 [list w $w l $l nf $nf guard 0]]
+  set cn [gencell sky130_fd_pr__${type}_01v8$vt [list w $w l $l nf $nf guard 0]]
   set dc [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
   set stripes [columns [rects $cn $dc]]
-  set gates [lsort -real -index 0 [rects $cn [expr {$type eq "nfet" ? "nmos" : "pmos"}]]]
+  # the gate layer: nmos/pmos, nmoslvt/pmoslvt for a low-threshold device
+  set gates [lsort -real -index 0 [rects $cn [expr {$type eq "nfet" ? "nmos" : "pmos"}][string map {_ ""} $vt]]]
   if {[llength $stripes] != $nf+1 || [llength $gates] != $nf} {
     error "mos_item $iname: probe found [llength $stripes] stripes, [llength $gates] gates for nf=$nf"
   }
@@ -1100,19 +1101,20 @@ proc lay::mos {names pattern {tag ""} {rorder {}}} {
   set sub $B(name)
   set letters {A B C D E F G H}
   set devs [dict create]
-  set type ""; set w ""; set l ""
+  set type ""; set vt ""; set w ""; set l ""
   set cnt [dict create]
   foreach nm $names L $letters {
     if {$nm eq ""} break
     lassign [dev $sub $nm] model nets p
-    if {![regexp {sky130_fd_pr__(nfet|pfet)_01v8$} $model -> t]} { error "$nm is not a 1.8 V MOS ($model)" }
+    # 1.8 V MOS, standard or low threshold (_lvt: a written reason in the design note)
+    if {![regexp {sky130_fd_pr__(nfet|pfet)_01v8(_lvt)?$} $model -> t v]} { error "$nm is not a 1.8 V MOS ($model)" }
     lassign $nets d g s b
     if {$t eq "nfet" && $b ne "VSS"} { error "$nm: body $b is not VSS" }
     if {$t eq "pfet" && $b ne "VDD"} { error "$nm: body $b is not VDD" }
     set nf [dict get $p nf]; set m [dict get $p m]
     set wf [expr {round([dict get $p w]/double($nf)*100.0)/100.0}]
-    if {$type eq ""} { set type $t; set w $wf; set l [dict get $p l] }
-    if {$t ne $type || $wf != $w || [dict get $p l] != $l} { error "$names: devices differ in type, finger width or length" }
+    if {$type eq ""} { set type $t; set vt $v; set w $wf; set l [dict get $p l] }
+    if {$t ne $type || $v ne $vt || $wf != $w || [dict get $p l] != $l} { error "$names: devices differ in type, threshold, finger width or length" }
     dict set devs $L [list $nm $d $g $s]
     dict set cnt $L [expr {$nf*$m}]
   }
@@ -1135,7 +1137,7 @@ proc lay::mos {names pattern {tag ""} {rorder {}}} {
     # a segment ending in "~" is mirrored: drain side first
     set mir 0
     if {[string index $seg end] eq "~"} { set mir 1; set seg [string range $seg 0 end-1] }
-    lappend items [mos_item $type $w $l [split $seg ""] $devs $nm $mir $rorder]
+    lappend items [mos_item $type $w $l [split $seg ""] $devs $nm $mir $rorder $vt]
     incr i
   }
   return $items

@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1970 -340 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -440 0 0 {name=l32 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1560 -160 0 1 {name=l33 sig_type=std_logic lab=cmo}
 C {devices/lab_wire.sym} 2020 -440 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} -2460 340 0 1 {name=MR1 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -2460 340 0 1 {name=MR1 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -2340 340 2 1 {name=MR2 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2440 340 0 1 {name=l35 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} -2360 340 0 0 {name=l36 sig_type=std_logic lab=r2b}
@@ -120,7 +120,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=C3DP W=15.66 L=15.66 MF=4 m
 C {devices/lab_wire.sym} -220 340 0 0 {name=l65 sig_type=std_logic lab=tdp}
 C {devices/lab_pin.sym} -2600 220 0 0 {name=l66 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -2600 460 0 0 {name=l67 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 340 0 0 {name=MR3 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 340 0 0 {name=MR3 L=0.15 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 340 2 0 {name=MR4 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 340 0 0 {name=l68 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2360 340 0 1 {name=l69 sig_type=std_logic lab=r2b}

@@ -220,7 +220,7 @@ proc add_tg {linesVar sub gates a b new src value} {
   set hits {}
   foreach g $gates {
     foreach {p q} {1 3 3 1} {
-      lappend hits {*}[netedit::find_where $lines $sub *fet_01v8 $p $a 2 $g $q $b]
+      lappend hits {*}[netedit::find_where $lines $sub *fet_01v8* $p $a 2 $g $q $b]
     }
   }
   set hits [lsort -unique $hits]

@@ -67,10 +67,20 @@ parameter files); `corners` (`mos` and `rc`, 27 PVT corners); `mc` (the kit's
 mismatch models at tt, fixed seeds); `short` (what `make test` runs: tt,
 ss/125 C/1.62 V, ff/-40 C/1.98 V, the two worst MOS x R/C corners of the full run,
 ss/-40 C/1.62 V/hh and tt/125 C/1.62 V/hh, and the Monte Carlo); `full` (`corners`
-and `mc`, what `make` runs). Results go to
+and `mc`, what `make` runs). Four more corners are in no set and serve benches
+that need them: `tt_cold` and `tt_hot` (typical devices at -40 and 125 C: the
+noise bench's hand budget and the chain's gain drift) and `mc_cold`, `mc_hot`
+(the mismatch models at -40 and 125 C: offset drift). Results go to
 `build/<block>/<view>/results/<bench>.tsv` (`bench figure corner value unit`);
 `tcl/checker.tcl` prints one table per block and view:
 `parameter | corner | brief | limit | measured | unit | status`.
+
+The transient noise (`sim/noise`) is the complete sampled noise: trnoise
+sources at the CSA's and VGA's input gates and in series with R_bw_lim (sampled
+every 4 us), and one held Gaussian value (trrandom) per switch instant for kT/C,
+the VGA's wideband noise and what the trnoise band leaves out, all sized from the
+netlist under test; the behavioural value it is held to is the behavioural chain
+sized by a hand budget (`sim/noise/budget.tcl`, design note A.8 and D.6).
 
 Transient noise is reproducible: ngspice 45 seeds trnoise from its process
 id, so every transient-noise job runs in its own PID namespace

@@ -1074,3 +1074,99 @@ limit 0.28) and the phase against the corner's own pole (+0.65 deg, limit +-0.5;
 elsewhere). With 20/20 um gates the residual was 0.16 mV but the phase still +0.58 deg, so part
 of the cold corner's extra phase is not the reset residual and is not yet identified
 (open-figures list).
+
+### D.6 Complete sampled noise (issue 9, item 4)
+
+**What the transient carries.** ngspice's transient has no device noise, so every mechanism that
+lands in a sample is a source of the bench (`sim/noise/noise.tcl`), sized from the netlist under test:
+
+| mechanism | source in the transistor chain's transient | sized from |
+|---|---|---|
+| CSA (every device, its CM network) | trnoise at the gate of XM1 | `.noise` of the CSA in integration, referred to that gate (white + 1/f fit) |
+| VGA (every device, its CM network) | trnoise at the gate of its XM1 | `.noise` of the VGA in integration at the run's gain code |
+| R_bw_lim | trnoise in series with each side (until issue 9 only the P side was there: the differential R noise was 3 dB low in both views) | 4kTR, R of the netlist under test at the corner (passives job) |
+| what the trnoise band leaves out | one held Gaussian value per instant in series with the VGA's reset gates and with the sampling gates | the CSA and R_bw_lim spectra above the trnoise shaping sinc^4(f NT), through R_bw_lim C2 and G; the VGA's .noise tables less what its gate source carries |
+| VGA wideband at the sample | (same value, sampling gates) | `.noise` of the VGA in integration, output density, to 1 GHz |
+| VGA reset: its gates' and its amplifier's noise frozen over C3 | (same value, reset gates) | `.noise` of the VGA in reset with the output NG v(sum) - v(out) - G v(xp) (the charge on the summing node over C3; NG from the integration run at 1 kHz) |
+| samplers' kT/C | (same value, sampling gates) | kT/Cs, Cs of the netlist at the corner |
+| CSA reset kT/C1 | held value in series with the CSA's reset gates | kT/C1; it cancels in every sample (the VGA's reset brackets the CSA's), which the transient shows |
+
+A held value is drawn while its switch is open (CSA and VGA reset gates at 0.25/fc of every
+0.75/fc, sampling gates at 1.375/fc of every 1.5/fc, when both samplers hold), so it is frozen
+with the switch's opening, as a kT/C charge is. The split is exact when what the trnoise sources
+leave out is uncorrelated from one instant to the next: it lies above about 1/(4 NT) = 60 kHz,
+with a correlation time of a few microseconds against the 83 us between a reset and its
+sample. Check (behavioural chain, tt, N = 4 000 samples, old sizes): NT = 4 us gave 6.540 uV/rtHz
+and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim changed from 98.7 to
+46.7 uV: the split does not depend on NT (-0.01 dB), and both agree with the budget's
+integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
+times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
+
+**The behavioural value** is the behavioural chain at the corner's temperature with the same
+sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
+`beh_vs_hand` holds the behavioural transient to the budget's own integral (a chi-square band).
+
+**Gain codes.** The row is held at the operating gain G = 2 at every corner and at G = 8 at
+typical. At G = 2 the back end (samplers, VGA) is half of the noise power, so a missing R_bw_lim
+source moves the total by -1.7 dB only, inside the brief's 1.5 dB once the transistor chain sits
++0.6 dB above its reference; at G = 8, R_bw_lim and the CSA are four fifths of the power and the
+same fault gives -2.0 dB (planted faults: `rbw_noise_missing` fails the G = 8 point, the input pair
+at W/10 fails both).
+
+### D.7 What the IBIAS pin must guarantee (issue 9, item 2)
+
+Every current of the readout is mirrored from the 10 uA into IBIAS (bias cell: MN0 into the
+CSA's and VGA's diodes MNB0). An on-chip reference (a bandgap voltage over a high_po resistor)
+spreads by the resistor's +-15 % and the mirrors' few percent: the pin must accept **10 uA +-20 %**.
+The `op` bench takes the operating point at 8, 10 and 12 uA at every corner: with the sizes of
+D.5, at 12 uA and ss/-40 C/1.62 V the CSA's CMFB tail MC0 kept 0.071 V and the VGA's cascode-bias
+sink MNB2 0.056 V (limit 0.08). Changed (D.8): the NMOS mirrors of IBIAS in both amplifiers
+(MNB0, MNB1, MNB2, MC0, M0) at twice the width with the same ratios (same currents, lower
+inversion, 15-20 mV less Vdsat), the CSA's cascodes M7/M8 8 -> 12 um (their VGS sets the sinks'
+Vds), the VGA's PMOS cascodes M5/M6 16 -> 32 um and MPB3 4 -> 5 um (vbpc and M3's Vsd together),
+its CMFB diodes MC4/MC7 4 -> 6 um with MC5 8 -> 12 um (same ratio). Result at all 27 corners:
+smallest margin +0.087 V over 8..12 uA (sf/-40 C/1.98 V at 8 uA, M3); the quiescent current at
+12 uA reaches 343 uA (ff/125 C/ll), under the brief's 350 uA.
+
+### D.8 The noise redesign (issue 9, item 5)
+
+The complete budget of the D.5 circuit at G = 2 was 292 uV per sample (6.52 uV/rtHz, rate floor
+0.0034 deg/s/rtHz by hand, 0.0036 measured at tt): R_bw_lim 185 uV, CSA 151, VGA 133, sampler
+91, VGA gates 46 (A.8 numbers with C2 = C3 = 2 pF, COP 1 pF, Cs 1 pF). What each lever buys, by
+the budget: R_bw_lim's term goes as G sqrt(kT/C2); the VGA's wideband term as
+sqrt(GBW) (1 + Cp/C3); the samplers' as sqrt(kT/Cs); the CSA's is set by its input pair
+against C1 + C0s and stays. Chosen:
+
+| change | why | budget at tt, G = 2 |
+|---|---|---|
+| C2 = C3 = 4 pF (C3 units 0.5 pF), R_bw_lim 398 kOhm (L 399.5 um, same fp) | R_bw_lim 185 -> 131 uV | |
+| VGA output caps COP/CON 1 -> 3 pF (three 1 pF units) | GBW 32 -> 13 MHz (settling needs < 1 MHz; PM rises): VGA 133 -> 95 uV, gates 46 -> 29 uV | |
+| sampling caps 1 -> 2 pF (two units) | 91 -> 64 uV | total 232 uV, 5.19 uV/rtHz, 0.0027 deg/s/rtHz |
+| sampling gates 2/4 -> 8/16 um | at ss/-40 C/1.62 V the 2/4 um gate (nfet barely on at 0.52 VDD, pfet off) with 2 pF lags the VGA output by ~0.4 us: 2 pi fc tau = 0.9 deg of phase. This was also the cold corners' unexplained part of the phase in D.5 (with 1 pF: 0.45 deg): phase against the corner's own pole at ss/-40 C/1.62 V/hh 1.10 -> 0.35 deg | |
+| VGA reset gates 8/8 -> 16/16 um | C2's displacement current doubled with C2: the same residual as before | |
+| C1 15.60 -> 15.62 um | the larger sampling gates' signal-dependent charge (nfet and pfet channels, (Cn + Cp)/(2 Cs) = +0.75 %) raised the gain by 0.4 %: recentred between the schematic and the extracted view | |
+
+Area: the layout grows from 0.175 to 0.253 mm^2 (the capacitors: 33.5 pF of MIM, 0.017 mm^2);
+issue 10's compaction is where the area comes back.
+
+### D.9 A low-threshold reset gate (nfet_01v8_lvt): the one primitive beyond the brief's three
+
+**Reason.** The VGA's reset gates connect the summing node to the output, both at the VGA's
+output common mode, 0.52 VDD = 0.84 V at 1.62 V. At ss/-40 C the pfet's |Vth| is about 1.15 V, so
+the pfet half of the transmission gate is off there, and the nfet's Vth (0.75 V at L = 0.15 um)
+leaves it 0.03 V of overdrive: the gate is a few hundred kOhm exactly when C2's displacement current
+(C2 times the CSA output's slope as the CSA's reset ends inside the VGA's) flows through it, and
+the voltage it leaves over C3 when r2 opens is the reset residual: 0.44 mV at ss/-40 C/1.62 V
+against the 0.28 mV row (0.1 % of full scale), with 8/8 and with 16/16 um gates alike; wider gates
+cost the extracted gain through their source-drain coupling across C3 (D.5). A higher gate drive
+is not available at 1.62 V, and a lower common mode is what the VGA's NMOS pair cannot take.
+The kit's **nfet_01v8_lvt** (the same 1.8 V oxide, a threshold about 0.15 V lower) conducts there.
+Only the two reset nfets MR1/MR3 (16/0.15 um, two fingers) use it: they are switches, their
+leakage when off (r2 low, Vgs = 0) is the only cost, and it is bounded by the same residual and
+leakage rows (the reset gate's off-current at 125 C is part of what the 1 nA leakage row and the
+VGA's droop over the 83 us integration measure). Magic's generator draws it (`lay::mos` now takes
+the `_lvt` variant of both 1.8 V devices, with its lvtn implant), Netgen's kit setup matches it,
+and both DRC decks pass.
+
+**Measured** (chain, schematic): the residual at ss/-40 C/1.62 V/hh 0.436 -> 0.0012 mV; ff/125 C
+0.057 mV; the phase against the corner's own pole there 0.35 -> 0.26 deg.
