@@ -234,6 +234,7 @@ switch -- $cmd {
     set rc [checks_full $blocks]
     incr ::stage_k
     puts "== \[main\] stage $::stage_k/$::stage_n: datasheets"
+    set ::env(DATASHEET_FORM) full
     set dc [catch {exec tclsh [file join $::ROOT tcl datasheet.tcl] {*}$blocks >@stdout 2>@stdout}]
     util::append_to $::TIMES [join [list total "make" [format %.0f [expr {[util::now]-$t0}]] ok] \t]
     times_table
