@@ -177,6 +177,12 @@ row {
   reason "as G = 4; at G = 8 the VGA's loop gain is lowest (beta = C3/(C3 + C2 + Cp) = 0.06 at low frequency), so its dc gain error grows, which is the gain rows' matter, not compression"
 }
 row {
+  parameter "output swing: compression at 1.25 x full scale (headroom before clipping)" bench chain figure over_compr brief none unit % corners pvt
+  min none max 1 sweep 1 minpoints 3
+  cond "G = 2, 4 and 8 at 1.25 x their full-scale input (0.71 V differential), against the half-scale run"
+  reason "hand analysis (A.4): 1.25 x full scale swings each VGA output by 0.36 V around 0.52 VDD, inside the 0.35 .. VDD - 0.35 V window down to 1.62 V, so the codes clip above it; 1 % there says a 25 % overrange (a shock, the drive's start-up) is still read within the sensor's own nonlinearity"
+}
+row {
   parameter "output common mode at the ADC interface, minus 0.52 VDD" bench chain figure ocm_err brief none unit mV corners pvt
   min -30 max 30
   cond "common mode of the held I sample, full-scale signal, G = 1, against kcmo x VDD (the VGA's CM reference)"

@@ -6,7 +6,7 @@
 #   lin_k  Cs = 1.3, 2.6 fF (and more in full form): linearity over full scale
 #   g2     Cs = 3.9 and 1.95 fF at the operating gain G = 2: full scale
 #          (0.57 V differential) and half of it; their ratio gives the
-#          compression at full scale (output swing)
+#          compression; g2o, g4o, g8o at 1.25 x full scale: the headroom at full scale (output swing)
 #   g4, g4h, g8, g8h  the other two gain codes at their full scale (the input
 #          that gives the operating output, 0.57 V differential: 150 deg/s at
 #          G = 4, 75 deg/s at G = 8) and half of it: their compression
@@ -107,6 +107,11 @@ foreach c [bench::corner_names] {
     lappend jobs [job g${G}_$c $view $c [list csi $cf gc1 $g1 gc0 $g0] 0 $gvars]
     lappend jobs [job g${G}h_$c $view $c [list csi $ch gc1 $g1 gc0 $g0] 0 $gvars]
   }
+  # overrange: 1.25 x each code's full scale (the headroom before clipping)
+  foreach G {2 4 8} gc {{0 1} {1 0} {1 1}} {
+    lassign $gc g1 g0
+    lappend jobs [job g${G}o_$c $view $c [list csi [format %.4g [expr {$csfs*2.5/$G}]] gc1 $g1 gc0 $g0] 0 $gvars]
+  }
   lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
   lappend jobs [job lkp_$c $view $c [list csi $csfs ileak 1e-9]]
   lappend jobs [job lkn_$c $view $c [list csi $csfs ileak -1e-9]]
@@ -204,6 +209,14 @@ foreach c [bench::corner_names] {
     if {$g ne "" && $h ne ""} {
       bench::result g${G}_out $c [val $g I] V
       bench::result g${G}_compr $c [expr {100*(1-[val $g I]/(2*[val $h I]))}] %
+    }
+  }
+  # compression at 1.25 x full scale against the half-scale run (G = 2: the
+  # half-scale run is g2h), the codes' headroom before they clip
+  foreach G {2 4 8} {
+    set o [get g${G}o_$c]; set h [get g${G}h_$c]
+    if {$o ne "" && $h ne ""} {
+      bench::result "over_compr\[G=$G\]" $c [expr {100*(1-[val $o I]/(2.5*[val $h I]))}] %
     }
   }
   set g [get g2_$c]
