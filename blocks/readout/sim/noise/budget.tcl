@@ -44,7 +44,8 @@ proc budget::hand_corner {temp} {
 # one job per device: operating point at its drain current (a high-gain
 # servo holds the drain at 0.9 V through a 1 GH choke, so it is open at the
 # frequencies of the .noise run), gm, Cgg, and the gate-referred density;
-# and one for the VGA reset gate (8/8 um transmission gate) resistance
+# and one for the VGA reset gate's resistance (16/16 um transmission gate,
+# low-threshold nfet: design note D.9)
 proc budget::jobs {corner} {
   variable dev
   set here [file dirname [info script]]
@@ -64,7 +65,7 @@ proc budget::jobs {corner} {
   set vm [bench::param vcmo]
   lappend jobs [dict create name hand_sw_$corner view sch corner $corner \
       body [list "Va a 0 [expr {$vm+0.001}]" "Vb b 0 $vm" "Vh h 0 1.8" \
-          "XN a h b 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1" "XP a 0 b h sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1"] \
+          "XN a h b 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2" "XP a 0 b h sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2"] \
       ctl [file join [bench::dir] switch.ctl.spice]]
   return $jobs
 }
