@@ -223,9 +223,11 @@ vcmo ≈ 0.89 V, and the NMOS pair must work from 0.76 V upwards.
 ### A.8 Noise budget (rewritten for issue 9: every mechanism, at the operating gain)
 
 All figures are differential rms at the sampler output, for one sample, at the operating gain
-G = 2 (C3 = 1 pF), 27 °C; a sampled density is that rms over sqrt(fc/3) (2 000 Hz). The budget
-is the behavioural value the transistor chain is held to (the brief's 1.5 dB row), so it is
-derived here and evaluated by `sim/noise/budget.tcl`, independently of the readout's netlists:
+G = 2, 27 °C, for the sizes of D.8 (C2 = 4 pF, C3 = 2 pF at G = 2, COP 3 pF, Cs 2 pF, reset
+gates 16/16 um with the low-threshold nfet of D.9); a sampled density is that rms over
+sqrt(fc/3) (2 000 Hz). The budget is the behavioural value the transistor chain is held to (the
+brief's 1.5 dB row), so it is derived here and evaluated by `sim/noise/budget.tcl`,
+independently of the readout's netlists:
 
 - **Device data.** Each transistor that sets a noise term is characterised alone in ngspice at
   the design's size and drain current (Vds = 0.9 V; a servo holds the drain, a 1 GH choke opens
@@ -240,34 +242,35 @@ derived here and evaluated by `sim/noise/budget.tcl`, independently of the reado
   | VGA load M3 (pfet) | 60/2, 5 | 24 uA | 0.274 mS | 7.53 | 41.4 | |
   | VGA sink M11 | 24/6, 2 | 5 uA | 0.082 mS | 20.2 | 78.4 | |
 
-  The short-channel nfet's white noise is twice what 4kT (2/3)/gm predicts (gamma_eff 1.3-1.5):
-  the first version of this budget assumed 0.7 and came out 3.5 dB low on the amplifiers' white
-  noise. The reset gate (8/8 um TG at the output common mode) measures 1.24 kOhm (2.55 k at -40 °C,
-  0.68 k at 125 °C).
+  The short-channel nfet's white noise is about twice what 4kT (2/3)/gm predicts (gamma_eff
+  1.3-1.5): the first version of this budget assumed 0.7 and came out 3.5 dB low on the
+  amplifiers' white noise. The reset gate (16/16 um TG, low-threshold nfet, at the output common
+  mode) measures 229 Ohm.
 - **CSA.** A folded cascode's input-referred density is 2 [S1 + (gm3/gm1)^2 S3 + (gm11/gm1)^2 S11]
   (7.8 nV/rtHz white); the input node's noise gain is (C1 + C0s + Cgg1 + Cp)/C1 = (0.5 + 2 + 1.494
   + 0.14)/0.5 = 8.27 (Cp: the CMFB gate MC1, 0.12 pF, and the reset gates' junctions). Output:
   64.6 nV/rtHz white, 1/f corner 159 kHz. Through R_bw_lim C2 (G^2/(1 + (f/fp)^2)) and the VGA's
   reset-to-sample difference 2(1 - cos(2 pi f Tp/2)): **151 uV**.
 - **R_bw_lim**, both sides: 4kTR through the same transfer, about 4kT G^2/C2 independent of R:
-  **185 uV**.
-- **VGA amplifier.** Input-referred as the CSA's: 14.0 nV/rtHz white (fit 13.7), Cp = Cgg1 + 0.05 pF
-  (gates' junctions) = 0.258 pF. GBW = gm1/(2 pi CL) with CL = COP + sampler + CM network = 2.1 pF:
-  32 MHz; in integration the loop's bandwidth is fcl = GBW C3/(C3 + Cp) = 25.5 MHz. Its noise
-  reaches a sample twice: at the sample through NG(f)/(1 + j f/fcl), NG(f) = 1 + Cp/C3 +
-  G/(1 + j f/fp), and at the reset's release through the charge it leaves over C3,
-  (Cp/C3 + G/(1 + j f/fp))/(1 + j f/GBW) (the node between R_bw_lim and C2 follows the summing
+  **131 uV**.
+- **VGA amplifier.** Input-referred as the CSA's: 14.0 nV/rtHz white (fit 13.7); Cp = Cgg1 +
+  0.10 pF (the gates' junctions) = 0.31 pF. GBW = gm1/(2 pi CL) with CL = COP + sampler + CM
+  network = 5.1 pF: 13.2 MHz; in integration the loop's bandwidth is fcl = GBW C3/(C3 + Cp) =
+  11.5 MHz. Its noise reaches a sample twice: at the sample through NG(f)/(1 + j f/fcl),
+  NG(f) = 1 + Cp/C3 + G/(1 + j f/fp), and at the reset's release through the charge it leaves over
+  C3, (Cp/C3 + G/(1 + j f/fp))/(1 + j f/GBW) (the node between R_bw_lim and C2 follows the summing
   node above fp, so the C2 term cancels there); the two are correlated over Tp/2 at low frequency
-  (the reset's CDS removes the 1/f part). The wideband part dominates: **133 uV**.
+  (the reset's CDS removes the 1/f part): **95 uV**.
 - **VGA reset gates**, both sides: 4kT Ron through the reset loop (bandwidth GBW):
-  8kT Ron (pi/2) GBW: **46 uV**.
-- **Samplers**: kT/Cs per side, sqrt(2kT/1 pF) = **91 uV**.
+  8kT Ron (pi/2) GBW: **13 uV**.
+- **Samplers**: kT/Cs per side, sqrt(2kT/2 pF) = **64 uV**.
 - **CSA reset**: kT/C1 per side is frozen when r1 opens, but r1 falls while r2 still holds the VGA
   in reset, so the VGA's reset stores it and its sample subtracts it: **0**.
 
-**Total: 292 uV, 6.52 uV/rtHz** (tt, 27 °C); 5.92 at -40 °C, 7.48 at 125 °C (thermal terms with T,
+**Total: 231 uV, 5.16 uV/rtHz** (tt, 27 °C); 4.64 at -40 °C, 5.95 at 125 °C (thermal terms with T,
 the amplifiers' gm with T). Referred to the sensor (4 Vdet G/C1 = 1.456e14 V/F at G = 2):
-Cn = 0.045 aF/rtHz, rate noise floor **0.0034 deg/s/rtHz** with 13 aF/(deg/s).
+Cn = 0.035 aF/rtHz, rate noise floor **0.0027 deg/s/rtHz** with 13 aF/(deg/s). At G = 8:
+18.6 uV/rtHz, of which R_bw_lim 11.7 and the CSA 13.5 (four fifths of the power).
 
 How the behavioural view carries it: the behavioural chain's transient has trnoise sources at the
 same places as the transistor chain's (the CSA output density at the VGA input, the VGA's at its
@@ -1140,8 +1143,8 @@ against C1 + C0s and stays. Chosen:
 | change | why | budget at tt, G = 2 |
 |---|---|---|
 | C2 = C3 = 4 pF (C3 units 0.5 pF), R_bw_lim 398 kOhm (L 399.5 um, same fp) | R_bw_lim 185 -> 131 uV | |
-| VGA output caps COP/CON 1 -> 3 pF (three 1 pF units) | GBW 32 -> 13 MHz (settling needs < 1 MHz; PM rises): VGA 133 -> 95 uV, gates 46 -> 29 uV | |
-| sampling caps 1 -> 2 pF (two units) | 91 -> 64 uV | total 232 uV, 5.19 uV/rtHz, 0.0027 deg/s/rtHz |
+| VGA output caps COP/CON 1 -> 3 pF (three 1 pF units) | GBW 32 -> 13 MHz (settling needs < 1 MHz; PM rises): VGA 133 -> 95 uV, gates 46 -> 29 uV (13 uV with the low-threshold gates of D.9) | |
+| sampling caps 1 -> 2 pF (two units) | 91 -> 64 uV | total 231 uV, 5.16 uV/rtHz, 0.0027 deg/s/rtHz |
 | sampling gates 2/4 -> 8/16 um | at ss/-40 C/1.62 V the 2/4 um gate (nfet barely on at 0.52 VDD, pfet off) with 2 pF lags the VGA output by ~0.4 us: 2 pi fc tau = 0.9 deg of phase. This was also the cold corners' unexplained part of the phase in D.5 (with 1 pF: 0.45 deg): phase against the corner's own pole at ss/-40 C/1.62 V/hh 1.10 -> 0.35 deg | |
 | VGA reset gates 8/8 -> 16/16 um | C2's displacement current doubled with C2: the same residual as before | |
 | C1 15.60 -> 15.62 um | the larger sampling gates' signal-dependent charge (nfet and pfet channels, (Cn + Cp)/(2 Cs) = +0.75 %) raised the gain by 0.4 %: recentred between the schematic and the extracted view | |
