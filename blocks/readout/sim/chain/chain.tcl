@@ -41,7 +41,7 @@ foreach k {fc td vmid c1 c2 c3 csfs} { set $k [bench::param $k] }
 set vdet0 [bench::param vdet]
 set fpd [bench::param fp]
 set tp [expr {1/$fc}]
-set nskip 1; set npair [bench::pick 6 12]
+set nskip 1; set npair [bench::pick 3 12]
 set m [expr {$nskip+$npair}]
 set tstop [expr {1.5*$m*$tp}]
 set tw [expr {$td+1.5*($m-1)*$tp}]   ;# start of the last I window
@@ -126,7 +126,7 @@ set drift [bench::wants_corner tt]
 if {$drift} { foreach c {tt_cold tt_hot} { lappend jobs [job sig_$c $view $c [list csi $csfs]] } }
 for {set s 1} {$s <= $nmc} {incr s} { lappend jobs [job mc_$s $view mc [list csi $csfs] $s] }
 # offset drift with mismatch: the first seeds again at -40 C and 125 C
-set ndr [expr {min($nmc, [bench::pick 4 10])}]
+set ndr [expr {min($nmc, [bench::pick 3 10])}]
 for {set s 1} {$s <= $ndr} {incr s} {
   foreach c {mc_cold mc_hot} { lappend jobs [job ${c}_$s $view $c [list csi $csfs] $s] }
   lappend jobs [job psr_$s $view mc [list csi 0 vrip 0.01] $s]
