@@ -70,7 +70,7 @@ netlist_fault rbw_noise_missing {
   desc "R_bw_lim's thermal noise left out of the transistor chain's sampled noise"
   edit {}
   benches {noise}
-  knobs {noise_pairs 200 noise_rbw_src 0}
+  knobs {noise_pairs 400 noise_rbw_src 0}
   explains {noise_vs_beh_g8 noise_vs_beh}
 }
 
