@@ -890,6 +890,9 @@ What the benches changed in this note:
   vcmo = 0.89 V: 0.75 V differential is the predicted edge, and ss/125 C/1.62 V
   compressed 0.69 % there. The operating gain is G = 2 (300 deg/s -> 0.57 V
   differential, 75 % of that window); its full-scale compression is < 0.1 %.
+* (Superseded by D.6 for the noise: the transient now carries every mechanism, the reference
+  is a hand budget at the corner's temperature and the row holds the brief's +-1.5 dB on both
+  sides. The four noise bullets below are the record of the first version.)
 * **Noise, how the brief row is measured.** Transient noise is not device noise in
   ngspice, so the chain's transient carries trnoise at the CSA input gate (the CSA
   noise referred there by `.noise` with a 0 V source at the gate of M1), at the VGA
