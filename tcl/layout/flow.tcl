@@ -244,7 +244,7 @@ proc merge_fingers {t} {
   array unset G
   set order {}
   foreach line [split $t \n] {
-    if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) (.*)$} $line -> nm d g s b mod prm]} {
+    if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8(?:_lvt)?) (.*)$} $line -> nm d g s b mod prm]} {
       set p [dict create]
       foreach {k v} [regexp -all -inline {(\w+)=(\S+)} $prm] { }
       foreach kv [regexp -all -inline {\w+=\S+} $prm] { lassign [split $kv =] k v; dict set p [string tolower $k] $v }

@@ -224,7 +224,13 @@ proc add_tg {linesVar sub gates a b new src value} {
     }
   }
   set hits [lsort -unique $hits]
-  if {[llength $hits] != 2} { error "noise: [llength $hits] MOS of gate $gates between $a and $b in $sub (want the two of a transmission gate): $hits" }
+  # a transmission gate: at least one MOS on each of its two gate nets (an
+  # extracted device may come as parallel pieces)
+  foreach g $gates {
+    set k 0
+    foreach m $hits { if {[lindex [lindex $lines [netedit::find $lines $sub $m]] 2] eq $g} { incr k } }
+    if {!$k} { error "noise: no MOS of gate $g between $a and $b in $sub (a transmission gate's half is missing): $hits" }
+  }
   foreach m $hits { netedit::rename_node lines $sub $m $b $new }
   netedit::add lines $sub "$src $new $b $value"
 }
