@@ -137,7 +137,7 @@ row {
 row {
   parameter "untrimmed sensitivity against the nominal eq. (9)" bench chain figure sens_err brief none unit % corners pvt
   min -13.5 max 16.5
-  cond "as the gain error, against eq. (9) with the design values C1 = 0.5 pF, C2 = C3 = 2 pF, fp = 100 kHz, Vdet = 9.1 V; the system removes it with a one-point gain trim at test (design note, sensitivity and trim)"
+  cond "as the gain error, against eq. (9) with the design values C1 = 0.5 pF, C2 = C3 = 4 pF (G = 1), fp = 100 kHz, Vdet = 9.1 V; the system removes it with a one-point gain trim at test (design note, sensitivity and trim)"
   reason "hand analysis: C2/(C1 C3) follows 1/C of the MIM corner (the kit's hh/ll: C x 1.128 / 0.879, so the gain x 0.886 .. 1.137), Vdet +-1.1 % from the input CM band 0.8 +-0.1 V, the pole +-0.3 %, the circuit's own +-1 %: -13.5 .. +16.4 %"
 }
 row {

@@ -25,7 +25,7 @@ row {
   parameter "eq. (9): sampled angular-rate output / eq. (9), far pole" bench signal_theory figure eq9_err sweep 1 minpoints 3
   brief "match eq. (9) within 1 %" unit % corners tt
   min {-1} max {1}
-  cond "fp = 50 fc = 300 kHz, Vdet = 9.1 V, C1 = 0.5 pF, C2 = C3 = 2 pF, Cs up to 3.9 fF"
+  cond "fp = 50 fc = 300 kHz, Vdet = 9.1 V, C1 = 0.5 pF, C2 = C3 = 4 pF, Cs up to 3.9 fF"
   reason "the issue's 1 %; the hand analysis expects -0.1 % (pole (fc/fp)^2 = 0.04 %, op-amp gain 0.05 %)"
 }
 row {
