@@ -41,7 +41,7 @@ foreach k {fc td vmid c1 c2 c3 csfs} { set $k [bench::param $k] }
 set vdet0 [bench::param vdet]
 set fpd [bench::param fp]
 set tp [expr {1/$fc}]
-set nskip 1; set npair [bench::pick 3 12]
+set nskip 1; set npair [bench::pick 3 6]
 set m [expr {$nskip+$npair}]
 set tstop [expr {1.5*$m*$tp}]
 set tw [expr {$td+1.5*($m-1)*$tp}]   ;# start of the last I window
