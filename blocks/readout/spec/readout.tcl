@@ -51,8 +51,8 @@ row {
 row {
   parameter "sampled output noise / behavioural value" bench noise figure noise_vs_beh
   brief "within 1.5 dB of the behavioural value" unit dB corners pvt min -1.5 max 1.5
-  cond "G = 2 (the operating gain), no signal, complete: CSA and VGA (every device, .noise of the netlist under test, trnoise at their input gates), R_bw_lim on both sides (4kTR, the netlist's R at the corner's temperature), the VGA's wideband noise, the kT/C of the CSA reset, VGA reset and sampler gates (one held value per instant, sim/noise/noise.tcl); behavioural value: the behavioural chain at the corner's temperature with the same mechanisms sized by the hand budget (sim/noise/budget.tcl, design note A.8)"
-  reason "the brief's figure on both sides. Until issue 9 the lower bound was revised to -3 dB because the reference was frozen at 27 C and lacked mechanisms; the reference is now a hand derivation at the corner's own temperature that carries every mechanism, so the brief's +-1.5 dB is restored"
+  cond "G = 2 (the operating gain), no signal, complete: CSA and VGA (every device, .noise of the netlist under test, trnoise at their input gates), R_bw_lim on both sides (4kTR, the netlist's R at the corner's temperature), the VGA's wideband noise, the kT/C of the CSA reset, VGA reset and sampler gates (one held value per instant, sim/noise/noise.tcl); behavioural value: the behavioural chain at the corner's temperature and with the corner's own C1, C2, C3, Cs and R_bw_lim (as the gain rows) with the same mechanisms sized by the hand budget (sim/noise/budget.tcl, design note A.8)"
+  reason "the brief's figure on both sides. Until issue 9 the lower bound was revised to -3 dB because the reference was frozen at 27 C and lacked mechanisms; the reference is now a hand derivation at the corner's own temperature and passives that carries every mechanism, so the brief's +-1.5 dB is restored (what the process does to the noise in volts, kT/C with the MIM corner, is the circuit's own; what it does to the input-referred floor is the rate rows')"
 }
 row {
   parameter "sampled output noise / behavioural value, G = 8" bench noise figure noise_vs_beh_g8

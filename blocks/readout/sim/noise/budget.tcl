@@ -126,15 +126,21 @@ proc budget::amp_in {d1 d3 d11} {
   }
   return $s
 }
-proc budget::eval {corner G nt} {
+# own: the circuit's own passives at the run's corner (design value times the
+# drawn device's factor at that corner: c1 c2 c3 csamp, and rbw there), as the
+# gain rows take them (what the circuit sets); without, the design values and
+# R_bw_lim with its temperature coefficient
+proc budget::eval {corner G nt {own {}}} {
   variable kb; variable cp_csa; variable cp_vga; variable cl_vga; variable tc_rbw
   foreach n {csa_m1 csa_m3 csa_m11 vga_m1 vga_m3 vga_m11} { set D($n) [read_dev hand_${n}_$corner] }
   set ron [dict get [read_dev hand_sw_$corner] ron]
   set temp [corners::get $corner temp]
   set kt [expr {$kb*($temp+273.15)}]
   foreach k {c1 c2 c3 csamp c0s rbw} { set $k [bench::param $k] }
-  set c3g [expr {$c3/$G}]
   set r [expr {$rbw*(1+$tc_rbw*($temp-27))}]
+  foreach k {c1 c2 c3 csamp} { if {[dict exists $own $k]} { set $k [dict get $own $k] } }
+  if {[dict exists $own rbw]} { set r [dict get $own rbw] }
+  set c3g [expr {$c3/$G}]
   set fp [expr {1/(2*acos(-1)*$r*$c2)}]
   set fr [dict get $D(csa_m1) freq]
   # CSA: input-referred density times the noise gain of its input node

@@ -29,8 +29,10 @@
 #  far below the 83 us between a reset and its sample.  NT = 4 us (instead of
 #  the 1 us that carried everything up to ~300 kHz before) makes the
 #  transient ~3x cheaper and, with the remainders, loses nothing.
-# The behavioural value: the behavioural chain at the corner's temperature
-# with the same mechanisms at the same places, sized by the hand budget
+# The behavioural value: the behavioural chain at the corner's temperature,
+# with the corner's own C1, C2, C3, Cs and R_bw_lim (design value times the
+# drawn device's factor, as the gain rows), with the same mechanisms at the
+# same places, sized by the hand budget
 # (budget.tcl: the design's devices characterised one at a time, the hand
 # circuit around them), not by any run of the readout's netlists.
 # Also: the CSA part alone through eq. (7), the equivalent noise capacitance
@@ -79,11 +81,22 @@ file mkdir $jd
 # ---- 1. the passives at each corner, the hand budget's single devices --------
 budget::write_ctl
 set jobs {}
-foreach c $corners {
+foreach c [lsort -unique [concat tt $corners]] {
   foreach v [lsort -unique [list $acview $view]] { lappend jobs [passives::job pas_${v}_$c $v $c] }
 }
 foreach h $hands { lappend jobs {*}[budget::jobs $h] }
 bench::run $jobs
+# the circuit's own passives at a corner (design value times the drawn
+# device's factor against tt, as the chain's gain rows): the behavioural
+# value's C1, C2, C3, Cs and R_bw_lim there
+proc own {c} {
+  set p [pas sch $c]; set t [pas sch tt]
+  set o [dict create]
+  foreach k {c1 c2 c3 cs rbw} d [list [bench::param c1] [bench::param c2] [bench::param c3] [bench::param csamp] [bench::param rbw]] {
+    dict set o [expr {$k eq "cs" ? "csamp" : $k}] [expr {$d*[dict get $p $k]/[dict get $t $k]}]
+  }
+  return $o
+}
 proc pas {v c} {
   set d [passives::read pas_${v}_$c]
   if {$d eq ""} { bench::die "noise: the passives job pas_${v}_$c did not finish" }
@@ -355,12 +368,15 @@ foreach run $runs {
 }
 
 # ---- 4. the behavioural value at each hand corner (temperature) ---------------
+# (one per corner of the run: the corner's temperature and its own R and C)
 set hb [dict create]
 foreach run $runs {
  lassign $run G sfx rcs
- foreach h [lsort -unique [lmap c $rcs {budget::hand_corner [bench::corner_get $c temp]}]] {
-  if {[catch {budget::eval $h $G $ntn} b]} { bench::die "noise: hand budget at $h: $b" }
-  dict set hb $sfx$h $b
+ foreach c $rcs {
+  set h [budget::hand_corner [bench::corner_get $c temp]]
+  set oc [own $c]
+  if {[catch {budget::eval $h $G $ntn $oc} b]} { bench::die "noise: hand budget at $c: $b" }
+  dict set hb $sfx$c $b
   set crst [trr [expr {sqrt([dict get $b d_crst]/2)}] {*}[dict get $at crst]]
   set vrst [trr [expr {sqrt([dict get $b d_vrst]/2)}] {*}[dict get $at vrst]]
   set samp [trr [expr {sqrt([dict get $b d_samp]/2)}] {*}[dict get $at samp]]
@@ -384,15 +400,15 @@ foreach run $runs {
   }
   set over [dict create]
   foreach n {readout vga csa sampler} l [list $rl $vl $cl $sl] {
-    set f [file join $jd ${n}_beh${sfx}_$h.spice]; netedit::write $f $l; dict set over $n $f
+    set f [file join $jd ${n}_beh${sfx}_$c.spice]; netedit::write $f $l; dict set over $n $f
   }
   for {set k 1} {$k <= $bchunk} {incr k} {
-    lappend jobs [dict create name beh${sfx}_${h}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
-        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
+    lappend jobs [dict create name beh${sfx}_${c}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
+        params [dict merge [gpar $G] $oc] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
   }
  }
 }
-puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per temperature; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
+puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per corner; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
 bench::run $jobs
 
 # ---- 5. results ----------------------------------------------------------------
@@ -421,7 +437,7 @@ foreach run $runs {
  lassign $run G sfx rcs
  set gain [expr {4*$vdet*$G/$c1}]      ;# d(Vout)/d(Cs) at gain G (eq. 9)
  set bref [dict create]; set bn [dict create]; set bvh [dict create]
- foreach h [lsort -unique [lmap c $rcs {budget::hand_corner [bench::corner_get $c temp]}]] {
+ foreach h $rcs {
   set chunks {}
   for {set k 1} {$k <= $bchunk} {incr k} { lappend chunks beh${sfx}_${h}_$k }
   lassign [sampled $chunks] d n
@@ -445,7 +461,7 @@ foreach run $runs {
   lassign [sampled $chunks] d n
   bench::result noise_n$sfx $c $n 1
   bench::result noise_dens$sfx $c $d V/rtHz
-  set h [budget::hand_corner [bench::corner_get $c temp]]
+  set h $c
   if {$n && [dict exists $bref $h]} {
     set ref [dict get $bref $h]
     bench::result noise_beh_ref$sfx $c $ref V/rtHz
