@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} -2280 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -2180 340 0 1 {name=l32 sig_type=std_logic lab=r1b}
 C {sky130_fd_pr/nfet_01v8.sym} -2020 620 0 1 {name=MS1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1880 620 2 1 {name=MS2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2300 620 0 0 {name=C1P W=15.61 L=15.61 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2300 620 0 0 {name=C1P W=15.615 L=15.615 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -2130 620 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1770 620 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -2000 620 0 1 {name=l35 sig_type=std_logic lab=r1}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -1900 620 0 0 {name=l36 sig_type=std_logic lab=r1b}
 C {devices/lab_wire.sym} -2200 680 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/nfet_01v8.sym} -780 620 0 0 {name=MS3 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -920 620 2 0 {name=MS4 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 620 0 0 {name=C1N W=15.61 L=15.61 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 620 0 0 {name=C1N W=15.615 L=15.615 MF=1 m=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} -670 620 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1030 620 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -800 620 0 0 {name=l40 sig_type=std_logic lab=r1}

@@ -1150,7 +1150,7 @@ against C1 + C0s and stays. Chosen:
 | sampling caps 1 -> 2 pF (two units) | 91 -> 64 uV | total 231 uV, 5.16 uV/rtHz, 0.0027 deg/s/rtHz |
 | sampling gates 2/4 -> 8/16 um | at ss/-40 C/1.62 V the 2/4 um gate (nfet barely on at 0.52 VDD, pfet off) with 2 pF lags the VGA output by ~0.4 us: 2 pi fc tau = 0.9 deg of phase. This was also the cold corners' unexplained part of the phase in D.5 (with 1 pF: 0.45 deg): phase against the corner's own pole at ss/-40 C/1.62 V/hh 1.10 -> 0.35 deg | |
 | VGA reset gates 8/8 -> 16/16 um | C2's displacement current doubled with C2: the same residual as before | |
-| C1 15.60 -> 15.61 um | the larger sampling gates' signal-dependent charge (nfet and pfet channels, (Cn + Cp)/(2 Cs) = +0.75 %) raised the gain by 0.4 %: recentred between the schematic and the extracted view over all 27 corners (15.62 um left the extracted view at -1.03 % at ss/-40 C/1.62 V/ll and the schematic at +0.78 % at fs/-40 C; 15.61 um moves both by +0.13 %) | |
+| C1 15.60 -> 15.615 um | the larger sampling gates' signal-dependent charge (nfet and pfet channels, (Cn + Cp)/(2 Cs) = +0.75 %) raised the gain by 0.4 %: recentred between the schematic and the extracted view over all 27 corners. Over the 27 corners the schematic and the extracted view span 1.75 % of gain (the extraction takes 1.3 %, issue 10): with 15.61 um the gain error spans -0.84 .. +0.91 % and the agreement with the behavioural view -0.74 .. +1.01 %; 15.615 um moves both by -0.08 %, inside +-1 % with about 0.08 % to spare at each end | |
 
 Area: the layout grows from 0.175 to 0.253 mm^2 (the capacitors: 33.5 pF of MIM, 0.017 mm^2);
 issue 10's compaction is where the area comes back.
