@@ -141,8 +141,13 @@ proc get {job} {
   set d [file join [bench::dir] $job]
   if {![file exists $d/samples.txt] || ![file exists $d/meas.txt]} { return {} }
   lassign [bench::read_wrdata $d/samples.txt] vi vq
-  set vi [lrange $vi [expr {$nskip+1}] end]; set vq [lrange $vq [expr {$nskip+1}] end]
-  set s [expr {$nskip % 2 ? -1 : 1}]; set si 0.0; set sq 0.0
+  # an even number of samples (the first ones after nskip dropped to make it
+  # so): the alternating demodulation then cancels the offset, and the mean
+  # (the offset) cancels the signal
+  set k0 [expr {$nskip+1}]
+  if {([llength $vi]-$k0) % 2} { incr k0 }
+  set vi [lrange $vi $k0 end]; set vq [lrange $vq $k0 end]
+  set s [expr {($k0-1) % 2 ? -1 : 1}]; set si 0.0; set sq 0.0
   foreach a $vi b $vq { set si [expr {$si+$s*$a}]; set sq [expr {$sq+$s*$b}]; set s [expr {-$s}] }
   set n [llength $vi]
   set r [bench::read_values $d/meas.txt]
