@@ -107,47 +107,45 @@ cut while it holds a row (`tests/test_open.tcl`).
 ## Run times
 
 `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-2026-12-16, nothing else running on the machine): **46 min 01 s** on the last
-commit of the session (91 min of CPU), 402 passed, 0 failed; the stage table
-below is from the run of the commit before it (the ratiometric references;
-43 min 23 s, 86 min of CPU), which the last commit changed only by a review of
-the bench drivers: the two runs differ by the machine's own spread. After
-the netlists, three groups run side by side, so the stage times overlap; each is
-printed as the stage ends and again in a table at the end of the run:
+2026-12-17, commit 8de7740; the machine's other six cores were running the
+27-corner sweeps of this session for about half of the run, so this is an upper
+bound): **38 min 57 s**, 605 passed, 0 failed. The commits after it change the
+open-figures list (an entry at a corner make test does not run), the design
+note and this file. After the netlists, three groups run side by side, so the
+stage times overlap; each is printed as the stage ends and again in a table at
+the end of the run:
 
 | group | stage | time |
 |---|---|---|
-| | netlists | 2 s |
-| benches | readout trnoise_sizing / signal_theory (beh) | 26 s / 2 s |
-| benches | readout noise_theory (beh) | 2 min 55 s |
-| benches | readout chain (sch, 5 corners + Monte Carlo) | 8 min 45 s |
-| benches | readout op (sch) | 14 s |
-| benches | readout loop (sch) | 1 min 39 s |
-| benches | readout noise (sch, tt / ss_hot / ff_cold) | 29 min 20 s |
-| extracted | readout layout gds / drc / lvs / pex / faults | 34 s / 36 s / 3 s / 5 s / 2 min 16 s |
-| extracted | readout chain (pex, 5 corners) | 8 min 38 s |
-| extracted | readout op (pex) | 11 s |
-| extracted | readout loop (pex) | 2 min 07 s |
-| extracted | readout noise (pex, tt / ss_hot) | 28 min 00 s |
-| tests | test_faults (planted netlist fault: chain, loop, noise, op at tt) | 11 min 09 s |
-| tests | test_checker, test_corners, test_open, test_seed | < 1 s, 32 s, < 1 s, 1 s |
+| | netlists | 1 s |
+| benches | readout trnoise_sizing / signal_theory (beh) | 12 s / 1 s |
+| benches | readout noise_theory (beh) | 1 min 49 s |
+| benches | readout chain (sch, 5 corners + Monte Carlo with drift, PSRR, CMRR) | 12 min 04 s |
+| benches | readout op (sch, IBIAS 8 / 10 / 12 uA) | 58 s |
+| benches | readout loop (sch) | 1 min 47 s |
+| benches | readout noise (sch, 5 corners at G = 2, tt at G = 8) | 20 min 08 s |
+| extracted | readout layout gds / drc / lvs / pex / faults | 41 s / 16 s / 1 s / 2 s / 1 min 33 s |
+| extracted | readout chain (pex, 5 corners) | 11 min 20 s |
+| extracted | readout op (pex) | 1 min 00 s |
+| extracted | readout loop (pex) | 2 min 08 s |
+| extracted | readout noise (pex, 5 corners at G = 2, tt at G = 8) | 21 min 54 s |
+| tests | test_faults (input pair W/10: chain, loop, noise, op; R_bw_lim noise left out: noise; at tt) | 17 min 48 s |
+| tests | test_checker, test_corners, test_open, test_seed | < 1 s, 12 s, < 1 s, < 1 s |
 | | checker (all tables) | < 1 s |
 
-The same tree with this session's simulations running on the other six cores
-took 50 min 04 s (the transient noise slows by about 1.6 times under load).
+The previous commit of the same work (before the chain's even-sample
+demodulation) took 40 min 50 s under the same load. The transient noise is now
+complete and about three times cheaper per I/Q pair (trnoise every 4 us with the
+rest per switch instant, design note D.6): both views run it at all five short
+corners; the chain (gain codes, start-up, drift, PSRR/CMRR) and the faults are
+the other large stages. The readout takes about 39 of the brief's 60 minutes;
+before the ADC (issue 11) adds its benches, the chain's extracted corners or the
+fault runs will have to be trimmed.
 
-The readout alone takes 43 of the brief's 60 minutes: more than the 30-minute
-share issue 8 set, because issue 9 brought the R/C corners into CI (chain, loop
-and op now run at five corners on both views). The two transient-noise benches
-are 60 % of the CPU (about 1.5 s of CPU per I/Q pair, 400 pairs per corner);
-they must get cheaper before the ADC and the notch filter add their benches
-(fewer, better-placed pairs, or a coarser trnoise step whose shaping is in the
-reference).
-
-The full `make` now runs every bench at the 27 PVT corners and the Monte Carlo
-(the transient noise at 800 pairs per corner on both views): expect about three
-hours on six cores. It has not yet run on these commits; the last full `make`
-(13 corners, 2026-12-16) took 1 h 20 min 46 s pinned to six cores.
+The full `make` runs every bench at the 27 PVT corners and the Monte Carlo in
+full form. It has not run on these commits. This session ran chain, op, loop and
+noise in short form at all 27 corners on both views (about 55 min pinned to six
+cores): every row passes except the one figure on the open-figures list.
 
 ## Rules every contributor (and every helper agent) follows
 
