@@ -107,34 +107,32 @@ cut while it holds a row (`tests/test_open.tcl`).
 ## Run times
 
 `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-2026-12-17, commit 8de7740; the machine's other six cores were running the
-27-corner sweeps of this session for about half of the run, so this is an upper
-bound): **38 min 57 s**, 605 passed, 0 failed. The commits after it change the
-open-figures list (an entry at a corner make test does not run), the design
-note and this file. After the netlists, three groups run side by side, so the
-stage times overlap; each is printed as the stage ends and again in a table at
-the end of the run:
+2026-12-17, commit 272fd17, nothing else running on the machine): **35 min 55 s**,
+605 passed, 0 failed (the commits after it add this time and the closing notes).
+After the netlists, three groups run side by side, so the stage times overlap;
+each is printed as the stage ends and again in a table at the end of the run:
 
 | group | stage | time |
 |---|---|---|
 | | netlists | 1 s |
-| benches | readout trnoise_sizing / signal_theory (beh) | 12 s / 1 s |
-| benches | readout noise_theory (beh) | 1 min 49 s |
-| benches | readout chain (sch, 5 corners + Monte Carlo with drift, PSRR, CMRR) | 12 min 04 s |
-| benches | readout op (sch, IBIAS 8 / 10 / 12 uA) | 58 s |
-| benches | readout loop (sch) | 1 min 47 s |
-| benches | readout noise (sch, 5 corners at G = 2, tt at G = 8) | 20 min 08 s |
-| extracted | readout layout gds / drc / lvs / pex / faults | 41 s / 16 s / 1 s / 2 s / 1 min 33 s |
-| extracted | readout chain (pex, 5 corners) | 11 min 20 s |
-| extracted | readout op (pex) | 1 min 00 s |
-| extracted | readout loop (pex) | 2 min 08 s |
-| extracted | readout noise (pex, 5 corners at G = 2, tt at G = 8) | 21 min 54 s |
-| tests | test_faults (input pair W/10: chain, loop, noise, op; R_bw_lim noise left out: noise; at tt) | 17 min 48 s |
-| tests | test_checker, test_corners, test_open, test_seed | < 1 s, 12 s, < 1 s, < 1 s |
+| benches | readout trnoise_sizing / signal_theory (beh) | 10 s / 2 s |
+| benches | readout noise_theory (beh) | 2 min 04 s |
+| benches | readout chain (sch, 5 corners + Monte Carlo with drift, PSRR, CMRR) | 10 min 31 s |
+| benches | readout op (sch, IBIAS 8 / 10 / 12 uA) | 41 s |
+| benches | readout loop (sch) | 1 min 26 s |
+| benches | readout noise (sch, 5 corners at G = 2, tt at G = 8) | 17 min 37 s |
+| extracted | readout layout gds / drc / lvs / pex / faults | 59 s / 27 s / 2 s / 3 s / 1 min 46 s |
+| extracted | readout chain (pex, 5 corners) | 9 min 55 s |
+| extracted | readout op (pex) | 41 s |
+| extracted | readout loop (pex) | 1 min 47 s |
+| extracted | readout noise (pex, 5 corners at G = 2, tt at G = 8) | 20 min 13 s |
+| tests | test_faults (input pair W/10: chain, loop, noise, op; R_bw_lim noise left out: noise; at tt) | 15 min 44 s |
+| tests | test_checker, test_corners, test_open, test_seed | < 1 s, 19 s, < 1 s, < 1 s |
 | | checker (all tables) | < 1 s |
 
-The previous commit of the same work (before the chain's even-sample
-demodulation) took 40 min 50 s under the same load. The transient noise is now
+The same work under load (the other six cores running this session's
+27-corner sweeps for about half of the run) took 38 min 57 s (commit 8de7740).
+The transient noise is now
 complete and about three times cheaper per I/Q pair (trnoise every 4 us with the
 rest per switch instant, design note D.6): both views run it at all five short
 corners; the chain (gain codes, start-up, drift, PSRR/CMRR) and the faults are
