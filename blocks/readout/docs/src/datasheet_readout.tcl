@@ -20,7 +20,7 @@ proc worst {bench fig how} {
   return [tcl::mathfunc::$how {*}$v]
 }
 lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor view: datasheet" "" [stamp] "" \
-  "SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po / res_xhigh_po: reasons in the design note), 1.8 V." \
+  "SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po / res_xhigh_po, nfet_01v8_lvt for the VGA reset gates: reasons in the design note), 1.8 V." \
   "Design note: \`docs/design_note_readout.md\`; schematics: \`xschem/{readout,csa,vga,sampler,bias}.sch\`;" \
   "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\` (paths in blocks/readout/). Corners run: [join $c_all {, }]." ""
 lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \

@@ -136,7 +136,7 @@ The transient noise is now
 complete and about three times cheaper per I/Q pair (trnoise every 4 us with the
 rest per switch instant, design note D.6): both views run it at all five short
 corners; the chain (gain codes, start-up, drift, PSRR/CMRR) and the faults are
-the other large stages. The readout takes about 39 of the brief's 60 minutes;
+the other large stages. The readout takes about 36 of the brief's 60 minutes;
 before the ADC (issue 11) adds its benches, the chain's extracted corners or the
 fault runs will have to be trimmed.
 
