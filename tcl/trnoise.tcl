@@ -45,6 +45,10 @@ proc trnoise::params {args} {
   return [dict create na $na nt $nt nalpha [expr {$o(-kf) > 0 ? $a : 0}] namp $namp]
 }
 
+# Source parameters for a fitted density (a dict of trnoise::fit: white kf alpha).
+proc trnoise::from_fit {fit nt} {
+  params -white [dict get $fit white] -kf [dict get $fit kf] -alpha [dict get $fit alpha] -nt $nt
+}
 # The one-sided density^2 (V^2/Hz) that a source with these parameters has
 # at frequency f, including the interpolation shaping: used by benches that
 # predict what a trnoise source should give.

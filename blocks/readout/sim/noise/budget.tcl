@@ -116,6 +116,15 @@ proc budget::integrate {cmd {fmax 2e9} {ppd 60}} {
 }
 # |H|^2 helpers (complex arithmetic by hand)
 proc budget::cabs2 {re im} { expr {$re*$re+$im*$im} }
+# |H|^2 from R_bw_lim's series source (or the CSA output) to the VGA output:
+# C2/C3 = G through the pole of R_bw_lim and C2
+proc budget::hrc {G fp} { list apply {{G fp f} {expr {$G*$G/(1+($f/$fp)**2)}}} $G $fp }
+# what the white trnoise sources of R_bw_lim (density w each, parameters p)
+# leave out above their band, both sides, through hrc: V^2 per instant
+proc budget::rem_rbw {w p hrc} {
+  expr {2*[integrate [list apply {{w p hrc f} {
+      expr {($w*$w-[trnoise::psd $p $f])*[{*}$hrc $f]} }} $w $p $hrc]]}
+}
 # amplifier input-referred density (differential, referred to one input gate)
 # from the three devices of a folded cascode: pair, PMOS loads, NMOS sinks
 proc budget::amp_in {d1 d3 d11} {
@@ -159,16 +168,17 @@ proc budget::eval {corner G nt {own {}}} {
   set kv [expr {(1+($c2+$cp)/$c3g)/(1+$c2/$c3g)}]
   set fvb [dict replace $fvi white [expr {[dict get $fvi white]*$kv}] kf [expr {[dict get $fvi kf]*$kv*$kv}]]
   # trnoise sources of the behavioural chain
-  set pco [trnoise::params -white [dict get $fco white] -kf [dict get $fco kf] -alpha [dict get $fco alpha] -nt $nt]
-  set pv  [trnoise::params -white [dict get $fvb white] -kf [dict get $fvb kf] -alpha [dict get $fvb alpha] -nt $nt]
+  set pco [trnoise::from_fit $fco $nt]
+  set pv  [trnoise::from_fit $fvb $nt]
   set pr  [trnoise::params -white [expr {sqrt(4*$kt*$r)}] -nt $nt]
   # what the trnoise sources leave out above their band lands in the samples
   # as independent values per instant (design note A.8): the remainders
-  set hrc [list apply {{G fp f} {expr {$G*$G/(1+($f/$fp)**2)}}} $G $fp]
-  set rem_csa [integrate [list apply {{fco pco hrc f} {
-      expr {([budget::s_true $fco $f]-[trnoise::psd $pco $f])*[{*}$hrc $f]} }} $fco $pco $hrc]]
-  set rem_r [expr {2*[integrate [list apply {{w pr hrc f} {
-      expr {($w*$w-[trnoise::psd $pr $f])*[{*}$hrc $f]} }} [expr {sqrt(4*$kt*$r)}] $pr $hrc]]}]
+  set hrc [hrc $G $fp]
+  # a fitted source of parameters p through transfer h: what it leaves out
+  set left [list apply {{fit p h f} {
+      expr {([budget::s_true $fit $f]-[trnoise::psd $p $f])*[{*}$h $f]} }}]
+  set rem_csa [integrate [concat $left [list $fco $pco $hrc]]]
+  set rem_r [rem_rbw [expr {sqrt(4*$kt*$r)}] $pr $hrc]
   # VGA at the sample: gate -> output, NG(f)/(1 + j f/fcl)
   set hvs [list apply {{G fp cp c3 fcl f} {
       set x [expr {$f/$fp}]
@@ -182,11 +192,9 @@ proc budget::eval {corner G nt {own {}}} {
       set re [expr {$cp/$c3+$G/(1+$x*$x)}]; set im [expr {-$G*$x/(1+$x*$x)}]
       set y [expr {$f/$frst}]
       expr {($re*$re+$im*$im)/(1+$y*$y)} }} $G $fp $cp $c3g $frst]
-  set pvi [trnoise::params -white [dict get $fvi white] -kf [dict get $fvi kf] -alpha [dict get $fvi alpha] -nt $nt]
-  set rem_vs [integrate [list apply {{fv pv h f} {
-      expr {([budget::s_true $fv $f]-[trnoise::psd $pv $f])*[{*}$h $f]} }} $fvi $pvi $hvs]]
-  set rem_vr [integrate [list apply {{fv pv h f} {
-      expr {([budget::s_true $fv $f]-[trnoise::psd $pv $f])*[{*}$h $f]} }} $fvi $pvi $hvr]]
+  set pvi [trnoise::from_fit $fvi $nt]
+  set rem_vs [integrate [concat $left [list $fvi $pvi $hvs]]]
+  set rem_vr [integrate [concat $left [list $fvi $pvi $hvr]]]
   # the reset gates' thermal noise (both sides) frozen over C3 through the
   # loop's bandwidth in reset
   set sw_vga [expr {2*4*$kt*$ron*acos(-1)/2*$frst}]

@@ -295,18 +295,17 @@ foreach run $runs {
   bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
   }
   # continuous sources
-  set pc [trnoise::params -white [dict get $fi white] -kf [dict get $fi kf] -alpha [dict get $fi alpha] -nt $ntn]
-  set pv [trnoise::params -white [dict get $fv white] -kf [dict get $fv kf] -alpha [dict get $fv alpha] -nt $ntn]
+  set pc [trnoise::from_fit $fi $ntn]
+  set pv [trnoise::from_fit $fv $ntn]
   set wr [expr {sqrt(4*$kt*$rbw)}]
   set pr [trnoise::params -white $wr -nt $ntn]
   # remainders: CSA (its output density; its gate source carries psd x the
   # CSA's gain) and R_bw_lim (both sides) through R_bw_lim C2 and C2/C3 = G
-  set hrc [list apply {{G fp f} {expr {$G*$G/(1+($f/$fp)**2)}}} $G $fpd]
+  set hrc [budget::hrc $G $fpd]
   set rem_csa [budget::integrate [list apply {{fo fi pc hrc f} {
       set so [budget::s_true $fo $f]
       expr {($so-[trnoise::psd $pc $f]*$so/[budget::s_true $fi $f])*[{*}$hrc $f]} }} $fo $fi $pc $hrc]]
-  set rem_r [expr {$rbw_src ? 2*[budget::integrate [list apply {{w pr hrc f} {
-      expr {($w*$w-[trnoise::psd $pr $f])*[{*}$hrc $f]} }} $wr $pr $hrc]] : 0.0}]
+  set rem_r [expr {$rbw_src ? [budget::rem_rbw $wr $pr $hrc] : 0.0}]
   set rem_vs [leftout $vfr $vin $von $pv $fv 2e6 0]
   set rem_vr [leftout $rfr $rin $ron $pv $fv 2e6 1]
   set d_samp [expr {2*$kt/[dict get $p cs] + $rem_vs + $rem_csa + $rem_r}]
