@@ -108,7 +108,9 @@ cut while it holds a row (`tests/test_open.tcl`).
 
 `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`,
 2026-12-17, commit 272fd17, nothing else running on the machine): **35 min 55 s**,
-605 passed, 0 failed (the commits after it add this time and the closing notes).
+605 passed, 0 failed (the commits after it add this time, the datasheets and a
+refactor of the noise benches whose figures were checked bit-identical; the
+CI run of that last commit did not finish within the session).
 After the netlists, three groups run side by side, so the stage times overlap;
 each is printed as the stage ends and again in a table at the end of the run:
 
