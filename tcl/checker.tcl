@@ -18,7 +18,7 @@
 # reported OPEN (known, with the issue that closes it), a row it names that
 # passes is a failure (the list must be brought up to date).
 # Output: one Markdown table per block,
-#   parameter | corner | brief | limit | measured | unit | status
+#   parameter | corner | required | limit | measured | unit | status
 # Exit status: 0 all pass (or open), 1 a figure fails or is missing, 2 a malformed spec.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
@@ -84,7 +84,7 @@ set vtag [expr {$opt(-view) ne "" ? "/$opt(-view)" : ""}]
 foreach tbl $tables {
   lassign $tbl b title rows
   lappend md "### $b[expr {$opt(-view) ne "" ? " (view $opt(-view))" : ""}]: $title" "" \
-      "| parameter | corner | brief | limit | measured | unit | status |" \
+      "| parameter | corner | required | limit | measured | unit | status |" \
       "|---|---|---|---|---|---|---|"
   foreach r $rows {
     set bench [dict get $r bench]; set fig [dict get $r figure]
@@ -153,7 +153,7 @@ foreach tbl $tables {
           if {$status eq "pass"} { incr npass } else { incr nfail }
           lappend log [list [expr {$status eq "pass"}] "$what ($status)"]
         }
-        lappend md "| $p | $c | [dict get $r brief] | $ltxt | [fmt $v] | [dict get $r unit] | $status |"
+        lappend md "| $p | $c | [dict get $r required] | $ltxt | [fmt $v] | [dict get $r unit] | $status |"
       }
     }
   }

@@ -37,7 +37,7 @@ proc stamp {} {
 }
 # the limit of a row of the block's table spec/SPEC as the table holds it
 # ('min .. max', '<= max' or '>= min'; an expression shown as written), with
-# the brief's figure beside it where the row has one
+# the requirements' figure beside it where the row has one
 proc limit_of {spec fig} {
   set key "$::BLOCK/$spec"
   if {![info exists ::spec_rows($key)]} {
@@ -48,7 +48,7 @@ proc limit_of {spec fig} {
     if {[dict get $r figure] ne $fig} continue
     lassign [list [dict get $r min] [dict get $r max]] lo hi
     set t [expr {$lo eq "none" ? "<= $hi" : ($hi eq "none" ? ">= $lo" : "$lo .. $hi")}]
-    if {[dict get $r brief] ne "none"} { append t " (brief: [dict get $r brief])" }
+    if {[dict get $r required] ne "none"} { append t " (required: [dict get $r required])" }
     return $t
   }
   error "no row '$fig' in [file join blocks $::BLOCK spec $spec]"

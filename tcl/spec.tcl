@@ -2,7 +2,7 @@
 # open-figures list.
 # A table (blocks/<block>/spec/<file>.tcl) declares one block and its rows:
 #   block NAME {title}
-#   row {parameter TEXT bench B figure F brief TEXT min EXPR max EXPR unit U
+#   row {parameter TEXT bench B figure F required TEXT min EXPR max EXPR unit U
 #        corners tt|pvt|mc|{list} cond TEXT reason TEXT ?sweep 1 minpoints N?}
 # The open-figures list (spec/open.tcl) holds one 'open' entry per figure not
 # yet met:
@@ -11,7 +11,7 @@
 #   spec::open FILE     -> list of dicts
 if {[info commands util::slurp] eq ""} { source [file join [file dirname [info script]] util.tcl] }
 namespace eval spec {
-  variable required {parameter bench figure brief min max unit corners cond reason}
+  variable keys {parameter bench figure required min max unit corners cond reason}
   variable open_keys {block view figure corner limit measured why issue}
 }
 proc spec::malformed {msg} { puts stderr "MALFORMED SPEC: $msg"; exit 2 }
@@ -21,7 +21,7 @@ namespace eval spec::dsl {
     if {![llength $::spec::tables]} { ::spec::malformed "row before any 'block'" }
     if {[catch {dict size $r}]} { ::spec::malformed "row is not a key/value list: [string range $r 0 60]" }
     set cur [lindex $::spec::tables end 0]
-    foreach k $::spec::required {
+    foreach k $::spec::keys {
       if {![dict exists $r $k] || [string trim [dict get $r $k]] eq ""} {
         ::spec::malformed "row '[expr {[dict exists $r figure] ? [dict get $r figure] : "?"}]' in block $cur has no '$k'"
       }

@@ -4,9 +4,9 @@
 * them after this file (tcl/bench.tcl).
 *
 * --- supply, bias, clocks -------------------------------------------------
-.param vdd   = 1.8       $ brief: supply 1.8 V (corner value replaces it)
+.param vdd   = 1.8       $ the requirements' supply 1.8 V (corner value replaces it)
 .param iref  = 10u       $ readout reference current into IBIAS (design note)
-.param fc    = 6k        $ carrier (drive) frequency: the brief's 6 kHz
+.param fc    = 6k        $ carrier (drive) frequency: the requirements' 6 kHz
 .param td    = {0.1/fc}  $ phase origin of the clocks and the sensor; puts every
 +                        $ multiple of 1.5/fc inside the hold time of both samplers
 .param dnov  = 200n      $ non-overlap between clock phases
@@ -16,7 +16,7 @@
 *
 * --- bench sensor (ideal model, xschem/tb/sensor.sch) -----------------------
 .param vdet  = 9.1       $ dc detection voltage, paper Table III
-.param vddnom = 1.8      $ nominal supply (the brief's 1.8 V); vdd is the run's
+.param vddnom = 1.8      $ nominal supply (the requirements' 1.8 V); vdd is the run's
 .param kcmi  = 0.5       $ CSA input common mode / VDD: the divider RDT = RDB in the CSA
 +                        $ (two equal xhigh_po resistors, ratio free of the R corner)
 .param vcmi  = {kcmi*vdd}  $ held by the CSA's CMFB (design note D.5)

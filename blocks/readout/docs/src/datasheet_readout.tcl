@@ -100,14 +100,14 @@ set ylabel 'density (uV/rtHz)'
 set xrange [-0.5:$xmax]
 set xtics rotate by -30
 set yrange [0:*]
-plot '$df' u (\$1+0.1):6:7:8 w yerrorbars pt 5 ps 1.2 lc rgb 'red' t 'behavioural value, +-1.5 dB (brief)', '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 lc rgb 'blue' t 'transistor chain, 99.9 % band'
+plot '$df' u (\$1+0.1):6:7:8 w yerrorbars pt 5 ps 1.2 lc rgb 'red' t 'behavioural value, +-1.5 dB (requirements)', '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 lc rgb 'blue' t 'transistor chain, 99.9 % band'
 }]
   lappend L {![noise per corner](img/readout_noise_corners.png)} "" \
     "The transistor chain's transient carries every mechanism that lands in a sample: trnoise at the CSA and VGA" \
     "input gates sized from \`.noise\` of the netlist under test, R_bw_lim's 4kTR on both sides, and one held value per" \
     "switch instant (kT/C of the reset and sampling gates, the VGA's wideband noise, what the trnoise band leaves out)." \
     "The behavioural value is the behavioural chain at the corner's temperature with the same mechanisms sized by the" \
-    "hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the brief's +-1.5 dB." ""
+    "hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the requirements' +-1.5 dB." ""
 }
 
 # --- waveforms ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # noise.tcl -- bench noise: the readout's complete sampled output noise, as
-# the brief asks, and the behavioural value it is held to.  ngspice's
+# the specification asks, and the behavioural value it is held to.  ngspice's
 # transient carries no device noise, so every mechanism that lands in a
 # sample enters the transient as a source (design note A.8 and D.6):
 #  continuous (trnoise, one sample every NT, linearly interpolated: density

@@ -6,7 +6,7 @@ amplifier, reset VGA with its noise-bandwidth resistor at the input, I/Q
 samplers) after Aaltonen and Halonen (JSSC 2009), then a 10-bit 4 kS/s
 single-slope ADC and the quadrature notch filter. Each block has a
 behavioural and a transistor view that are held to the same specification
-table. The customer's brief and the papers are in `../shared/references/`.
+table. The customer's requirements (Gyro sense channel requirements) and the papers are in `../shared/references/`.
 
 ## Set-up on a fresh machine
 
@@ -27,7 +27,7 @@ project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, and
 installed stops the build with a message naming it. `make test` prints the
 open-figures list and ends with the line `N passed, N failed`; `.ci/run` calls it.
 
-Packages named in the brief: all are served here (ngspice 45 with XSPICE,
+Packages named in the requirements: all are served here (ngspice 45 with XSPICE,
 xschem, Magic, Netgen, KLayout, the SKY130 kit). Tcllib is not needed:
 `tcl/stats.tcl` carries the few statistics the checker uses. gnuplot is not
 installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
@@ -73,7 +73,7 @@ noise bench's hand budget and the chain's gain drift) and `mc_cold`, `mc_hot`
 (the mismatch models at -40 and 125 C: offset drift). Results go to
 `build/<block>/<view>/results/<bench>.tsv` (`bench figure corner value unit`);
 `tcl/checker.tcl` prints one table per block and view:
-`parameter | corner | brief | limit | measured | unit | status`.
+`parameter | corner | required | limit | measured | unit | status`.
 
 The transient noise (`sim/noise`) is the complete sampled noise: trnoise
 sources at the CSA's and VGA's input gates and in series with R_bw_lim (sampled
@@ -138,7 +138,7 @@ The transient noise is now
 complete and about three times cheaper per I/Q pair (trnoise every 4 us with the
 rest per switch instant, design note D.6): both views run it at all five short
 corners; the chain (gain codes, start-up, drift, PSRR/CMRR) and the faults are
-the other large stages. The readout takes about 36 of the brief's 60 minutes;
+the other large stages. The readout takes about 36 of the requirements' 60 minutes;
 before the ADC (issue 11) adds its benches, the chain's extracted corners or the
 fault runs will have to be trimmed.
 
@@ -150,7 +150,7 @@ cores): every row passes except the one figure on the open-figures list.
 ## Rules every contributor (and every helper agent) follows
 
 (from the project's developers' guide; no exceptions)
-- Draw your own circuits. No kit macro or bitcell is copied or instantiated; use only the process devices under $PDK_ROOT (the brief names nfet_01v8, pfet_01v8, cap_mim_m3_1; another sky130_fd_pr primitive only with a written engineering reason in the design notes). Magic's device generators are how you draw those devices.
+- Draw your own circuits. No kit macro or bitcell is copied or instantiated; use only the process devices under $PDK_ROOT (the requirements name nfet_01v8, pfet_01v8, cap_mim_m3_1; another sky130_fd_pr primitive only with a written engineering reason in the design notes). Magic's device generators are how you draw those devices.
 - No ideal element stays in a signed-off block. Ideal sources, B-sources, XSPICE models and ideal switches belong in behavioural views and in test benches only. Bench models may be ideal but realistic: say where each value comes from.
 - Write as the field does: xschem schematics and symbols, SPICE, ngspice control scripts, Magic Tcl (or KLayout Python) for layout, Netgen Tcl for LVS, Makefiles, and Tcl for glue. No other language for glue without a reason.
 - Helper agents commit nothing (the lead commits). Never put GDS, raw waveforms, extraction output or simulator logs in the repo: they are built under build/ (git-ignored). Copy none of the kit's files into the repo (make run-time copies under build/).

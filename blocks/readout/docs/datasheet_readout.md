@@ -10,15 +10,15 @@ benches: `sim/chain`, `sim/loop`, `sim/noise`; table: `spec/readout.tcl` (paths 
 
 | figure | typical | worst over the corners run | limit |
 |---|---|---|---|
-| supply current (uA) | 269.2 | 274.9 | <= 350 (brief: <= 350 uA) |
-| sampled output noise / behavioural value (dB) | +0.25 | +0.60 / -0.25 | -1.5 .. 1.5 (brief: within 1.5 dB of the behavioural value) |
+| supply current (uA) | 269.2 | 274.9 | <= 350 (required: <= 350 uA) |
+| sampled output noise / behavioural value (dB) | +0.25 | +0.60 / -0.25 | -1.5 .. 1.5 (required: within 1.5 dB of the behavioural value) |
 | sampled output noise density, complete (uV/rtHz), G = 2 | 5.282 | 5.768 | |
 | equivalent noise capacitance, complete chain (aF/rtHz) | 0.0363 | 0.0396 | (paper Table II: 0.12 x, op-amp and input only) |
 | CSA output density, white (nV/rtHz) / 1/f corner (kHz) | 66.3 / 177 | | |
 | equivalent noise capacitance, CSA alone (aF/rtHz) | 0.0242 | 0.0242 | <= 0.12 (paper Table II: 0.12 x, 0.22 y) |
 | rate noise floor, complete chain (deg/s/rtHz) | 0.0028 | 0.0030 | <= 0.003 (paper: 0.015 x, 0.041 y) |
-| 1 nA leakage: output shift (%FS) | 0.034 | 0.138 | <= 0.5 (brief: tolerate 1 nA) |
-| CSA output range with +-1 nA (V) | 0.575 .. 1.236 | 0.471 .. 1.333 | >= 0.38 (brief: tolerate 1 nA) / <= $vdd - 0.35 (brief: tolerate 1 nA) |
+| 1 nA leakage: output shift (%FS) | 0.034 | 0.138 | <= 0.5 (required: tolerate 1 nA) |
+| CSA output range with +-1 nA (V) | 0.575 .. 1.236 | 0.471 .. 1.333 | >= 0.38 (required: tolerate 1 nA) / <= $vdd - 0.35 (required: tolerate 1 nA) |
 | gain error vs eq. (9) with the corner's own C1, C2, C3 and pole (%) | +0.72 | +0.82 | -1 .. 1 |
 | agreement with the behavioural view at the same corner (%) | +0.82 | +0.92 | -1 .. 1 |
 | untrimmed sensitivity against the nominal eq. (9) (%) | +0.68 | -10.57 / +1.59 | -13.5 .. 16.5 |
@@ -36,7 +36,7 @@ benches: `sim/chain`, `sim/loop`, `sim/noise`; table: `spec/readout.tcl` (paths 
 | offset drift, largest of the Monte Carlo seeds (uV/K) | 0.125 | | <= 10 |
 | supply ripple at fc: rejection, worst seed (dB) | 49.5 | | >= 40 |
 | input common mode at fc: rejection, worst seed (dB) | 46.5 | | >= 34 |
-| IBIAS 8 / 10 / 12 uA: quiescent current (uA) | 217.7 / 269.2 / 320.5 | 327.0 | <= 350 (brief: <= 350 uA) |
+| IBIAS 8 / 10 / 12 uA: quiescent current (uA) | 217.7 / 269.2 / 320.5 | 327.0 | <= 350 (required: <= 350 uA) |
 | offset sigma / gain sigma / input CM sigma (Monte Carlo) | 0.71 mV / 0.14 % / 12.5 mV (8 seeds) | | <= 2 / <= 0.5 / <= 40 |
 
 ## Noise
@@ -61,7 +61,7 @@ The transistor chain's transient carries every mechanism that lands in a sample:
 input gates sized from `.noise` of the netlist under test, R_bw_lim's 4kTR on both sides, and one held value per
 switch instant (kT/C of the reset and sampling gates, the VGA's wideband noise, what the trnoise band leaves out).
 The behavioural value is the behavioural chain at the corner's temperature with the same mechanisms sized by the
-hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the brief's +-1.5 dB.
+hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the requirements' +-1.5 dB.
 
 ## Signal waveforms
 
@@ -94,7 +94,7 @@ Transistor view as drawn (`blocks/readout/xschem/`): the top cell, then each lea
 ## Specification table
 
 
-| parameter | corner | brief | limit | measured | unit | status |
+| parameter | corner | required | limit | measured | unit | status |
 |---|---|---|---|---|---|---|
 | supply voltage of the run | tt | 1.8 V | 1.62 .. 1.98 | 1.8 | V | pass |
 | supply voltage of the run | ss_hot | 1.8 V | 1.62 .. 1.98 | 1.62 | V | pass |
@@ -403,7 +403,7 @@ readout | 762.7 | 332.2 | 253371
 The full table of the extracted view:
 
 
-| parameter | corner | brief | limit | measured | unit | status |
+| parameter | corner | required | limit | measured | unit | status |
 |---|---|---|---|---|---|---|
 | supply voltage of the run | tt | 1.8 V | 1.62 .. 1.98 | 1.8 | V | pass |
 | supply voltage of the run | ss_hot | 1.8 V | 1.62 .. 1.98 | 1.62 | V | pass |

@@ -30,7 +30,7 @@ the quadrature current; each output is updated at 2fc/3 = 4 kS/s.
 ## Specification table (typical; behavioural view)
 
 
-| parameter | corner | brief | limit | measured | unit | status |
+| parameter | corner | required | limit | measured | unit | status |
 |---|---|---|---|---|---|---|
 | eq. (8): simulated / closed-form output noise density (fp=20k) | tt | reproduce eq. (8) | -0.9896 .. 0.9431 | -0.308 | dB | pass |
 | eq. (8): simulated / closed-form output noise density (fp=63.2k) | tt | reproduce eq. (8) | -0.9895 .. 0.943 | -0.3221 | dB | pass |
@@ -47,7 +47,7 @@ the quadrature current; each output is updated at 2fc/3 = 4 kS/s.
 | quadrature output gain / eq. (9), far pole | tt | none | 0.99 .. 1.01 | 0.9988 | 1 | pass |
 
 
-| parameter | corner | brief | limit | measured | unit | status |
+| parameter | corner | required | limit | measured | unit | status |
 |---|---|---|---|---|---|---|
 | recovered / requested density (flicker) | tt | recover the density within its statistical band | -0.6583 .. 0.6212 | 0.005438 | dB | pass |
 | recovered / requested density (white) | tt | recover the density within its statistical band | -0.6583 .. 0.6212 | -0.1058 | dB | pass |

@@ -97,7 +97,7 @@ while `ph` = 1. **Bias**: MN0 is the diode on IBIAS, MN1 (1:1) feeds the PMOS di
 and MP2 (1:1) source 10 µA each into the NMOS diodes on the IBIAS pins of the CSA and VGA.
 Both blocks mirror all their currents from that 10 µA.
 
-Why a real resistor, and which one (the brief names only nfet, pfet and MIM):
+Why a real resistor, and which one (the requirements name only nfet, pfet and MIM):
 - **R_bw_lim must be a real linear resistor**, because its pole with C2 defines the noise
   bandwidth in eq. (7)-(8). A MOS "resistor" would be nonlinear and would have flicker noise.
 - **high_po_0p35 (325 Ω/□) was chosen over xhigh_po**, for two reasons found in the model files
@@ -226,7 +226,7 @@ All figures are differential rms at the sampler output, for one sample, at the o
 G = 2, 27 °C, for the sizes of D.8 (C2 = 4 pF, C3 = 2 pF at G = 2, COP 3 pF, Cs 2 pF, reset
 gates 16/16 um with the low-threshold nfet of D.9); a sampled density is that rms over
 sqrt(fc/3) (2 000 Hz). The budget is the behavioural value the transistor chain is held to (the
-brief's 1.5 dB row), so it is derived here and evaluated by `sim/noise/budget.tcl`,
+requirements' 1.5 dB row), so it is derived here and evaluated by `sim/noise/budget.tcl`,
 independently of the readout's netlists:
 
 - **Device data.** Each transistor that sets a noise term is characterised alone in ngspice at
@@ -891,9 +891,9 @@ What the benches changed in this note:
   compressed 0.69 % there. The operating gain is G = 2 (300 deg/s -> 0.57 V
   differential, 75 % of that window); its full-scale compression is < 0.1 %.
 * (Superseded by D.6 for the noise: the transient now carries every mechanism, the reference
-  is a hand budget at the corner's temperature and the row holds the brief's +-1.5 dB on both
+  is a hand budget at the corner's temperature and the row holds the requirements' +-1.5 dB on both
   sides. The four noise bullets below are the record of the first version.)
-* **Noise, how the brief row is measured.** Transient noise is not device noise in
+* **Noise, how the requirements' row is measured.** Transient noise is not device noise in
   ngspice, so the chain's transient carries trnoise at the CSA input gate (the CSA
   noise referred there by `.noise` with a 0 V source at the gate of M1), at the VGA
   input gate (same method, R_bw_lim noiseless in that run) and in series with
@@ -916,7 +916,7 @@ What the benches changed in this note:
   a cold corner is quieter than the reference: ff/-40 C/1.98 V measured -0.8 and
   -1.6 dB in two runs (the spread is wider than the chi-square band of N samples
   because the CSA's 1/f noise correlates successive windows). Being quieter is no
-  defect; the row keeps the brief's +1.5 dB above and holds -3 dB below, which still
+  defect; the row keeps the requirements' +1.5 dB above and holds -3 dB below, which still
   catches a lost source (the CSA source alone removed gives -3.6 dB).
 * **Noise row, the behavioural value at the run's temperature (2026-12-16).** The
   transistor chain's R_bw_lim source is 4kTR at the corner's temperature (a bench
@@ -931,7 +931,7 @@ What the benches changed in this note:
   where nothing changed). The limits are unchanged. Why now: the extracted view
   sits 0.2-0.5 dB above the schematic (below), and at ss/125 C its measured value
   against the 27 C reference scattered over +1.06 .. +1.44 dB in three runs, on
-  the edge of the brief's 1.5 dB for a reason that is not in the circuit.
+  the edge of the requirements' 1.5 dB for a reason that is not in the circuit.
 * **Noise of the extracted view.** tt / ss_hot / ff_cold against the 27 C reference
   (N = 400 pairs, three CI runs): +0.50 / +1.12 / -0.06, +0.47 / +1.06 / -0.39,
   +0.36 / +1.44 / -0.28 dB; the schematic in the same runs: +0.15 / +0.31 / -0.79,
@@ -1006,7 +1006,7 @@ Monte Carlo. `make test` runs tt, the two MOS extremes (ss/125 C/1.62 V, ff/-40 
 and the two worst MOS x R/C corners of the R/C run: ss/-40 C/1.62 V/hh (slowest reset and
 settling, phase +1.13 deg off its pole, CSA common-mode reset margin 46.2 deg) and
 tt/125 C/1.62 V/hh (input common mode highest, 0.94 V: the 1 nA leakage row 1.54 %FS and
-the G = 2 compression 0.73 %, both brief-related rows that fail there today).
+the G = 2 compression 0.73 %, both rows of the requirements that fail there today).
 
 ### D.4 Saturation margins (bench `sim/op`, row `sat_margin`)
 
@@ -1114,7 +1114,7 @@ sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.t
 
 **Gain codes.** The row is held at the operating gain G = 2 at every corner and at G = 8 at
 typical. At G = 2 the back end (samplers, VGA) is half of the noise power, so a missing R_bw_lim
-source moves the total by -1.7 dB only, inside the brief's 1.5 dB once the transistor chain sits
+source moves the total by -1.7 dB only, inside the requirements' 1.5 dB once the transistor chain sits
 +0.6 dB above its reference; at G = 8, R_bw_lim and the CSA are four fifths of the power and the
 same fault gives -2.0 dB (planted faults: `rbw_noise_missing` fails the G = 8 point, the input pair
 at W/10 fails both).
@@ -1132,7 +1132,7 @@ inversion, 15-20 mV less Vdsat), the CSA's cascodes M7/M8 8 -> 12 um (their VGS 
 Vds), the VGA's PMOS cascodes M5/M6 16 -> 32 um and MPB3 4 -> 5 um (vbpc and M3's Vsd together),
 its CMFB diodes MC4/MC7 4 -> 6 um with MC5 8 -> 12 um (same ratio). Result at all 27 corners:
 smallest margin +0.087 V over 8..12 uA (sf/-40 C/1.98 V at 8 uA, M3); the quiescent current at
-12 uA reaches 343 uA (ff/125 C/ll), under the brief's 350 uA.
+12 uA reaches 343 uA (ff/125 C/ll), under the requirements' 350 uA.
 
 ### D.8 The noise redesign (issue 9, item 5)
 
@@ -1155,7 +1155,7 @@ against C1 + C0s and stays. Chosen:
 Area: the layout grows from 0.175 to 0.253 mm^2 (the capacitors: 33.5 pF of MIM, 0.017 mm^2);
 issue 10's compaction is where the area comes back.
 
-### D.9 A low-threshold reset gate (nfet_01v8_lvt): the one primitive beyond the brief's three
+### D.9 A low-threshold reset gate (nfet_01v8_lvt): the one primitive beyond the three the requirements name
 
 **Reason.** The VGA's reset gates connect the summing node to the output, both at the VGA's
 output common mode, 0.52 VDD = 0.84 V at 1.62 V. At ss/-40 C the pfet's |Vth| is about 1.15 V, so
