@@ -27,6 +27,8 @@
 .param csi   = 0         $ angular-rate signal capacitance (3.9 fF = 300 deg/s)
 .param csq   = 0         $ quadrature signal capacitance
 .param ileak = 0         $ common-mode input leakage per input
+.param ileak_tol = 1n    $ the leakage the readout must tolerate (the requirements' 1 nA):
++                        $ the chain bench applies +ileak_tol and -ileak_tol
 .param vcmrip = 0        $ CMRR runs: ripple of the proof-mass bias at fc (V amplitude)
 .param vrip  = 0         $ PSRR runs: supply ripple at fc in series with VDD (V amplitude)
 .param vstart = 1        $ supply at t = 0 as a fraction of vdd (0 in the start-up run)

@@ -10,7 +10,7 @@
 #   g4, g4h, g8, g8h  the other two gain codes at their full scale (the input
 #          that gives the operating output, 0.57 V differential: 150 deg/s at
 #          G = 4, 75 deg/s at G = 8) and half of it: their compression
-#   lkp/lkn +-1 nA common-mode input leakage at full scale
+#   lkp/lkn +-ileak_tol (1 nA) common-mode input leakage at full scale
 #   up     start-up: the supply ramps from 0 over tramp (10 us), full scale:
 #          the first sample after which every sample equals the steady run's
 #   pas    the drawn C1, C2, C3 and R_bw_lim at the corner and at tt
@@ -38,6 +38,7 @@ source [file join $here .. common passives.tcl]
 
 # design constants (params.spice); vmid = vcmi + vdet is a fixed bench source
 foreach k {fc td vmid c1 c2 c3 csfs} { set $k [bench::param $k] }
+set ileak [bench::param ileak_tol]
 set vdet0 [bench::param vdet]
 set fpd [bench::param fp]
 set tp [expr {1/$fc}]
@@ -113,8 +114,8 @@ foreach c [bench::corner_names] {
     lappend jobs [job g${G}o_$c $view $c [list csi [format %.4g [expr {$csfs*2.5/$G}]] gc1 $g1 gc0 $g0] 0 $gvars]
   }
   lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
-  lappend jobs [job lkp_$c $view $c [list csi $csfs ileak 1e-9]]
-  lappend jobs [job lkn_$c $view $c [list csi $csfs ileak -1e-9]]
+  lappend jobs [job lkp_$c $view $c [list csi $csfs ileak $ileak]]
+  lappend jobs [job lkn_$c $view $c [list csi $csfs ileak [expr {-$ileak}]]]
 }
 # waveforms for the datasheet (the view under test at typical)
 if {[bench::wants_corner tt]} {
