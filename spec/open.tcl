@@ -1,11 +1,37 @@
-# open.tcl -- the open-figures list: every specification figure of any
-# block's table that is not yet met, one entry each:
+# open.tcl -- the open list: every specification figure of any block's
+# table that is not yet met, and every item of the requirements ledger
+# (spec/requirements.tcl) that is not yet built, one entry each:
 #   open {block B view V figure F corner C limit TEXT measured TEXT why TEXT issue N}
-# CI prints the list in full at the end of every run (tcl/summary.tcl); the
+#   unbuilt {block B item ID why TEXT issue N|none}
+# CI prints the list in full before its last line (tcl/summary.tcl).  The
 # checker reports a failing row named here OPEN, and fails a row named here
-# that passes (the entry must then be removed).  A failing row not named here
-# fails CI.  No release (git tag) is cut while the list holds a row
-# (tests/test_open.tcl).  'measured' says which run measured it and when.
+# that passes (the entry must then be removed); a failing row not named here
+# fails CI.  tcl/ledger.tcl fails an item of the ledger that is neither built
+# nor named here, and an item named here that is built.  No release (git tag)
+# is cut while the list holds an entry (tests/test_open.tcl).  'measured'
+# says which run measured it and when.
+
+# ---- items of the requirements not yet built --------------------------------------
+# The single-slope ADC: its behavioural view and the rows it holds (the
+# design note and the behavioural benches come first), then the comparator
+# and the ramp at transistor level with the ramp-capacitor fault, then the
+# counter and register and the whole transistor view.
+foreach c {ramp comparator counter} {
+  unbuilt [list block adc item adc_${c}_beh why "the ADC block does not exist yet: design note and behavioural view first" issue 19]
+}
+unbuilt {block adc item adc_resolution_beh why "the ADC's behavioural table (10 bit) comes with its behavioural view" issue 19}
+unbuilt {block adc item adc_rate_beh why "the ADC's behavioural table (4 kS/s) comes with its behavioural view" issue 19}
+unbuilt {block adc item adc_ramp_sch why "the ramp at transistor level follows the behavioural view" issue 21}
+unbuilt {block adc item adc_comparator_sch why "the comparator at transistor level follows the behavioural view" issue 21}
+unbuilt {block adc item fault_ramp_cap why "the ramp-capacitor fault needs the ramp at transistor level and the ADC's gain row" issue 21}
+unbuilt {block adc item adc_counter_sch why "the counter and output register at transistor level follow the comparator and ramp" issue 25}
+unbuilt {block adc item adc_resolution_sch why "the whole ADC at transistor level holds its 10 bit with the counter drawn" issue 25}
+unbuilt {block adc item adc_rate_sch why "the whole ADC at transistor level holds its 4 kS/s with the counter drawn" issue 25}
+# The quadrature notch filter follows the ADC; no issue builds it yet.
+unbuilt {block notch item notch_beh why "the third block, after the ADC: not begun" issue none}
+unbuilt {block notch item notch_sch why "the third block, after the ADC: not begun" issue none}
+
+# ---- figures not yet met ------------------------------------------------------------
 
 # --- 2026-12-17, on the commit of C1 = 15.615 um and the even-sample
 # demodulation: the chain, op, loop and noise benches in short form at all 27
@@ -16,5 +42,5 @@
 # the extracted view's gain at ss/-40 C/1.62 V with low MIM and low R
 open {block readout view pex figure gain_err corner ss_cold_ll limit "-1 .. 1 %"
   measured "-1.025 % (chain, short, 27-corner run of 2026-12-17); the other 26 corners -0.885 .. -0.352 % extracted, +0.49 .. +0.85 % on the schematic"
-  why "the extraction takes 1.3 % of gain (parasitic capacitance across C1 and C3 in the layout, design note L.5) on top of the schematic's corner spread of 0.5 %: the two views together span 1.87 % of the +-1 % window, and recentring C1 (15.615 um) leaves 0.01 % at the ends; the layout of issue 10 (a third of today's area, symmetric and shorter summing nodes) is where the extracted loss shrinks"
-  issue 10}
+  why "the extraction takes 1.3 % of gain (parasitic capacitance across C1 and C3 in the layout, design note L.5) on top of the schematic's corner spread of 0.5 %: the two views together span 1.87 % of the +-1 % window, and recentring C1 (15.615 um) leaves 0.01 % at the ends; the readout's layout redrawn (a third of today's area, mirrored halves, shorter summing nodes) is where the extracted loss shrinks"
+  issue 23}

@@ -75,6 +75,9 @@ proc bench::start {name argv} {
   if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} {
     die "PDK_ROOT and PDK must be set (for example PDK_ROOT=/opt/pdk PDK=sky130A)"
   }
+  if {![file isdirectory [file join $::env(PDK_ROOT) $::env(PDK)]]} {
+    die "no process kit '$::env(PDK)' in PDK_ROOT=$::env(PDK_ROOT): [file join $::env(PDK_ROOT) $::env(PDK)] does not exist"
+  }
   params::load [manifest::params_file]
   file mkdir [dir] [resdir]
   puts "== bench $block/$name ($mode, view $view, corners [join $corners { }][expr {$fault ne "" ? ", planted fault $fault" : ""}])"

@@ -42,7 +42,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 if {![llength $specs]} { puts stderr "usage: checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE? ?-md FILE? ?-log FILE? SPEC.tcl ..."; exit 2 }
 set run_corners [corners::resolve $opt(-corners)]
 set meas [results::read $opt(-results)]
-set opens [expr {$opt(-open) ne "" ? [spec::open $opt(-open)] : {}}]
+# the figure entries of the open list (its unbuilt items are the ledger's)
+set opens [expr {$opt(-open) ne "" ? [lmap o [spec::open $opt(-open)] { expr {[dict get $o kind] eq "figure" ? $o : [continue]} }] : {}}]
 set tables {}
 foreach s $specs { lappend tables {*}[spec::read $s] }
 

@@ -68,11 +68,9 @@ corners::set_ rc      {hh ll hl lh hh_hot_lv ll_cold_hv ss_hot_hh ss_hot_ll ss_c
 # every PVT corner: the MOS corners at nominal R/C and the R/C corners
 corners::set_ corners [concat $corners::sets(mos) $corners::sets(rc)]
 corners::set_ full    [concat $corners::sets(corners) mc]
-# make test: typical, the two MOS extremes, the two worst MOS x R/C corners
-# of the full run (ss_cold_hh: slowest reset and settling, the smallest phase
-# margin of the CSA's common-mode reset loop, 46 deg; hh_hot_lv: the input
-# common mode highest, the 1 nA leakage row and the G = 2 compression worst)
-# and the Monte Carlo
+# make test: typical, the two MOS extremes, the two MOS x R/C corners that
+# the blocks' full runs found worst (each block's manifest says why) and the
+# Monte Carlo.  spec/corners.tcl is the specification these sets are held to.
 corners::set_ short   {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
 
 proc corners::exists {name} { variable c; info exists c($name) }

@@ -1,5 +1,8 @@
-# open.tcl -- print the open-figures list (spec/open.tcl) in full and check
-# that every entry names a block, a view and a row of one of its tables.
+# open.tcl -- print the open list (spec/open.tcl) in full, both kinds: the
+# figures not yet met, and the items of the requirements ledger not yet
+# built; check that every figure entry names a block, a view and a row of one
+# of its tables, and every unbuilt entry an item of the ledger
+# (spec/requirements.tcl) with its block.
 #   tclsh tcl/open.tcl spec/open.tcl ?LOG?
 # With LOG, a malformed entry is a FAIL line there.  Exit 1 if one is malformed.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
@@ -8,11 +11,31 @@ source [file join $::ROOT tcl spec.tcl]
 source [file join $::ROOT tcl manifest.tcl]
 source [file join $::ROOT tcl corners.tcl]
 lassign $argv f log
-set opens [spec::open $f]
+set all [spec::open $f]
+set opens [lmap o $all { expr {[dict get $o kind] eq "figure" ? $o : [continue]} }]
+set unb [lmap o $all { expr {[dict get $o kind] eq "unbuilt" ? $o : [continue]} }]
+set items [dict get [spec::requirements [file join $::ROOT spec requirements.tcl]] items]
 set bad 0
-puts "== open-figures list ([file tail $f]): [llength $opens] figure(s) not yet met[expr {[llength $opens] ? "; no release may be cut while it holds a row" : " (empty)"}]"
+puts "== open list ([file tail $f]): [llength $opens] figure(s) not yet met, [llength $unb] item(s) of the requirements not yet built[expr {[llength $all] ? "; no release may be cut while it holds a row" : " (empty)"}]"
+if {[llength $unb]} {
+  puts "-- not yet built: block | item | what | why | built by"
+}
+foreach o $unb {
+  set err ""
+  set id [dict get $o item]
+  set what [expr {[dict exists $items $id] ? [dict get $items $id what] : "?"}]
+  puts "   [dict get $o block] | $id | $what | [dict get $o why] | [expr {[dict get $o issue] eq "none" ? "no issue filed yet" : "issue [dict get $o issue]"}]"
+  if {![dict exists $items $id]} { set err "no item '$id' in spec/requirements.tcl" } elseif {[dict get $items $id block] ne [dict get $o block]} {
+    set err "item $id is of block [dict get $items $id block] in the ledger"
+  }
+  if {$err ne ""} {
+    set bad 1
+    puts "     MALFORMED: $err"
+    if {$log ne ""} { util::verdict $log 0 "open list: unbuilt entry [dict get $o block]/$id: $err" }
+  }
+}
 if {[llength $opens]} {
-  puts "   block | view | row | corner | limit | measured | why | closed by"
+  puts "-- figures not yet met: block | view | row | corner | limit | measured | why | closed by"
 }
 foreach o $opens {
   dict with o {}
@@ -46,7 +69,7 @@ foreach o $opens {
   if {$err ne ""} {
     set bad 1
     puts "     MALFORMED: $err"
-    if {$log ne ""} { util::verdict $log 0 "open-figures list: entry $block/$view/$figure/$corner: $err" }
+    if {$log ne ""} { util::verdict $log 0 "open list: entry $block/$view/$figure/$corner: $err" }
   }
 }
 exit $bad

@@ -6,8 +6,8 @@
 #                                                    corner set and the Monte Carlo, the datasheets
 #   tclsh tcl/run.tcl test  ?BLOCK ...?   make test: netlists, layout with planted faults, every bench in short
 #                                                    form, the extracted-view benches at the block's short PEX
-#                                                    corners, the test scripts, the checker, the open-figures
-#                                                    list, 'N passed, N failed'
+#                                                    corners, the test scripts, the checker, the requirements
+#                                                    ledger, the open list, 'N passed, N failed'
 #   tclsh tcl/run.tcl benches BLOCK MODE CORNERS ?VIEW?   one block's benches (make -C blocks/<b> short|full|typical|corners|mc)
 #   tclsh tcl/run.tcl check BLOCK CORNERS                 the checker on one block's results
 #
@@ -214,6 +214,8 @@ switch -- $cmd {
     set tc [util::now]
     checks_test $blocks
     util::append_to $::TIMES [join [list checker "tables, all blocks" [format %.0f [expr {[util::now]-$tc}]] ok] \t]
+    # the requirements ledger against what this run holds
+    catch {exec tclsh [file join $::ROOT tcl ledger.tcl] -log $::LOG -open $::OPEN -verdicts $::LOG >@stdout 2>@stdout}
     util::append_to $::TIMES [join [list total "make test" [format %.0f [expr {[util::now]-$t0}]] ok] \t]
     times_table
     set rc [catch {exec tclsh [file join $::ROOT tcl summary.tcl] $::LOG $::OPEN >@stdout 2>@stdout}]

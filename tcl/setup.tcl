@@ -11,6 +11,10 @@ foreach v {PDK_ROOT PDK} {
   }
 }
 set kit [file join $::env(PDK_ROOT) $::env(PDK)]
+if {![file isdirectory $kit]} {
+  set have [lsort [lmap d [glob -nocomplain -types d -directory $::env(PDK_ROOT) *] { file tail $d }]]
+  die "no process kit '$::env(PDK)' in PDK_ROOT=$::env(PDK_ROOT) ($kit does not exist; kits there: [expr {[llength $have] ? [join $have {, }] : "none"}])"
+}
 foreach f {libs.tech/combined/sky130.lib.spice libs.tech/xschem/xschemrc libs.tech/magic/sky130A.magicrc
            libs.tech/netgen/sky130A_setup.tcl libs.tech/klayout/drc/sky130A_mr.drc} {
   if {![file exists [file join $kit $f]]} { die "kit file missing: [file join $kit $f] (is PDK_ROOT=$::env(PDK_ROOT) right?)" }

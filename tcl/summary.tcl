@@ -1,6 +1,7 @@
 # summary.tcl -- the end of a test run: the verdicts of build/tests/log.txt
-# (checker rows, test assertions, planted faults, bench runs, layout checks)
-# counted, the failures listed, the open-figures list printed in full, and
+# (checker rows, test assertions, planted faults, bench runs, layout checks,
+# the requirements ledger) counted, the failures listed, the open list printed
+# in full (figures not met, items not built), and
 # 'N passed, N failed' as the last line; exit 1 if anything failed or if
 # nothing was asserted at all.
 #   tclsh tcl/summary.tcl LOG ?OPEN?
@@ -16,7 +17,7 @@ if {[file exists $f]} {
     if {[string match "OPEN *" $l]} { incr nopen; puts "  $l" }
   }
 }
-if {$nopen} { puts "$nopen checked row(s) fail and are on the open-figures list" }
+if {$nopen} { puts "$nopen line(s) open: figures not met or ledger items not built, each named by the open list" }
 if {$pass + $fail == 0} { puts "no assertions were recorded in $f"; set fail 1 }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

@@ -34,8 +34,14 @@ bench loop           {views {sch pex} pex_short 1}
 # set on both views, like the other benches
 bench noise          {views {sch pex} pex_short 1}
 # corners of the extracted view in make test (make runs the full set on it):
-# those of the schematic's short set (tcl/corners.tcl)
-pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
+# the short set, Monte Carlo included, as on the schematic (every row of the
+# extracted view is held in CI where the schematic's is).  Why the short set
+# (tcl/corners.tcl) holds its two MOS x R/C corners, from this block's full
+# runs: ss/-40 C/1.62 V/hh has the slowest reset and settling and the
+# smallest phase margin of the CSA's common-mode loop in reset (46 deg);
+# tt/125 C/1.62 V/hh the highest input common mode, the worst 1 nA leakage
+# row and the worst G = 2 compression.
+pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
 
 # specification tables (spec/<file>) and the view whose results each holds
 spec trnoise_sizing.tcl {view beh}
