@@ -192,9 +192,12 @@ proc bench::ncpu {} {
 }
 
 # The command that runs one deck.  ngspice 45 seeds its trnoise generator
-# from its process id (../shared/TOOLCHAIN.md sec. 7): a job with a pidseed
-# runs in a new PID namespace where the seed is the number of processes
-# forked before ngspice starts, so the same seed repeats the same noise.
+# from its process id (setseed, .options seed and rndseed do not repeat a
+# transient-noise run; a fixed process id does): a job with a pidseed runs in
+# a new PID namespace where the seed is the number of processes forked
+# before ngspice starts, so the same seed repeats the same noise
+# (tests/test_seed.tcl).  ngspice must not be that namespace's first process:
+# every seed would then give the same stream.
 proc bench::command {pidseed} {
   set ng "ngspice -b deck.spice -o ngspice.log"
   if {$pidseed eq ""} { return [list sh -c "exec $ng"] }

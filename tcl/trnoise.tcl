@@ -2,8 +2,9 @@
 #
 # ngspice's transient analysis carries no device noise, so noise enters the
 # transient benches as trnoise(NA NT NALPHA NAMP) sources whose density equals
-# the one a .noise run gives.  Facts used (TOOLCHAIN.md sec. 2 and 7, and the
-# trnoise generator in ngspice's src/frontend/trannoise/1-f-code.c):
+# the one a .noise run gives.  Facts used (ngspice's trnoise generator,
+# src/frontend/trannoise/1-f-code.c of its source, and the sizing measured by
+# the project's own bench trnoise_sizing):
 #   * white part: Gaussian samples of rms NA every NT, linearly interpolated:
 #     one-sided density Sw^2 = 2 NA^2 NT, shaped by sinc^4(f NT);
 #   * 1/f^alpha part: Kasdin's filter (1 - z^-1)^(-alpha/2) on white samples of

@@ -462,7 +462,7 @@ transistor view at G = 1:
 - **Estimated total per sample** (root sum of squares of the four terms, not a single
   measurement): about 180 µV at G = 1 and about 1.0 mV at G = 8.
 
-**Planted fault (input pair shrunk, tt; same deck).** This gives the lead a lever that works.
+**Planted fault (input pair shrunk, tt; same deck).** This gives the planted fault a lever that works.
 
 | input pair | CSA sampled noise, G = 1 |
 |---|---|
