@@ -1,6 +1,8 @@
 # manifest.tcl -- read a block's manifest (blocks/<block>/manifest.tcl).
 #   manifest::blocks            the blocks, in the order of their folders
 #   manifest::load BLOCK        read one; then manifest::get KEY, ::benches, ...
+#   manifest::test_corners VIEW / manifest::test_narrow VIEW
+#                               what make test holds a table on that view to
 # A manifest is Tcl made of the commands defined below; a key it lacks is an
 # error that names the key and the file.
 source [file join [file dirname [info script]] util.tcl]
@@ -61,3 +63,23 @@ proc manifest::nfault {name} {
 }
 proc manifest::lfault {name} { variable m; return $m(lfault,$name) }
 proc manifest::params_file {} { file join [dir] [get params] }
+# What make test holds a table on a view to.  tcl/run.tcl (the checker
+# stage of make test and 'check BLOCK short') and tcl/specpin.tcl (which
+# holds it to the specification's short set) both ask here, so that they
+# cannot disagree.
+#   test_corners VIEW   the checker's corner set: 'short'; on the extracted
+#                       view the manifest's pex_corners_short
+#   test_narrow VIEW    the benches make test runs at fewer corners on that
+#                       view, as a dict bench -> corners: the bench option
+#                       pex_corners on the extracted view, ci_corners on the others
+proc manifest::test_corners {view} {
+  expr {$view eq "pex" ? [get pex_corners_short] : "short"}
+}
+proc manifest::test_narrow {view} {
+  set d {}
+  foreach bench [benches] {
+    set pc [bench_opt $bench [expr {$view eq "pex" ? "pex_corners" : "ci_corners"}] ""]
+    if {$pc ne ""} { dict set d $bench $pc }
+  }
+  return $d
+}

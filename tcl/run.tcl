@@ -128,12 +128,9 @@ proc plan_test {blocks} {
 }
 # the benches that CI runs at fewer corners than the short set: on the
 # extracted view the manifest's pex_corners, on the others its ci_corners
+# (manifest::test_narrow, which tcl/specpin.tcl reads too)
 proc narrow {view} {
-  set d {}
-  foreach bench [manifest::benches] {
-    set pc [manifest::bench_opt $bench [expr {$view eq "pex" ? "pex_corners" : "ci_corners"}] ""]
-    if {$pc ne ""} { dict set d $bench $pc }
-  }
+  set d [manifest::test_narrow $view]
   expr {[llength $d] ? [list -narrow $d] : {}}
 }
 proc checks_test {blocks} {
@@ -142,7 +139,7 @@ proc checks_test {blocks} {
     foreach s [manifest::get specs] {
       lassign $s spec opts
       set v [dict get $opts view]
-      set cs [expr {$v eq "pex" ? [manifest::get pex_corners_short] : "short"}]
+      set cs [manifest::test_corners $v]
       catch {exec {*}[check_cmd $b $cs $v $spec {*}[narrow $v]] >@stdout 2>@stdout}
     }
   }
@@ -262,7 +259,7 @@ switch -- $cmd {
       lassign $s spec opts
       set v [dict get $opts view]
       set short [expr {$corners eq "short"}]
-      set cs [expr {$short && $v eq "pex" ? [manifest::get pex_corners_short] : $corners}]
+      set cs [expr {$short ? [manifest::test_corners $v] : $corners}]
       if {[catch {exec {*}[check_cmd $b $cs $v $spec {*}[expr {$short ? [narrow $v] : ""}]] >@stdout 2>@stdout}]} { set rc 1 }
     }
     exit $rc
