@@ -68,8 +68,10 @@ require eq9 {
   required "match eq. (9) within 1 %" rows {{readout_beh eq9_err tt}} min -1 max 1
 }
 require eq9_pole {
-  required "match the hand analysis" rows {{readout_beh gain_pole_dev tt} {readout_beh phase_err_dev tt}}
-  min -0.3 max 0.3
+  required "match the hand analysis" rows {{readout_beh gain_pole_dev tt}} min -0.2 max 0.2
+}
+require eq9_phase {
+  required "match the hand analysis" rows {{readout_beh phase_err_dev tt}} min -0.3 max 0.3
 }
 require trnoise {
   required "recover the density within its statistical band" rows {{trnoise_sizing rec tt}}

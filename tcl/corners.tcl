@@ -105,7 +105,6 @@ proc corners::lib_line {name} {
 }
 proc corners::compose {kit mos rc} {
   set out [file join $::ROOT build corners sky130_${mos}_$rc.lib.spice]
-  if {[file exists $out]} { return $out }
   set txt [util::slurp [file join $kit sky130.lib.spice]]
   if {![regexp "(?w)^\.lib $mos\n(.*?)^\.endl $mos" $txt -> body]} { util::die "the kit's combined library has no section '$mos'" }
   array set word {h high l low}
@@ -120,9 +119,13 @@ proc corners::compose {kit mos rc} {
     lappend lines $l
   }
   if {$n != 4} { util::die "corner composition: the kit's section '$mos' has another shape ($n of 4 res/cap lines found)" }
-  # written whole, then renamed: parallel jobs may compose the same file
+  # a file left by an earlier run is used only if it is what this run
+  # composes; otherwise written whole, then renamed (parallel jobs may
+  # compose the same file)
+  set t "* composed by tcl/corners.tcl: the kit's section '$mos' with resistors $r, capacitors $k\n.lib ${mos}_$rc\n[join $lines \n]\n.endl ${mos}_$rc\n"
+  if {[file exists $out] && [util::slurp $out] eq $t} { return $out }
   set tmp $out.[pid]
-  util::spit $tmp "* composed by tcl/corners.tcl: the kit's section '$mos' with resistors $r, capacitors $k\n.lib ${mos}_$rc\n[join $lines \n]\n.endl ${mos}_$rc\n"
+  util::spit $tmp $t
   file rename -force $tmp $out
   return $out
 }

@@ -6,11 +6,8 @@
 # scripted change of a copy of what specpin reads (tcl/, spec/, and of every
 # block its manifest, parameter file and spec/) under build/tests/spec/<case>/:
 # each easing must fail with the finding that names it and no other, and a
-# change at or inside the pin must pass.  The copies start from a baseline
-# copy in which every manifest's pex_corners_short also holds the Monte Carlo
-# corner mc (a scripted change of the copy; a no-op where the manifest holds
-# it already), so that the baseline has no finding and every case's
-# findings are its own.
+# change at or inside the pin must pass.  A plain copy of the tree (the
+# baseline) must have no finding, so that every case's findings are its own.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl manifest.tcl]
 puts "test_spec"
@@ -52,15 +49,8 @@ proc edit {dir file from to} {
 }
 set base [file join $out_dir base]
 copy_tree $base
-foreach mf [glob -nocomplain [file join $base blocks * manifest.tcl]] {
-  set t [util::slurp $mf]
-  if {[regexp {(?n)^pex_corners_short\s+\{([^\}]*)\}} $t -> l] && "mc" ni $l} {
-    regsub {(?n)^(pex_corners_short\s+\{[^\}]*)\}} $t "\\1 mc\}" t
-    util::spit $mf $t
-  }
-}
 lassign [run {*}$sp -root $base] code out
-puts "  baseline (this tree, mc in every pex_corners_short):"; show $out
+puts "  baseline (a plain copy of this tree):"; show $out
 set base_ok [record [expr {$code == 0 && ![llength [findings $out]]}] "spec pin: the baseline copy has no finding (exit 0)" \
   "exit $code: [join [findings $out] {; }]"]
 
