@@ -16,16 +16,19 @@ Two commands, from this folder, with the kit in `$PDK_ROOT/$PDK`
 ```
 make          # main job: for every block the layout (DRC, LVS, PEX), every bench in full form on every view,
               # the checker over all corners and the Monte Carlo, the datasheets (blocks/<block>/docs/)
-make test     # the tests (CI): layout with planted faults, every bench in short form, the extracted-view benches
-              # at each block's short PEX corners, the test scripts, the checker, the open-figures list
+make test     # the tests (CI): layout with planted faults and gate cases, every bench in short form, the
+              # extracted-view benches at each block's short PEX corners, the test scripts, the checker,
+              # the requirements ledger, the open list
 ```
 
 Both first run `tcl/setup.tcl`, which checks the kit path and the tools
 (ngspice, xschem, Magic, Netgen, KLayout) and installs the Debian packages the
 project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, and
 `util-linux` for `unshare`, by `apt-get`). Anything that cannot be found or
-installed stops the build with a message naming it. `make test` prints the
-open-figures list and ends with the line `N passed, N failed`; `.ci/run` calls it.
+installed stops the build with a message naming it (a wrong kit, for example
+`PDK=nokit`, stops setup and every bench with an error naming the kit).
+`make test` prints the open list and ends with the line `N passed, N failed`;
+`.ci/run` calls it with an empty home directory.
 
 Packages named in the requirements: all are served here (ngspice 45 with XSPICE,
 xschem, Magic, Netgen, KLayout, the SKY130 kit). Tcllib is not needed:
@@ -44,10 +47,12 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | `blocks/<block>/spec/` | the specification tables (Tcl) and their reference figures |
 | `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
 | `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
-| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (table and open-list reader), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
+| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
 | `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts |
-| `spec/open.tcl` | the open-figures list: every table row not yet met, with the issue that closes it |
-| `tests/` | engine tests (`test_checker`, `test_faults` over every block's planted faults, `test_seed`, `test_open`); `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `spec/requirements.tcl` | the requirements ledger: every item the Gyro sense channel requirements ask for (rows of the first-release table, the noise theory, every cell in every view, the ADC and the notch filter, the planted faults, the CI items), each with where it is built; and the requirements' figures the tables must hold (`require`) |
+| `spec/corners.tcl` | the specification's corners: temperatures, supplies, MOS sections, R/C corners and the kit files they are composed of, the 27 PVT corners, the sets |
+| `spec/open.tcl` | the open list: every figure not yet met, and every ledger item not yet built, each with the issue that closes it |
+| `tests/` | engine tests (`test_checker`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
 | `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
 
 ### Make targets
@@ -96,13 +101,40 @@ shows that one seed repeats its samples and another does not.
 4. Write each bench as `sim/<bench>/<bench>.tcl` (source `tcl/bench.tcl`, `bench::start <bench> $argv`) with a two-line `Makefile` including `tcl/bench.mk`, and its table in `spec/`.
 5. Add `layout/<cell>.tcl`, a two-line block `Makefile` including `tcl/block.mk`, and a datasheet generator in `docs/src/`; `make` and `make test` pick the block up.
 
-### The open-figures list
+### The requirements ledger and the open list
 
-`spec/open.tcl` names every figure of a table not yet met (block, view, row,
-corner, limit, what was measured, why, which issue closes it). CI prints it in
-full before the last line, reports such rows OPEN, and fails a failing row the
-list does not name or a listed row that now passes. No release (git tag) is
-cut while it holds a row (`tests/test_open.tcl`).
+`spec/requirements.tcl` lists every item the requirements ask for, each with
+the predicates a run must hold for it to count as built: a table row checked
+and passing on a view, a bench run, a cell drawn and netlisted (or laid out
+clean in DRC and LVS, or extracted with its benches run), a planted fault
+caught by its own report, a whole table met on the extracted view with its
+Monte Carlo rows, and the CI items. `make test` ends by judging each item on
+its own run (`tcl/ledger.tcl`): built, listed as not built, or neither.
+
+`spec/open.tcl` holds two kinds of entry: a figure of a table not yet met
+(block, view, row, corner, limit, what was measured, why, which issue closes
+it) and a ledger item not yet built (block, item, why, which issue builds it).
+CI prints both in full before the last line and reports them OPEN. It fails
+a failing row the list does not name, a listed row that now passes, a ledger
+item neither built nor listed, and an item listed as not built that is built.
+No release (git tag) is cut while the list holds an entry
+(`tests/test_open.tcl`); the only entry that may stand at a release is a
+figure that analysis and three recorded attempts show out of reach, with its
+best figure (keys `attempts` and `best`).
+
+### The specification pinned
+
+`tcl/specpin.tcl` (run by `tests/test_spec.tcl`) holds every row that carries
+a requirements' figure to it (`require` in `spec/requirements.tcl`: the
+required text, the corners, a limit no wider than the figure, the 1 nA
+leakage the chain bench applies), the engine's corners, sets and composed
+R/C libraries to `spec/corners.tcl`, and the corners at which `make test`
+checks each row to the specification's short set (the checker itself, run
+dry). The test plants each easing on a copy under `build/tests/spec/` (a
+limit raised, a band widened on either side, a supply or temperature extreme
+moved, a corner dropped from the short or the full set, an R/C pair composed
+from the wrong kit files, a bench's CI corners narrowed) and requires the
+finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
@@ -147,15 +179,12 @@ full form. It has not run on these commits. This session ran chain, op, loop and
 noise in short form at all 27 corners on both views (about 55 min pinned to six
 cores): every row passes except the one figure on the open-figures list.
 
-## Rules every contributor (and every helper agent) follows
+## Design rules of the project
 
-(from the project's developers' guide; no exceptions)
-- Draw your own circuits. No kit macro or bitcell is copied or instantiated; use only the process devices under $PDK_ROOT (the requirements name nfet_01v8, pfet_01v8, cap_mim_m3_1; another sky130_fd_pr primitive only with a written engineering reason in the design notes). Magic's device generators are how you draw those devices.
-- No ideal element stays in a signed-off block. Ideal sources, B-sources, XSPICE models and ideal switches belong in behavioural views and in test benches only. Bench models may be ideal but realistic: say where each value comes from.
-- Write as the field does: xschem schematics and symbols, SPICE, ngspice control scripts, Magic Tcl (or KLayout Python) for layout, Netgen Tcl for LVS, Makefiles, and Tcl for glue. No other language for glue without a reason.
-- Helper agents commit nothing (the lead commits). Never put GDS, raw waveforms, extraction output or simulator logs in the repo: they are built under build/ (git-ignored). Copy none of the kit's files into the repo (make run-time copies under build/).
-- A limit changes only for a written engineering reason, never to make a check pass. Waive no rule: no DRC, LVS or spec waiver.
-- A check that cannot fail, a test that asserts nothing, a hard-coded or copied figure is a defect. Report only what you measured.
-- Don't compile with -march=native.
-- Dependencies and registries: Ask a registry only for packages that the project imports, never for another project's source or test data. What was refused is not asked for again by another name, route or site.
-- CI runs `make test` on a clean clone on a machine that may have only 2 cores and must finish within 60 minutes in total (all benches, DRC/LVS/PEX, faults): keep your CI short form small and say how long it takes here (this machine has 8 cores; other agents run jobs at the same time).
+- Every circuit is drawn here: no kit macro, standard cell or bitcell is copied or instantiated; the devices are the kit's primitives (nfet_01v8, pfet_01v8, cap_mim_m3_1 as the requirements name; another sky130_fd_pr primitive only with a written reason in the block's design note), drawn in layout with Magic's device generators.
+- No ideal element stays in a signed-off block. Ideal sources, B-sources, XSPICE models and ideal switches belong in behavioural views and benches; bench models are realistic and say where each value comes from.
+- xschem schematics and symbols, SPICE, ngspice control scripts, Magic Tcl (or KLayout Python) for layout, Netgen for LVS, Makefiles, Tcl for glue.
+- The repository holds sources, small views, datasheets, short reports and small plots; GDS, waveforms, extraction output and logs are built under `build/` (ignored by git), and no kit file is copied into it.
+- A limit never changes to pass: a requirements' figure never, any other limit only from hand analysis with its reason in the row. No DRC, LVS or specification waiver.
+- Every gate has a case just past its limit, on each side and of each kind, that must fail; planted faults are scripted changes of copies under `build/`, each caught by the report it must cause, with only the rows it explains failing.
+- Fixed seeds for Monte Carlo and transient noise, one thread per ngspice run, limits by count, never by seconds.
