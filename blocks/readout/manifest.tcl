@@ -74,12 +74,57 @@ netlist_fault rbw_noise_missing {
   explains {noise_vs_beh_g8 noise_vs_beh}
 }
 
-# planted layout faults (tcl/layout/flow.tcl), each caught by its own report:
-#   short    a metal2 bridge between two adjacent signal tracks of a cell -> LVS net mismatch
-#   open     the longest metal3 riser of a net cut in a cell              -> LVS net mismatch
-#   spacing  a metal2 track moved to 0.10 um of its neighbour             -> Magic met2.2 and KLayout m2.2
-#   misize   a device group regenerated with another finger width         -> LVS property error
-layout_fault short   {cell csa}
-layout_fault open    {cell csa net inp}
-layout_fault spacing {cell vga}
-layout_fault misize  {cell csa group PAIR key w value 16 desc "CSA input pair W 640 instead of 800 um"}
+# planted layout faults (tcl/layout/flow.tcl, step faults): each a scripted
+# change of a copy of the layout, judged by the one report it names in
+# 'expect' and by no other.
+# DRC, each rule kind on metal2 and metal3 in a flattened copy of bias (the
+# unmodified copy is clean on both decks): one width, spacing or enclosure of
+# the cell's own wiring left 5 nm (one grid step) past the kit's limit -> that
+# rule alone, named by Magic drc(full) and by the kit's KLayout manufacturing
+# deck with all groups on; the same edit 5 nm less, exactly at the limit ->
+# nothing on either deck.  The flow takes the first site it finds in the cell
+# (tcl/layout/drc_sites.py); on this layout:
+#   drc_m2_width      a 0.40 um signal track narrowed to 0.135 um over 1 um     (met2.1 / m2.1, 0.14 um)
+#   drc_m2_spacing    a rail edge moved to 0.135 um of the track beside it      (met2.2 / m2.2, 0.14 um)
+#   drc_m2_enclosure  metal2 over a device's via1 cut back to 0.080 um on one
+#                     side, the other direction at 0.055 um (met2.5 / m2.5:
+#                     0.085 um on both sides of one direction; the pad is drawn
+#                     at exactly 0.085 um, so the copy at the limit is the cell as drawn)
+#   drc_m3_width      a 0.34 um riser narrowed to 0.295 um over 1 um            (met3.1 / m3.1, 0.30 um)
+#   drc_m3_spacing    a trunk edge moved to 0.295 um of the riser beside it     (met3.2 / m3.2, 0.30 um)
+#   drc_m3_enclosure  a riser beside its via2 cut back from 0.070 to 0.060 um   (met3.4 / m3.4, 0.065 um)
+#   spacing           in a copy of sampler, a metal2 track edge moved to 0.10 um
+#                     of its neighbour (met2.2 / m2.2; at 0.14 um nothing)
+layout_fault drc_m2_width     {kind width     cell bias layer metal2 expect {drc met2.1 m2.1}}
+layout_fault drc_m2_spacing   {kind spacing   cell bias layer metal2 expect {drc met2.2 m2.2}}
+layout_fault drc_m2_enclosure {kind enclosure cell bias layer metal2 expect {drc met2.5 m2.5}}
+layout_fault drc_m3_width     {kind width     cell bias layer metal3 expect {drc met3.1 m3.1}}
+layout_fault drc_m3_spacing   {kind spacing   cell bias layer metal3 expect {drc met3.2 m3.2}}
+layout_fault drc_m3_enclosure {kind enclosure cell bias layer metal3 expect {drc met3.4 m3.4}}
+layout_fault spacing          {kind spacing   cell sampler layer metal2 to 0.10 expect {drc met2.2 m2.2}}
+# LVS (Netgen with the kit's setup), one case per term of its verdict; the
+# unmodified layout passes the same run.  'scope top' is the hierarchical
+# sign-off run; 'scope cell' the cell's extraction against its own schematic
+# subckt, used for a removed device (in the hierarchical run the failed bias
+# is flattened into the top, where Netgen then pairs IBIAS and VSS wrongly:
+# a pin term besides the device term) and for the cells rebuilt from their
+# layout script (their pins move, the top's routing would not meet them):
+#   lvs_device_added    a MIM capacitor drawn on bias's VSS trunk, both plates on VSS -> devices
+#   lvs_device_removed  MN0 (IBIAS diode) deleted from bias, its wiring kept          -> devices
+#   short               a metal2 bridge between two adjacent signal tracks of csa    -> nets
+#   open                the longest metal3 riser of inp cut in csa                   -> nets
+#   lvs_pin_renamed     bias's pin ib_vga renamed ib_vgax                            -> pins
+#                       (the report still ends "Circuits match uniquely.")
+#   misize              the CSA input pair regenerated with 16 um fingers, W 640 instead of 800 um -> properties
+#   lvs_w_over          MN0 of bias (W 18 um, one finger) regenerated 18.19 um: 1.05 %
+#                       past the kit's 1 % W tolerance -> properties; 18.18 um (0.99 %) passes
+#   lvs_w_under         the same at 17.82 um (1.005 %) -> properties; 17.83 um (0.95 %) passes
+#                       (the device generator draws W on a 0.01 um step)
+layout_fault lvs_device_added   {kind device_added   cell bias scope top  net VSS expect {lvs devices}}
+layout_fault lvs_device_removed {kind device_removed cell bias scope cell inst XMN0 expect {lvs devices}}
+layout_fault short              {kind short          cell csa  scope top  expect {lvs nets}}
+layout_fault open               {kind open           cell csa  scope top  net inp expect {lvs nets}}
+layout_fault lvs_pin_renamed    {kind pin_renamed    cell bias scope top  pin ib_vga to ib_vgax expect {lvs pins}}
+layout_fault misize             {kind misize         cell csa  scope cell group PAIR key w value 16 desc "CSA input pair W 640 instead of 800 um" expect {lvs properties}}
+layout_fault lvs_w_over         {kind wsize          cell bias scope cell inst XMN0 group XMN0 past 18.19 inside 18.18 expect {lvs properties}}
+layout_fault lvs_w_under        {kind wsize          cell bias scope cell inst XMN0 group XMN0 past 17.82 inside 17.83 expect {lvs properties}}

@@ -5,10 +5,35 @@
 #   steps: gds drc lvs pex faults png
 # Every check appends one line per verdict to the log (PASS ... / FAIL ...)
 # and writes a short report under build/<block>/layout/.
+#
+# What the faults step proves (the cases are the manifest's layout_fault
+# entries; each is a scripted change of a copy under build/<block>/layout/faults/
+# and passes only when the one report it names says so and nothing else does):
+#   DRC   on both decks, Magic drc(full) and the kit's KLayout manufacturing
+#         deck with the feol, beol, offgrid and floating_met groups on: for each rule kind
+#         (width, spacing, enclosure) on each layer the manifest names, one
+#         edit of a cell's own wiring in a flattened copy of that cell leaves
+#         the geometry one grid step (5 nm) past the kit's limit -> both decks
+#         report that rule (Magic's rule tag, KLayout's category) and no other;
+#         the same edit 5 nm less, exactly at the limit -> neither deck reports
+#         anything.  The unmodified copy of each cell is the baseline: clean on
+#         both decks.  Sites: tcl/layout/drc_sites.py; copies and Magic's
+#         check: tcl/layout/drc_cases.tcl; one KLayout run over all copies,
+#         each marker counted in the copy it lies in.
+#   LVS   Netgen with the kit's setup, its report sorted into terms (devices,
+#         nets, pins, properties, black box; tcl/layout/lvs_terms.tcl): one case
+#         per term (a device added, a device removed, a short, an open, a pin
+#         renamed, a property error), each stating its term and no other; a
+#         W one generator step past the kit's W tolerance on each side, and one
+#         step inside it, which passes.  Each case runs in the scope the
+#         manifest names (the hierarchical top or the cell alone) on a baseline
+#         that passes the same run.
+# The lvs step's own verdict also requires a report with no term.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set ::ROOT $root
 source [file join $root tcl manifest.tcl]
+source [file join $here lvs_terms.tcl]
 set pdk  [file join $::env(PDK_ROOT) $::env(PDK)]
 set rc   [file join $pdk libs.tech magic sky130A.magicrc]
 set netgen_setup [file join $pdk libs.tech netgen sky130A_setup.tcl]
@@ -128,15 +153,22 @@ proc drc_klayout {gds rdb logf} {
   if {[string match "*OFFGRID-ANGLES section*" $lg] && [string match "*<name>nwell_OFFGRID</name>*" $x]} { lappend ran offgrid }
   if {[string match "*<name>m1.x</name>*" $x]} { lappend ran floating_met }
   set counts [dict create]
+  set cells [dict create]
   set total 0
-  foreach {m c} [regexp -all -inline {<item>\s*(?:<tags/>|<tags>[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
+  foreach {m c cell} [regexp -all -inline {<item>\s*(?:<tags/>|<tags>[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>\s*<cell>([^<]*)</cell>} $x] {
     dict incr counts $c
+    dict update cells $cell cc { dict incr cc $c }
     incr total
   }
   # fall back on a plain count of items if the pattern missed any
   set nitems [regexp -all {<item>} $x]
-  if {$nitems != $total} { dict set counts unparsed [expr {$nitems-$total}]; set total $nitems }
-  return [dict create total $total counts $counts ran $ran]
+  if {$nitems != $total} { dict set counts unparsed [expr {$nitems-$total}]; dict set cells unparsed unparsed [expr {$nitems-$total}]; set total $nitems }
+  # each rule category's description (it states the rule's limit)
+  set desc [dict create]
+  foreach {m c t} [regexp -all -inline {<category>\s*<name>'?([^<']*)'?</name>\s*<description>'?([^<']*)'?</description>} $x] {
+    dict set desc $c $t
+  }
+  return [dict create total $total counts $counts cells $cells ran $ran desc $desc]
 }
 
 proc step_drc {} {
@@ -207,6 +239,10 @@ proc lvs_run {dir tag} {
   foreach c [concat $blocks $top] {
     if {![regexp "Circuit 1: $c +\\|Circuit 2: $c " $r]} { set ok 0; lappend why "$c not compared" }
   }
+  # and the report states no term of a mismatch (a subcell's pin renamed, for
+  # one, still ends in "Circuits match uniquely.")
+  set terms [lvs::terms $r [concat $blocks $top]]
+  if {[dict size $terms]} { set ok 0; lappend why "the report states [lvs::describe $terms]" }
   set nmatch [regexp -all {Netlists match uniquely\.} $r]
   return [list $ok [join $why ", "] $nmatch]
 }
@@ -360,8 +396,46 @@ proc step_pex {} {
 }
 
 # ---------------------------------------------------------------- faults
-# each fault: a copy of the layout under build/layout/faults/<name>/, one
-# scripted change, then the check that must catch it
+# The planted layout faults of the manifest: layout_fault NAME {kind K cell C
+# expect E ...}.  Each is a scripted change of a copy of the layout under
+# build/<block>/layout/faults/, judged by the one report it names:
+#   expect {drc MAGIC-RULE KLAYOUT-RULE}  both decks report that rule on the
+#       planted copy and nothing else (Magic's rule as the tag in its rule
+#       text, e.g. met2.1 for "... (met2.1)"; KLayout's category, e.g. m2.1)
+#   expect {lvs TERM}  the Netgen report states TERM (devices, nets, pins,
+#       properties; tcl/layout/lvs_terms.tcl) and no other term
+# on a baseline (the unmodified copy) that passes that same check.
+# Kinds and their keys:
+#   width | spacing | enclosure   layer (metal2, metal3), optional 'to' (the
+#       value the planted copy is left at; default one grid step past the
+#       limit); the copy at the limit must pass both decks
+#   short         two adjacent signal tracks of the cell bridged in metal2
+#   open          net: the longest metal3 riser of that net cut
+#   misize        group key value desc: a device group regenerated with another parameter
+#   device_added  net: a MIM capacitor on that net's widest metal3 trunk, both plates on it
+#   device_removed  inst: that device instance deleted, its wiring kept
+#   pin_renamed   pin to: the pin's label renamed
+#   wsize         inst group past inside: the device regenerated with finger
+#       width 'past' (beyond the kit's W tolerance) and 'inside' (within it,
+#       which must pass)
+#   LVS kinds take scope top (hierarchical, the default) or cell (the cell alone)
+
+# the limits of the DRC rule cases, by layer and kind (the kit's periphery
+# rules, as both decks state them): limit, and for an enclosure the cut
+# layer below the metal and whether the limit holds on every side ('all') or
+# on both sides of one direction ('dir': the "one of two adjacent sides" rule)
+set drc_limits {
+  metal2 {width 0.14 spacing 0.14 enclosure {0.085 via1 dir}}
+  metal3 {width 0.30 spacing 0.30 enclosure {0.065 via2 all}}
+}
+set drc_kinds {width spacing enclosure}
+set lvs_kinds {short open misize device_added device_removed pin_renamed wsize}
+set lvs_term_names {devices nets pins properties blackbox}
+
+proc fault_kind {name f} {
+  if {[dict exists $f kind]} { return [dict get $f kind] }
+  return $name
+}
 proc fault_copy {name} {
   global bld
   set d [file join $bld faults $name]
@@ -371,16 +445,27 @@ proc fault_copy {name} {
   foreach f [glob -nocomplain [file join $d mag *.ext]] { file delete $f }
   return $d
 }
-proc fault_edit {d script} {
-  global here top
+# one scripted change of a cell of a copy (only that cell is written back:
+# rewriting the generated device cells would round their half-grid geometry)
+proc fault_edit {d cell script} {
   set f [file join $d edit.tcl]
-  writef $f "$script\nwriteall force\nload $top\ngds write [file join $d $top.gds]\nquit -noprompt\n"
+  writef $f "load $cell\n$script\nselect clear\nsave $cell\nquit -noprompt\n"
   set out [magic_run [file join $d mag] $f]
   writef [file join $d edit.log] $out
 }
+# a copy in which one cell is built again from its layout script, with one
+# device group regenerated (LAYOUT_OVERRIDE: cell group key value)
+proc fault_rebuild {name cell override} {
+  global here
+  set d [fault_copy $name]
+  file delete -force [file join $d mag $cell.mag]
+  set out [magic_run [file join $d mag] [file join $here build.tcl] LAYOUT_CONF [layout_conf $d] BLOCKS $cell LAYOUT_OVERRIDE $override]
+  writef [file join $d build.log] $out
+  if {![file exists [file join $d mag $cell.mag]]} { error "rebuilding $cell failed (see [file join $d build.log])" }
+  return $d
+}
 proc track_pair {feat blk} {
   # two vertically adjacent signal tracks of one channel overlapping in x
-  global power
   set tr {}
   foreach r $feat { if {[dict get $r block] eq $blk && [dict get $r kind] eq "track"} { lappend tr $r } }
   foreach a $tr {
@@ -396,91 +481,406 @@ proc track_pair {feat blk} {
   }
   error "no adjacent track pair in $blk"
 }
-proc um {x} { return "[format %.3f $x]um" }
+# microns for Magic, on the 5 nm grid
+proc um {x} { return "[format %.3f [expr {round($x*200.0)/200.0}]]um" }
+proc fmt3 {x} { format %.3f $x }
 
-# The planted layout faults of the manifest (layout_fault NAME {kind-specific
-# keys}); each is judged by the check it is meant to trip, on a baseline that
-# passes that check.
-proc step_faults {} {
-  global bld features top block
-  source [file join $bld mag features.tcl]
-  set feat $features
-  set names [manifest::get layout_faults]
-  if {![llength $names]} { verdict 0 "layout $block faults: the manifest plants no layout fault"; return }
-  # baselines: the unmodified layout must pass the checks that the faults must fail
-  lassign [lvs_run $bld base] lvs0 why0
-  set nm0 [drc_magic $bld $top [file join $bld drc_magic_base.txt]]
-  set mm0 [regexp -all -line {^\d+ \| Metal2 spacing} [readf [file join $bld drc_magic_base.txt]]]
-  set k0 [drc_klayout [file join $bld $top.gds] [file join $bld drc_base.lyrdb] [file join $bld drc_base.log]]
-  set km0 0
-  if {[dict exists $k0 counts m2.2]} { set km0 [dict get $k0 counts m2.2] }
+# ---- LVS of a layout copy
+# scope top: the hierarchical extraction of the top cell against every
+# schematic (the sign-off run); scope cell: one cell's extraction against its
+# own schematic subckt.  Returns {report-text own-cells error}.
+proc lvs_scope {dir scope cell tag} {
+  global here netgen_setup top blocks netdir
+  if {$scope eq "top"} { set c $top; set own [concat $blocks $top] } else { set c $cell; set own [list $cell] }
+  set sp [file join $dir ${c}_lvs_$tag.spice]
+  file delete -force $sp
+  set out [magic_run [file join $dir mag] [file join $here extract_lvs.tcl] CELL $c OUT $sp]
+  writef [file join $dir extract_$tag.log] $out
+  if {![file exists $sp]} { return [list "" $own "extraction failed"] }
+  if {$scope eq "top"} {
+    set sch [file join $dir ${top}_schematic.spice]
+    lvs_schematic $sch
+  } else {
+    set sch [file join $netdir $cell.spice]
+  }
+  set rep [file join $dir lvs_$tag.out]
+  file delete -force $rep
+  set ::env(NETGEN_COLUMNS) 100
+  catch {exec netgen -batch lvs "$sp $c" "$sch $c" $netgen_setup $rep -json >[file join $dir netgen_$tag.log] 2>@1}
+  if {![file exists $rep]} { return [list "" $own "netgen wrote no report"] }
+  return [list [readf $rep] $own ""]
+}
+proc scope_text {scope cell} {
+  expr {$scope eq "top" ? "hierarchical LVS of the top cell" : "LVS of $cell alone"}
+}
+# the kit's Netgen tolerance on a MOS property (e.g. w): a fraction
+proc netgen_tolerance {prop} {
+  global netgen_setup
+  if {![regexp "tolerance \\{$prop (\[0-9.\]+)\\}" [readf $netgen_setup] -> tol] &&
+      ![regexp "tolerance \\{\[^\}\]*\\} \\{$prop (\[0-9.\]+)\\}" [readf $netgen_setup] -> tol]} {
+    error "no tolerance on $prop in the kit's Netgen setup"
+  }
+  return $tol
+}
+# Netgen's relative difference of two values: |a-b| over their mean
+proc netgen_delta {a b} { expr {abs($a-$b) / (($a+$b)/2.0)} }
+# a device of a cell's schematic netlist: dict of its parameters (lower case)
+proc sch_device {cell inst} {
+  global netdir
+  foreach l [split [readf [file join $netdir $cell.spice]] \n] {
+    if {[lindex $l 0] eq $inst} {
+      set p [dict create]
+      foreach kv [regexp -all -inline {\w+=\S+} $l] { lassign [split $kv =] k v; dict set p [string tolower $k] $v }
+      return $p
+    }
+  }
+  error "no device $inst in the schematic of $cell"
+}
+
+# judge an LVS report against the expected term; returns {ok text}
+proc lvs_judge {terms want} {
+  global lvs_term_names
+  set extra {}
+  dict for {k v} $terms { if {$k ne $want} { lappend extra $k } }
+  set ok [expr {[dict exists $terms $want] && ![llength $extra]}]
+  if {$ok} {
+    return [list 1 "caught by LVS $want only: [lvs::keyline $want [dict get $terms $want]]"]
+  }
+  if {![dict exists $terms $want]} {
+    return [list 0 "not caught as $want: the report gives [lvs::describe $terms]"]
+  }
+  return [list 0 "caught as $want, but the report also states [join $extra {, }]: [lvs::describe $terms]"]
+}
+
+# the planted LVS faults: each scope's baseline (the unmodified layout in the
+# same run) before its first case, then the case
+proc faults_lvs {names} {
+  global bld block top
+  array set base {}
   foreach name $names {
     set f [manifest::lfault $name]
     set cell [dict get $f cell]
-    set lvsfault [expr {$name in {short open misize}}]
-    if {$lvsfault && !$lvs0} {
-      verdict 0 "fault $block/$name: the unmodified layout does not pass LVS ($why0), a catch would prove nothing"
+    set scope [expr {[dict exists $f scope] ? [dict get $f scope] : "top"}]
+    set key [expr {$scope eq "top" ? "top" : "cell_$cell"}]
+    if {![info exists base($key)]} {
+      lassign [lvs_scope $bld $scope $cell base_$key] r own err
+      set base($key) [expr {$err eq "" ? [lvs::terms $r $own] : [dict create unclassified [list $err]]}]
+      set ok [expr {![dict size $base($key)]}]
+      verdict $ok "layout $block faults: baseline [scope_text $scope $cell] of the unmodified layout: [lvs::describe $base($key)]"
+    }
+    if {[dict size $base($key)]} {
+      verdict 0 "fault $block/$name: the unmodified layout does not pass the [scope_text $scope $cell] ([lvs::describe $base($key)]), a catch would prove nothing"
       continue
     }
-    switch -- $name {
-      short {
-        # a metal2 bridge between two adjacent signal tracks of the cell
-        lassign [track_pair $feat $cell] a b x1 x2
-        set na [dict get $a net]; set nb [dict get $b net]
-        set xm [expr {($x1+$x2)/2.0}]
-        set d [fault_copy short]
-        fault_edit $d "load $cell\nbox [um [expr {$xm-0.2}]] [um [lindex [dict get $a rect] 1]] [um [expr {$xm+0.2}]] [um [lindex [dict get $b rect] 3]]\npaint metal2\nsave $cell"
-        lassign [lvs_run $d short] ok why
-        verdict [expr {!$ok}] "fault $block/short ($na to $nb in $cell): [expr {$ok ? "not caught" : "caught by LVS ($why)"}]"
-      }
-      open {
-        # cut the longest metal3 riser of the net in the cell
-        set net [dict get $f net]
-        set best ""; set bl 0
-        foreach r $feat {
-          if {[dict get $r block] eq $cell && [dict get $r kind] eq "riser" && [dict get $r net] eq $net} {
-            lassign [dict get $r rect] rx1 ry1 rx2 ry2
-            if {$ry2-$ry1 > $bl} { set bl [expr {$ry2-$ry1}]; set best $r }
-          }
-        }
-        if {$best eq ""} { verdict 0 "fault $block/open: no metal3 riser of net $net in $cell"; continue }
-        lassign [dict get $best rect] rx1 ry1 rx2 ry2
-        set ym [expr {($ry1+$ry2)/2.0}]
-        set d [fault_copy open]
-        fault_edit $d "load $cell\nbox [um [expr {$rx1-0.05}]] [um [expr {$ym-0.5}]] [um [expr {$rx2+0.05}]] [um [expr {$ym+0.5}]]\nerase metal3\nsave $cell"
-        lassign [lvs_run $d open] ok why
-        verdict [expr {!$ok}] "fault $block/open ($net riser cut in $cell): [expr {$ok ? "not caught" : "caught by LVS ($why)"}]"
-      }
-      spacing {
-        # move a metal2 track (with its vias) 0.26 um towards its neighbour,
-        # leaving 0.10 um where 0.14 um is the minimum (met2.2 / m2.2)
-        lassign [track_pair $feat $cell] a b x1 x2
-        lassign [dict get $b rect] bx1 by1 bx2 by2
-        set d [fault_copy spacing]
-        fault_edit $d "load $cell\nbox [um $bx1] [um $by1] [um $bx2] [um $by2]\nselect area metal2,via2\nmove s 0.26um\nselect clear\nsave $cell"
-        set nm [drc_magic $d $top [file join $d drc_magic.txt]]
-        set mm [regexp -all -line {^\d+ \| Metal2 spacing} [readf [file join $d drc_magic.txt]]]
-        set k [drc_klayout [file join $d $top.gds] [file join $d drc_klayout.lyrdb] [file join $d drc_klayout.log]]
-        set km 0
-        if {[dict exists $k counts m2.2]} { set km [dict get $k counts m2.2] }
-        if {$mm0 > 0 || $km0 > 0} {
-          verdict 0 "fault $block/spacing: the unmodified layout already has metal2 spacing errors"
-        } else {
-          verdict [expr {$mm > 0 && $km > 0}] "fault $block/spacing (metal2 track of [dict get $b net] in $cell 0.10 um from [dict get $a net]): [expr {$mm > 0 && $km > 0 ? "caught by DRC (magic met2.2, klayout m2.2: $km)" : "not caught (magic met2.2 lines $mm, klayout m2.2 $km)"}]"
-        }
-      }
-      misize {
-        # a device group regenerated with another finger parameter
-        set d [file join $bld faults misize]
-        file delete -force $d
-        file mkdir $d
-        build_layout $d LAYOUT_OVERRIDE [list $cell [dict get $f group] [dict get $f key] [dict get $f value]]
-        lassign [lvs_run $d misize] ok why
-        verdict [expr {!$ok}] "fault $block/misize ([dict get $f desc]): [expr {$ok ? "not caught" : "caught by LVS ($why)"}]"
-      }
-      default { verdict 0 "fault $block/$name: no such kind of layout fault (short, open, spacing, misize)" }
+    set want [lindex [dict get $f expect] 1]
+    if {[catch {fault_lvs_case $name $f $scope $want} err]} {
+      verdict 0 "fault $block/$name: the planted copy could not be made: $err"
     }
   }
+}
+proc fault_lvs_case {name f scope want} {
+  global block features top
+  set cell [dict get $f cell]
+  set k [fault_kind $name $f]
+  set feat $features
+  set inside ""
+  switch -- $k {
+    short {
+      # a metal2 bridge between two adjacent signal tracks of the cell
+      lassign [track_pair $feat $cell] a b x1 x2
+      set xm [expr {($x1+$x2)/2.0}]
+      set d [fault_copy $name]
+      fault_edit $d $cell "box [um [expr {$xm-0.2}]] [um [lindex [dict get $a rect] 1]] [um [expr {$xm+0.2}]] [um [lindex [dict get $b rect] 3]]\npaint metal2"
+      set desc "metal2 bridge from [dict get $a net] to [dict get $b net] in $cell"
+    }
+    open {
+      # cut the longest metal3 riser of the net in the cell
+      set net [dict get $f net]
+      set best ""; set bl 0
+      foreach r $feat {
+        if {[dict get $r block] eq $cell && [dict get $r kind] eq "riser" && [dict get $r net] eq $net} {
+          lassign [dict get $r rect] rx1 ry1 rx2 ry2
+          if {$ry2-$ry1 > $bl} { set bl [expr {$ry2-$ry1}]; set best $r }
+        }
+      }
+      if {$best eq ""} { error "no metal3 riser of net $net in $cell" }
+      lassign [dict get $best rect] rx1 ry1 rx2 ry2
+      set ym [expr {($ry1+$ry2)/2.0}]
+      set d [fault_copy $name]
+      fault_edit $d $cell "box [um [expr {$rx1-0.05}]] [um [expr {$ym-0.5}]] [um [expr {$rx2+0.05}]] [um [expr {$ym+0.5}]]\nerase metal3"
+      set desc "the longest metal3 riser of $net in $cell cut"
+    }
+    misize {
+      # a device group regenerated with another finger parameter
+      set d [fault_rebuild $name $cell [list $cell [dict get $f group] [dict get $f key] [dict get $f value]]]
+      set desc [dict get $f desc]
+    }
+    device_added {
+      # a MIM capacitor drawn on the widest metal3 trunk of a net, its top
+      # plate tied back to the same trunk through metal4 and via3: a device
+      # more, on nets that exist
+      set net [dict get $f net]
+      set best ""; set bw 0
+      foreach r $feat {
+        if {[dict get $r block] ne $cell || [dict get $r kind] ne "trunk" || [dict get $r net] ne $net} continue
+        lassign [dict get $r rect] x1 y1 x2 y2
+        if {$x2-$x1 >= 1.5 && $y2-$y1 >= 8.0 && ($x2-$x1)*($y2-$y1) > $bw} { set bw [expr {($x2-$x1)*($y2-$y1)}]; set best $r }
+      }
+      if {$best eq ""} { error "no metal3 trunk of $net in $cell at least 1.5 x 8 um" }
+      lassign [dict get $best rect] x1 y1 x2 y2
+      set ym [expr {($y1+$y2)/2.0 - 2.0}]
+      set xc [expr {($x1+$x2)/2.0}]
+      set s "box [um [expr {$x1+0.2}]] [um [expr {$ym-1.0}]] [um [expr {$x2-0.2}]] [um [expr {$ym+1.0}]]\npaint mimcap\n"
+      append s "box [um [expr {$x1+0.4}]] [um [expr {$ym-0.8}]] [um [expr {$x2-0.4}]] [um [expr {$ym+0.8}]]\npaint mimcapcontact\n"
+      append s "box [um [expr {$x1+0.2}]] [um [expr {$ym-1.0}]] [um [expr {$x2-0.2}]] [um [expr {$ym+4.0}]]\npaint metal4\n"
+      append s "box [um [expr {$xc-0.16}]] [um [expr {$ym+3.2}]] [um [expr {$xc+0.16}]] [um [expr {$ym+3.52}]]\npaint via3"
+      set d [fault_copy $name]
+      fault_edit $d $cell $s
+      set desc "a MIM capacitor drawn on the $net trunk of $cell, both plates on $net"
+    }
+    device_removed {
+      set inst [dict get $f inst]
+      set d [fault_copy $name]
+      fault_edit $d $cell "select cell $inst\ndelete"
+      set desc "device $inst deleted from $cell (its wiring left in place)"
+    }
+    pin_renamed {
+      set pin [dict get $f pin]; set to [dict get $f to]
+      set d [fault_copy $name]
+      # the pin's label, as the cell's .mag file places it
+      set mag [readf [file join $d mag $cell.mag]]
+      set u 0.01
+      if {[regexp {magscale (\d+) (\d+)} $mag -> ma mb]} { set u [expr {0.01*$ma/double($mb)}] }
+      if {![regexp -line "^(?:f|r)?label \\S+ (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) .* $pin\$" $mag -> lx1 ly1 lx2 ly2]} {
+        error "no label $pin in $cell"
+      }
+      fault_edit $d $cell "box [um [expr {$lx1*$u}]] [um [expr {$ly1*$u}]] [um [expr {$lx2*$u}]] [um [expr {$ly2*$u}]]\nselect area label\nsetlabel text $to"
+      set desc "pin $pin of $cell renamed $to"
+    }
+    wsize {
+      # a device regenerated with its finger width one generator step past
+      # the kit's W tolerance, and one step inside it
+      set inst [dict get $f inst]
+      set p [sch_device $cell $inst]
+      set wsch [dict get $p w]; set nf [dict get $p nf]
+      if {[dict exists $p m] && [dict get $p m] != 1} { error "$inst has m=[dict get $p m]: the W case needs a single device (m=1)" }
+      set tol [netgen_tolerance w]
+      set past [dict get $f past]; set in [dict get $f inside]
+      set dp [netgen_delta [expr {$past*$nf}] $wsch]; set di [netgen_delta [expr {$in*$nf}] $wsch]
+      if {!($dp > $tol && $di <= $tol && abs($past-$in) < 0.0101)} {
+        error "finger widths $past / $in do not straddle the kit's [expr {100*$tol}] % W tolerance one 0.01 um step apart (W $wsch, nf $nf: delta [format %.3f [expr {100*$dp}]] % / [format %.3f [expr {100*$di}]] %)"
+      }
+      set d [fault_rebuild $name $cell [list $cell [dict get $f group] w $past]]
+      set desc "$inst of $cell regenerated with W [expr {$past*$nf}] um for $wsch (Netgen delta [format %.3f [expr {100*$dp}]] %, tolerance [expr {100*$tol}] %)"
+      set inside [list $in [expr {$in*$nf}] $di $wsch]
+    }
+    default { error "no such kind of layout fault: $k" }
+  }
+  lassign [lvs_scope $d $scope $cell $name] r own err
+  if {$err ne ""} { verdict 0 "fault $block/$name ($desc): $err"; return }
+  lassign [lvs_judge [lvs::terms $r $own] $want] ok txt
+  verdict $ok "fault $block/$name ($desc; [scope_text $scope $cell]): $txt"
+  if {$inside ne ""} {
+    lassign $inside in win di wsch
+    set d [fault_rebuild ${name}__inside $cell [list $cell [dict get $f group] w $in]]
+    lassign [lvs_scope $d $scope $cell ${name}__inside] r own err
+    set t [expr {$err eq "" ? [lvs::terms $r $own] : [dict create unclassified [list $err]]}]
+    verdict [expr {![dict size $t]}] "fault $block/$name inside the limit (W $win um for $wsch, delta [format %.3f [expr {100*$di}]] %): [expr {[dict size $t] ? "reported: [lvs::describe $t]" : "passes LVS as it should ([lvs::describe $t])"}]"
+  }
+}
+
+# ---- the planted DRC faults: one batch
+# KLayout finds each rule case's site in the cell's own wiring
+# (drc_sites.py); Magic makes every copy (the cell flattened, then the
+# edit), checks each with drc(full) and writes them side by side into one
+# GDS; the KLayout deck checks that GDS once and reports each marker in the
+# copy it lies in.  Every cell used has an unmodified copy, the baseline.
+proc magic_rule_id {text} {
+  if {[regexp {\(([^()]*)\)\s*$} $text -> inner]} { return [lindex $inner 0] }
+  return $text
+}
+# the rules a copy shows: Magic {id {text count}}, KLayout {category count}
+proc copy_rules {c mres kl} {
+  set m [dict create]
+  if {[dict exists $mres $c]} { foreach rn [dict get $mres $c] { lassign $rn text n; dict set m [magic_rule_id $text] [list $text $n] } }
+  set k [dict create]
+  if {[dict exists $kl cells $c]} { set k [dict get $kl cells $c] }
+  return [list $m $k]
+}
+proc show {m k} {
+  set a {}; dict for {id tn} $m { lappend a "'[lindex $tn 0]' x[lindex $tn 1]" }
+  set b {}; dict for {c n} $k { lappend b "$c x$n" }
+  return "Magic [expr {[llength $a] ? [join $a {, }] : "nothing"}]; KLayout [expr {[llength $b] ? [join $b {, }] : "nothing"}]"
+}
+proc faults_drc {names} {
+  global bld block top here drc_limits
+  set d [file join $bld faults drc]
+  file delete -force $d
+  file mkdir $d
+  file copy [file join $bld mag] [file join $d mag]
+  foreach f [glob -nocomplain [file join $d mag *.ext]] { file delete $f }
+  array set err {}
+  array set site {}
+  # 1. the sites of the rule cases
+  set lines {}
+  foreach name $names {
+    set f [manifest::lfault $name]
+    set k [fault_kind $name $f]
+    if {$k ni {width spacing enclosure}} continue
+    set layer [dict get $f layer]
+    if {![dict exists $drc_limits $layer $k]} { set err($name) "the engine has no $k limit for $layer"; continue }
+    lassign [dict get $drc_limits $layer $k] lim via mode
+    if {$via eq ""} { set via - ; set mode - }
+    # 'to': the value the planted edit leaves, if not one grid step past the limit
+    set to [expr {[dict exists $f to] ? [dict get $f to] : "-"}]
+    lappend lines "$name [dict get $f cell] $k $layer $lim $via $mode $to"
+  }
+  set t0 [now]
+  if {[llength $lines]} {
+    writef [file join $d sites.in] [join $lines \n]\n
+    catch {exec klayout -b -r [file join $here drc_sites.py] -rd gds=[file join $bld $top.gds] \
+        -rd cases=[file join $d sites.in] -rd out=[file join $d sites.tcl] >[file join $d sites.log] 2>@1}
+    if {[file exists [file join $d sites.tcl]]} {
+      source [file join $d sites.tcl]
+    }
+  }
+  # 2. the copies: a baseline per cell, each case past its rule and at it
+  set copies {}; set cells {}
+  foreach name $names {
+    set f [manifest::lfault $name]
+    set k [fault_kind $name $f]
+    set cell [dict get $f cell]
+    if {$cell ni $cells} { lappend cells $cell; lappend copies [list ${cell}__base $cell {}] }
+    if {[info exists err($name)]} continue
+    switch -- $k {
+      width - spacing - enclosure {
+        if {![info exists site($name)]} { set err($name) "the site finder wrote nothing (see [file join $d sites.log])"; continue }
+        if {[dict exists $site($name) error]} { set err($name) [dict get $site($name) error]; continue }
+        lappend copies [list ${cell}__${name}__past $cell [dict get $site($name) past]]
+        lappend copies [list ${cell}__${name}__at $cell [dict get $site($name) at]]
+      }
+    }
+  }
+  set t1 [now]
+  # 3. Magic: the copies, their drc(full) results, one GDS
+  writef [file join $d cases.tcl] [list set copies $copies]\n
+  set rep [file join $d drc_magic.txt]
+  set gds [file join $d drc_cases.gds]
+  set out [magic_run [file join $d mag] [file join $here drc_cases.tcl] CASES [file join $d cases.tcl] GDS $gds REPORT $rep]
+  writef [file join $d magic.log] $out
+  array set mres {}
+  if {[file exists $rep]} {
+    foreach l [split [readf $rep] \n] {
+      if {[llength $l] == 3} { set mres([lindex $l 0]) [lindex $l 2] }
+    }
+  }
+  set t2 [now]
+  # 4. KLayout: one run over every copy
+  set kl [dict create]
+  if {[file exists $gds] && ![regexp {DRCCASES (\d+)} $out]} { file delete $gds }
+  if {[file exists $gds]} {
+    if {[catch {drc_klayout $gds [file join $d drc_klayout.lyrdb] [file join $d drc_klayout.log]} kl]} {
+      set kl [dict create error $kl]
+    }
+  } else {
+    set kl [dict create error "Magic wrote no GDS of the copies (see [file join $d magic.log])"]
+  }
+  puts [format "layout %s faults: %d DRC copies; sites %.1f s, Magic %.1f s, KLayout %.1f s" $block [llength $copies] \
+      [expr {($t1-$t0)/1000.0}] [expr {($t2-$t1)/1000.0}] [expr {([now]-$t2)/1000.0}]]
+  set klok [expr {![dict exists $kl error]}]
+  if {$klok} {
+    set miss {}
+    foreach g {feol beol offgrid floating_met} { if {$g ni [dict get $kl ran]} { lappend miss $g } }
+    if {[llength $miss]} { set klok 0; dict set kl error "KLayout groups [join $miss { }] did not run" }
+    # every marker lies in one copy
+    set names_c {}
+    foreach c $copies { lappend names_c [lindex $c 0] }
+    set stray {}
+    dict for {c cc} [dict get $kl cells] { if {$c ni $names_c} { lappend stray "$c: $cc" } }
+    if {[llength $stray]} {
+      set klok 0
+      dict set kl error "markers outside the copies: [join $stray {; }]"
+    }
+  }
+  # baselines
+  array set clean {}
+  foreach cell $cells {
+    set c ${cell}__base
+    lassign [copy_rules $c [array get mres] $kl] m k
+    set clean($cell) [expr {$klok && [info exists mres($c)] && ![dict size $m] && ![dict size $k]}]
+    if {![info exists mres($c)]} {
+      verdict 0 "layout $block faults: Magic did not check the unmodified copy of $cell (see [file join $d magic.log])"
+    } else {
+      verdict $clean($cell) "layout $block faults: baseline, the unmodified flattened copy of $cell: [show $m $k][expr {$klok ? "" : " ([dict get $kl error])"}]"
+    }
+  }
+  # 5. each case
+  foreach name $names {
+    set f [manifest::lfault $name]
+    set k [fault_kind $name $f]
+    set cell [dict get $f cell]
+    lassign [dict get $f expect] - wm wk
+    if {[info exists err($name)]} { verdict 0 "fault $block/$name: no planted copy: $err($name)"; continue }
+    set desc [dict get $site($name) desc]
+    if {!$clean($cell)} { verdict 0 "fault $block/$name ($desc): the unmodified copy of $cell is not clean on both decks, a catch would prove nothing"; continue }
+    set lim [lindex [dict get $drc_limits [dict get $f layer] $k] 0]
+    # the limit of the engine's table is the one the KLayout deck states for that rule
+    if {$klok} {
+      if {![dict exists $kl desc $wk] || ![regexp {([0-9.]+)\s*um\S*\s*$} [dict get $kl desc $wk] -> dlim]} {
+        verdict 0 "fault $block/$name: the KLayout deck has no rule $wk with a limit"
+        continue
+      }
+      if {abs($dlim-$lim) > 1e-9} {
+        verdict 0 "fault $block/$name: the engine's $k limit on [dict get $f layer] is $lim um, the KLayout deck states $dlim um for $wk"
+        continue
+      }
+    }
+    set vals [list [fmt3 [expr {[dict exists $f to] ? [dict get $f to] : $lim - 0.005}]] [fmt3 $lim]]
+    set c ${cell}__${name}__past
+    if {![info exists mres($c)]} { verdict 0 "fault $block/$name ($desc): Magic did not check the planted copy"; continue }
+    lassign [copy_rules $c [array get mres] $kl] m kk
+    set ok [expr {$klok && [dict keys $m] eq [list $wm] && [dict keys $kk] eq [list $wk]}]
+    set what "$desc, to [lindex $vals 0] um (limit $lim um)"
+    if {$ok} {
+      verdict 1 "fault $block/$name ($what): caught by both decks and nothing else: [show $m $kk]"
+    } elseif {!$klok} {
+      verdict 0 "fault $block/$name ($what): KLayout gave no result ([dict get $kl error]); [show $m $kk]"
+    } else {
+      verdict 0 "fault $block/$name ($what): expected Magic $wm and KLayout $wk only, got [show $m $kk]"
+    }
+    set c ${cell}__${name}__at
+    if {![info exists mres($c)]} { verdict 0 "fault $block/$name at the limit: Magic did not check the copy"; continue }
+    lassign [copy_rules $c [array get mres] $kl] m kk
+    set ok [expr {$klok && ![dict size $m] && ![dict size $kk]}]
+    set same [expr {[dict get $site($name) at] eq "" ? ", the unmodified geometry" : ""}]
+    verdict $ok "fault $block/$name at the limit ([lindex $vals 1] um$same): [expr {$ok ? "neither deck reports anything" : "reported: [show $m $kk]"}]"
+  }
+}
+
+proc step_faults {} {
+  global bld block top features lvs_kinds drc_kinds
+  set t0 [now]
+  source [file join $bld mag features.tcl]
+  file delete -force [file join $bld faults]
+  set names [manifest::get layout_faults]
+  if {![llength $names]} { verdict 0 "layout $block faults: the manifest plants no layout fault"; return }
+  set drc {}; set lvs {}
+  foreach name $names {
+    set f [manifest::lfault $name]
+    set k [fault_kind $name $f]
+    set e [expr {[dict exists $f expect] ? [dict get $f expect] : ""}]
+    if {[lindex $e 0] eq "drc" && [llength $e] == 3 && $k in $drc_kinds} {
+      lappend drc $name
+    } elseif {[lindex $e 0] eq "lvs" && [llength $e] == 2 && $k in $lvs_kinds && [lindex $e 1] in $::lvs_term_names} {
+      lappend lvs $name
+    } else {
+      verdict 0 "fault $block/$name: kind '$k' with expect '$e' is not a layout fault the flow knows (DRC kinds [join $drc_kinds {, }] with expect {drc MAGIC-RULE KLAYOUT-RULE}; LVS kinds [join $lvs_kinds {, }] with expect {lvs TERM}, TERM one of [join $::lvs_term_names {, }])"
+    }
+  }
+  if {[llength $drc]} { faults_drc $drc }
+  set t1 [now]
+  if {[llength $lvs]} { faults_lvs $lvs }
+  puts "layout $block faults: [llength $drc] DRC and [llength $lvs] LVS cases in [format %.1f [expr {([now]-$t0)/1000.0}]] s (DRC [format %.1f [expr {($t1-$t0)/1000.0}]] s, LVS [format %.1f [expr {([now]-$t1)/1000.0}]] s)"
 }
 
 # ---------------------------------------------------------------- picture

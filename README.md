@@ -45,7 +45,7 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
 | `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
 | `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (table and open-list reader), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
-| `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts |
+| `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts; for the planted faults `drc_sites.py` (KLayout Python: where to put a DRC case just past its rule), `drc_cases.tcl` (Magic: the planted copies and their check), `lvs_terms.tcl` (the Netgen report sorted into devices, nets, pins, properties, black box) |
 | `spec/open.tcl` | the open-figures list: every table row not yet met, with the issue that closes it |
 | `tests/` | engine tests (`test_checker`, `test_faults` over every block's planted faults, `test_seed`, `test_open`); `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
