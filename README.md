@@ -48,7 +48,7 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
 | `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
 | `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
-| `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts |
+| `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts; for the planted faults `drc_sites.py` (KLayout Python: where to put a DRC case just past its rule), `drc_cases.tcl` (Magic: the planted copies and their check), `lvs_terms.tcl` (the Netgen report sorted into devices, nets, pins, properties, black box) |
 | `spec/requirements.tcl` | the requirements ledger: every item the Gyro sense channel requirements ask for (rows of the first-release table, the noise theory, every cell in every view, the ADC and the notch filter, the planted faults, the CI items), each with where it is built; and the requirements' figures the tables must hold (`require`) |
 | `spec/corners.tcl` | the specification's corners: temperatures, supplies, MOS sections, R/C corners and the kit files they are composed of, the 27 PVT corners, the sets |
 | `spec/open.tcl` | the open list: every figure not yet met, and every ledger item not yet built, each with the issue that closes it |
