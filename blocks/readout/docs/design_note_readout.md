@@ -853,21 +853,27 @@ the sampler capacitors is about 130 Ω: with 1 pF that is a 1.2 GHz pole, agains
 R_bw_lim (799 µm of poly) is a device and is in the netlist. The 5 µm top-level rails are
 12.4 Ω end to end, under 3 mV at the full 271 µA.
 
-### L.6 Planted layout faults (`make -C layout faults`, part of `ci`)
+### L.6 Planted layout faults and the layout gates (`tclsh tcl/layout/flow.tcl faults -block readout`, part of `make test`)
 
-Each fault is one scripted change to a copy of the layout under `build/readout/layout/faults/<name>/`.
-The flow first checks that the unmodified layout passes the same check, so that a catch means
-something.
+Each case is one scripted change to a copy of a cell under `build/readout/layout/faults/<name>/`,
+named in the manifest with the report it must cause (`expect`); it counts as caught only when that
+report, and no other, names it. The unmodified copy must pass the same check first, so that a catch
+means something, and each DRC and LVS case sits one grid step past its limit, with the same edit one
+step less (at the limit) passing.
 
-| fault | change | caught by |
+| case | change (cell) | caught by |
 |---|---|---|
-| short | metal2 bridge between two adjacent CSA tracks | LVS (netlists do not match) |
-| open | 1 µm cut in the metal3 riser of the CSA input-pair gate (inp) | LVS |
-| spacing | a VGA metal2 track (with its vias) moved 0.26 µm towards its neighbour: 0.10 µm where 0.14 is the minimum | Magic met2.2 **and** KLayout m2.2; this also proves the KLayout FEOL/BEOL groups are live |
-| misize | CSA input pair regenerated with 16 µm fingers (W 640 instead of 800) | LVS property error |
+| drc_m2_width / drc_m3_width | a track narrowed to 0.135 / 0.295 um (bias) | Magic met2.1 / met3.1 and KLayout m2.1 / m3.1 only |
+| drc_m2_spacing / drc_m3_spacing | an edge moved to 0.135 / 0.295 um of its neighbour (bias) | met2.2 / met3.2 and m2.2 / m3.2 only |
+| drc_m2_enclosure / drc_m3_enclosure | metal cut back one step inside its via1 / via2 enclosure (bias) | met2.5 / met3.4 and m2.5 / m3.4 only |
+| spacing (the requirements' spacing cut) | a metal2 track edge moved to 0.10 um of its neighbour (sampler) | met2.2 and m2.2 only |
+| lvs_device_added / lvs_device_removed | a MIM added on VSS / a transistor deleted (bias) | LVS device count only |
+| short / open (the requirements' net shorted and opened) | a metal2 bridge between two CSA tracks / a cut in the inp riser (csa) | LVS net count only |
+| lvs_pin_renamed | the pin label ib_vga renamed (bias) | LVS pin mismatch only |
+| misize (the requirements' key device mis-sized) | CSA input pair regenerated with 16 um fingers, W 640 instead of 800 um (csa) | LVS property error only |
+| lvs_w_over / lvs_w_under | a transistor's W 1.05 % over / 1.005 % under the schematic, just past the kit setup's 1 % tolerance (0.995 % and 0.949 % pass) (bias) | LVS property error only |
 
-`make -C layout ci` (build, both DRCs, LVS, PEX, the four faults) took 61 s wall on this machine
-(KLayout with 2 threads, load average 4–6 from other jobs; 45 s for the first layout).
+The whole step (15 cases and their baselines) takes about a minute on one core.
 
 ---------------------------------------------------------------------------------------------
 
