@@ -44,3 +44,10 @@ open {block readout view pex figure gain_err corner ss_cold_ll limit "-1 .. 1 %"
   measured "-1.025 % (chain, short, 27-corner run of 2026-12-17); the other 26 corners -0.885 .. -0.352 % extracted, +0.49 .. +0.85 % on the schematic"
   why "the extraction takes 1.3 % of gain (parasitic capacitance across C1 and C3 in the layout, design note L.5) on top of the schematic's corner spread of 0.5 %: the two views together span 1.87 % of the +-1 % window, and recentring C1 (15.615 um) leaves 0.01 % at the ends; the readout's layout redrawn (a third of today's area, mirrored halves, shorter summing nodes) is where the extracted loss shrinks"
   issue 23}
+#
+# --- the extracted view's Monte Carlo (held in CI since the extracted view's
+# rows are checked at the short set's Monte Carlo too)
+open {block readout view pex figure mc_psrr_min corner mc limit ">= 40 dB"
+  measured "35.1 dB, worst of 30 seeds (full make of cacbde0; seeds 1-10: 39.7, 36.4, 36.5, 35.8, 35.3, 36.0, 35.8, 35.1, 41.6, 37.4 dB); the schematic reads 46.8 dB"
+  why "the extracted layout turns supply ripple into a differential output through asymmetric parasitics of the differential halves (not mirrored about one axis, P and N summing nodes and clock crossings unequal): a property of the layout, seen at nearly every seed, not a tail; the schematic meets it with 6.8 dB to spare"
+  issue 23}
