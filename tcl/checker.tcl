@@ -1,7 +1,7 @@
 # checker.tcl -- holds every measured figure against the specification tables.
 #
 #   tclsh tcl/checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE?
-#                         ?-narrow {BENCH CORNERS ...}? ?-md FILE? ?-log FILE? SPEC.tcl ...
+#                         ?-narrow {BENCH CORNERS ...}? ?-md FILE? ?-tsv FILE? ?-log FILE? SPEC.tcl ...
 #
 # Tables: see tcl/spec.tcl.  min/max are Tcl expressions (either may be
 # "none"); they may use the other figures of the same bench, corner and sweep
@@ -19,6 +19,15 @@
 # passes is a failure (the list must be brought up to date).
 # Output: one Markdown table per block,
 #   parameter | corner | required | limit | measured | unit | status
+# (-md writes it to FILE) and the same lines as a machine-readable table
+# (-tsv FILE; with -md alone, FILE.md -> FILE.tsv beside it), tab-separated
+# with a heading line:
+#   table figure parameter corner required limit lo hi measured unit status
+# table: the block of the specification; figure with its sweep tag (F[tag]);
+# parameter as the row names it (without the tag); limit: the text exactly as
+# printed; lo, hi: the evaluated limits at full precision ('none', or the
+# text of a limit that did not evaluate to a number); measured: the value as
+# the results hold it ('-' when missing); status as printed.
 # Exit status: 0 all pass (or open), 1 a figure fails or is missing, 2 a malformed spec.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
@@ -31,7 +40,7 @@ namespace eval ::ctx {}
 proc ::tcl::mathfunc::chi2_lo_db {k conf} { stats::chi2_lo_db $k $conf }
 proc ::tcl::mathfunc::chi2_hi_db {k conf} { stats::chi2_hi_db $k $conf }
 
-array set opt [list -corners short -results [file join $::ROOT build results] -md "" -log "" -view "" -open "" -narrow {}]
+array set opt [list -corners short -results [file join $::ROOT build results] -md "" -tsv "" -log "" -view "" -open "" -narrow {}]
 set specs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
@@ -39,15 +48,25 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     puts stderr "checker: unknown option $a"; exit 2
   } else { lappend specs $a }
 }
-if {![llength $specs]} { puts stderr "usage: checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE? ?-md FILE? ?-log FILE? SPEC.tcl ..."; exit 2 }
+if {![llength $specs]} { puts stderr "usage: checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE? ?-md FILE? ?-tsv FILE? ?-log FILE? SPEC.tcl ..."; exit 2 }
+if {$opt(-tsv) eq "" && $opt(-md) ne ""} { set opt(-tsv) [file rootname $opt(-md)].tsv }
 set run_corners [corners::resolve $opt(-corners)]
 set meas [results::read $opt(-results)]
 set opens [expr {$opt(-open) ne "" ? [spec::open $opt(-open)] : {}}]
 set tables {}
 foreach s $specs { lappend tables {*}[spec::read $s] }
 
+# a measured value or an evaluated limit that is a finite number: not text,
+# not NaN, not infinite (each test on its own line)
+proc finite {v} {
+  if {![string is double -strict $v]} { return 0 }
+  if {$v != $v} { return 0 }
+  if {abs($v) == Inf} { return 0 }
+  return 1
+}
+# a number as the table prints it (4 digits); anything else as it is
 proc fmt {v} {
-  if {![string is double -strict $v]} { return $v }
+  if {![string is double -strict $v] || $v != $v} { return $v }
   if {$v == 0} { return 0 }
   return [format %.4g $v]
 }
@@ -79,6 +98,7 @@ proc open_entry {block fig corner} {
 
 set nfail 0; set npass 0; set nopen 0
 set md {}
+set tsv [list [join {table figure parameter corner required limit lo hi measured unit status} \t]]
 set log {}
 set vtag [expr {$opt(-view) ne "" ? "/$opt(-view)" : ""}]
 foreach tbl $tables {
@@ -113,7 +133,7 @@ foreach tbl $tables {
         set key [expr {$t eq "" ? "$bench|$fig|$c" : "$bench|$fig\[$t\]|$c"}]
         set figt [expr {$t eq "" ? $fig : "$fig\[$t\]"}]
         set p [dict get $r parameter]
-        if {$t ne ""} { append p " ($t)" }
+        if {$t ne ""} { append p [expr {$t eq "(missing point)" ? " $t" : " ($t)"}] }
         set lo [limit [dict get $r min] $bench $c $t]
         set hi [limit [dict get $r max] $bench $c $t]
         if {$lo eq "none"} { set ltxt "<= [fmt $hi]" } elseif {$hi eq "none"} { set ltxt ">= [fmt $lo]" } else { set ltxt "[fmt $lo] .. [fmt $hi]" }
@@ -126,11 +146,11 @@ foreach tbl $tables {
           }
           set badlim 0
           foreach l [list $lo $hi] {
-            if {$l ne "none" && (![string is double -strict $l] || [string match -nocase *nan* $l])} { set badlim 1 }
+            if {$l ne "none" && ![finite $l]} { set badlim 1 }
           }
           if {$badlim} {
             set status FAIL; set ltxt "$lo $hi"
-          } elseif {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+          } elseif {![finite $v]} {
             set status FAIL
           } else {
             set ok 1
@@ -154,6 +174,9 @@ foreach tbl $tables {
           lappend log [list [expr {$status eq "pass"}] "$what ($status)"]
         }
         lappend md "| $p | $c | [dict get $r required] | $ltxt | [fmt $v] | [dict get $r unit] | $status |"
+        lappend tsv [join [lmap x [list $b $figt [dict get $r parameter] $c [dict get $r required] $ltxt $lo $hi $v [dict get $r unit] $status] {
+          string map {\t " " \n " " \r " "} $x
+        }] \t]
       }
     }
   }
@@ -162,6 +185,7 @@ foreach tbl $tables {
 puts [join $md \n]
 puts "checker: $npass pass, $nfail fail or missing[expr {$nopen ? ", $nopen open (listed)" : ""}]"
 if {$opt(-md) ne ""} { util::spit $opt(-md) [join $md \n]\n }
+if {$opt(-tsv) ne ""} { util::spit $opt(-tsv) [join $tsv \n]\n }
 # the log: a verdict line per row (util::verdict), OPEN for a listed failing row
 if {$opt(-log) ne ""} {
   foreach l $log {
