@@ -2,56 +2,73 @@
 set out [file join $docs datasheet_readout.md]
 set L {}
 set c_all [lsort -unique [lmap k [array names results::res "chain|idd|*"] {lindex [split $k |] 2}]]
-# the value nearest its limit over the corners run: the largest (max), the
-# smallest (min), or the largest in magnitude with its sign (absmax, for a
-# limit symmetric about zero)
-proc worst {bench fig how} {
-  set v {}
-  foreach k [array names results::res "$bench|[string map {\[ \\[ \] \\]} $fig]|*"] {
-    if {[lindex [split $k |] 2] eq "mc"} continue
-    lappend v $results::res($k)
-  }
-  if {![llength $v]} { return nan }
-  if {$how eq "absmax"} {
-    set w [lindex $v 0]
-    foreach x $v { if {abs($x) > abs($w)} { set w $x } }
-    return $w
-  }
-  return [tcl::mathfunc::$how {*}$v]
+# The summary's figures go through the checker's lines of spec/readout.tcl on
+# this view (tcl/datasheet.tcl, sheet::): 'worst' is the value nearest its
+# limit over the corners run, with its corner; 'limit' is the limit the
+# checker evaluated (at that corner where it differs between corners);
+# 'required' the requirements' figure of the row.  These procedures format.
+set SP readout.tcl; set VW sch
+proc wc {fmt fig} {
+  lassign [sheet::worst $::SP $::VW $fig] v c - f
+  if {$c eq ""} { return - }
+  if {$f ne $fig && [regexp {\[(.*)\]$} $f -> tag]} { append c ", $tag" }
+  return "[g $fmt $v] ($c)"
 }
+proc wcs {fmt args} { join [lmap f $args { wc $fmt $f }] " / " }
+proc lims {args} {
+  set t [lmap f $args { sheet::limit $::SP $::VW $f }]
+  if {[llength [lsort -unique $t]] == 1} { return [lindex $t 0] }
+  return [join $t " / "]
+}
+proc reqs {args} {
+  set r {}
+  foreach f $args { set x [sheet::required $::SP $::VW $f]; if {$x ne "" && $x ni $r} { lappend r $x } }
+  join $r " / "
+}
+# a figure no row holds: the largest over the corners run, scaled
+proc lg {fmt bench fig {scale 1}} {
+  lassign [sheet::largest $bench $fig] v c
+  if {$c eq ""} { return - }
+  return "[g $fmt [expr {$v*$scale}]] ($c)"
+}
+proc typ {fmt bench fig {scale 1} {corner tt}} { g $fmt [expr {[results::get $bench $fig $corner]*$scale}] }
+# one summary line: TITLE, typical cell, FMT, the figures of the worst column
+proc srow {title typ fmt args} { return "| $title | $typ | [wcs $fmt {*}$args] | [lims {*}$args] | [reqs {*}$args] |" }
 lappend L "# Readout chain (CSA, R_bw_lim + VGA, I/Q samplers, bias), transistor view: datasheet" "" [stamp] "" \
   "SKY130 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po / res_xhigh_po, nfet_01v8_lvt for the VGA reset gates: reasons in the design note), 1.8 V." \
   "Design note: \`docs/design_note_readout.md\`; schematics: \`xschem/{readout,csa,vga,sampler,bias}.sch\`;" \
   "benches: \`sim/chain\`, \`sim/loop\`, \`sim/noise\`; table: \`spec/readout.tcl\` (paths in blocks/readout/). Corners run: [join $c_all {, }]." ""
-lappend L "## Summary" "" "| figure | typical | worst over the corners run | limit |" "|---|---|---|---|" \
-  "| supply current (uA) | [g %.1f [results::get chain idd tt]] | [g %.1f [worst chain idd max]] | [limit_of readout.tcl idd] |" \
-  "| sampled output noise / behavioural value (dB) | [g %+.2f [results::get noise noise_vs_beh tt]] | [g %+.2f [worst noise noise_vs_beh max]] / [g %+.2f [worst noise noise_vs_beh min]] | [limit_of readout.tcl noise_vs_beh] |" \
-  "| sampled output noise density, complete (uV/rtHz), G = 2 | [g %.3f [expr {1e6*[results::get noise noise_dens tt]}]] | [g %.3f [expr {1e6*[worst noise noise_dens max]}]] | |" \
-  "| equivalent noise capacitance, complete chain (aF/rtHz) | [g %.4f [results::get noise cn_chain tt]] | [g %.4f [worst noise cn_chain max]] | (paper Table II: 0.12 x, op-amp and input only) |" \
-  "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [g %.1f [expr {1e9*[results::get noise csa_out_white tt]}]] / [g %.0f [expr {1e-3*[results::get noise csa_out_fcorner tt]}]] | | |" \
-  "| equivalent noise capacitance, CSA alone (aF/rtHz) | [g %.4f [results::get noise cn_csa tt]] | [g %.4f [worst noise cn_csa max]] | [limit_of readout.tcl cn_csa] (paper Table II: 0.12 x, 0.22 y) |" \
-  "| rate noise floor, complete chain (deg/s/rtHz) | [g %.4f [results::get noise rate_chain tt]] | [g %.4f [worst noise rate_chain max]] | [limit_of readout.tcl rate_chain] (paper: 0.015 x, 0.041 y) |" \
-  "| 1 nA leakage: output shift (%FS) | [g %.3f [results::get chain leak_shift tt]] | [g %.3f [worst chain leak_shift max]] | [limit_of readout.tcl leak_shift] |" \
-  "| CSA output range with +-1 nA (V) | [g %.3f [results::get chain csa_out_min tt]] .. [g %.3f [results::get chain csa_out_max tt]] | [g %.3f [worst chain csa_out_min min]] .. [g %.3f [worst chain csa_out_max max]] | [limit_of readout.tcl csa_out_min] / [limit_of readout.tcl csa_out_max] |" \
-  "| gain error vs eq. (9) with the corner's own C1, C2, C3 and pole (%) | [g %+.2f [results::get chain gain_err tt]] | [g %+.2f [worst chain gain_err absmax]] | [limit_of readout.tcl gain_err] |" \
-  "| agreement with the behavioural view at the same corner (%) | [g %+.2f [results::get chain beh_agree tt]] | [g %+.2f [worst chain beh_agree absmax]] | [limit_of readout.tcl beh_agree] |" \
-  "| untrimmed sensitivity against the nominal eq. (9) (%) | [g %+.2f [results::get chain sens_err tt]] | [g %+.2f [worst chain sens_err min]] / [g %+.2f [worst chain sens_err max]] | [limit_of readout.tcl sens_err] |" \
-  "| phase error (deg) | [g %.2f [results::get chain phase_err tt]] | [g %.2f [worst chain phase_err min]] / [g %.2f [worst chain phase_err max]] | [limit_of readout.tcl phase_err] |" \
-  "| phase error against the corner's own pole (deg) | [g %+.2f [results::get chain phase_rc_err tt]] | [g %+.2f [worst chain phase_rc_err absmax]] | [limit_of readout.tcl phase_rc_err] |" \
-  "| phase margin, CSA differential, integration (deg) | [g %.1f [results::get loop pm_csa_dm_int tt]] | [g %.1f [worst loop pm_csa_dm_int min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
-  "| phase margin, CSA common mode, integration / reset (deg) | [g %.1f [results::get loop pm_csa_cm_int tt]] / [g %.1f [results::get loop pm_csa_cm_rst tt]] | [g %.1f [worst loop pm_csa_cm_int min]] / [g %.1f [worst loop pm_csa_cm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
-  "| phase margin, VGA differential G=1 / G=8 / reset (deg) | [g %.1f [results::get loop pm_vga_dm_g1 tt]] / [g %.1f [results::get loop pm_vga_dm_g8 tt]] / [g %.1f [results::get loop pm_vga_dm_rst tt]] | [g %.1f [worst loop pm_vga_dm_g1 min]] / [g %.1f [worst loop pm_vga_dm_g8 min]] / [g %.1f [worst loop pm_vga_dm_rst min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
-  "| phase margin, VGA common mode (deg) | [g %.1f [results::get loop pm_vga_cm tt]] | [g %.1f [worst loop pm_vga_cm min]] | [limit_of readout.tcl pm_csa_dm_int] |" \
-  "| compression at full scale, G = 2 / 4 / 8 (%) | [g %.3f [results::get chain g2_compr tt]] / [g %.3f [results::get chain g4_compr tt]] / [g %.3f [results::get chain g8_compr tt]] | [g %.3f [worst chain g2_compr max]] / [g %.3f [worst chain g4_compr max]] / [g %.3f [worst chain g8_compr max]] | [limit_of readout.tcl g2_compr] |" \
-  "| compression at 1.25 x full scale, G = 2 / 4 / 8 (%) | [g %.3f [results::get chain {over_compr[G=2]} tt]] / [g %.3f [results::get chain {over_compr[G=4]} tt]] / [g %.3f [results::get chain {over_compr[G=8]} tt]] | [g %.3f [worst chain {over_compr[G=2]} max]] / [g %.3f [worst chain {over_compr[G=4]} max]] / [g %.3f [worst chain {over_compr[G=8]} max]] | [limit_of readout.tcl over_compr] |" \
-  "| output common mode at the ADC interface (V) / minus 0.52 VDD (mV) | [g %.3f [results::get chain ocm tt]] / [g %+.1f [results::get chain ocm_err tt]] | [g %+.1f [worst chain ocm_err absmax]] | [limit_of readout.tcl ocm_err] |" \
-  "| start-up: first valid sample after a 10 us supply ramp (us) | [g %.0f [results::get chain t_startup tt]] | [g %.0f [worst chain t_startup max]] | [limit_of readout.tcl t_startup] |" \
-  "| gain drift (ppm/K), typical devices | [g %+.1f [results::get chain gain_drift tt]] | | [limit_of readout.tcl gain_drift] |" \
-  "| offset drift, largest of the Monte Carlo seeds (uV/K) | [g %.3f [results::get chain mc_offset_drift_max mc]] | | [limit_of readout.tcl mc_offset_drift_max] |" \
-  "| supply ripple at fc: rejection, worst seed (dB) | [g %.1f [results::get chain mc_psrr_min mc]] | | [limit_of readout.tcl mc_psrr_min] |" \
-  "| input common mode at fc: rejection, worst seed (dB) | [g %.1f [results::get chain mc_cmrr_min mc]] | | [limit_of readout.tcl mc_cmrr_min] |" \
-  "| IBIAS 8 / 10 / 12 uA: quiescent current (uA) | [g %.1f [results::get op {idd_q[ib=8u]} tt]] / [g %.1f [results::get op {idd_q[ib=10u]} tt]] / [g %.1f [results::get op {idd_q[ib=12u]} tt]] | [g %.1f [worst op {idd_q[ib=12u]} max]] | [limit_of readout.tcl idd_q] |" \
-  "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [g %.2f [results::get chain mc_offset_sigma mc]] mV / [g %.2f [results::get chain mc_gain_sigma mc]] % / [g %.1f [results::get chain mc_vcm_sigma mc]] mV ([g %.0f [results::get chain mc_runs mc]] seeds) | | [limit_of readout.tcl mc_offset_sigma] / [limit_of readout.tcl mc_gain_sigma] / [limit_of readout.tcl mc_vcm_sigma] |" ""
+lappend L "## Summary" "" \
+  "Worst over the corners run: the value nearest its limit (the smallest margin to the nearer bound of the limit the checker evaluated at that corner), with its corner, the Monte Carlo apart; a figure no row holds shows its largest value. Limit: as the checker evaluated it (the specification table below), at the worst corner where it differs between corners." "" \
+  "| figure | typical | worst over the corners run | limit | required |" "|---|---|---|---|---|" \
+  [srow "supply current (uA)" [typ %.1f chain idd] %.1f idd] \
+  [srow "sampled output noise / behavioural value (dB)" [typ %+.2f noise noise_vs_beh] %+.2f noise_vs_beh] \
+  "| sampled output noise density, complete (uV/rtHz), G = 2 | [typ %.3f noise noise_dens 1e6] | largest: [lg %.3f noise noise_dens 1e6] | (no row) | |" \
+  "| equivalent noise capacitance, complete chain (aF/rtHz) | [typ %.4f noise cn_chain] | largest: [lg %.4f noise cn_chain] | (no row; paper Table II: 0.12 x, op-amp and input only) | |" \
+  "| CSA output density, white (nV/rtHz) / 1/f corner (kHz) | [typ %.1f noise csa_out_white 1e9] / [typ %.0f noise csa_out_fcorner 1e-3] | | | |" \
+  "| equivalent noise capacitance, CSA alone (aF/rtHz) | [typ %.4f noise cn_csa] | [wc %.4f cn_csa] | [lims cn_csa] (paper Table II: 0.12 x, 0.22 y) | [reqs cn_csa] |" \
+  "| rate noise floor, complete chain (deg/s/rtHz) | [typ %.4f noise rate_chain] | [wc %.4f rate_chain] | [lims rate_chain] (paper: 0.015 x, 0.041 y) | [reqs rate_chain] |" \
+  [srow "1 nA leakage: output shift (%FS)" [typ %.3f chain leak_shift] %.3f leak_shift] \
+  [srow "CSA output range with +-1 nA, lowest / highest (V)" "[typ %.3f chain csa_out_min] .. [typ %.3f chain csa_out_max]" %.3f csa_out_min csa_out_max] \
+  [srow "gain error vs eq. (9) with the corner's own C1, C2, C3 and pole (%)" [typ %+.2f chain gain_err] %+.2f gain_err] \
+  [srow "agreement with the behavioural view at the same corner (%)" [typ %+.2f chain beh_agree] %+.2f beh_agree] \
+  [srow "untrimmed sensitivity against the nominal eq. (9) (%)" [typ %+.2f chain sens_err] %+.2f sens_err] \
+  [srow "phase error (deg)" [typ %.2f chain phase_err] %.2f phase_err] \
+  [srow "phase error against the corner's own pole (deg)" [typ %+.2f chain phase_rc_err] %+.2f phase_rc_err] \
+  [srow "phase margin, CSA differential, integration (deg)" [typ %.1f loop pm_csa_dm_int] %.1f pm_csa_dm_int] \
+  [srow "phase margin, CSA common mode, integration / reset (deg)" "[typ %.1f loop pm_csa_cm_int] / [typ %.1f loop pm_csa_cm_rst]" %.1f pm_csa_cm_int pm_csa_cm_rst] \
+  [srow "phase margin, VGA differential G=1 / G=8 / reset (deg)" "[typ %.1f loop pm_vga_dm_g1] / [typ %.1f loop pm_vga_dm_g8] / [typ %.1f loop pm_vga_dm_rst]" %.1f pm_vga_dm_g1 pm_vga_dm_g8 pm_vga_dm_rst] \
+  [srow "phase margin, VGA common mode (deg)" [typ %.1f loop pm_vga_cm] %.1f pm_vga_cm] \
+  [srow "compression at full scale, G = 2 / 4 / 8 (%)" "[typ %.3f chain g2_compr] / [typ %.3f chain g4_compr] / [typ %.3f chain g8_compr]" %.3f g2_compr g4_compr g8_compr] \
+  [srow "compression at 1.25 x full scale, G = 2 / 4 / 8 (%)" "[typ %.3f chain {over_compr[G=2]}] / [typ %.3f chain {over_compr[G=4]}] / [typ %.3f chain {over_compr[G=8]}]" %.3f {over_compr[G=2]} {over_compr[G=4]} {over_compr[G=8]}] \
+  "| output common mode at the ADC interface (V) / minus 0.52 VDD (mV) | [typ %.3f chain ocm] / [typ %+.1f chain ocm_err] | [wc %+.1f ocm_err] | [lims ocm_err] | [reqs ocm_err] |" \
+  [srow "start-up: first valid sample after a 10 us supply ramp (us)" [typ %.0f chain t_startup] %.0f t_startup] \
+  "| gain drift (ppm/K), typical devices | [typ %+.1f chain gain_drift] | | [lims gain_drift] | [reqs gain_drift] |" \
+  "| offset drift, largest of the Monte Carlo seeds (uV/K) | [typ %.3f chain mc_offset_drift_max 1 mc] | | [lims mc_offset_drift_max] | [reqs mc_offset_drift_max] |" \
+  "| supply ripple at fc: rejection, worst seed (dB) | [typ %.1f chain mc_psrr_min 1 mc] | | [lims mc_psrr_min] | [reqs mc_psrr_min] |" \
+  "| input common mode at fc: rejection, worst seed (dB) | [typ %.1f chain mc_cmrr_min 1 mc] | | [lims mc_cmrr_min] | [reqs mc_cmrr_min] |" \
+  [srow "IBIAS 8 / 10 / 12 uA: quiescent current (uA)" "[typ %.1f op {idd_q[ib=8u]}] / [typ %.1f op {idd_q[ib=10u]}] / [typ %.1f op {idd_q[ib=12u]}]" %.1f idd_q] \
+  "| offset sigma / gain sigma / input CM sigma (Monte Carlo) | [typ %.2f chain mc_offset_sigma 1 mc] mV / [typ %.2f chain mc_gain_sigma 1 mc] % / [typ %.1f chain mc_vcm_sigma 1 mc] mV ([typ %.0f chain mc_runs 1 mc] seeds) | | [lims mc_offset_sigma mc_gain_sigma mc_vcm_sigma] | [reqs mc_offset_sigma mc_gain_sigma mc_vcm_sigma] |" ""
 
 # --- noise plots ---------------------------------------------------------------
 set nf [file join $::BLD sch sim noise ac_csa_tt noise.txt]
@@ -87,12 +104,15 @@ foreach c $c_all {
   if {[catch {results::get noise noise_dens $c} d]} continue
   set n [results::get noise noise_n $c]
   set ref [expr {1e6*[results::get noise noise_beh_ref $c]}]
+  # the band the checker held noise_vs_beh to at this corner
+  if {[catch {sheet::line $SP $VW noise_vs_beh $c} ln] || ![sheet::finite [dict get $ln lo]] || ![sheet::finite [dict get $ln hi]]} continue
   lappend rows [list $i $c [expr {$d*1e6}] [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}] \
-      $ref [expr {$ref*10**(-1.5/20)}] [expr {$ref*10**(1.5/20)}]]
+      $ref [expr {$ref*10**([dict get $ln lo]/20)}] [expr {$ref*10**([dict get $ln hi]/20)}]]
   incr i
 }
 if {[llength $rows]} {
   set df [plot::data readout_noise $rows]
+  set nlim [sheet::limit $SP $VW noise_vs_beh]
   set xmax [expr {[llength $rows]-0.5}]
   plot::gp [file join $img readout_noise_corners.png] [subst -nocommands {
 set title 'Complete sampled output noise density per corner against the behavioural value at its temperature (G = 2)'
@@ -100,14 +120,14 @@ set ylabel 'density (uV/rtHz)'
 set xrange [-0.5:$xmax]
 set xtics rotate by -30
 set yrange [0:*]
-plot '$df' u (\$1+0.1):6:7:8 w yerrorbars pt 5 ps 1.2 lc rgb 'red' t 'behavioural value, +-1.5 dB (requirements)', '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 lc rgb 'blue' t 'transistor chain, 99.9 % band'
+plot '$df' u (\$1+0.1):6:7:8 w yerrorbars pt 5 ps 1.2 lc rgb 'red' t 'behavioural value and the checker limits of the ratio, $nlim dB', '$df' u 1:3:4:5:xtic(2) w yerrorbars pt 7 ps 1.5 lc rgb 'blue' t 'transistor chain, 99.9 % band'
 }]
   lappend L {![noise per corner](img/readout_noise_corners.png)} "" \
     "The transistor chain's transient carries every mechanism that lands in a sample: trnoise at the CSA and VGA" \
     "input gates sized from \`.noise\` of the netlist under test, R_bw_lim's 4kTR on both sides, and one held value per" \
     "switch instant (kT/C of the reset and sampling gates, the VGA's wideband noise, what the trnoise band leaves out)." \
     "The behavioural value is the behavioural chain at the corner's temperature with the same mechanisms sized by the" \
-    "hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; the requirements' +-1.5 dB." ""
+    "hand budget (design note A.8). Error bars: 99.9 % chi-square interval of each estimate; around the behavioural value, the limits the checker held the ratio to at each corner ([sheet::limit $SP $VW noise_vs_beh] dB; required: [sheet::required $SP $VW noise_vs_beh])." ""
 }
 
 # --- waveforms ---------------------------------------------------------------------------

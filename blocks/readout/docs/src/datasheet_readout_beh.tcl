@@ -46,6 +46,9 @@ unset multiplot
 
 lappend L "## Specification table (typical; behavioural view)" "" [table_md readout_beh beh] "" [table_md trnoise_sizing beh] ""
 
+# limits as the checker evaluated them (spec/readout_beh.tcl on this view, tcl/datasheet.tcl)
+proc lim {fig {corner tt}} { sheet::limit readout_beh.tcl beh $fig $corner }
+
 # --- eq. (8) ------------------------------------------------------------------
 set rows {}; set tab {}
 foreach t [results::tags noise_theory dens] {
@@ -54,7 +57,7 @@ foreach t [results::tags noise_theory dens] {
   set d [results::get noise_theory "dens\[$t\]"]; set e8 [results::get noise_theory "eq8\[$t\]"]; set e7 [results::get noise_theory "eq7\[$t\]"]
   lappend rows [list $fk [expr {$d*1e6}] [expr {$e8*1e6}] [expr {$e7*1e6}] \
       [expr {$d*1e6*10**(-[stats::chi2_hi_db $n 0.999]/20)}] [expr {$d*1e6*10**(-[stats::chi2_lo_db $n 0.999]/20)}]]
-  lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get noise_theory "dev8\[$t\]"]] | [g %+.2f [results::get noise_theory "dev7\[$t\]"]] | [g %.2f [results::get noise_theory "aerr8\[$t\]"]] | [g %.2f [stats::chi2_lo_db $n 0.999]] .. [g %.2f [stats::chi2_hi_db $n 0.999]] |"
+  lappend tab "| $fk | [expr {int($n)}] | [g %.2f [expr {$d*1e6}]] | [g %.2f [expr {$e8*1e6}]] | [g %.2f [expr {$e7*1e6}]] | [g %+.2f [results::get noise_theory "dev8\[$t\]"]] | [lim "dev8\[$t\]"] | [g %+.2f [results::get noise_theory "dev7\[$t\]"]] | [lim "dev7\[$t\]"] | [g %.2f [results::get noise_theory "aerr8\[$t\]"]] |"
 }
 set df [plot::data eq8_sim $rows]
 set fcv [P fc]
@@ -73,8 +76,9 @@ lappend L "## Folded output noise: eq. (8) and eq. (7)" "" \
   "rms(samples)/sqrt(fc/3) over N independent I and Q samples. The band is the 99.9 % chi-square interval of an rms" \
   "from N samples; for eq. (8) it is widened by aerr8 = eq. (8)/eq. (7), the known error of the closed form for this source" \
   "(trnoise's interpolation shapes its spectrum by sinc^4(f NT))." "" \
-  "| fp (kHz) | N | simulated (uV/rtHz) | eq. (8) | eq. (7) integrated | sim/eq.(8) (dB) | sim/eq.(7) (dB) | aerr8 (dB) | chi-square band (dB) |" \
-  "|---|---|---|---|---|---|---|---|---|" {*}$tab "" {![eq8](img/readout_beh_eq8.png)} ""
+  "The limits are the checker's, evaluated at each point: eq. (7) within the chi-square interval, eq. (8) within it widened by |aerr8|." "" \
+  "| fp (kHz) | N | simulated (uV/rtHz) | eq. (8) | eq. (7) integrated | sim/eq.(8) (dB) | limit | sim/eq.(7) (dB) | limit | aerr8 (dB) |" \
+  "|---|---|---|---|---|---|---|---|---|---|" {*}$tab "" {![eq8](img/readout_beh_eq8.png)} ""
 
 # --- eq. (9) ------------------------------------------------------------------
 set rows {}; set tab {}
@@ -82,7 +86,7 @@ foreach t [results::tags signal_theory eq9_out] {
   regexp {cs=([0-9.]+)fF} $t -> cs
   set o [results::get signal_theory "eq9_out\[$t\]"]; set p [results::get signal_theory "eq9_pred\[$t\]"]
   lappend rows [list $cs [expr {$o*1e3}] [expr {$p*1e3}]]
-  lappend tab "| $cs | [g %.2f [expr {$cs/13e-3}]] | [g %.3f [expr {$o*1e3}]] | [g %.3f [expr {$p*1e3}]] | [g %+.3f [results::get signal_theory "eq9_err\[$t\]"]] |"
+  lappend tab "| $cs | [g %.2f [expr {$cs/13e-3}]] | [g %.3f [expr {$o*1e3}]] | [g %.3f [expr {$p*1e3}]] | [g %+.3f [results::get signal_theory "eq9_err\[$t\]"]] | [lim "eq9_err\[$t\]"] |"
 }
 set df [plot::data eq9_sim $rows]
 set ttl "Vdet = [P vdet] V, C1 = [expr {[P c1]*1e12}] pF, C2 = [expr {[P c2]*1e12}] pF, C3 = [expr {[P c3]*1e12}] pF"
@@ -97,14 +101,14 @@ plot $k9*x w l lw 2 t 'eq. (9)', '$df' u 1:2 w p pt 7 ps 1.5 t 'behavioural chai
 }]
 lappend L "## Signal: eq. (9)" "" \
   "Bench sensor: [expr {[P c0s]*1e12}] pF static per side, Vdet = [P vdet] V, signal capacitance Cs at fc (13 aF per deg/s, paper Table II)." "" \
-  "| Cs (fF) | rate (deg/s) | sampled I (mV) | eq. (9) (mV) | error (%) |" "|---|---|---|---|---|" {*}$tab "" \
-  "Nonlinearity over Cs: [g %.4f [results::get signal_theory eq9_inl]] % of full scale." "" \
+  "| Cs (fF) | rate (deg/s) | sampled I (mV) | eq. (9) (mV) | error (%) | limit (%) |" "|---|---|---|---|---|---|" {*}$tab "" \
+  "Nonlinearity over Cs: [g %.4f [results::get signal_theory eq9_inl]] % of full scale (limit [lim eq9_inl])." "" \
   "At the design pole fp = 100 kHz the hand analysis predicts gain 1/(1+(fc/fp)^2) and phase error atan(fc/fp):" "" \
-  "| figure | measured | predicted |" "|---|---|---|" \
-  "| gain / eq. (9) | [g %.5f [results::get signal_theory gain_pole]] | [g %.5f [results::get signal_theory gain_pole_pred]] |" \
-  "| phase error (deg) | [g %.3f [results::get signal_theory phase_err]] | [g %.3f [results::get signal_theory phase_err_pred]] |" \
-  "| quadrature output gain, far pole | [g %.4f [results::get signal_theory quad_gain]] | 1 |" \
-  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get signal_theory quad_to_i]] | [g %.2f [expr {100/50.0}]] |" \
-  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get signal_theory quad_to_i_pole]] | [g %.2f [expr {100*[P fc]/[P fp]}]] |" \
+  "| figure | measured | predicted | measured against predicted: limit |" "|---|---|---|---|" \
+  "| gain / eq. (9) | [g %.5f [results::get signal_theory gain_pole]] | [g %.5f [results::get signal_theory gain_pole_pred]] | [lim gain_pole_dev] % |" \
+  "| phase error (deg) | [g %.3f [results::get signal_theory phase_err]] | [g %.3f [results::get signal_theory phase_err_pred]] | [lim phase_err_dev] deg |" \
+  "| quadrature output gain, far pole | [g %.4f [results::get signal_theory quad_gain]] | 1 | [lim quad_gain] |" \
+  "| quadrature leaking into I, far pole (%) | [g %.2f [results::get signal_theory quad_to_i]] | [g %.2f [expr {100/50.0}]] | |" \
+  "| quadrature leaking into I, design pole (%) | [g %.2f [results::get signal_theory quad_to_i_pole]] | [g %.2f [expr {100*[P fc]/[P fp]}]] | |" \
   "" {![eq9](img/readout_beh_eq9.png)} ""
 set h [open $out w]; puts $h [join $L \n]; close $h
