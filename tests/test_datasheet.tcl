@@ -1,4 +1,4 @@
-# test_datasheet.tcl -- the datasheet helpers (tcl/datasheet.tcl, sheet::)
+# test_datasheet.tcl -- the datasheet procedures (tcl/datasheet.tcl, sheet::)
 # read the checker's machine-readable lines: on a planted table and result
 # set (tests/cases/datasheet/) the checker writes its lines, and 'worst' must
 # return the value nearest its own evaluated limit (the smallest for a min
@@ -22,7 +22,7 @@ assert_eq "datasheet: the checker fails the planted failing lines (exit 1)" $cod
 assert_match "datasheet: the checker counts them" "*checker: 32 pass, 3 fail or missing*" $out
 assert_true "datasheet: the checker writes its lines beside the Markdown" [file exists [file join $W tables spec_sch.tsv]]
 
-# the helpers, without writing any datasheet
+# the procedures, without writing any datasheet
 source [file join $::ROOT tcl datasheet.tcl]
 set ::BLD $W
 set ::BLOCK sheet

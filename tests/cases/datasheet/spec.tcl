@@ -1,8 +1,8 @@
-# A table the datasheet helpers (tcl/datasheet.tcl, sheet::) are tested on
+# A table the datasheet procedures (tcl/datasheet.tcl, sheet::) are tested on
 # (tests/test_datasheet.tcl): the checker writes its lines over results/ at
-# tt, ss_hot, ff_cold and the Monte Carlo, and the helpers must find, for each
+# tt, ss_hot, ff_cold and the Monte Carlo, and the procedures must find, for each
 # figure, the value nearest its own evaluated limit.
-block sheet {datasheet helpers: worst and limit through the checker's lines}
+block sheet {datasheet procedures: worst and limit through the checker's lines}
 row {
   parameter "supply current" bench d figure idd required "<= 350 uA" unit uA corners {tt ss_hot ff_cold mc}
   min none max 350 cond "test" reason "max limit: the worst is the largest; the Monte Carlo is nearer still and is left out unless asked"
