@@ -52,7 +52,7 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | `spec/requirements.tcl` | the requirements ledger: every item the Gyro sense channel requirements ask for (rows of the first-release table, the noise theory, every cell in every view, the ADC and the notch filter, the planted faults, the CI items), each with where it is built; and the requirements' figures the tables must hold (`require`) |
 | `spec/corners.tcl` | the specification's corners: temperatures, supplies, MOS sections, R/C corners and the kit files they are composed of, the 27 PVT corners, the sets |
 | `spec/open.tcl` | the open list: every figure not yet met, and every ledger item not yet built, each with the issue that closes it |
-| `tests/` | engine tests (`test_checker`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
+| `tests/` | engine tests (`test_checker` with its gate cases and checker mutants, `test_datasheet`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
 | `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
 
 ### Make targets
