@@ -50,8 +50,12 @@ clocks {r1 r1b r2 r2b ph phb si sq g1 g0 eb ebb ec ecb ed edb xd1 xd2}
 pex_nets {inp inn csap csan xvga.xp xvga.xn xvga.ap xvga.an vgap vgan oip oin oqp oqn}
 
 # planted netlist faults: a scripted change of a copy of one cell's netlist
-# (tcl/netedit.tcl edits 'lines'); the benches run on the copy at typical
-# and the checker must fail the first explained row and no unexplained one
+# (tcl/netedit.tcl edits 'lines'); the benches run on the copy at the
+# fault's 'corners' (typical when it names none) and the checker, at the same
+# corners, must fail the first explained row and no unexplained one; with
+# 'fails_at' that row must fail at exactly the corners (and sweep points)
+# named and pass at every other; an entry explaining nothing is a change
+# inside every limit that no row may fail (tcl/faults.tcl, tests/test_faults.tcl)
 netlist_fault csa_pair_shrink {
   view sch cell csa
   desc "CSA input pair M1/M2 shrunk 10x in width (W 800 -> 80 um, L and fingers kept)"
@@ -72,6 +76,42 @@ netlist_fault rbw_noise_missing {
   benches {noise}
   knobs {noise_pairs 400 noise_rbw_src 0}
   explains {noise_vs_beh_g8 noise_vs_beh}
+}
+
+# the supply-current gate (op row idd_q, <= 350 uA at IBIAS = 8, 10, 12 uA)
+# proven one corner at a time.  The bias cell's NMOS mirror output MN1 drawn
+# wide by k multiplies every current mirrored from IBIAS (the PMOS diode's,
+# both outputs, the CSA's and VGA's mirrors) by k, the reference itself not:
+# the readout runs as at IBIAS = k*I with only I drawn for the reference, so
+#   idd_q'(I) = idd_q(k*I) - (k-1)*I ~ idd_q(I) + (k-1)*I*(s-1),
+# s = d idd_q / d IBIAS of the corner.  Unchanged circuit, short corners, at
+# 12 uA: ff_cold 326.98 uA (s = 26.11), tt 320.51 (25.71), hh_hot_lv 320.16
+# (25.69), ss_hot 318.57 (25.56), ss_cold_hh 293.84 (23.89).  ff_cold alone
+# is above 350 uA for k = 1.080 .. 1.099 (tt crosses at 1.099); k = 1.09
+# gives ff_cold 354.1 and tt 347.2 by hand, 354.11 and 347.34 simulated
+# (every other line <= 347.34 uA; the smallest saturation margin 84.9 mV,
+# CSA at ss_cold_hh and 12 uA, limit 80 mV).  The same edit with k = 1.07
+# (ff_cold 348.1 by hand, 348.09 simulated, the next 341.38 at tt) passes every
+# row: the gate tells a 2 % difference of one mirror ratio at its worst corner.
+# The corners are make test's short set without the Monte Carlo.
+netlist_fault bias_ratio_past {
+  view sch cell bias
+  desc "bias NMOS mirror output MN1 drawn 9 % wide (W 18 -> 19.62 um): every current mirrored from IBIAS 9 % high"
+  edit { netedit::scale lines bias XMN1 W 1.09 }
+  benches {op}
+  corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
+  explains {idd_q}
+  fails_at {{ff_cold ib=12u}}
+}
+# its counterpart just inside the limit (worst corner ff_cold at 12 uA,
+# 348.09 uA): every row of the op bench passes at every corner
+netlist_fault bias_ratio_inside {
+  view sch cell bias
+  desc "bias NMOS mirror output MN1 drawn 7 % wide (W 18 -> 19.26 um): every current mirrored from IBIAS 7 % high"
+  edit { netedit::scale lines bias XMN1 W 1.07 }
+  benches {op}
+  corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
+  explains {}
 }
 
 # planted layout faults (tcl/layout/flow.tcl), each caught by its own report:
