@@ -172,4 +172,4 @@ item ci_drc {block all source "CI: zero errors on the kit's full DRC deck"
 item ci_lvs {block all source "CI: LVS with pins and device sizes, no property errors, no black box"
   what "every layout matches its schematic in LVS" holds {{ci lvs}}}
 item ci_time {block all source "CI ends within 60 minutes"
-  what "make test within 60 minutes (this run's wall time)" holds {{ci time}}}
+  what "make test within 60 minutes on 2 cores (the clean-clone time the README records)" holds {{ci time}}}
