@@ -48,6 +48,6 @@ open {block readout view pex figure gain_err corner ss_cold_ll limit "-1 .. 1 %"
 # --- the extracted view's Monte Carlo (held in CI since the extracted view's
 # rows are checked at the short set's Monte Carlo too)
 open {block readout view pex figure mc_psrr_min corner mc limit ">= 40 dB"
-  measured "35.1 dB, worst of 30 seeds (full make of cacbde0; seeds 1-10: 39.7, 36.4, 36.5, 35.8, 35.3, 36.0, 35.8, 35.1, 41.6, 37.4 dB); the schematic reads 46.8 dB"
+  measured "36.4 dB in make test (seeds 1-3: 39.7, 36.4, 36.5 dB; 2026-12-17); 35.1 dB, worst of 30 seeds, in the full make of cacbde0 (seeds 1-10: 39.7, 36.4, 36.5, 35.8, 35.3, 36.0, 35.8, 35.1, 41.6, 37.4 dB); the schematic reads 49.5 dB (seeds 1-3) and 46.8 dB (30 seeds)"
   why "the extracted layout turns supply ripple into a differential output through asymmetric parasitics of the differential halves (not mirrored about one axis, P and N summing nodes and clock crossings unequal): a property of the layout, seen at nearly every seed, not a tail; the schematic meets it with 6.8 dB to spare"
   issue 23}
