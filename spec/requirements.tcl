@@ -106,10 +106,10 @@ item rbw {block readout source "noise theory: the improved topology, R_bw_lim at
   what "R_bw_lim at the VGA input: the pole it sets (behavioural gain and phase at the design pole) and its noise (leaving it out fails the noise row)"
   holds {{row readout_beh beh gain_pole_dev} {row readout_beh beh phase_err_dev} {fault readout rbw_noise_missing}}}
 
-foreach c {csa vga sampler} {
+foreach {c name} {csa CSA vga VGA sampler "I/Q sampler"} {
   foreach {v w} {beh "behavioural view" sch "transistor view" layout "Magic layout, DRC and LVS clean" pex "extracted view"} {
     item ${c}_$v [list block readout source "first release: CSA, VGA and sampler in both views, Magic layout of the CSA and VGA" \
-      what "[string toupper $c 0 0] ($c): $w" holds [list [list cell readout $c $v]]]
+      what "$name (cell $c): $w" holds [list [list cell readout $c $v]]]
   }
 }
 item readout_layout {block readout source "the central block is laid out whole"
