@@ -32,9 +32,11 @@ if {[llength $missing]} {
   if {$sudo ne "" && ![have sudo]} { die "missing packages $missing and no root rights to install them" }
   puts "setup: installing $missing"
   set env(DEBIAN_FRONTEND) noninteractive
-  if {[catch {exec {*}$sudo apt-get install -y -q {*}$missing >@stdout 2>@stderr}]} {
-    catch {exec {*}$sudo apt-get update -q >@stdout 2>@stderr}
-    if {[catch {exec {*}$sudo apt-get install -y -q {*}$missing >@stdout 2>@stderr}]} {
+  # a second job setting up at the same time waits for the package lock
+  set apt [list apt-get -o DPkg::Lock::Timeout=600]
+  if {[catch {exec {*}$sudo {*}$apt install -y -q {*}$missing >@stdout 2>@stderr}]} {
+    catch {exec {*}$sudo {*}$apt update -q >@stdout 2>@stderr}
+    if {[catch {exec {*}$sudo {*}$apt install -y -q {*}$missing >@stdout 2>@stderr}]} {
       die "apt-get could not install: $missing"
     }
   }
