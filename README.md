@@ -138,32 +138,33 @@ finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
-CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of a242ecf, 2026-12-17, the machine's other six cores running the full `make`): **136 min 50 s** (966 passed, 0 failed).
+CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 69c0c2f, 2026-12-17, the machine's other six cores running the full `make`): **72 min 2 s** (965 passed, 0 failed).
 That is more than the 60 minutes the requirements allow: the ledger's CI-time
 item (`tcl/ledger.tcl` reads the figure above) is on the open list as not
-built, for the issue that gives the readout a 25-minute share. An earlier
-commit (cacbde0, without the extracted view's Monte Carlo, the new gate cases
-and the near-limit faults) took 52 min 22 s under load and 35 min 55 s on a
-quiet machine. Every run prints its stage times as the stages end and again
-in a table at the end (`build/tests/times.tsv`). After the netlists, three
-groups run side by side (benches on the schematic and behavioural views;
-layout, planted layout faults and the extracted-view benches; the test
-scripts), so the stage times overlap:
+built, for the issue that gives the readout a 25-minute share. (The same
+tree took 136 min 50 s on another machine of this kind under a heavier
+load; an earlier commit, cacbde0, without the extracted view's Monte Carlo,
+the new gate cases and the near-limit faults, took 52 min 22 s under load
+and 35 min 55 s on a quiet machine.) Every run prints its stage times as the
+stages end and again in a table at the end (`build/tests/times.tsv`). After
+the netlists, three groups run side by side (benches on the schematic and
+behavioural views; layout, planted layout faults and the extracted-view
+benches; the test scripts), so the stage times overlap:
 
 | group | stage | time (2 cores, under load) |
 |---|---|---|
-| | netlists | 3 s |
-| benches | trnoise_sizing / signal_theory / noise_theory (beh) | 33 s / 4 s / 4 min 46 s |
-| benches | chain (sch, 5 corners + Monte Carlo: 8 seeds, drift, PSRR and CMRR at 3) | 38 min 30 s |
-| benches | op / loop (sch) | 2 min 42 s / 4 min 56 s |
-| benches | noise (sch, 5 corners at G = 2, tt at G = 8) | 1 h 10 min 33 s |
-| extracted | layout gds / drc / lvs / pex | 2 min 04 s / 52 s / 4 s / 6 s |
-| extracted | layout faults (15 planted cases and their baselines) | 2 min 17 s |
-| extracted | chain (pex, 5 corners + Monte Carlo) | 45 min 16 s |
-| extracted | op / loop (pex) | 2 min 29 s / 6 min 34 s |
-| extracted | noise (pex, 5 corners at G = 2, tt at G = 8) | 1 h 17 min 05 s |
-| tests | test_faults (4 netlist faults: input pair W/10 and R_bw_lim noise at tt; the bias mirror 9 % and 7 % high at the 5 short corners) | 1 h 01 min 40 s |
-| tests | test_checker / test_corners / test_spec | 52 s / 59 s / 36 s |
+| | netlists | 2 s |
+| benches | trnoise_sizing / signal_theory / noise_theory (beh) | 17 s / 2 s / 2 min 50 s |
+| benches | chain (sch, 5 corners + Monte Carlo: 8 seeds, drift, PSRR and CMRR at 3) | 20 min 58 s |
+| benches | op / loop (sch) | 1 min 58 s / 3 min 30 s |
+| benches | noise (sch, 5 corners at G = 2, tt at G = 8) | 33 min 50 s |
+| extracted | layout gds / drc / lvs / pex | 1 min 04 s / 28 s / 2 s / 3 s |
+| extracted | layout faults (15 planted cases and their baselines) | 1 min 05 s |
+| extracted | chain (pex, 5 corners + Monte Carlo) | 25 min 38 s |
+| extracted | op / loop (pex) | 1 min 45 s / 4 min 00 s |
+| extracted | noise (pex, 5 corners at G = 2, tt at G = 8) | 37 min 51 s |
+| tests | test_faults (4 netlist faults: input pair W/10 and R_bw_lim noise at tt; the bias mirror 9 % and 7 % high at the 5 short corners) | 34 min 30 s |
+| tests | test_checker / test_corners / test_spec | 37 s / 42 s / 12 s |
 | tests | test_datasheet, test_ledger, test_open, test_seed, test_setup | 2 s together |
 | | checker (all tables) and the ledger | 1 s |
 
