@@ -91,38 +91,47 @@ proc corners::resolve {arg} {
 proc corners::pvt {list} { lmap x $list { expr {$x eq "mc" ? [continue] : $x} } }
 proc corners::has_mc {list} { expr {"mc" in $list} }
 
-# The .lib line of a corner's models.  Nominal R/C: the kit's combined
-# library and section.  Another R/C corner: a section <mos>_<rc> of a library
-# composed under build/corners/ from the kit's own section text.
+# The .lib line of a corner's models: a section of a library composed under
+# build/corners/ from the kit's own section text, its .include lines pointing
+# at the kit's files where they lie.  Nominal R/C: the kit's section <mos> as
+# it stands.  Another R/C corner: a section <mos>_<rc>, the res/cap parameter
+# and rescap files swapped for the R/C corner's.  (ngspice reads every
+# section's files when a deck names one section of the kit's combined
+# library: about 4.5 s per run, against 0.4 s for the one section alone,
+# with the same models.)
 proc corners::lib_line {name} {
   set kit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined]
   set lib [get $name lib]
   variable c
   set rc [expr {[dict exists $c($name) rc] ? [dict get $c($name) rc] : "nom"}]
-  if {$rc eq "nom"} { return ".lib [file join $kit sky130.lib.spice] $lib" }
   set f [compose $kit $lib $rc]
-  return ".lib $f ${lib}_$rc"
+  return ".lib $f [expr {$rc eq "nom" ? $lib : "${lib}_$rc"}]"
 }
 proc corners::compose {kit mos rc} {
-  set out [file join $::ROOT build corners sky130_${mos}_$rc.lib.spice]
+  set nom [expr {$rc eq "nom"}]
+  set sec [expr {$nom ? $mos : "${mos}_$rc"}]
+  set out [file join $::ROOT build corners sky130_$sec.lib.spice]
   set txt [util::slurp [file join $kit sky130.lib.spice]]
   if {![regexp "(?w)^\.lib $mos\n(.*?)^\.endl $mos" $txt -> body]} { util::die "the kit's combined library has no section '$mos'" }
-  array set word {h high l low}
+  array set word {h high l low n nom o nom}
   set r $word([string index $rc 0]); set k $word([string index $rc 1])
   set n 0
   set lines {}
   foreach l [split $body \n] {
-    if {[regsub {parameters_res_nom\.spice} $l "parameters_res_$r.spice" l]} { incr n }
-    if {[regsub {parameters_cap_nom\.spice} $l "parameters_cap_$k.spice" l]} { incr n }
-    if {[regsub {rescap/res_typical__cap_typical} $l "rescap/res_${r}__cap_$k" l]} { incr n }
+    if {!$nom} {
+      if {[regsub {parameters_res_nom\.spice} $l "parameters_res_$r.spice" l]} { incr n }
+      if {[regsub {parameters_cap_nom\.spice} $l "parameters_cap_$k.spice" l]} { incr n }
+      if {[regsub {rescap/res_typical__cap_typical} $l "rescap/res_${r}__cap_$k" l]} { incr n }
+    }
     if {[regexp {^\.include\s+(\S+)} $l -> inc]} { set l ".include [file join $kit $inc]" }
     lappend lines $l
   }
-  if {$n != 4} { util::die "corner composition: the kit's section '$mos' has another shape ($n of 4 res/cap lines found)" }
+  if {!$nom && $n != 4} { util::die "corner composition: the kit's section '$mos' has another shape ($n of 4 res/cap lines found)" }
   # a file left by an earlier run is used only if it is what this run
   # composes; otherwise written whole, then renamed (parallel jobs may
   # compose the same file)
-  set t "* composed by tcl/corners.tcl: the kit's section '$mos' with resistors $r, capacitors $k\n.lib ${mos}_$rc\n[join $lines \n]\n.endl ${mos}_$rc\n"
+  set what [expr {$nom ? "as it stands" : "with resistors $r, capacitors $k"}]
+  set t "* composed by tcl/corners.tcl: the kit's section '$mos' $what\n.lib $sec\n[join $lines \n]\n.endl $sec\n"
   if {[file exists $out] && [util::slurp $out] eq $t} { return $out }
   set tmp $out.[pid]
   util::spit $tmp $t
