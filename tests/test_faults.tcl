@@ -10,11 +10,17 @@
 #   - every failing row must be one the fault explains (a row the
 #     open-figures list names at a corner is OPEN there, with or without it);
 #   - an entry that explains nothing is a change just inside every limit:
-#     no row may fail.
+#     no row may fail;
+#   - the fault's copy differs from the cell's netlist in exactly the
+#     instance parameters its 'diff' names ({} for a fault that changes no
+#     netlist, only a bench knob): the benches of the fault's view that it
+#     does not run see the netlists the unfaulted run holds, changed only
+#     there.
 #   tclsh tests/test_faults.tcl ?short|full? ?BLOCK ...?
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl faults.tcl]
 source [file join $::ROOT tcl spec.tcl]
+source [file join $::ROOT tcl results.tcl]
 puts "test_faults"
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "short"}]
 
@@ -41,10 +47,67 @@ proc row_of {rows text} {
   return $best
 }
 
+# The instance parameters in which two netlists differ: a list of
+# {instance key} (key '*' for a line added, removed or changed otherwise).
+proc netlist_diff {fa fb} {
+  set a {}; set b {}
+  foreach l [netedit::read $fa] { if {[string trim $l] ne ""} { lappend a $l } }
+  foreach l [netedit::read $fb] { if {[string trim $l] ne ""} { lappend b $l } }
+  set out {}
+  if {[llength $a] != [llength $b]} {
+    set ia [lmap l $a { lindex $l 0 }]; set ib [lmap l $b { lindex $l 0 }]
+    foreach x $ia { if {$x ni $ib} { lappend out [list $x *] } }
+    foreach x $ib { if {$x ni $ia} { lappend out [list $x *] } }
+    return [lsort -unique $out]
+  }
+  foreach la $a lb $b {
+    if {$la eq $lb} continue
+    set ta [lindex $la 0]
+    if {$ta ne [lindex $lb 0] || [llength $la] != [llength $lb]} { lappend out [list $ta *]; continue }
+    foreach x $la y $lb {
+      if {$x eq $y} continue
+      if {[regexp {^([^=]+)=} $x -> k] && [regexp {^([^=]+)=} $y -> k2] && $k eq $k2} { lappend out [list $ta [string toupper $k]] } else { lappend out [list $ta *] }
+    }
+  }
+  return [lsort -unique $out]
+}
+
 foreach blk [test_blocks] {
   manifest::load $blk
   foreach f [fault::names] {
     set d [manifest::nfault $f]
+    # the copy against the cell's netlist
+    set fv [dict get $d view]; set fc [dict get $d cell]
+    set orig [file join $::ROOT build $blk netlist $fv $fc.spice]
+    set scratch [file join $::ROOT build tests faults_diff $f]
+    file delete -force $scratch
+    set copy [fault::apply $f $fv $fc $orig $scratch]
+    set got [expr {$copy eq $orig ? {} : [netlist_diff $orig $copy]}]
+    set want [lsort -unique [lmap {i k} [fault::opt $f diff {}] { list $i [string toupper $k] }]]
+    set others [lmap b [manifest::benches] { expr {$fv in [manifest::views $b] && $b ni [dict get $d benches] ? $b : [continue]} }]
+    record [expr {$got eq $want}] \
+        "fault $blk/$f: the copy of $fc ($fv) differs from its netlist in exactly [expr {[llength $want] ? [join [lmap x $want { join $x " " }] ", "] : "nothing"}][expr {[llength $others] ? " (benches not run on it: [join $others {, }])" : ""}]" \
+        "it differs in [expr {[llength $got] ? [join [lmap x $got { join $x " " }] ", "] : "nothing"}]"
+    # the same comparison must see one more change: the copy with another
+    # instance's first numeric parameter moved by 1 %
+    if {$copy ne $orig && ![info exists planted($blk)]} {
+      set planted($blk) 1
+      set pl [netedit::read $copy]
+      set pi -1
+      for {set i 0} {$i < [llength $pl]} {incr i} {
+        set t [lindex [lindex $pl $i] 0]
+        if {[string match -nocase x* $t] && [lsearch -index 0 $want $t] < 0 && [regexp {\m([LW])=([0-9.]+)} [lindex $pl $i] -> pk]} { set pi $i; break }
+      }
+      if {$pi >= 0} {
+        set pt [lindex [lindex $pl $pi] 0]
+        regsub {\m([LW])=([0-9.]+)} [lindex $pl $pi] {\1=\2.01} nl
+        lset pl $pi $nl
+        set pf [file join $scratch planted.spice]; netedit::write $pf $pl
+        set pg [netlist_diff $orig $pf]
+        record [expr {$pg ne $want && [lsearch -index 0 $pg $pt] >= 0}] \
+            "fault $blk/$f: the diff check sees a planted extra change of $pt in the copy" "it found [join [lmap x $pg { join $x " " }] ", "]"
+      }
+    }
     set corners [fault::corners $f]
     file delete -force [file join $::ROOT build $blk faults $f]
     set knobs {}
@@ -88,14 +151,23 @@ foreach blk [test_blocks] {
     }
     set ex [fault::explains $f]
     set first [lindex $ex 0]
-    set hit 0; set stray {}; set held 0
+    # the first explained row must fail on a measured value; a row whose
+    # figure the fault's knobs leave unmeasured (a gain the run skips) is
+    # not held; any other MISSING line is a failure like FAIL
+    set hit 0; set stray {}; set held 0; set skipped 0
+    # the figures the fault's runs measured at any corner
+    set measured {}
+    foreach k [dict keys [results::read $res]] { lassign [split $k |] - fg; dict set measured [regsub {\[.*\]$} $fg ""] 1 }
+    set knobbed [expr {[dict exists $d knobs] && [llength [dict get $d knobs]]}]
     foreach x $lines {
       lassign $x fig tag c status l
+      if {[regexp {^MISSING} $status] && $knobbed && ![dict exists $measured $fig]} { incr skipped; continue }
       incr held
       if {![regexp {^(FAIL|MISSING)} $status]} continue
-      if {$fig eq $first} { set hit 1 }
+      if {$fig eq $first && [regexp {^FAIL} $status]} { set hit 1 }
       if {$fig ni $ex} { lappend stray $l }
     }
+    if {$skipped} { puts "  ($skipped lines not measured under the fault's knobs [dict get $d knobs])" }
     set where [join $corners " "]
     if {![llength $ex]} {
       # a change inside every limit: the benches' rows are held and all pass

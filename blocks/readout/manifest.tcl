@@ -28,10 +28,10 @@ bench chain          {views {sch pex} pex_short 1}
 # the quiescent operating point: saturation margins
 bench op             {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
-# the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
-# held value per switch instant, about 0.5 s of CPU per I/Q pair on the
-# schematic, 400 pairs per corner) runs at every corner of make test's short
-# set on both views, like the other benches
+# the transient noise (sim/noise: complete, with trnoise at NT = 8 us and one
+# held value per switch instant, about 0.3 s of CPU per I/Q pair, 400 pairs
+# per corner in one job) runs at every corner of make test's short set on
+# both views, like the other benches
 bench noise          {views {sch pex} pex_short 1}
 # corners of the extracted view in make test (make runs the full set on it):
 # the short set, Monte Carlo included, as on the schematic (every row of the
@@ -61,7 +61,11 @@ pex_nets {inp inn csap csan xvga.xp xvga.xn xvga.ap xvga.an vgap vgan oip oin oq
 # corners, must fail the first explained row and no unexplained one; with
 # 'fails_at' that row must fail at exactly the corners (and sweep points)
 # named and pass at every other; an entry explaining nothing is a change
-# inside every limit that no row may fail (tcl/faults.tcl, tests/test_faults.tcl)
+# inside every limit that no row may fail; 'diff' names the instance
+# parameters in which the copy differs from the netlist, and no other may
+# (tcl/faults.tcl, tests/test_faults.tcl).  A fault runs the benches whose
+# rows it must fail, and those of the others that see its changed devices
+# cheaply; a bench it does not run sees only what 'diff' names.
 netlist_fault csa_pair_shrink {
   view sch cell csa
   desc "CSA input pair M1/M2 shrunk 10x in width (W 800 -> 80 um, L and fingers kept)"
@@ -69,19 +73,22 @@ netlist_fault csa_pair_shrink {
     netedit::scale lines csa XM1 W 0.1
     netedit::scale lines csa XM2 W 0.1
   }
+  diff {XM1 W XM2 W}
   benches {chain loop noise op}
-  knobs {noise_pairs 150}
+  knobs {noise_pairs 150 noise_g8 0}
   explains {noise_vs_beh noise_vs_beh_g8 rate_chain cn_csa}
 }
 # the bench's fault: R_bw_lim's noise source left out of the transistor
-# chain's transient (the netlist copy is unchanged; the knob drops the source)
+# chain's transient (the netlist copy is unchanged; the knob drops the
+# source), run at G = 8 alone, where R_bw_lim is most of every sample
 netlist_fault rbw_noise_missing {
   view sch cell vga
   desc "R_bw_lim's thermal noise left out of the transistor chain's sampled noise"
   edit {}
+  diff {}
   benches {noise}
-  knobs {noise_pairs 400 noise_rbw_src 0}
-  explains {noise_vs_beh_g8 noise_vs_beh}
+  knobs {noise_pairs 400 noise_rbw_src 0 noise_g2 0}
+  explains {noise_vs_beh_g8}
 }
 
 # the supply-current gate (op row idd_q, <= 350 uA at IBIAS = 8, 10, 12 uA)
@@ -104,6 +111,7 @@ netlist_fault bias_ratio_past {
   view sch cell bias
   desc "bias NMOS mirror output MN1 drawn 9 % wide (W 18 -> 19.62 um): every current mirrored from IBIAS 9 % high"
   edit { netedit::scale lines bias XMN1 W 1.09 }
+  diff {XMN1 W}
   benches {op}
   corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
   explains {idd_q}
@@ -115,6 +123,7 @@ netlist_fault bias_ratio_inside {
   view sch cell bias
   desc "bias NMOS mirror output MN1 drawn 7 % wide (W 18 -> 19.26 um): every current mirrored from IBIAS 7 % high"
   edit { netedit::scale lines bias XMN1 W 1.07 }
+  diff {XMN1 W}
   benches {op}
   corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
   explains {}

@@ -39,8 +39,10 @@
 # (eq. 10), the rate noise floor with the paper's 13 aF/(deg/s).
 # Usage: tclsh noise.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]
 #   knobs: noise_gain (2), noise_g8 (1: also G = 8 at typical, figures *_g8),
+#          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
+#          so that a planted fault that explains the G = 8 row runs that alone),
 #          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
-#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
+#          noise_nt (8e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start noise $argv
 set view [bench::view]
@@ -61,17 +63,19 @@ set g8 [bench::knob noise_g8 1]
 set npair [bench::knob noise_pairs [bench::pick 400 800]]
 set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
-set ntn [bench::knob noise_nt 4e-6]
+set ntn [bench::knob noise_nt 8e-6]
 set nskip 2
-# chunks of about 200 pairs (2 of start-up each), one transient-noise seed each
-set nchunk [expr {max(1, round($npair/200.0))}]
+# one job per gain and corner (2 pairs of start-up each), one transient-noise
+# seed each: the start-up (models, operating point, the first pairs) is paid
+# once, and the pool runs the long jobs first
+set nchunk [expr {max(1, round($npair/800.0))}]
 set cpair [expr {int(ceil($npair/double($nchunk)))}]
-set bchunk [expr {max(1, round($nbeh/500.0))}]
+set bchunk [expr {max(1, round($nbeh/2000.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
 set hands [lsort -unique [lmap c $corners {budget::hand_corner [bench::corner_get $c temp]}]]
 # runs: gain, suffix of its figures and jobs, corners
-set runs [list [list $G "" $corners]]
+set runs [expr {[bench::knob noise_g2 1] ? [list [list $G "" $corners]] : {}}]
 if {$g8 && $G != 8 && "tt" in $corners} { lappend runs [list 8 _g8 tt] }
 proc gpar {G} { lassign [dict get $::codes $G] g1 g0; dict create gc1 $g1 gc0 $g0 }
 set acview [expr {$view eq "pex" ? "sch" : $view}]

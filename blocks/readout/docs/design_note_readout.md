@@ -274,7 +274,7 @@ Cn = 0.035 aF/rtHz, rate noise floor **0.0027 deg/s/rtHz** with 13 aF/(deg/s). A
 
 How the behavioural view carries it: the behavioural chain's transient has trnoise sources at the
 same places as the transistor chain's (the CSA output density at the VGA input, the VGA's at its
-op-amp's noise port, 4kTR on each side of R_bw_lim) sampled every NT = 4 us, and one held
+op-amp's noise port, 4kTR on each side of R_bw_lim) sampled every NT = 8 us, and one held
 Gaussian value per switch instant in series with the CSA reset, VGA reset and sampler switches:
 kT/C, the VGA's wideband terms and what the trnoise band leaves out above ~1/(4 NT). The budget's
 integral and the behavioural transient are compared by a row (`beh_vs_hand`); D.6 gives the check
@@ -1106,13 +1106,18 @@ lands in a sample is a source of the bench (`sim/noise/noise.tcl`), sized from t
 A held value is drawn while its switch is open (CSA and VGA reset gates at 0.25/fc of every
 0.75/fc, sampling gates at 1.375/fc of every 1.5/fc, when both samplers hold), so it is frozen
 with the switch's opening, as a kT/C charge is. The split is exact when what the trnoise sources
-leave out is uncorrelated from one instant to the next: it lies above about 1/(4 NT) = 60 kHz,
-with a correlation time of a few microseconds against the 83 us between a reset and its
-sample. Check (behavioural chain, tt, N = 4 000 samples, old sizes): NT = 4 us gave 6.540 uV/rtHz
-and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim changed from 98.7 to
-46.7 uV: the split does not depend on NT (-0.01 dB), and both agree with the budget's
-integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
-times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
+leave out is uncorrelated from one instant to the next: it lies above about 1/(4 NT) = 31 kHz
+(NT = 8 us), with a correlation time of about 5 us against the 83 us between a reset and its
+sample (exp(-83/5) ~ 1e-7). Check (behavioural chain, tt, N = 4 000 samples, old sizes): NT = 4 us
+gave 6.540 uV/rtHz and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim
+changed from 98.7 to 46.7 uV: the split does not depend on NT (-0.01 dB), and both agree with the
+budget's integral (+0.03, +0.04 dB). At NT = 8 us (tt, N = 3 998 behavioural samples) the
+behavioural transient is -0.13 dB from the budget's integral at G = 2 and -0.14 dB at G = 8
+(the 99.9 % chi-square band is +-0.23 dB), and the transistor chain (N = 800) reads +0.61 dB and
++0.29 dB from it, against +0.25 and -0.02 dB at NT = 4 us: a difference of 1.3 standard deviations
+of an 800-sample estimate (0.22 dB each). ngspice breaks its step at every trnoise sample, about
+4.5 steps per NT: NT = 1 -> 4 us made the transistor transient about three times cheaper, and
+4 -> 8 us 1.7 times again (about 0.3 s of CPU per I/Q pair on either view).
 
 **The behavioural value** is the behavioural chain at the corner's temperature with the same
 sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
