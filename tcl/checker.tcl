@@ -1,7 +1,7 @@
 # checker.tcl -- holds every measured figure against the specification tables.
 #
 #   tclsh tcl/checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE?
-#                         ?-narrow {BENCH CORNERS ...}? ?-md FILE? ?-tsv FILE? ?-log FILE? SPEC.tcl ...
+#                         ?-narrow {BENCH CORNERS ...}? ?-rc all|needed? ?-md FILE? ?-tsv FILE? ?-log FILE? SPEC.tcl ...
 #
 # Tables: see tcl/spec.tcl.  min/max are Tcl expressions (either may be
 # "none"); they may use the other figures of the same bench, corner and sweep
@@ -10,7 +10,9 @@
 # Monte Carlo, 'tt', 'mc' or a list; a row is held at those of its corners
 # that the run has (-corners: a set of tcl/corners.tcl or a list; default
 # short); -narrow holds the rows of a bench to fewer corners (a bench the run
-# made at fewer corners, as the manifest's pex_corners).  With 'sweep 1' the figure is measured at several points, named
+# made at fewer corners, as the manifest's pex_corners); -rc needed (make
+# test) holds a row marked 'rc none' at the corners with nominal R/C only
+# (the MOS x R/C corners go to the rows that depend on R and C).  With 'sweep 1' the figure is measured at several points, named
 # F[tag] in the results, and every point is a line.
 # Results: DIR/*.tsv (tcl/results.tcl).  -view names the view the results
 # belong to (the table heading, the log lines and the open-figures list).
@@ -40,7 +42,7 @@ namespace eval ::ctx {}
 proc ::tcl::mathfunc::chi2_lo_db {k conf} { stats::chi2_lo_db $k $conf }
 proc ::tcl::mathfunc::chi2_hi_db {k conf} { stats::chi2_hi_db $k $conf }
 
-array set opt [list -corners short -results [file join $::ROOT build results] -md "" -tsv "" -log "" -view "" -open "" -narrow {}]
+array set opt [list -corners short -results [file join $::ROOT build results] -md "" -tsv "" -log "" -view "" -open "" -narrow {} -rc all]
 set specs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
@@ -49,6 +51,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
   } else { lappend specs $a }
 }
 if {![llength $specs]} { puts stderr "usage: checker.tcl ?-corners SET|LIST? ?-results DIR? ?-view V? ?-open FILE? ?-md FILE? ?-tsv FILE? ?-log FILE? SPEC.tcl ..."; exit 2 }
+if {$opt(-rc) ni {all needed}} { puts stderr "checker: -rc takes all or needed, not '$opt(-rc)'"; exit 2 }
 if {$opt(-tsv) eq "" && $opt(-md) ne ""} { set opt(-tsv) [file rootname $opt(-md)].tsv }
 set run_corners [corners::resolve $opt(-corners)]
 set meas [results::read $opt(-results)]
@@ -116,6 +119,9 @@ foreach tbl $tables {
     }
     if {[dict exists $opt(-narrow) $bench]} {
       set cs [lmap c $cs { expr {$c in [dict get $opt(-narrow) $bench] ? $c : [continue]} }]
+    }
+    if {$opt(-rc) eq "needed" && [dict exists $r rc] && [dict get $r rc] eq "none"} {
+      set cs [lmap c $cs { expr {[corners::rc $c] eq "nom" ? $c : [continue]} }]
     }
     set sweep [expr {[dict exists $r sweep] && [dict get $r sweep]}]
     foreach c $cs {

@@ -88,6 +88,12 @@ proc corners::resolve {arg} {
   return $arg
 }
 # the process/voltage/temperature corners of a list (without the Monte Carlo)
+# the R/C corner of a corner: nom, or hh, ll, hl, lh (a MOS x R/C pair)
+proc corners::rc {name} {
+  variable c
+  if {![info exists c($name)]} { util::die "unknown corner '$name' (corners: [lsort [array names c]])" }
+  expr {[dict exists $c($name) rc] ? [dict get $c($name) rc] : "nom"}
+}
 proc corners::pvt {list} { lmap x $list { expr {$x eq "mc" ? [continue] : $x} } }
 proc corners::has_mc {list} { expr {"mc" in $list} }
 

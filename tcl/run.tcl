@@ -128,10 +128,11 @@ proc plan_test {blocks} {
 }
 # the benches that CI runs at fewer corners than the short set: on the
 # extracted view the manifest's pex_corners, on the others its ci_corners
-# (manifest::test_narrow, which tcl/specpin.tcl reads too)
+# (manifest::test_narrow, which tcl/specpin.tcl reads too), and the rows
+# marked 'rc none' at the corners with nominal R/C (checker -rc needed)
 proc narrow {view} {
   set d [manifest::test_narrow $view]
-  expr {[llength $d] ? [list -narrow $d] : {}}
+  concat [expr {[llength $d] ? [list -narrow $d] : {}}] [list -rc needed]
 }
 proc checks_test {blocks} {
   foreach b $blocks {

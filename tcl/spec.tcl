@@ -3,7 +3,12 @@
 # A table (blocks/<block>/spec/<file>.tcl) declares one block and its rows:
 #   block NAME {title}
 #   row {parameter TEXT bench B figure F required TEXT min EXPR max EXPR unit U
-#        corners tt|pvt|mc|{list} cond TEXT reason TEXT ?sweep 1 minpoints N?}
+#        corners tt|pvt|mc|{list} cond TEXT reason TEXT ?sweep 1 minpoints N?
+#        ?rc none?}
+#   rc none: the figure does not depend on the resistors' and capacitors'
+#   absolute values (its reason says why, from hand analysis); make test
+#   holds it at the corners of its set with nominal R/C only (checker -rc
+#   needed), make at every corner
 # The open list (spec/open.tcl) holds two kinds of entry: a figure not yet
 # met, and an item of the requirements ledger not yet built:
 #   open {block B view V figure F corner C|{C ...} limit TEXT measured TEXT why TEXT issue N}

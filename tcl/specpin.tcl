@@ -12,7 +12,8 @@
 #
 # a. Requirements.  Every 'require' of spec/requirements.tcl: each row it
 #    names exists once in every table of that name the manifests hold (on
-#    every view), carries exactly the required text and the pinned corners,
+#    every view), carries exactly the required text and the pinned corners
+#    (and no 'rc none': it is held at every corner of the short set),
 #    and its limit is no wider than the pin (a pinned number: the row's
 #    limit is a number on the pinned side of it; a pinned expression: the
 #    row's text is identical); 'param': the block's parameter file holds the
@@ -36,7 +37,8 @@
 #    and narrowing make test gives it (manifest::test_corners,
 #    manifest::test_narrow, which tcl/run.tcl uses) -- include every corner
 #    of the specification's short set that the row's corners admit ('pvt':
-#    the set without the Monte Carlo).
+#    the set without the Monte Carlo; a row marked 'rc none' the corners
+#    with nominal R/C).
 #
 # Output: one line 'FINDING <file> ...' per finding (what, where, found
 # against pinned), then one summary line.  Exit 0 without findings, 1 with
@@ -145,6 +147,11 @@ dict for {rid d} [dict get $req requires] {
       }
       if {[lsort [dict get $row corners]] ne [lsort $rcorners]} {
         finding "[where $key] row $fig: corners '[dict get $row corners]', pinned '$rcorners' ($REQ require $rid)"
+      }
+      # a requirement row is held at every corner of the short set, the
+      # MOS x R/C corners included
+      if {[dict exists $row rc] && [dict get $row rc] eq "none"} {
+        finding "[where $key] row $fig: 'rc none' takes it off the MOS x R/C corners of make test ($REQ require $rid)"
       }
       foreach side {min max} {
         if {[dict exists $d $side]} { limit_check $key $fig $side [dict get $row $side] [dict get $d $side] $rid }
@@ -338,7 +345,7 @@ foreach t $tfiles {
   util::spit $dry $txt
   set cmd [list [info nameofexecutable] [file join $::ROOT tcl checker.tcl] -corners $set_ -view $view -results $empty -log $log]
   if {[llength $nar]} { lappend cmd -narrow $nar }
-  lappend cmd $dry
+  lappend cmd -rc needed $dry
   set ec 0
   if {[catch {exec {*}$cmd 2>@1} out opts]} {
     set e [dict get $opts -errorcode]
@@ -360,6 +367,11 @@ foreach t $tfiles {
     incr nrowc
     set fig [dict get $row figure]; set rcs_ [dict get $row corners]; set bench [dict get $row bench]
     set admit [expr {$rcs_ eq "pvt" ? [minus $sshort $mcs] : [lmap x $rcs_ { expr {$x in $sshort ? $x : [continue]} }]}]
+    # a row that does not depend on R and C: the short set's corners with
+    # nominal R/C (the specification's rc of each corner)
+    if {[dict exists $row rc] && [dict get $row rc] eq "none"} {
+      set admit [lmap x $admit { expr {[dict exists $allc $x] && [dict get $allc $x rc] ne "nom" ? [continue] : $x} }]
+    }
     set got [expr {[dict exists $checked $rk] ? [lsort -unique [dict get $checked $rk]] : {}}]
     set lack [minus $admit $got]
     if {[llength $lack]} {

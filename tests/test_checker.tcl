@@ -12,6 +12,8 @@
 #                        and changes one or two values there (a scripted
 #                        change of a copy: the value past a limit is computed
 #                        from the limit, so it is not a fixture to keep in step).
+#   rc.tcl + rc/         a row marked 'rc none' and one that is not, at
+#                        tt, ss_hot and hh_hot_lv (checker -rc needed / all).
 #   spec.tcl + ok/ wrong/ missing/, malformed.tcl, nolimit.tcl, open_*.tcl:
 #                        result sets that pass or fail as a whole, malformed
 #                        tables, the open-figures list (OPEN and stale entries).
@@ -109,6 +111,19 @@ proc one_fail {line fig corner} {
       [list log [expr {$::NG-1}] 1 "FAIL spec gates [string map {\[ \\[ \] \\]} $fig] $corner: *"]
 }
 case gates_base $G $GS {} $pass_all
+
+# R/C placement: with -rc needed the row marked 'rc none' is not held at the
+# MOS x R/C corner hh_hot_lv, the other row is; with -rc all both are.  The
+# rc-dependent row one step past its limit at hh_hot_lv fails under -rc needed.
+set RC [file join $C rc]
+set RCS [file join $C rc.tcl]
+set RCC [list -corners {tt ss_hot hh_hot_lv}]
+case rc_needed $RC $RCS [concat $RCC -rc needed] [list {exit 0} {summary "checker: 5 pass, 0 fail or missing"} \
+    {line "| gain error | hh_hot_lv | none | -1 .. 1 | 0.3 | % | pass |"} {nomatch "*| compression | hh_hot_lv |*"}]
+case rc_all $RC $RCS [concat $RCC -rc all] [list {exit 0} {summary "checker: 6 pass, 0 fail or missing"} \
+    {line "| compression | hh_hot_lv | none | <= 0.5 | 0.3 | % | pass |"}]
+case rc_needed_past [variant rc_needed_past $RC [list [list set gain_err hh_hot_lv [full [ulp 1 1]]]]] $RCS [concat $RCC -rc needed] \
+    [list {exit 1} {summary "checker: 4 pass, 1 fail or missing"} {line "| gain error | hh_hot_lv | none | -1 .. 1 | 1 | % | FAIL |"}]
 
 # min limit (phase margin >= 45) at ss_hot
 case min_past [variant min_past $G [list [list set pm ss_hot [full [ulp 45 -1]]]]] $GS {} \
@@ -273,6 +288,8 @@ set src [util::slurp $CHK]
 set rootline {set ::ROOT [file normalize [file join [file dirname [info script]] ..]]}
 set mutants {}
 proc mutant {name desc from to} { lappend ::mutants $name $desc $from $to }
+mutant rc_ignored        "'rc none' rows held at R/C corners"   {$opt(-rc) eq "needed" && [dict exists} {0 && [dict exists}
+mutant rc_every_row      "every row taken off the R/C corners"   {[dict exists $r rc] && [dict get $r rc] eq "none"} {1}
 mutant lo_dropped        "v < lo test removed"                 {if {$lo ne "none" && $v < $lo} { set ok 0 }} {}
 mutant lo_inverted       "v < lo turned to v > lo"             {$v < $lo} {$v > $lo}
 mutant lo_inclusive      "v < lo turned to v <= lo"            {$v < $lo} {$v <= $lo}

@@ -137,7 +137,7 @@ foreach blk [test_blocks] {
     # rows of the open-figures list that fail without the fault too are OPEN
     # here, not a failure the fault would have to explain
     lassign [run tclsh [file join $::ROOT tcl checker.tcl] -corners $corners -results $res -view [dict get $d view] \
-        -narrow $narrow -open [file join $::ROOT spec open.tcl] {*}$specs] code out
+        -narrow $narrow -rc needed -open [file join $::ROOT spec open.tcl] {*}$specs] code out
     set rows {}
     foreach s $specs { foreach t [spec::read $s] { lappend rows {*}[lindex $t 2] } }
     # every line of the table: {figure tag corner status line}

@@ -71,6 +71,10 @@ set cases [list \
   idd_just_past "idd max 350 -> 350.001 (just past the pin)" \
     [list $R "max 350\n  cond \"whole" "max 350.001\n  cond \"whole"] \
     {"*row idd: max 350.001 is wider than the pinned <= 350 *"} {"* row idd: max 350.001 *"} \
+  idd_rc_none "idd marked 'rc none' (taken off the MOS x R/C corners of make test)" \
+    [list $R "max 350\n  cond \"whole" "max 350\n  rc none\n  cond \"whole"] \
+    {"*row idd: 'rc none' takes it off the MOS x R/C corners of make test (spec/requirements.tcl require current)"} \
+    {"* row idd: 'rc none' *"} \
   idd_inside "idd max 350 -> 340 (inside the pin)" \
     [list $R "max 350\n  cond \"whole" "max 340\n  cond \"whole"] {} {} \
   noise_min "noise_vs_beh min -1.5 -> -1.6 (band widened below)" \

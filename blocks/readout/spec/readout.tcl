@@ -157,31 +157,36 @@ row {
   parameter "nonlinearity over full scale" bench chain figure inl required none unit %FS corners pvt
   min none max 0.1
   cond "Cs from 0 to 3.9 fF, G = 1, largest deviation from the least-squares line"
-  reason "the paper's measured x-channel nonlinearity (Table III)"
+  reason "the paper's measured x-channel nonlinearity (Table III). R/C: the transfer is set by capacitor ratios of one MIM kind (C2/C3 and Cs/C1 scale together at an R/C corner) and by the amplifiers' swing, which is the MOS corner's: rc none (make test holds it at the corners with nominal R/C, make at all)"
+  rc none
 }
 row {
   parameter "output swing: compression at full scale, G = 2" bench chain figure g2_compr required none unit % corners pvt
   min none max 0.5
   cond "operating gain G = 2: Cs = 3.9 fF (300 deg/s, 0.57 V differential) against 1.95 fF"
-  reason "G = 2 is the operating gain: full scale is 75 % of the VGA window the hand analysis gives at 1.62 V (A.4: 0.38 V per side above vcmo = 0.89 V); 0.5 % stays inside the 1 % eq. (9) budget. (A first version tested 0.75 V at G = 4, which is the predicted edge of that window, not a usable range: 0.69 % at ss/125 C/1.62 V.)"
+  reason "G = 2 is the operating gain: full scale is 75 % of the VGA window the hand analysis gives at 1.62 V (A.4: 0.38 V per side above vcmo = 0.89 V); 0.5 % stays inside the 1 % eq. (9) budget. (A first version tested 0.75 V at G = 4, which is the predicted edge of that window, not a usable range: 0.69 % at ss/125 C/1.62 V.). R/C: compression is the output swing against the window that the MOS corner and the supply set; an R/C corner moves the output amplitude by a capacitor ratio only (C2/C3), which it leaves unchanged: rc none"
+  rc none
 }
 row {
   parameter "output swing: compression at full scale, G = 4" bench chain figure g4_compr required none unit % corners pvt
   min none max 0.5
   cond "G = 4 at its full scale, Cs = 1.95 fF (150 deg/s, 0.57 V differential), against 0.975 fF"
-  reason "each code's full-scale input is the one that gives the operating output, 0.57 V differential (A.4: the window holds it at 1.62 V); the same 0.5 % as G = 2. G = 1 at 300 deg/s (0.28 V) is the linearity row"
+  reason "each code's full-scale input is the one that gives the operating output, 0.57 V differential (A.4: the window holds it at 1.62 V); the same 0.5 % as G = 2. G = 1 at 300 deg/s (0.28 V) is the linearity row. R/C: as G = 2, rc none"
+  rc none
 }
 row {
   parameter "output swing: compression at full scale, G = 8" bench chain figure g8_compr required none unit % corners pvt
   min none max 0.5
   cond "G = 8 at its full scale, Cs = 0.975 fF (75 deg/s, 0.57 V differential), against 0.4875 fF"
-  reason "as G = 4; at G = 8 the VGA's loop gain is lowest (beta = C3/(C3 + C2 + Cp) = 0.06 at low frequency), so its dc gain error grows, which is the gain rows' matter, not compression"
+  reason "as G = 4; at G = 8 the VGA's loop gain is lowest (beta = C3/(C3 + C2 + Cp) = 0.06 at low frequency), so its dc gain error grows, which is the gain rows' matter, not compression. R/C: as G = 2, rc none"
+  rc none
 }
 row {
   parameter "output swing: compression at 1.25 x full scale (headroom before clipping)" bench chain figure over_compr required none unit % corners pvt
   min none max 1 sweep 1 minpoints 3
   cond "G = 2, 4 and 8 at 1.25 x their full-scale input (0.71 V differential), against the half-scale run"
-  reason "hand analysis (A.4): 1.25 x full scale swings each VGA output by 0.36 V around 0.52 VDD, inside the 0.35 .. VDD - 0.35 V window down to 1.62 V, so the codes clip above it; 1 % there says a 25 % overrange (a shock, the drive's start-up) is still read within the sensor's own nonlinearity"
+  reason "hand analysis (A.4): 1.25 x full scale swings each VGA output by 0.36 V around 0.52 VDD, inside the 0.35 .. VDD - 0.35 V window down to 1.62 V, so the codes clip above it; 1 % there says a 25 % overrange (a shock, the drive's start-up) is still read within the sensor's own nonlinearity. R/C: as the compression rows, rc none"
+  rc none
 }
 row {
   parameter "output common mode at the ADC interface, minus 0.52 VDD" bench chain figure ocm_err required none unit mV corners pvt

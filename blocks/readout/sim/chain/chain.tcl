@@ -11,6 +11,7 @@
 #          that gives the operating output, 0.57 V differential: 150 deg/s at
 #          G = 4, 75 deg/s at G = 8) and half of it: their compression
 #   lkp/lkn +-ileak_tol (1 nA) common-mode input leakage at full scale
+#   (short form, at a MOS x R/C corner: sig, beh, up, lkp, lkn only)
 #   up     start-up: the supply ramps from 0 over tramp (10 us), full scale:
 #          the first sample after which every sample equals the steady run's
 #   pas    the drawn C1, C2, C3 and R_bw_lim at the corner and at tt
@@ -98,6 +99,15 @@ foreach c [bench::corner_names] {
     lappend jobs [job beh_$c beh $c [list csi $csfs {*}[dict filter $o key c1 c2 c3 rbw]]]
   }
   lappend jobs [job sig_$c $view $c [list csi $csfs]]
+  # at a MOS x R/C corner the short form runs only what depends on R and C
+  # (gain, phase, leakage, settling, start-up: sig, beh, lk, up); the
+  # linearity and compression rows are 'rc none' (spec/readout.tcl)
+  if {[bench::pick 1 0] && [corners::rc $c] ne "nom"} {
+    lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
+    lappend jobs [job lkp_$c $view $c [list csi $csfs ileak $ileak]]
+    lappend jobs [job lkn_$c $view $c [list csi $csfs ileak [expr {-$ileak}]]]
+    continue
+  }
   set k 0
   foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
   lappend jobs [job g2_$c $view $c [list csi $csfs gc1 0 gc0 1]]
