@@ -29,7 +29,7 @@ bench chain          {views {sch pex} pex_short 1}
 bench op             {views {sch pex} pex_short 1}
 bench loop           {views {sch pex} pex_short 1}
 # the transient noise (sim/noise: complete, with trnoise at NT = 8 us and one
-# held value per switch instant, about 0.3 s of CPU per I/Q pair, 400 pairs
+# held value per switch instant, about 0.4 s of CPU per I/Q pair, 400 pairs
 # per corner in one job) runs at every corner of make test's short set on
 # both views, like the other benches
 bench noise          {views {sch pex} pex_short 1}

@@ -1115,9 +1115,10 @@ budget's integral (+0.03, +0.04 dB). At NT = 8 us (tt, N = 3 998 behavioural sam
 behavioural transient is -0.13 dB from the budget's integral at G = 2 and -0.14 dB at G = 8
 (the 99.9 % chi-square band is +-0.23 dB), and the transistor chain (N = 800) reads +0.61 dB and
 +0.29 dB from it, against +0.25 and -0.02 dB at NT = 4 us: a difference of 1.3 standard deviations
-of an 800-sample estimate (0.22 dB each). ngspice breaks its step at every trnoise sample, about
-4.5 steps per NT: NT = 1 -> 4 us made the transistor transient about three times cheaper, and
-4 -> 8 us 1.7 times again (about 0.3 s of CPU per I/Q pair on either view).
+of an 800-sample estimate (0.22 dB each). NT = 1 -> 4 us made the transistor transient about
+three times cheaper; 4 -> 8 us 1.3 times again (42 pairs at tt: 22 700 -> 17 300 time points,
+about 0.4 s of CPU per I/Q pair). What remains is mostly the clock edges: without any noise
+source the same run takes 12 800 time points, four fifths of them within the edges' settling.
 
 **The behavioural value** is the behavioural chain at the corner's temperature with the same
 sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
