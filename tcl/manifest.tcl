@@ -23,7 +23,7 @@ proc manifest::dir {{b ""}} {
   file join $::ROOT blocks $b
 }
 namespace eval manifest::dsl {
-  foreach k {title cells top pins models params pex_corners_short clocks pex_nets} {
+  foreach k {title cells top pins models params pex_corners_short clocks pex_nets ci_budget} {
     proc $k {v} "set ::manifest::m($k) \$v"
   }
   proc bench {name opts} { lappend ::manifest::m(benches) $name; set ::manifest::m(bench,$name) $opts }
@@ -34,7 +34,7 @@ namespace eval manifest::dsl {
 proc manifest::load {b} {
   variable m; variable block $b
   array unset m
-  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt}}
+  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt} ci_budget {}}
   set f [file join [dir $b] manifest.tcl]
   if {![file exists $f]} { util::die "no block '$b': [file join blocks $b manifest.tcl] is missing (blocks: [blocks])" }
   if {[catch {namespace eval dsl [list source $f]} err]} { util::die "manifest of block $b: $err" }
