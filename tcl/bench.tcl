@@ -1,6 +1,7 @@
 # bench.tcl -- what every bench driver (blocks/<block>/sim/<bench>/<bench>.tcl)
-# uses: its arguments, the block's manifest and parameters, ngspice decks, a
-# parallel job pool with progress, sample files and results.
+# uses: its arguments, the block's manifest and parameters, ngspice decks,
+# parallel jobs with progress (on make test's shared pool, tcl/pool.tcl),
+# sample files and results.
 #
 #   tclsh <bench>.tcl ?short|full? ?beh|sch|pex? ?-corners SET|LIST? ?-fault NAME? ?-set KNOB=VALUE ...?
 #     mode     short (CI sizes) or full (make sizes); default short
@@ -16,7 +17,8 @@
 # lines), view, corner, params (.param overrides), vars (ngspice control
 # variables), ctl (control script file), pre (extra deck lines), override
 # (cell -> netlist file used instead), pidseed (transient-noise seed: the job
-# runs with a fixed process id, see bench::run).
+# runs with a fixed process id, see bench::command), cost (estimated CPU
+# seconds, bench::cost).
 # Decks go under build/<block>/<view>/sim/<bench>/<job>/ and run there; the
 # figures to build/<block>/<view>/results/<bench>.tsv.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
@@ -28,6 +30,7 @@ source [file join $::ROOT tcl corners.tcl]
 source [file join $::ROOT tcl manifest.tcl]
 source [file join $::ROOT tcl params.tcl]
 source [file join $::ROOT tcl faults.tcl]
+source [file join $::ROOT tcl pool.tcl]
 
 namespace eval bench {
   variable bench ""
@@ -185,11 +188,8 @@ proc bench::deck {job} {
   return $jd
 }
 
-proc bench::ncpu {} {
-  if {[info exists ::env(JOBS)]} { return $::env(JOBS) }
-  if {[catch {exec nproc} n]} { return 2 }
-  return $n
-}
+# The jobs one bench runs at once without a pool (JOBS, else the core count).
+proc bench::ncpu {} { pool::local_size }
 
 # The command that runs one deck.  ngspice 45 seeds its trnoise generator
 # from its process id (setseed, .options seed and rndseed do not repeat a
@@ -207,46 +207,69 @@ proc bench::command {pidseed} {
   return [list unshare -pf --mount-proc sh -c "k=0; while \[ \$k -lt $pidseed \]; do true & wait; k=\$((k+1)); done; $ng"]
 }
 
-# Run jobs in parallel (at most ncpu at once), printing progress as they end.
-# Returns a dict job -> ok|fail.
+# A job's cost estimate (CPU seconds, relative): its key 'cost', else the
+# simulated time over the largest step when its vars give tstop and tmax,
+# else 1.  It orders the jobs of one stage in the pool (longest first).
+proc bench::cost {job} {
+  if {[dict exists $job cost]} { return [dict get $job cost] }
+  if {[dict exists $job vars tstop] && [dict exists $job vars tmax]} {
+    set a [spice_num [dict get $job vars tstop]]; set b [spice_num [dict get $job vars tmax]]
+    if {$a ne "" && $b ne "" && $b > 0} { return [expr {$a/$b}] }
+  }
+  return 1
+}
+# A SPICE number (4u, 0.5u, 1.2meg, 3e-6) as a double, or "".
+proc bench::spice_num {v} {
+  if {[string is double -strict $v]} { return [expr {double($v)}] }
+  if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])[a-z]*$} $v -> x s]} { return "" }
+  if {![string is double -strict $x]} { return "" }
+  set m [dict get {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $s]]
+  return [expr {$x*$m}]
+}
+# The table every ngspice job's wall and CPU seconds go to: POOL_JOBS (make
+# test: build/tests/jobs.tsv), else the bench's run folder.
+proc bench::jobs_table {} {
+  set t [pool::env POOL_JOBS]
+  expr {$t ne "" ? $t : [file join [dir] jobs.tsv]}
+}
+
+# Run jobs in parallel, printing progress as they end.  Without a pool (a
+# bench by hand, make -C blocks/<block> short, make) at most JOBS (else the
+# core count) at once, in list order; in make test (POOL_DIR set) every job
+# is posted to the shared pool at once with the stage's priority and its own
+# cost, and takes one slot while it runs (tcl/pool.tcl).  Every job's wall
+# and CPU seconds go to the jobs table.  Returns a dict job -> ok|fail.
 proc bench::run {jobs} {
-  variable pending [list]; variable running 0; variable status [dict create]
+  variable status [dict create]
   variable ndone 0; variable ntotal [llength $jobs]; variable t0 [util::now]; variable busy 0.0
-  variable started [dict create]
+  variable slots [pool::size]
+  if {[pool::enabled] && [pool::env POOL_HELD] ne ""} {
+    die "bench $bench::block/$bench::bench: this stage holds a pool slot for its whole run ('# pool: slot'); a stage that runs benches is declared '# pool: jobs'"
+  }
+  set list {}
+  variable seeds [dict create]
   foreach j $jobs {
     set ps [expr {[dict exists $j pidseed] ? [dict get $j pidseed] : ""}]
-    lappend pending [list [dict get $j name] [deck $j] $ps]
+    set name [dict get $j name]
+    dict set seeds $name $ps
+    lappend list [dict create name $name dir [deck $j] cmd [command $ps] cost [cost $j]]
   }
-  set max [ncpu]
-  variable slots $max
-  while {[llength $pending] || $running} {
-    while {$running < $max && [llength $pending]} {
-      lassign [lindex $pending 0] name jd ps
-      set pending [lrange $pending 1 end]
-      if {$ps ne ""} { puts "   job $name: transient-noise seed $ps (process id fixed)" }
-      set here [pwd]; cd $jd
-      set ch [open "|[command $ps] 2>@1" r]
-      cd $here
-      dict set started $name [util::now]
-      fconfigure $ch -blocking 0
-      fileevent $ch readable [list bench::_done $ch $name $jd]
-      incr running
-    }
-    vwait bench::running
-  }
+  pool::run $list -started bench::_started -done bench::_done
   set bad [dict keys [dict filter $status value fail]]
   variable failed; lappend failed {*}$bad
   puts [format "   %d ngspice jobs in %s%s" [llength $jobs] [util::hms [expr {[util::now]-$t0}]] \
       [expr {[llength $bad] ? ", failed: $bad" : ""}]]
   return $status
 }
-proc bench::_done {ch name jd} {
-  variable running; variable status; variable ndone; variable ntotal; variable t0; variable busy
-  variable started; variable slots
-  read $ch
-  if {![eof $ch]} return
-  fconfigure $ch -blocking 1
-  set ok [expr {![catch {close $ch}]}]
+proc bench::_started {name} {
+  variable seeds
+  set ps [dict get $seeds $name]
+  if {$ps ne ""} { puts "   job $name: transient-noise seed $ps (process id fixed)"; flush stdout }
+}
+proc bench::_done {name ok dt cpu} {
+  variable status; variable ndone; variable ntotal; variable t0; variable busy; variable slots
+  variable block; variable bench; variable view; variable fault
+  set jd [file join [dir] $name]
   # ngspice exits 0 after some errors: the control script must have finished
   if {$ok && ![file exists [file join $jd done]]} { set ok 0 }
   if {!$ok} {
@@ -257,15 +280,18 @@ proc bench::_done {ch name jd} {
   }
   dict set status $name [expr {$ok ? "ok" : "fail"}]
   incr ndone
-  set dt [expr {[util::now]-[dict get $started $name]}]
   set busy [expr {$busy+$dt}]
   set el [expr {[util::now]-$t0}]
+  # the jobs table: block, stage, job (bench/view or fault/name), wall and CPU seconds
+  set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
+  set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
+  util::append_to [jobs_table] [join [list $block $stage $what [format %.2f $dt] \
+      [expr {[string is double -strict $cpu] && $cpu ne "nan" ? [format %.2f $cpu] : "nan"}]] \t]
   # time left: the mean job time so far over the remaining jobs, on the slots
   set left [expr {$busy/$ndone*($ntotal-$ndone)/double(min($slots,max(1,$ntotal-$ndone)))}]
   puts [format "   \[%d/%d\] %-16s %s in %s; elapsed %s, about %s left" $ndone $ntotal $name \
       [expr {$ok ? "ok" : "FAILED"}] [util::hms $dt] [util::hms $el] [util::hms $left]]
   flush stdout
-  incr running -1
 }
 
 # Columns of a wrdata file written with 'set wr_singlescale': returns a list

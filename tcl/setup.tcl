@@ -24,7 +24,8 @@ foreach t {ngspice xschem magic netgen klayout} {
   if {![have $t]} { die "'$t' is not on PATH: this project needs the open-source analog tools (ngspice 45, xschem, Magic, Netgen, KLayout)" }
 }
 # Debian packages the project installs itself: command -> package
-set pkgs {gnuplot gnuplot-nox xvfb-run xvfb xauth xauth unshare util-linux}
+# (time: /usr/bin/time, each ngspice job's and stage's CPU seconds)
+set pkgs {gnuplot gnuplot-nox xvfb-run xvfb xauth xauth unshare util-linux time time}
 set missing {}
 foreach {cmd pkg} $pkgs { if {![have $cmd]} { lappend missing $pkg } }
 if {[llength $missing]} {
