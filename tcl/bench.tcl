@@ -286,7 +286,7 @@ proc bench::_done {name ok dt cpu} {
   set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
   set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
   util::append_to [jobs_table] [join [list $block $stage $what [format %.2f $dt] \
-      [expr {[string is double -strict $cpu] && $cpu ne "nan" ? [format %.2f $cpu] : "nan"}]] \t]
+      [expr {[pool::num $cpu] ? [format %.2f $cpu] : "nan"}]] \t]
   # time left: the mean job time so far over the remaining jobs, on the slots
   set left [expr {$busy/$ndone*($ntotal-$ndone)/double(min($slots,max(1,$ntotal-$ndone)))}]
   puts [format "   \[%d/%d\] %-16s %s in %s; elapsed %s, about %s left" $ndone $ntotal $name \

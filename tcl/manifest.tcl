@@ -23,7 +23,7 @@ proc manifest::dir {{b ""}} {
   file join $::ROOT blocks $b
 }
 namespace eval manifest::dsl {
-  foreach k {title cells top pins models params pex_corners_short clocks pex_nets} {
+  foreach k {title cells top pins models params pex_corners_short clocks pex_nets layout_cost} {
     proc $k {v} "set ::manifest::m($k) \$v"
   }
   proc bench {name opts} { lappend ::manifest::m(benches) $name; set ::manifest::m(bench,$name) $opts }
@@ -34,7 +34,7 @@ namespace eval manifest::dsl {
 proc manifest::load {b} {
   variable m; variable block $b
   array unset m
-  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt}}
+  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt} layout_cost {}}
   set f [file join [dir $b] manifest.tcl]
   if {![file exists $f]} { util::die "no block '$b': [file join blocks $b manifest.tcl] is missing (blocks: [blocks])" }
   if {[catch {namespace eval dsl [list source $f]} err]} { util::die "manifest of block $b: $err" }
@@ -56,6 +56,18 @@ proc manifest::bench_opt {bench key {default ""}} {
   return $default
 }
 proc manifest::views {bench} { bench_opt $bench views sch }
+# The estimated CPU seconds of make test's run of a bench on a view (the
+# bench option 'cost', a dict view -> seconds from a measured short run), of
+# a layout step (the key 'layout_cost', step -> seconds); 1 when not given.
+# make test's pool starts the costliest work first (tcl/run.tcl).
+proc manifest::bench_cost {bench view} {
+  set c [bench_opt $bench cost {}]
+  expr {[dict exists $c $view] ? [dict get $c $view] : 1}
+}
+proc manifest::layout_cost {step} {
+  set c [get layout_cost]
+  expr {[dict exists $c $step] ? [dict get $c $step] : 1}
+}
 proc manifest::nfault {name} {
   variable m; variable block
   if {![info exists m(nfault,$name)]} { util::die "block $block has no planted netlist fault '$name'" }

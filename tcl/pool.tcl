@@ -30,6 +30,9 @@
 #   POOL_JOBS   the jobs table (TSV: block stage job wall_s cpu_s)
 #   POOL_HELD   set for a stage that holds a slot for its whole run: such a
 #               stage must not ask the pool for more (tcl/bench.tcl refuses)
+#   POOL_PLACE  a request tcl/run.tcl posted for a stage that runs jobs, to
+#               keep the stage's place in the queue while it starts up: the
+#               first pool::run of the stage drops it once its jobs are queued
 #
 # Library:
 #   pool::run JOBS ?-started CMD? ?-done CMD?
@@ -211,12 +214,14 @@ proc pool::acquire {prio cost {label ""}} {
 }
 
 # ---- running jobs ------------------------------------------------------------------
-# The command of a job under /usr/bin/time: wall, user and system seconds of
-# the job and every process it waits for, to cpu.txt in its folder.
-proc pool::timed {cmd dir} {
+# A command under /usr/bin/time: the wall, user and system seconds of the
+# command and of every process it waits for, to the file F.
+proc pool::timed {cmd f} {
   if {![file executable /usr/bin/time]} { return $cmd }
-  list /usr/bin/time -f "%e %U %S" -o [file join $dir cpu.txt] {*}$cmd
+  list /usr/bin/time -f "%e %U %S" -o $f {*}$cmd
 }
+# a number, not nan
+proc pool::num {x} { expr {[string is double -strict $x] && [string tolower [string trimleft $x +-]] ne "nan"} }
 # {wall cpu} from a cpu.txt (its last line; a failed command adds a line before)
 proc pool::times {f} {
   if {[catch {set h [open $f r]; set t [read $h]; close $h}]} { return {nan nan} }
@@ -251,6 +256,8 @@ proc pool::run {jobs args} {
       lappend pending $name
     }
   }
+  # the jobs are queued: the place the stage held meanwhile is given up
+  if {$pooled && [env POOL_PLACE] ne ""} { cancel [env POOL_PLACE] }
   set max [local_size]
   set polls 0; set maxpolls [env POOL_MAX_POLLS 0]
   while {[llength $pending] || [dict size $req2job] || $R(running)} {
@@ -280,6 +287,13 @@ proc pool::run {jobs args} {
     vwait ::pool::R(wake)
     if {$id ne ""} { after cancel $id }
   }
+  if {$pooled} { forget }
+}
+# Drop this process's token file (no slot is held between runs).
+proc pool::forget {} {
+  variable token
+  if {$token ne ""} { catch {file delete [file join [dir] owners $token]} }
+  set token ""
 }
 proc pool::_start {name slot} {
   variable R
@@ -288,7 +302,7 @@ proc pool::_start {name slot} {
   file delete [file join $jd cpu.txt]
   if {$R(started) ne ""} { {*}$R(started) $name }
   set here [pwd]; cd $jd
-  set err [catch {open "|[timed [dict get $j cmd] $jd] 2>@1" r} ch]
+  set err [catch {open "|[timed [dict get $j cmd] [file join $jd cpu.txt]] 2>@1" r} ch]
   cd $here
   if {$err} {
     if {$slot ne ""} { release $slot }
@@ -311,7 +325,7 @@ proc pool::_end {ch name slot} {
   incr R(running) -1
   set jd [dict get $R(job,$name) dir]
   lassign [times [file join $jd cpu.txt]] wall cpu
-  if {![string is double -strict $wall] || $wall eq "nan"} { set wall [expr {([clock milliseconds]-$R(t0,$name))/1000.0}] }
+  if {![num $wall]} { set wall [expr {([clock milliseconds]-$R(t0,$name))/1000.0}] }
   if {$R(done) ne ""} { {*}$R(done) $name $ok $wall $cpu }
   set R(wake) 1
 }

@@ -1,5 +1,10 @@
 # lib.tcl -- the tests' assertions.  Every assertion writes one verdict line,
 # PASS or FAIL, to build/tests/log.txt (util::verdict); tcl/summary.tcl counts them.
+# Every test script carries a line '# pool: KIND COST' for make test's job
+# pool (tcl/run.tcl, tcl/pool.tcl): KIND 'slot' when the script burns CPU
+# itself (it holds one slot of the pool while it runs), 'jobs' when it runs
+# bench drivers whose ngspice jobs take their own slots; COST its estimated
+# CPU seconds, which orders the pool (costliest first).
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
 set ::testlog [util::testlog]

@@ -5,6 +5,7 @@
 # predicate does.  On the real ledger and open list (no run: nothing is
 # built), every item of a block that does not exist yet is listed, and taking
 # one entry out of a copy of the open list fails that item by name.
+# pool: slot 1
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl spec.tcl]
 puts "test_ledger"

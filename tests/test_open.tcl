@@ -5,6 +5,7 @@
 # the list is not empty, except where every entry it holds is a figure that
 # analysis and three recorded attempts show out of reach (keys 'attempts', a
 # list of three or more, and 'best', the best figure reached).
+# pool: slot 1
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl spec.tcl]
 puts "test_open"

@@ -36,7 +36,7 @@ proc plant {name from to} {
 # start a worker: its pool in its environment (nothing of an outer pool)
 proc spawn {lib pool size prio stamps tag jobs {maxpolls ""}} {
   set e [list env]
-  foreach k {POOL_DIR POOL_SIZE POOL_PRIO POOL_STAGE POOL_JOBS POOL_HELD POOL_MAX_POLLS} { lappend e -u $k }
+  foreach k {POOL_DIR POOL_SIZE POOL_PRIO POOL_STAGE POOL_JOBS POOL_HELD POOL_PLACE POOL_MAX_POLLS} { lappend e -u $k }
   lappend e POOL_DIR=$pool POOL_SIZE=$size POOL_PRIO=$prio
   if {$maxpolls ne ""} { lappend e POOL_MAX_POLLS=$maxpolls }
   open "|[list {*}$e tclsh $::WORKER $lib $stamps $tag {*}$jobs] 2>@1" r
