@@ -157,11 +157,11 @@ set cases [list \
      "FINDING tcl/corners.tcl corners::compose tt hl *: the composed library includes continuous/parameters_res_high.spice *"} \
     {"* rc hl *" "* corners::compose tt hl *"} \
   pex_narrow "the extracted view's CI corners of bench noise narrowed: pex_corners {tt}" \
-    [list $M "bench noise          {views {sch pex} pex_short 1}" "bench noise          {views {sch pex} pex_short 1 pex_corners {tt}}"] \
+    [list $M "bench noise          {views {sch pex} pex_short 1" "bench noise          {views {sch pex} pex_short 1 pex_corners {tt}"] \
     {"*table readout view pex row noise_vs_beh (bench noise, corners pvt): make test checks it at tt, not at ss_hot ff_cold ss_cold_hh hh_hot_lv of spec/corners.tcl cornerset short *; bench noise narrowed to pex_corners {tt})"} \
     {"*view pex row * (bench noise, corners pvt): make test checks it at tt, not at ss_hot ff_cold ss_cold_hh hh_hot_lv *; bench noise narrowed to pex_corners {tt})"} \
   ci_narrow_mc "the schematic's CI corners of bench chain narrowed to the five PVT corners: ci_corners without mc" \
-    [list $M "bench chain          {views {sch pex} pex_short 1}" "bench chain          {views {sch pex} pex_short 1 ci_corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}}"] \
+    [list $M "bench chain          {views {sch pex} pex_short 1" "bench chain          {views {sch pex} pex_short 1 ci_corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}"] \
     {"*table readout view sch row mc_offset_sigma (bench chain, corners mc): make test checks it at none, not at mc of spec/corners.tcl cornerset short *; bench chain narrowed to ci_corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv})"} \
     {"*table readout view sch row mc_* (bench chain, corners mc): make test checks it at none, not at mc *; bench chain narrowed to ci_corners *"} \
   spec_off_list "spec/corners.tcl: tt_lv's supply 1.62 -> 1.7 (a supply no list holds)" \
