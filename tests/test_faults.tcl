@@ -17,6 +17,7 @@
 #     does not run see the netlists the unfaulted run holds, changed only
 #     there.
 #   tclsh tests/test_faults.tcl ?short|full? ?BLOCK ...?
+# pool: jobs 2500
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl faults.tcl]
 source [file join $::ROOT tcl spec.tcl]
