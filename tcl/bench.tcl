@@ -31,6 +31,7 @@ source [file join $::ROOT tcl manifest.tcl]
 source [file join $::ROOT tcl params.tcl]
 source [file join $::ROOT tcl faults.tcl]
 source [file join $::ROOT tcl pool.tcl]
+source [file join $::ROOT tcl share.tcl]
 
 namespace eval bench {
   variable bench ""
@@ -246,20 +247,76 @@ proc bench::run {jobs} {
   if {[pool::enabled] && [pool::env POOL_HELD] ne ""} {
     die "bench $bench::block/$bench::bench: this stage holds a pool slot for its whole run ('# pool: slot'); a stage that runs benches is declared '# pool: jobs'"
   }
-  set list {}
-  variable seeds [dict create]
+  set list {}; set waiting {}; set shared {}
+  variable seeds [dict create]; variable tsims [dict create]; variable keys [dict create]
   foreach j $jobs {
     set ps [expr {[dict exists $j pidseed] ? [dict get $j pidseed] : ""}]
     set name [dict get $j name]
     dict set seeds $name $ps
-    lappend list [dict create name $name dir [deck $j] cmd [command $ps] cost [cost $j]]
+    dict set tsims $name [tsim $j]
+    set jd [deck $j]
+    set entry [dict create name $name dir $jd cmd [command $ps] cost [cost $j]]
+    # one run of each distinct deck (tcl/share.tcl): a job identical to one
+    # done or in flight reads that one's files
+    if {[share::enabled]} {
+      set key [share::key $jd $ps]
+      set r [share::try $key $jd]
+      switch -- $r {
+        run { dict set keys $name $key; lappend list $entry }
+        wait { lappend waiting [list $entry $key] }
+        default { lappend shared $name $r }
+      }
+    } else { lappend list $entry }
   }
+  foreach {name src} $shared { _shared $name $src }
   pool::run $list -started bench::_started -done bench::_done
+  # the jobs whose identical deck another bench was running: done by now,
+  # or run here if that run failed or its process ended
+  while {[llength $waiting]} {
+    set again {}; set list {}
+    foreach w $waiting {
+      lassign $w entry key
+      set name [dict get $entry name]
+      set r [share::try $key [dict get $entry dir]]
+      switch -- $r {
+        run { dict set keys $name $key; lappend list $entry }
+        wait { lappend again $w }
+        default { _shared $name $r }
+      }
+    }
+    if {[llength $list]} { pool::run $list -started bench::_started -done bench::_done }
+    set waiting $again
+    if {[llength $waiting]} { after 1000 }
+  }
   set bad [dict keys [dict filter $status value fail]]
   variable failed; lappend failed {*}$bad
-  puts [format "   %d ngspice jobs in %s%s" [llength $jobs] [util::hms [expr {[util::now]-$t0}]] \
-      [expr {[llength $bad] ? ", failed: $bad" : ""}]]
+  set ns [expr {[llength $shared]/2}]
+  puts [format "   %d ngspice jobs in %s%s%s" [llength $jobs] [util::hms [expr {[util::now]-$t0}]] \
+      [expr {$ns ? " ($ns shared with an identical run)" : ""}] [expr {[llength $bad] ? ", failed: $bad" : ""}]]
   return $status
+}
+# The simulated transient time of a job (its vars' tstop; 0 for another analysis).
+proc bench::tsim {job} {
+  if {[dict exists $job vars tstop]} {
+    set t [spice_num [dict get $job vars tstop]]
+    if {$t ne ""} { return $t }
+  }
+  return 0
+}
+# A job answered by an identical run's files (tcl/share.tcl).
+proc bench::_shared {name src} {
+  variable status; variable ndone; variable ntotal; variable t0
+  variable block; variable bench; variable view; variable fault
+  set jd [file join [dir] $name]
+  set ok [file exists [file join $jd done]]
+  dict set status $name [expr {$ok ? "ok" : "fail"}]
+  incr ndone
+  set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
+  set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
+  util::append_to [jobs_table] [join [list $block $stage $what 0.00 0.00 [dict get [set bench::tsims] $name] 0] \t]
+  puts [format "   \[%d/%d\] %-16s %s: the identical run %s" $ndone $ntotal $name [expr {$ok ? "shared" : "FAILED"}] \
+      [util::relpath $src]]
+  flush stdout
 }
 proc bench::_started {name} {
   variable seeds
@@ -286,7 +343,9 @@ proc bench::_done {name ok dt cpu} {
   set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
   set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
   util::append_to [jobs_table] [join [list $block $stage $what [format %.2f $dt] \
-      [expr {[pool::num $cpu] ? [format %.2f $cpu] : "nan"}]] \t]
+      [expr {[pool::num $cpu] ? [format %.2f $cpu] : "nan"}] [dict get [set bench::tsims] $name] 1] \t]
+  variable keys
+  if {[dict exists $keys $name]} { share::done [dict get $keys $name] $jd $ok }
   # time left: the mean job time so far over the remaining jobs, on the slots
   set left [expr {$busy/$ndone*($ntotal-$ndone)/double(min($slots,max(1,$ntotal-$ndone)))}]
   puts [format "   \[%d/%d\] %-16s %s in %s; elapsed %s, about %s left" $ndone $ntotal $name \

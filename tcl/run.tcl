@@ -380,6 +380,8 @@ switch -- $cmd {
     set ::env(POOL_DIR) $pd
     set ::env(POOL_SIZE) $n
     set ::env(POOL_JOBS) [file join $::ROOT build tests jobs.tsv]
+    # one run of each distinct deck (tcl/share.tcl)
+    set ::env(SHARE_DIR) [file join $::ROOT build tests share]
     set stages [plan_test $blocks]
     puts "== make test: blocks [join $blocks {, }]; [llength $stages] stages on one pool of $n slots ($pd), highest priority first"
     schedule $stages
@@ -391,6 +393,8 @@ switch -- $cmd {
     # the requirements ledger against what this run holds
     lassign [timed_exec common ledger [list tclsh [file join $::ROOT tcl ledger.tcl] -log $::LOG -open $::OPEN -verdicts $::LOG]] ok dt cpu
     util::append_to $::TIMES [join [list common ledger [format %.0f $dt] [expr {$ok ? "ok" : "failed"}] [fmt_s $cpu] 0 0] \t]
+    # make test's cost held by count (jobs, simulated time), never by seconds
+    catch {exec tclsh [file join $::ROOT tcl budget.tcl] -log $::LOG {*}$blocks >@stdout 2>@stdout}
     util::append_to $::TIMES [join [list total "make test" [format %.0f [expr {[util::now]-$t0}]] ok] \t]
     pool_table $n
     set rc [catch {exec tclsh [file join $::ROOT tcl summary.tcl] $::LOG $::OPEN >@stdout 2>@stdout}]
@@ -401,6 +405,9 @@ switch -- $cmd {
     file delete -force [file join $::ROOT build tests]
     file mkdir [file join $::ROOT build tests]
     set t0 [util::now]
+    # one run of each distinct deck (tcl/share.tcl)
+    set ::env(SHARE_DIR) [file join $::ROOT build share]
+    file delete -force $::env(SHARE_DIR)
     lassign [plan_all $blocks] g st
     set ::stage_n [expr {[llength $st]+2}]
     puts "== make: blocks [join $blocks {, }]; $::stage_n stages"

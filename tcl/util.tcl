@@ -31,3 +31,8 @@ proc util::hms {s} {
   if {$s >= 60} { return [format "%dm%02ds" [expr {$s/60}] [expr {$s%60}]] }
   return "${s}s"
 }
+# A path below the project's root, relative to it (others as they are).
+proc util::relpath {f} {
+  set r $::ROOT/
+  expr {[string first $r $f] == 0 ? [string range $f [string length $r] end] : $f}
+}
