@@ -185,7 +185,7 @@ proc test_pool_line {t} {
 }
 proc plan_test {blocks} {
   set st {}
-  lappend st [tstage netlists [tcl_cmd {tcl netlist.tcl} {*}$blocks] "netlists written" {} slot 5 common]
+  lappend st [tstage netlists [tcl_cmd {tcl netlist.tcl} {*}$blocks] "netlists written" {} slot 2 common]
   foreach b $blocks {
     manifest::load $b
     set prev netlists

@@ -4,7 +4,8 @@
 # pool (tcl/run.tcl, tcl/pool.tcl): KIND 'slot' when the script burns CPU
 # itself (it holds one slot of the pool while it runs), 'jobs' when it runs
 # bench drivers whose ngspice jobs take their own slots; COST its estimated
-# CPU seconds, which orders the pool (costliest first).
+# CPU seconds in make test (its stage table), which orders the pool
+# (costliest first).
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
 set ::testlog [util::testlog]

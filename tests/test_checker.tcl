@@ -20,7 +20,7 @@
 # passes it holds the limit with a tolerance, and a limit has none.  'At the
 # limit' is the limit itself, computed as the checker computes it (a
 # computed limit written with 17 digits).
-# pool: slot 50
+# pool: slot 12
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl stats.tcl]
 set C [file join $::ROOT tests cases checker]

@@ -3,7 +3,7 @@
 # capacitance and high-po resistance; a composed ss x hh must have the hh
 # capacitance and a resistance above the kit's ss (whose poly CD, a MOS
 # parameter, moves the resistor too); ll must move both down.
-# pool: slot 60
+# pool: slot 11
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl corners.tcl]
 puts "test_corners"

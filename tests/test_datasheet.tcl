@@ -7,7 +7,7 @@
 # text the checker printed (an expression shown evaluated).  Every block's
 # datasheet generators must parse and keep no picking or typed-limit
 # procedure of their own.
-# pool: slot 2
+# pool: slot 1
 source [file join [file dirname [info script]] lib.tcl]
 puts "test_datasheet"
 set C [file join $::ROOT tests cases datasheet]

@@ -12,7 +12,7 @@
 #   - an entry that explains nothing is a change just inside every limit:
 #     no row may fail.
 #   tclsh tests/test_faults.tcl ?short|full? ?BLOCK ...?
-# pool: jobs 2500
+# pool: jobs 755
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl faults.tcl]
 source [file join $::ROOT tcl spec.tcl]

@@ -14,7 +14,7 @@
 # order inverted; a copy that takes every owner for alive (a scripted change
 # of a copy under build/).  No case passes or fails on seconds: the stamps
 # give the order and the overlap, the waits are bounded by counts.
-# pool: slot 5
+# pool: slot 1
 source [file join [file dirname [info script]] lib.tcl]
 puts "test_pool"
 set W [file join $::ROOT build tests pool_cases]

@@ -1,7 +1,7 @@
 # test_seed.tcl -- transient-noise runs repeat by seed (tcl/bench.tcl,
 # pidseed): the same seed gives the same samples twice, another seed other
 # samples.  A white trnoise source into an RC, sampled (tests/cases/seed/).
-# pool: slot 3
+# pool: slot 1
 source [file join [file dirname [info script]] lib.tcl]
 puts "test_seed"
 set deck [util::slurp [file join $::ROOT tests cases seed deck.spice]]

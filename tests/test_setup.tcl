@@ -1,7 +1,7 @@
 # test_setup.tcl -- a wrong process kit stops the build with a clear error
 # that names it: tcl/setup.tcl (what make and make test run first) and every
 # bench driver of every block, with PDK set to the made-up name 'nokit'.
-# pool: slot 2  (its bench drivers stop before any ngspice job)
+# pool: slot 1  (its bench drivers stop before any ngspice job)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl manifest.tcl]
 puts "test_setup"

@@ -8,7 +8,7 @@
 # each easing must fail with the finding that names it and no other, and a
 # change at or inside the pin must pass.  A plain copy of the tree (the
 # baseline) must have no finding, so that every case's findings are its own.
-# pool: slot 40
+# pool: slot 5
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::ROOT tcl manifest.tcl]
 puts "test_spec"

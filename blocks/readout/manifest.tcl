@@ -22,23 +22,22 @@ params params.spice
 # 'ci_corners' its corners in make test on its default view if not the
 # short set (make runs every bench at every corner); 'cost' the CPU seconds
 # of its short run on each view make test runs, which orders make test's
-# pool (costliest first).  The costs are estimates from the 2-core run of
-# a242ecf (its stage times, three groups sharing two cores); the jobs table
-# of a run (build/tests/jobs.tsv) gives the measured figures.
-bench trnoise_sizing {views beh cost {beh 20}}
-bench signal_theory  {views beh cost {beh 3}}
-bench noise_theory   {views beh cost {beh 190}}
-bench chain          {views {sch pex} pex_short 1 cost {sch 1500 pex 1800}}
+# pool (costliest first): each stage's CPU in make test on 2 cores
+# (build/tests/times.tsv of the run of 2026-12-17), rounded.
+bench trnoise_sizing {views beh cost {beh 18}}
+bench signal_theory  {views beh cost {beh 7}}
+bench noise_theory   {views beh cost {beh 145}}
+bench chain          {views {sch pex} pex_short 1 cost {sch 390 pex 490}}
 # the quiescent operating point: saturation margins
-bench op             {views {sch pex} pex_short 1 cost {sch 110 pex 100}}
-bench loop           {views {sch pex} pex_short 1 cost {sch 200 pex 260}}
+bench op             {views {sch pex} pex_short 1 cost {sch 12 pex 11}}
+bench loop           {views {sch pex} pex_short 1 cost {sch 25 pex 50}}
 # the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
 # held value per switch instant, about 0.5 s of CPU per I/Q pair on the
 # schematic, 400 pairs per corner) runs at every corner of make test's short
 # set on both views, like the other benches
-bench noise          {views {sch pex} pex_short 1 cost {sch 2800 pex 3100}}
-# CPU seconds of make test's layout steps (tcl/layout/flow.tcl), same origin
-layout_cost {gds 120 drc 50 lvs 5 pex 6 faults 140}
+bench noise          {views {sch pex} pex_short 1 cost {sch 1380 pex 1900}}
+# CPU seconds of make test's layout steps (tcl/layout/flow.tcl), same run
+layout_cost {gds 33 drc 13 lvs 1 pex 1 faults 18}
 # corners of the extracted view in make test (make runs the full set on it):
 # the short set, Monte Carlo included, as on the schematic (every row of the
 # extracted view is held in CI where the schematic's is).  Why the short set

@@ -23,8 +23,8 @@ make test     # the tests (CI): layout with planted faults and gate cases, every
 
 Both first run `tcl/setup.tcl`, which checks the kit path and the tools
 (ngspice, xschem, Magic, Netgen, KLayout) and installs the Debian packages the
-project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, and
-`util-linux` for `unshare`, by `apt-get`). Anything that cannot be found or
+project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`,
+`util-linux` for `unshare`, and `time` for `/usr/bin/time`, by `apt-get`). Anything that cannot be found or
 installed stops the build with a message naming it (a wrong kit, for example
 `PDK=nokit`, stops setup and every bench with an error naming the kit).
 `make test` prints the open list and ends with the line `N passed, N failed`;
@@ -40,19 +40,19 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | folder | what it holds |
 |---|---|
 | `blocks/<block>/` | one block, always the same skeleton (below); `blocks/readout/` is the first |
-| `blocks/<block>/manifest.tcl` | what the engine needs to know of the block: leaf cells, top cell, pins, bench models, parameter file, benches and their views, which run on the extracted view in CI, specification tables, clock nets for the router, PEX nets, planted netlist and layout faults |
+| `blocks/<block>/manifest.tcl` | what the engine needs to know of the block: leaf cells, top cell, pins, bench models, parameter file, benches and their views, which run on the extracted view in CI, the CPU cost of each bench and layout step in CI (the order of make test's pool), specification tables, clock nets for the router, PEX nets, planted netlist and layout faults |
 | `blocks/<block>/params.spice` | the design constants, written once: every deck includes it, every bench driver reads it (`tcl/params.tcl`) |
 | `blocks/<block>/xschem/` | cell symbols and transistor schematics; `beh/` behavioural views (same subckt names and pins); `tb/` bench models |
 | `blocks/<block>/sim/<bench>/` | one bench: `tb_*.sch`, control scripts, the driver `<bench>.tcl`, a `Makefile` (`short full typical corners mc`, `VIEW=`); `sim/common/` what several benches share |
 | `blocks/<block>/spec/` | the specification tables (Tcl) and their reference figures |
 | `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
 | `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
-| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
+| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `pool.tcl` (make test's job pool), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
 | `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts; for the planted faults `drc_sites.py` (KLayout Python: where to put a DRC case just past its rule), `drc_cases.tcl` (Magic: the planted copies and their check), `lvs_terms.tcl` (the Netgen report sorted into devices, nets, pins, properties, black box) |
 | `spec/requirements.tcl` | the requirements ledger: every item the Gyro sense channel requirements ask for (rows of the first-release table, the noise theory, every cell in every view, the ADC and the notch filter, the planted faults, the CI items), each with where it is built; and the requirements' figures the tables must hold (`require`) |
 | `spec/corners.tcl` | the specification's corners: temperatures, supplies, MOS sections, R/C corners and the kit files they are composed of, the 27 PVT corners, the sets |
 | `spec/open.tcl` | the open list: every figure not yet met, and every ledger item not yet built, each with the issue that closes it |
-| `tests/` | engine tests (`test_checker` with its gate cases and checker mutants, `test_datasheet`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
+| `tests/` | engine tests (`test_checker` with its gate cases and checker mutants, `test_datasheet`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`, `test_pool` with fake jobs on pools of 2 slots and its planted broken pools); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
 | `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
 
 ### Make targets
@@ -145,27 +145,62 @@ built, for the issue that gives the readout a 25-minute share. An earlier
 commit (cacbde0, without the extracted view's Monte Carlo, the new gate cases
 and the near-limit faults) took 52 min 22 s under load and 35 min 55 s on a
 quiet machine. Every run prints its stage times as the stages end and again
-in a table at the end (`build/tests/times.tsv`). After the netlists, three
-groups run side by side (benches on the schematic and behavioural views;
-layout, planted layout faults and the extracted-view benches; the test
-scripts), so the stage times overlap:
+in a table at the end (`build/tests/times.tsv`).
 
-| group | stage | time (2 cores, under load) |
-|---|---|---|
-| | netlists | 3 s |
-| benches | trnoise_sizing / signal_theory / noise_theory (beh) | 33 s / 4 s / 4 min 46 s |
-| benches | chain (sch, 5 corners + Monte Carlo: 8 seeds, drift, PSRR and CMRR at 3) | 38 min 30 s |
-| benches | op / loop (sch) | 2 min 42 s / 4 min 56 s |
-| benches | noise (sch, 5 corners at G = 2, tt at G = 8) | 1 h 10 min 33 s |
-| extracted | layout gds / drc / lvs / pex | 2 min 04 s / 52 s / 4 s / 6 s |
-| extracted | layout faults (15 planted cases and their baselines) | 2 min 17 s |
-| extracted | chain (pex, 5 corners + Monte Carlo) | 45 min 16 s |
-| extracted | op / loop (pex) | 2 min 29 s / 6 min 34 s |
-| extracted | noise (pex, 5 corners at G = 2, tt at G = 8) | 1 h 17 min 05 s |
-| tests | test_faults (4 netlist faults: input pair W/10 and R_bw_lim noise at tt; the bias mirror 9 % and 7 % high at the 5 short corners) | 1 h 01 min 40 s |
-| tests | test_checker / test_corners / test_spec | 52 s / 59 s / 36 s |
-| tests | test_datasheet, test_ledger, test_open, test_seed, test_setup | 2 s together |
-| | checker (all tables) and the ledger | 1 s |
+`make test` runs from one pool of jobs (`tcl/pool.tcl`) with as many slots
+as the machine has cores (`nproc`, or `JOBS`). The pool is a folder,
+`build/tests/pool`, and no server runs: a process takes a slot with a hard
+link that names its owner (a slot whose owner has died is freed by the next
+process that waits), and waits in a queue of request files whose names sort
+by priority until its request ranks below the number of free slots.
+`tcl/run.tcl` starts each stage as its own process as soon as the stages it
+needs have ended: the netlists first; per block the layout steps gds, drc,
+lvs, pex and faults in turn, and the extracted-view benches after pex; the
+other benches and the test scripts after the netlists. Every ngspice job of a
+bench takes one slot while it runs; a stage that burns its CPU itself (a
+layout step, a test script marked `# pool: slot`) holds one slot for its
+whole run, and a stage that only runs benches (`test_faults`, marked
+`# pool: jobs`) holds none. The costliest work goes first: a stage's
+priority is its CPU seconds in the last measured run (the manifest's `cost`
+per bench and view and `layout_cost` per layout step, a test's `# pool:`
+line) plus the largest priority of the stages that wait on it, so that the
+layout steps carry the extracted-view noise bench behind them; its ngspice
+jobs carry that priority, then their own cost (simulated time over the time
+step). A bench run by hand, `make -C blocks/<block> short` and the full `make`
+keep their own limit of `JOBS` (else `nproc`) ngspice jobs. Each stage's output
+is printed whole when it ends (`build/tests/stages/`), every ngspice job's wall
+and CPU seconds go to `build/tests/jobs.tsv` (block, stage, job), and the run
+ends with the table of stages and each block's share: the CPU of its stages
+(its ngspice jobs wherever they ran, and the stages' own processes) over the
+number of slots, that is the wall time the block costs on that many cores.
+`tclsh tcl/run.tcl plan` prints the stages with what each waits on, its kind,
+cost and priority.
+
+A run of this tree on 2 cores (`JOBS=2 taskset -c 6,7 bash .ci/run`,
+2026-12-17, not a clean clone, the two cores shared with other runs): 55 min
+53 s (971 passed, 0 failed); two ngspice jobs at most at any time, both
+slots taken 99 % of the run; the ngspice jobs had 78 % of a core on average.
+The readout's share is 43.5 min, the tests' 0.3 min (87 min 43 s of CPU in
+all, 43.9 min on 2 cores):
+
+| stage | wall | CPU | ngspice jobs |
+|---|---|---|---|
+| netlists | 2 s | 2 s | |
+| layout gds / drc / lvs / pex | 53 s / 17 s / 2 s / 2 s | 33 s / 13 s / 1 s / 1 s | |
+| layout faults (15 planted cases and their baselines) | 24 s | 18 s | |
+| noise (pex, 5 corners at G = 2, tt at G = 8) | 19 min 54 s | 31 min 36 s | 72 |
+| noise (sch, the same) | 33 min 18 s | 22 min 58 s | 67 |
+| test_faults (4 netlist faults: input pair W/10 and R_bw_lim noise at tt; the bias mirror 9 % and 7 % high at the 5 short corners) | 41 min 51 s | 12 min 34 s | 100 |
+| chain (pex / sch, 5 corners + Monte Carlo) | 46 min 09 s / 52 min 35 s | 8 min 07 s / 6 min 26 s | 108 / 108 |
+| noise_theory (beh) | 54 min 51 s | 2 min 23 s | 12 |
+| loop (pex / sch) | 51 min 51 s / 53 min 19 s | 49 s / 24 s | 31 / 31 |
+| op (pex / sch), trnoise_sizing, signal_theory | 53 min 54 s / 54 min 59 s, 55 min 46 s, 55 min 48 s | 11 s / 12 s, 18 s, 7 s | 15 / 15, 2, 7 |
+| test_checker / test_corners / test_spec / test_pool | 23 s / 16 s / 8 s / 8 s | 12 s / 11 s / 5 s / 1 s | |
+| test_datasheet, test_ledger, test_open, test_seed, test_setup; checker and ledger | 3 s together | 3 s together | |
+
+A stage's wall time is from its start to its last job's end: the benches all
+start at once and wait on the pool, so their wall times overlap and the
+cheaper ones end last.
 
 The full `make` runs every bench at the 27 PVT corners and the Monte Carlo in
 full form (30 seeds) on every view, then the checker over the full set and
