@@ -227,10 +227,14 @@ proc bench::spice_num {v} {
   return [expr {$x*$m}]
 }
 # The table every ngspice job's wall and CPU seconds go to: POOL_JOBS (make
-# test: build/tests/jobs.tsv), else the bench's run folder.
+# test: build/tests/jobs.tsv), else the bench's run folder (this run's jobs).
 proc bench::jobs_table {} {
+  variable jobs_new
   set t [pool::env POOL_JOBS]
-  expr {$t ne "" ? $t : [file join [dir] jobs.tsv]}
+  if {$t ne ""} { return $t }
+  set t [file join [dir] jobs.tsv]
+  if {![info exists jobs_new]} { file delete $t; set jobs_new 1 }
+  return $t
 }
 
 # Run jobs in parallel, printing progress as they end.  Without a pool (a

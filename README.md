@@ -167,7 +167,8 @@ line) plus the largest priority of the stages that wait on it, so that the
 layout steps carry the extracted-view noise bench behind them; its ngspice
 jobs carry that priority, then their own cost (simulated time over the time
 step). A bench run by hand, `make -C blocks/<block> short` and the full `make`
-keep their own limit of `JOBS` (else `nproc`) ngspice jobs. Each stage's output
+keep their own limit of `JOBS` (else `nproc`) ngspice jobs (a bench's job
+times then go to `jobs.tsv` in its run folder). Each stage's output
 is printed whole when it ends (`build/tests/stages/`), every ngspice job's wall
 and CPU seconds go to `build/tests/jobs.tsv` (block, stage, job), and the run
 ends with the table of stages and each block's share: the CPU of its stages
