@@ -32,8 +32,8 @@ bench chain          {views {sch pex} pex_short 1 cost {sch 390 pex 490}}
 bench op             {views {sch pex} pex_short 1 cost {sch 12 pex 11}}
 bench loop           {views {sch pex} pex_short 1 cost {sch 25 pex 50}}
 # the transient noise (sim/noise: complete, with trnoise at NT = 8 us and one
-# held value per switch instant, about 0.4 s of CPU per I/Q pair on the
-# schematic and 0.55 s extracted, 400 pairs per corner in one job) runs at
+# held value per switch instant, trtol 20, about 0.3 s of CPU per I/Q pair on
+# the schematic and 0.4 s extracted, 400 pairs per corner in one job) runs at
 # every corner of make test's short set on both views, like the other benches
 bench noise          {views {sch pex} pex_short 1 cost {sch 1380 pex 1900}}
 # CPU seconds of make test's layout steps (tcl/layout/flow.tcl), same run

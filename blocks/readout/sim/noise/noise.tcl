@@ -42,7 +42,9 @@
 #          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
 #          so that a planted fault that explains the G = 8 row runs that alone),
 #          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
-#          noise_nt (8e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
+#          noise_nt (8e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
+#          noise_trtol (20: ngspice's truncation-error factor of the noise
+#          transients, 7 by default; design note D.6)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start noise $argv
 set view [bench::view]
@@ -65,6 +67,11 @@ set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
 set ntn [bench::knob noise_nt 8e-6]
 set nskip 2
+# the truncation-error factor of both transients (the transistor chain's and
+# the behavioural value's): 20 instead of ngspice's 7 takes a third of the
+# time points (clock edges and noise alike); with one seed the samples move
+# by 0.03 % of the noise (design note D.6)
+set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
 # one job per gain and corner (2 pairs of start-up each), one transient-noise
 # seed each: the start-up (models, operating point, the first pairs) is paid
 # once, and the pool runs the long jobs first
@@ -365,7 +372,7 @@ foreach run $runs {
   }
   for {set k 1} {$k <= $nchunk} {incr k} {
     lappend jobs [dict create name tr${sfx}_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
-        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
+        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over pre $trtol]
   }
  }
 }
@@ -407,7 +414,7 @@ foreach run $runs {
   }
   for {set k 1} {$k <= $bchunk} {incr k} {
     lappend jobs [dict create name beh${sfx}_${c}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
-        params [dict merge [gpar $G] $oc] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
+        params [dict merge [gpar $G] $oc] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over pre $trtol]
   }
  }
 }

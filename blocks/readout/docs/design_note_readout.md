@@ -1119,6 +1119,15 @@ of an 800-sample estimate (0.22 dB each). NT = 1 -> 4 us made the transistor tra
 three times cheaper; 4 -> 8 us 1.3 times again (42 pairs at tt: 22 700 -> 17 300 time points,
 about 0.4 s of CPU per I/Q pair). What remains is mostly the clock edges: without any noise
 source the same run takes 12 800 time points, four fifths of them within the edges' settling.
+Both transients (the transistor chain's and the behavioural value's) therefore run with
+ngspice's truncation-error factor trtol = 20 instead of its default 7: 17 300 -> 12 100 time
+points on the schematic (0.30 s of CPU per pair; 0.40 s extracted). Check with one seed (the
+same trnoise and held values, 40 I and 40 Q samples at tt): on the schematic the samples move by
+6e-8 and 9e-8 V rms against 2.6e-4 V of noise (0.03 %), their rms by 0.02 %; on the extracted
+view the Q samples by 7e-8 V, the I samples by a deterministic pattern of period four samples
+(-4.3, +0.8, +1.0, +0.8 uV: 1 % of a sample's noise, a settling the tolerance moves, not noise)
+and the rms of the I stream by 0.1 % (0.01 dB). trtol = 50 takes only 3 % fewer time points:
+the step is then set by the edges' breakpoints.
 
 **The behavioural value** is the behavioural chain at the corner's temperature with the same
 sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
