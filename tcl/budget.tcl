@@ -1,20 +1,23 @@
 # budget.tcl -- make test's cost, held by count rather than by seconds.
 # A block's manifest may hold
-#   ci_budget {STAGE {jobs N tsim T} ...}
+#   ci_budget {STAGE {jobs N tsim T} ... total {runs N tsim T}}
 # for the stages of make test (their names as the stage table prints them):
-# at most N ngspice runs (a job that shares an identical run is not one) and
-# at most T seconds of simulated transient time (the sum of the runs'
-# tstop: what the I/Q pairs and time points cost).  After make test this
-# reads every ngspice job of the run (build/tests/jobs.tsv: block, stage,
-# job, wall, cpu, tsim, run) and holds each budgeted stage to its counts; a
-# stage over either count fails with its name, a stage of a block's budget
-# that ran no job at all fails too (its name no longer matches).  The
-# seconds the stages took are printed, never judged.
+# at most N ngspice jobs asked for by the stage and at most T seconds of
+# simulated transient time in them (the sum of their tstop: what the I/Q
+# pairs and the time points cost), whether a job ran or shared an identical
+# run (tcl/share.tcl: which of two stages runs a shared deck depends on
+# which asks first, so a stage's count includes both); and for the block as
+# a whole ('total') at most N ngspice runs and T seconds simulated in them.
+# After make test this reads every job of the run (build/tests/jobs.tsv:
+# block, stage, job, wall, cpu, tsim, run) and holds each budget line; one
+# over either count fails with its name, a budgeted stage that asked for no
+# job fails too (its name no longer matches).  The seconds the stages took
+# are printed, never judged.
 #
 #   tclsh tcl/budget.tcl ?-jobs FILE? ?-log FILE? ?-budget FILE? ?BLOCK ...?
 #     -budget FILE   a Tcl dict {BLOCK {STAGE {jobs N tsim T} ...} ...} used
 #                    instead of the manifests (the tests' planted budgets)
-# Exit 0 when every stage is within its counts, 1 otherwise.
+# Exit 0 when every line is within its counts, 1 otherwise.
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT tcl util.tcl]
 source [file join $::ROOT tcl manifest.tcl]
@@ -41,19 +44,25 @@ if {$opt(-budget) ne ""} {
 # the run's counts per stage
 if {![file exists $opt(-jobs)]} { util::die "budget: no jobs table $opt(-jobs) (make test writes it)" }
 set count [dict create]
+proc add {k key v} {
+  global count
+  dict set count $k $key [expr {([dict exists $count $k $key] ? [dict get $count $k $key] : 0) + $v}]
+}
 foreach l [split [string trim [util::slurp $opt(-jobs)]] \n] {
   set f [split $l \t]
   if {[llength $f] < 7} continue
   lassign $f b st job wall cpu tsim run
-  if {![string is double -strict $tsim]} continue
-  dict set count "$b|$st" jobs [expr {([dict exists $count "$b|$st" jobs] ? [dict get $count "$b|$st" jobs] : 0) + ($run ? 1 : 0)}]
-  dict set count "$b|$st" shared [expr {([dict exists $count "$b|$st" shared] ? [dict get $count "$b|$st" shared] : 0) + ($run ? 0 : 1)}]
-  dict set count "$b|$st" tsim [expr {([dict exists $count "$b|$st" tsim] ? [dict get $count "$b|$st" tsim] : 0.0) + ($run ? $tsim : 0.0)}]
-  dict set count "$b|$st" cpu [expr {([dict exists $count "$b|$st" cpu] ? [dict get $count "$b|$st" cpu] : 0.0) + ([string is double -strict $cpu] ? $cpu : 0.0)}]
+  if {![string is double -strict $tsim] || ![string is integer -strict $run]} continue
+  add "$b|$st" jobs 1
+  add "$b|$st" tsim $tsim
+  add "$b|$st" cpu [expr {[string is double -strict $cpu] ? $cpu : 0.0}]
+  add "$b|total" jobs $run
+  add "$b|total" tsim [expr {$run ? $tsim : 0.0}]
+  add "$b|total" cpu [expr {[string is double -strict $cpu] ? $cpu : 0.0}]
 }
 set nbad 0
-puts "== make test's counts against each block's budget (ngspice runs, simulated transient time; CPU printed, not judged)"
-puts [format "   %-10s | %-34s | %12s | %18s | %8s | %s" block stage "runs/budget" "tsim s/budget" "CPU s" status]
+puts "== make test's counts against each block's budget (jobs asked for per stage, ngspice runs per block; simulated transient time; CPU printed, not judged)"
+puts [format "   %-10s | %-34s | %12s | %18s | %8s | %s" block stage "count/budget" "tsim s/budget" "CPU s" status]
 dict for {b stages} $budget {
   dict for {st lim} $stages {
     set k "$b|$st"
@@ -64,17 +73,19 @@ dict for {b stages} $budget {
       # simulated time to the nanosecond: the sum of decimal tstop values
       set n [dict get $count $k jobs]; set t [format %.9f [dict get $count $k tsim]]; set cpu [dict get $count $k cpu]
       set why {}
-      if {[dict exists $lim jobs] && $n > [dict get $lim jobs]} { lappend why "$n runs > [dict get $lim jobs]" }
+      set nk [expr {$st eq "total" ? "runs" : "jobs"}]
+      if {[dict exists $lim $nk] && $n > [dict get $lim $nk]} { lappend why "$n $nk > [dict get $lim $nk]" }
       if {[dict exists $lim tsim] && $t > [dict get $lim tsim]} { lappend why "tsim [format %.6g $t] s > [dict get $lim tsim] s" }
       set ok [expr {![llength $why]}]
       set why [join $why ", "]
     }
-    set jl [expr {[dict exists $lim jobs] ? [dict get $lim jobs] : "-"}]
+    set nk [expr {$st eq "total" ? "runs" : "jobs"}]
+    set jl [expr {[dict exists $lim $nk] ? [dict get $lim $nk] : "-"}]
     set tl [expr {[dict exists $lim tsim] ? [dict get $lim tsim] : "-"}]
     puts [format "   %-10s | %-34s | %12s | %18s | %8.0f | %s" $b $st "$n/$jl" "[format %.4g $t]/$tl" $cpu [expr {$ok ? "pass" : "FAIL: $why"}]]
     if {!$ok} { incr nbad }
     if {$opt(-log) ne ""} {
-      util::verdict $opt(-log) $ok "budget $b '$st': at most $jl ngspice runs and $tl s of simulated time[expr {$ok ? "" : " ($why)"}]"
+      util::verdict $opt(-log) $ok "budget $b '$st': at most $jl [expr {$st eq "total" ? "ngspice runs" : "jobs"}] and $tl s of simulated time[expr {$ok ? "" : " ($why)"}]"
     }
   }
 }

@@ -1,8 +1,9 @@
 # test_budget.tcl -- the count budget of make test (tcl/budget.tcl): a
 # planted jobs table (tests/cases/budget/jobs.tsv) against a planted budget
-# (budget.tcl there) passes exactly at its counts; one run more or one step
-# of simulated time more in a single stage fails that stage alone; a shared
-# run is not counted; a budgeted stage without jobs fails.
+# (budget.tcl there) passes exactly at its counts; one job more or one step
+# of simulated time more in a single stage fails that stage alone; the
+# block's total counts ngspice runs, a job answered by a shared run not; a
+# budgeted stage without jobs fails.
 # pool: slot 2
 source [file join [file dirname [info script]] lib.tcl]
 puts "test_budget"
@@ -28,12 +29,14 @@ proc variant {name stage key value} {
 }
 lassign [run {*}$bt -jobs [file join $C jobs.tsv] -budget [file join $C budget.tcl]] code out
 puts $out
-record [expr {$code == 0 && ![llength [failing_stages $out]]}] "budget: the planted run at exactly its counts passes (the shared run not counted)" "exit $code"
+record [expr {$code == 0 && ![llength [failing_stages $out]]}] "budget: the planted run at exactly its counts passes (the shared run counted by its stage, not in the block's runs)" "exit $code"
 foreach {name stage key value} {
   jobs_over   {readout noise short sch} jobs 1
   tsim_over   {readout noise short sch} tsim 0.35099
-  pex_over    {readout noise short pex} tsim 0.1004999
+  pex_over    {readout noise short pex} tsim 0.3509999
   op_over     {readout op short sch}    jobs 0
+  runs_over   total                     runs 3
+  total_tsim  total                     tsim 0.45149
 } {
   lassign [run {*}$bt -jobs [file join $C jobs.tsv] -budget [variant $name $stage $key $value]] code out
   set fs [failing_stages $out]

@@ -42,7 +42,7 @@
 #          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
 #          so that a planted fault that explains the G = 8 row runs that alone),
 #          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
-#          noise_nt (8e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
+#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
 #          noise_trtol (20: ngspice's truncation-error factor of the noise
 #          transients, 7 by default; design note D.6)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
@@ -65,12 +65,12 @@ set g8 [bench::knob noise_g8 1]
 set npair [bench::knob noise_pairs [bench::pick 400 800]]
 set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
-set ntn [bench::knob noise_nt 8e-6]
+set ntn [bench::knob noise_nt 4e-6]
 set nskip 2
 # the truncation-error factor of both transients (the transistor chain's and
-# the behavioural value's): 20 instead of ngspice's 7 takes a third of the
-# time points (clock edges and noise alike); with one seed the samples move
-# by 0.03 % of the noise (design note D.6)
+# the behavioural value's): 20 instead of ngspice's 7 takes 12 % of the time
+# points; with one seed the samples move by 0.1 to 0.2 % of the noise and
+# their rms by 0.03 % (design note D.6)
 set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
 # one job per gain and corner (2 pairs of start-up each), one transient-noise
 # seed each: the start-up (models, operating point, the first pairs) is paid

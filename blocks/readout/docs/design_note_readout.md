@@ -274,7 +274,7 @@ Cn = 0.035 aF/rtHz, rate noise floor **0.0027 deg/s/rtHz** with 13 aF/(deg/s). A
 
 How the behavioural view carries it: the behavioural chain's transient has trnoise sources at the
 same places as the transistor chain's (the CSA output density at the VGA input, the VGA's at its
-op-amp's noise port, 4kTR on each side of R_bw_lim) sampled every NT = 8 us, and one held
+op-amp's noise port, 4kTR on each side of R_bw_lim) sampled every NT = 4 us, and one held
 Gaussian value per switch instant in series with the CSA reset, VGA reset and sampler switches:
 kT/C, the VGA's wideband terms and what the trnoise band leaves out above ~1/(4 NT). The budget's
 integral and the behavioural transient are compared by a row (`beh_vs_hand`); D.6 gives the check
@@ -1106,28 +1106,28 @@ lands in a sample is a source of the bench (`sim/noise/noise.tcl`), sized from t
 A held value is drawn while its switch is open (CSA and VGA reset gates at 0.25/fc of every
 0.75/fc, sampling gates at 1.375/fc of every 1.5/fc, when both samplers hold), so it is frozen
 with the switch's opening, as a kT/C charge is. The split is exact when what the trnoise sources
-leave out is uncorrelated from one instant to the next: it lies above about 1/(4 NT) = 31 kHz
-(NT = 8 us), with a correlation time of about 5 us against the 83 us between a reset and its
-sample (exp(-83/5) ~ 1e-7). Check (behavioural chain, tt, N = 4 000 samples, old sizes): NT = 4 us
-gave 6.540 uV/rtHz and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim
-changed from 98.7 to 46.7 uV: the split does not depend on NT (-0.01 dB), and both agree with the
-budget's integral (+0.03, +0.04 dB). At NT = 8 us (tt, N = 3 998 behavioural samples) the
-behavioural transient is -0.13 dB from the budget's integral at G = 2 and -0.14 dB at G = 8
-(the 99.9 % chi-square band is +-0.23 dB), and the transistor chain (N = 800) reads +0.61 dB and
-+0.29 dB from it, against +0.25 and -0.02 dB at NT = 4 us: a difference of 1.3 standard deviations
-of an 800-sample estimate (0.22 dB each). NT = 1 -> 4 us made the transistor transient about
-three times cheaper; 4 -> 8 us 1.3 times again (42 pairs at tt: 22 700 -> 17 300 time points,
-about 0.4 s of CPU per I/Q pair). What remains is mostly the clock edges: without any noise
-source the same run takes 12 800 time points, four fifths of them within the edges' settling.
-Both transients (the transistor chain's and the behavioural value's) therefore run with
-ngspice's truncation-error factor trtol = 20 instead of its default 7: 17 300 -> 12 100 time
-points on the schematic (0.30 s of CPU per pair; 0.40 s extracted). Check with one seed (the
-same trnoise and held values, 40 I and 40 Q samples at tt): on the schematic the samples move by
-6e-8 and 9e-8 V rms against 2.6e-4 V of noise (0.03 %), their rms by 0.02 %; on the extracted
-view the Q samples by 7e-8 V, the I samples by a deterministic pattern of period four samples
-(-4.3, +0.8, +1.0, +0.8 uV: 1 % of a sample's noise, a settling the tolerance moves, not noise)
-and the rms of the I stream by 0.1 % (0.01 dB). trtol = 50 takes only 3 % fewer time points:
-the step is then set by the edges' breakpoints.
+leave out is uncorrelated from one instant to the next: it lies above about 1/(4 NT) = 60 kHz,
+with a correlation time of a few microseconds against the 83 us between a reset and its
+sample. Check (behavioural chain, tt, N = 4 000 samples, old sizes): NT = 4 us gave 6.540 uV/rtHz
+and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim changed from 98.7 to
+46.7 uV: the split does not depend on NT (-0.01 dB), and both agree with the budget's
+integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
+times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
+
+NT = 8 us is not used: it takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300),
+and the behavioural transient still meets the budget's integral there (-0.13 dB at tt, N = 3 998),
+but the transistor chain then reads higher against the behavioural value at every corner and on
+both views, by +0.37 .. +0.49 dB on the schematic and +0.58 .. +0.70 dB extracted (make test,
+12 runs of 400 pairs; a chance shift of that size at all twelve is out of question at 0.26 dB per
+run): what the transistor chain's sources leave out above 1/(4 NT) is not carried as the split
+assumes there (the behavioural value, split by the same rule from the hand budget, does not move).
+Without any noise source the run takes 12 800 time points, four fifths of them within the clock
+edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
+chain's and the behavioural value's) run with ngspice's truncation-error factor trtol = 20
+instead of its default 7: at NT = 4 us 22 700 -> 20 100 time points (12 %). Check with one seed
+(the same trnoise and held values, 40 I and 40 Q samples at tt, schematic): the samples move by
+1.6e-7 and 4.3e-7 V rms against 1.9e-4 and 2.4e-4 V of noise (0.1 and 0.2 %), the streams' rms
+by 0.02 and 0.03 %.
 
 **The behavioural value** is the behavioural chain at the corner's temperature with the same
 sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
