@@ -20,19 +20,24 @@ params params.spice
 # its default), 'pex_short' whether make test also runs it on the extracted
 # view, 'pex_corners' its corners there if not pex_corners_short,
 # 'ci_corners' its corners in make test on its default view if not the
-# short set (make runs every bench at every corner)
-bench trnoise_sizing {views beh}
-bench signal_theory  {views beh}
-bench noise_theory   {views beh}
-bench chain          {views {sch pex} pex_short 1}
+# short set (make runs every bench at every corner); 'cost' the CPU seconds
+# of its short run on each view make test runs, which orders make test's
+# pool (costliest first): each stage's CPU in make test on 2 cores
+# (build/tests/times.tsv of the run of 2026-12-17), rounded.
+bench trnoise_sizing {views beh cost {beh 18}}
+bench signal_theory  {views beh cost {beh 7}}
+bench noise_theory   {views beh cost {beh 145}}
+bench chain          {views {sch pex} pex_short 1 cost {sch 390 pex 490}}
 # the quiescent operating point: saturation margins
-bench op             {views {sch pex} pex_short 1}
-bench loop           {views {sch pex} pex_short 1}
+bench op             {views {sch pex} pex_short 1 cost {sch 12 pex 11}}
+bench loop           {views {sch pex} pex_short 1 cost {sch 25 pex 50}}
 # the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
-# held value per switch instant, about 0.5 s of CPU per I/Q pair on the
-# schematic, 400 pairs per corner) runs at every corner of make test's short
-# set on both views, like the other benches
-bench noise          {views {sch pex} pex_short 1}
+# held value per switch instant, trtol 20, about 0.45 s of CPU per I/Q pair on
+# the schematic and 0.6 s extracted, 400 pairs per corner in one job) runs at
+# every corner of make test's short set on both views, like the other benches
+bench noise          {views {sch pex} pex_short 1 cost {sch 1380 pex 1900}}
+# CPU seconds of make test's layout steps (tcl/layout/flow.tcl), same run
+layout_cost {gds 33 drc 13 lvs 1 pex 1 faults 18}
 # corners of the extracted view in make test (make runs the full set on it):
 # the short set, Monte Carlo included, as on the schematic (every row of the
 # extracted view is held in CI where the schematic's is).  Why the short set
@@ -42,6 +47,30 @@ bench noise          {views {sch pex} pex_short 1}
 # tt/125 C/1.62 V/hh the highest input common mode, the worst 1 nA leakage
 # row and the worst G = 2 compression.
 pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
+
+# make test's cost, held by count (tcl/budget.tcl after every make test; the
+# seconds are measured and written down in the README, never a gate): per
+# stage the ngspice jobs it asks for and their simulated transient time (the
+# noise bench's I/Q pairs: 6 runs x (2 + 400) pairs x 1.5/fc on each view,
+# and the behavioural value's 6 x (2 + 1000)), and for the block the ngspice
+# runs (an identical deck runs once, tcl/share.tcl) and their simulated time.
+# A stage that grows past its counts fails; the counts are those of the
+# measured run in the README's run-time section.
+ci_budget {
+  {readout noise short sch}           {jobs 55 tsim 2.106}
+  {readout noise short pex}           {jobs 60 tsim 2.106}
+  {readout chain short sch}           {jobs 86 tsim 0.080533333}
+  {readout chain short pex}           {jobs 86 tsim 0.080533333}
+  {readout loop short sch}            {jobs 31 tsim 0}
+  {readout loop short pex}            {jobs 31 tsim 0}
+  {readout op short sch}              {jobs 15 tsim 0}
+  {readout op short pex}              {jobs 15 tsim 0}
+  {readout noise_theory short beh}    {jobs 12 tsim 0.303}
+  {readout signal_theory short beh}   {jobs 7 tsim 0.014033333}
+  {readout trnoise_sizing short beh}  {jobs 2 tsim 3.3969}
+  {test test_faults.tcl}              {jobs 86 tsim 0.658033333}
+  total                               {runs 404 tsim 6.739033333}
+}
 
 # specification tables (spec/<file>) and the view whose results each holds
 spec trnoise_sizing.tcl {view beh}
@@ -61,7 +90,11 @@ pex_nets {inp inn csap csan xvga.xp xvga.xn xvga.ap xvga.an vgap vgan oip oin oq
 # corners, must fail the first explained row and no unexplained one; with
 # 'fails_at' that row must fail at exactly the corners (and sweep points)
 # named and pass at every other; an entry explaining nothing is a change
-# inside every limit that no row may fail (tcl/faults.tcl, tests/test_faults.tcl)
+# inside every limit that no row may fail; 'diff' names the instance
+# parameters in which the copy differs from the netlist, and no other may
+# (tcl/faults.tcl, tests/test_faults.tcl).  A fault runs the benches whose
+# rows it must fail, and those of the others that see its changed devices
+# cheaply; a bench it does not run sees only what 'diff' names.
 netlist_fault csa_pair_shrink {
   view sch cell csa
   desc "CSA input pair M1/M2 shrunk 10x in width (W 800 -> 80 um, L and fingers kept)"
@@ -69,19 +102,22 @@ netlist_fault csa_pair_shrink {
     netedit::scale lines csa XM1 W 0.1
     netedit::scale lines csa XM2 W 0.1
   }
+  diff {XM1 W XM2 W}
   benches {chain loop noise op}
-  knobs {noise_pairs 150}
+  knobs {noise_pairs 150 noise_g8 0}
   explains {noise_vs_beh noise_vs_beh_g8 rate_chain cn_csa}
 }
 # the bench's fault: R_bw_lim's noise source left out of the transistor
-# chain's transient (the netlist copy is unchanged; the knob drops the source)
+# chain's transient (the netlist copy is unchanged; the knob drops the
+# source), run at G = 8 alone, where R_bw_lim is most of every sample
 netlist_fault rbw_noise_missing {
   view sch cell vga
   desc "R_bw_lim's thermal noise left out of the transistor chain's sampled noise"
   edit {}
+  diff {}
   benches {noise}
-  knobs {noise_pairs 400 noise_rbw_src 0}
-  explains {noise_vs_beh_g8 noise_vs_beh}
+  knobs {noise_pairs 400 noise_rbw_src 0 noise_g2 0}
+  explains {noise_vs_beh_g8}
 }
 
 # the supply-current gate (op row idd_q, <= 350 uA at IBIAS = 8, 10, 12 uA)
@@ -104,6 +140,7 @@ netlist_fault bias_ratio_past {
   view sch cell bias
   desc "bias NMOS mirror output MN1 drawn 9 % wide (W 18 -> 19.62 um): every current mirrored from IBIAS 9 % high"
   edit { netedit::scale lines bias XMN1 W 1.09 }
+  diff {XMN1 W}
   benches {op}
   corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
   explains {idd_q}
@@ -115,6 +152,7 @@ netlist_fault bias_ratio_inside {
   view sch cell bias
   desc "bias NMOS mirror output MN1 drawn 7 % wide (W 18 -> 19.26 um): every current mirrored from IBIAS 7 % high"
   edit { netedit::scale lines bias XMN1 W 1.07 }
+  diff {XMN1 W}
   benches {op}
   corners {tt ss_hot ff_cold ss_cold_hh hh_hot_lv}
   explains {}

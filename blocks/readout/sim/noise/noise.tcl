@@ -39,8 +39,12 @@
 # (eq. 10), the rate noise floor with the paper's 13 aF/(deg/s).
 # Usage: tclsh noise.tcl [short|full] [sch|pex] [-corners SET|LIST] [-fault NAME] [-set KNOB=VALUE]
 #   knobs: noise_gain (2), noise_g8 (1: also G = 8 at typical, figures *_g8),
+#          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
+#          so that a planted fault that explains the G = 8 row runs that alone),
 #          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
-#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out)
+#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
+#          noise_trtol (20: ngspice's truncation-error factor of the noise
+#          transients, 7 by default; design note D.6)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start noise $argv
 set view [bench::view]
@@ -63,15 +67,22 @@ set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
 set ntn [bench::knob noise_nt 4e-6]
 set nskip 2
-# chunks of about 200 pairs (2 of start-up each), one transient-noise seed each
-set nchunk [expr {max(1, round($npair/200.0))}]
+# the truncation-error factor of both transients (the transistor chain's and
+# the behavioural value's): 20 instead of ngspice's 7 takes 12 % of the time
+# points; with one seed the samples move by 0.1 to 0.2 % of the noise and
+# their rms by 0.03 % (design note D.6)
+set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
+# one job per gain and corner (2 pairs of start-up each), one transient-noise
+# seed each: the start-up (models, operating point, the first pairs) is paid
+# once, and the pool runs the long jobs first
+set nchunk [expr {max(1, round($npair/800.0))}]
 set cpair [expr {int(ceil($npair/double($nchunk)))}]
-set bchunk [expr {max(1, round($nbeh/500.0))}]
+set bchunk [expr {max(1, round($nbeh/2000.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
 set hands [lsort -unique [lmap c $corners {budget::hand_corner [bench::corner_get $c temp]}]]
 # runs: gain, suffix of its figures and jobs, corners
-set runs [list [list $G "" $corners]]
+set runs [expr {[bench::knob noise_g2 1] ? [list [list $G "" $corners]] : {}}]
 if {$g8 && $G != 8 && "tt" in $corners} { lappend runs [list 8 _g8 tt] }
 proc gpar {G} { lassign [dict get $::codes $G] g1 g0; dict create gc1 $g1 gc0 $g0 }
 set acview [expr {$view eq "pex" ? "sch" : $view}]
@@ -361,7 +372,7 @@ foreach run $runs {
   }
   for {set k 1} {$k <= $nchunk} {incr k} {
     lappend jobs [dict create name tr${sfx}_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
-        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over]
+        params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over pre $trtol]
   }
  }
 }
@@ -403,7 +414,7 @@ foreach run $runs {
   }
   for {set k 1} {$k <= $bchunk} {incr k} {
     lappend jobs [dict create name beh${sfx}_${c}_$k tb tb_sensor_readout view beh corner $h pidseed [expr {100+$k}] \
-        params [dict merge [gpar $G] $oc] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over]
+        params [dict merge [gpar $G] $oc] ctl [file join $here .. common samples.ctl.spice] vars $bvars override $over pre $trtol]
   }
  }
 }

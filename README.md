@@ -23,8 +23,8 @@ make test     # the tests (CI): layout with planted faults and gate cases, every
 
 Both first run `tcl/setup.tcl`, which checks the kit path and the tools
 (ngspice, xschem, Magic, Netgen, KLayout) and installs the Debian packages the
-project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`, and
-`util-linux` for `unshare`, by `apt-get`). Anything that cannot be found or
+project needs if they are missing (`gnuplot-nox`, `xvfb`, `xauth`,
+`util-linux` for `unshare`, and `time` for `/usr/bin/time`, by `apt-get`). Anything that cannot be found or
 installed stops the build with a message naming it (a wrong kit, for example
 `PDK=nokit`, stops setup and every bench with an error naming the kit).
 `make test` prints the open list and ends with the line `N passed, N failed`;
@@ -40,19 +40,19 @@ installed by default; `make` installs Debian's `gnuplot-nox` for the plots.
 | folder | what it holds |
 |---|---|
 | `blocks/<block>/` | one block, always the same skeleton (below); `blocks/readout/` is the first |
-| `blocks/<block>/manifest.tcl` | what the engine needs to know of the block: leaf cells, top cell, pins, bench models, parameter file, benches and their views, which run on the extracted view in CI, specification tables, clock nets for the router, PEX nets, planted netlist and layout faults |
+| `blocks/<block>/manifest.tcl` | what the engine needs to know of the block: leaf cells, top cell, pins, bench models, parameter file, benches and their views, which run on the extracted view in CI, the CPU cost of each bench and layout step in CI (the order of make test's pool), specification tables, clock nets for the router, PEX nets, planted netlist and layout faults |
 | `blocks/<block>/params.spice` | the design constants, written once: every deck includes it, every bench driver reads it (`tcl/params.tcl`) |
 | `blocks/<block>/xschem/` | cell symbols and transistor schematics; `beh/` behavioural views (same subckt names and pins); `tb/` bench models |
 | `blocks/<block>/sim/<bench>/` | one bench: `tb_*.sch`, control scripts, the driver `<bench>.tcl`, a `Makefile` (`short full typical corners mc`, `VIEW=`); `sim/common/` what several benches share |
 | `blocks/<block>/spec/` | the specification tables (Tcl) and their reference figures |
 | `blocks/<block>/layout/` | Magic Tcl floorplan of each cell (`<cell>.tcl`) |
 | `blocks/<block>/docs/` | design notes, datasheets (generated), `src/` their generators, `img/` plots |
-| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
+| `tcl/` | the engine, which names no block: `run.tcl` (stages of make and make test), `pool.tcl` (make test's job pool), `bench.tcl` (arguments, decks, parallel ngspice jobs with progress and seeds, results), `manifest.tcl`, `params.tcl`, `corners.tcl` (the kit's corners and corner sets), `netlist.tcl`, `netedit.tcl`, `faults.tcl`, `checker.tcl`, `spec.tcl` (reader of tables, open list, ledger and corner specification), `specpin.tcl` (the tables and corners held to the requirements and the specification), `ledger.tcl` (the ledger against a run), `results.tcl` (the TSV reader), `loopgain.tcl` (Tian loop gain, margins), `trnoise.tcl`, `stats.tcl`, `datasheet.tcl`, `plot.tcl`, `open.tcl`, `summary.tcl`, `setup.tcl`, `util.tcl`, `xschemrc`, `bench.mk`, `block.mk` |
 | `tcl/layout/` | the layout library and flow: `lib.tcl` (device items, guard rings, row/channel router), `build.tcl`, `flow.tcl` (build, Magic and KLayout DRC, Netgen LVS, PEX, planted layout faults, picture), extraction scripts; for the planted faults `drc_sites.py` (KLayout Python: where to put a DRC case just past its rule), `drc_cases.tcl` (Magic: the planted copies and their check), `lvs_terms.tcl` (the Netgen report sorted into devices, nets, pins, properties, black box) |
 | `spec/requirements.tcl` | the requirements ledger: every item the Gyro sense channel requirements ask for (rows of the first-release table, the noise theory, every cell in every view, the ADC and the notch filter, the planted faults, the CI items), each with where it is built; and the requirements' figures the tables must hold (`require`) |
 | `spec/corners.tcl` | the specification's corners: temperatures, supplies, MOS sections, R/C corners and the kit files they are composed of, the 27 PVT corners, the sets |
 | `spec/open.tcl` | the open list: every figure not yet met, and every ledger item not yet built, each with the issue that closes it |
-| `tests/` | engine tests (`test_checker` with its gate cases and checker mutants, `test_datasheet`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
+| `tests/` | engine tests (`test_checker` with its gate cases and checker mutants, `test_datasheet`, `test_faults` over every block's planted faults, `test_spec`, `test_ledger`, `test_open`, `test_seed`, `test_setup`, `test_corners`, `test_pool` with fake jobs on pools of 2 slots and its planted broken pools); `tests/cases/` inputs the project writes itself (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
 | `build/` | everything generated, per block `build/<block>/{netlist,layout,beh,sch,pex,faults,tables}`; ignored by git |
 
 ### Make targets
@@ -139,34 +139,105 @@ finding that names it and no other; a change at or inside the pin passes.
 ## Run times
 
 CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 69c0c2f, 2026-12-17, the machine's other six cores running the full `make`): **72 min 2 s** (965 passed, 0 failed).
-That is more than the 60 minutes the requirements allow: the ledger's CI-time
-item (`tcl/ledger.tcl` reads the figure above) is on the open list as not
-built, for the issue that gives the readout a 25-minute share. (The same
-tree took 136 min 50 s on another machine of this kind under a heavier
-load; an earlier commit, cacbde0, without the extracted view's Monte Carlo,
-the new gate cases and the near-limit faults, took 52 min 22 s under load
-and 35 min 55 s on a quiet machine.) Every run prints its stage times as the
-stages end and again in a table at the end (`build/tests/times.tsv`). After
-the netlists, three groups run side by side (benches on the schematic and
-behavioural views; layout, planted layout faults and the extracted-view
-benches; the test scripts), so the stage times overlap:
+That is the commit before the job pool and the cuts below; the ledger's
+CI-time item (`tcl/ledger.tcl` reads the figure above) stays on the open list
+until a clean clone of this tree is measured.
 
-| group | stage | time (2 cores, under load) |
+### Budget per block
+
+What each block may cost of `make test`, on 2 cores under load (the machine's
+other cores busy with other simulations, as on a shared CI host); the
+requirements allow 60 minutes in all. A block's share is printed at the end
+of every run (its stages' CPU, ngspice jobs included, over the pool's slots).
+It is measured and written down here, never a test: what stands for the cost
+in a test is a count (`ci_budget` in the block's manifest, held by
+`tcl/budget.tcl` after every `make test`: the jobs each stage asks for, their
+simulated transient time, and the ngspice runs of the block).
+
+| block | budget | measured share |
 |---|---|---|
-| | netlists | 2 s |
-| benches | trnoise_sizing / signal_theory / noise_theory (beh) | 17 s / 2 s / 2 min 50 s |
-| benches | chain (sch, 5 corners + Monte Carlo: 8 seeds, drift, PSRR and CMRR at 3) | 20 min 58 s |
-| benches | op / loop (sch) | 1 min 58 s / 3 min 30 s |
-| benches | noise (sch, 5 corners at G = 2, tt at G = 8) | 33 min 50 s |
-| extracted | layout gds / drc / lvs / pex | 1 min 04 s / 28 s / 2 s / 3 s |
-| extracted | layout faults (15 planted cases and their baselines) | 1 min 05 s |
-| extracted | chain (pex, 5 corners + Monte Carlo) | 25 min 38 s |
-| extracted | op / loop (pex) | 1 min 45 s / 4 min 00 s |
-| extracted | noise (pex, 5 corners at G = 2, tt at G = 8) | 37 min 51 s |
-| tests | test_faults (4 netlist faults: input pair W/10 and R_bw_lim noise at tt; the bias mirror 9 % and 7 % high at the 5 short corners) | 34 min 30 s |
-| tests | test_checker / test_corners / test_spec | 37 s / 42 s / 12 s |
-| tests | test_datasheet, test_ledger, test_open, test_seed, test_setup | 2 s together |
-| | checker (all tables) and the ledger | 1 s |
+| readout | 25 min | 32.3 min (2026-12-17, run below) |
+| ADC | 15 min | not built |
+| notch filter | 8 min | not built |
+| whole channel | 5 min | not built |
+| margin | 7 min | |
+
+### What each stage proves
+
+Rows and checked lines of the tables (`tcl/checker.tcl`, short corner set:
+tt, ss_hot, ff_cold, ss_cold_hh, hh_hot_lv and the Monte Carlo), before the
+cuts (a clean clone of 69c0c2f) and after:
+
+| stage | before | after |
+|---|---|---|
+| noise (sch and pex each) | 6 rows, 23 lines: the 5 PVT corners at G = 2, G = 8 at tt; per view 12 transient jobs of 200 I/Q pairs, 12 behavioural jobs of 500, and its own .noise sizing, passives and hand devices | the same rows and lines; one job of 400 pairs per gain and corner (ngspice's trtol 20, design note D.6); the behavioural value, the .noise sizing, the passives and the hand devices run once and are shared by both views and the planted faults (`tcl/share.tcl`) |
+| chain (sch and pex each) | 29 rows, 127 lines at the 5 PVT corners and the Monte Carlo (8 seeds, drift, PSRR and CMRR at 3) | 29 rows, 113 lines: the rows marked `rc none` (nonlinearity, compression at G = 2, 4 and 8, overrange at the three gains: capacitor ratios and the MOS swing, reasons in the table) are held at the corners with nominal R/C; at the MOS x R/C corners the bench runs only what depends on R and C (gain, phase, leakage, settling, start-up) |
+| loop (sch and pex each) | 16 rows, 60 lines at the 5 PVT corners | the same |
+| op (sch and pex each) | 2 rows, 60 lines (3 bias currents) at the 5 PVT corners | the same |
+| noise_theory, signal_theory, trnoise_sizing (beh) | 2, 5 and 1 rows; 6, 7 and 2 lines at tt | the same |
+| test_faults | input pair W/10: chain, loop, noise (G = 2 and 8), op at tt; R_bw_lim's noise left out: noise (G = 2 and 8) at tt; bias mirror 9 % and 7 % high: op at the 5 PVT corners | the input pair: chain, loop, noise at G = 2, op at tt; R_bw_lim: noise at G = 8 alone (where it is most of the sample); the bias mirror as before; each fault's copy held to the instance parameters it names (`diff`), and a planted extra change seen |
+| layout, layout faults | DRC, LVS, PEX; 15 planted cases | the same |
+| tests | the test scripts | the same, with test_pool, test_share, test_budget |
+
+Every ngspice run also starts faster: each corner's models come from a
+library of the kit's one section (`tcl/corners.tcl`), where naming a section
+of the kit's combined library made ngspice read every section (4.5 s per run
+against 0.4 s).
+
+### The job pool
+
+`make test` runs from one pool of jobs (`tcl/pool.tcl`) with as many slots
+as the machine has cores (`nproc`, or `JOBS`). The pool is a folder,
+`build/tests/pool`, and no server runs: a process takes a slot with a hard
+link that names its owner (a slot whose owner has died is freed by the next
+process that waits), and waits in a queue of request files whose names sort
+by priority until its request ranks below the number of free slots.
+`tcl/run.tcl` starts each stage as its own process as soon as the stages it
+needs have ended: the netlists first; per block the layout steps gds, drc,
+lvs, pex and faults in turn, and the extracted-view benches after pex; the
+other benches and the test scripts after the netlists. Every ngspice job of a
+bench takes one slot while it runs; a stage that burns its CPU itself (a
+layout step, a test script marked `# pool: slot`) holds one slot for its
+whole run, and a stage that only runs benches (`test_faults`, marked
+`# pool: jobs`) holds none. The costliest work goes first: a stage's
+priority is its CPU seconds in the last measured run (the manifest's `cost`
+per bench and view and `layout_cost` per layout step, a test's `# pool:`
+line) plus the largest priority of the stages that wait on it, so that the
+layout steps carry the extracted-view noise bench behind them; its ngspice
+jobs carry that priority, then their own cost (simulated time over the time
+step). A job whose deck is identical to one already run or running (the same
+text, the same included files by content, the same seed) is answered by that
+run's files (`tcl/share.tcl`; `make` shares the same way). A bench run by
+hand, `make -C blocks/<block> short` and the full `make` keep their own limit
+of `JOBS` (else `nproc`) ngspice jobs (a bench's job times then go to
+`jobs.tsv` in its run folder). Each stage's output is printed whole when it
+ends (`build/tests/stages/`), every ngspice job's wall and CPU seconds and
+simulated time go to `build/tests/jobs.tsv` (block, stage, job), and the run
+ends with the table of stages, each block's share and the count budget.
+`tclsh tcl/run.tcl plan` prints the stages with what each waits on, its
+kind, cost and priority.
+
+A run on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a
+clean clone, 2026-12-17, the other six cores running the full `make`),
+with the trnoise step then at 8 us (since restored to 4 us: design note
+D.6): 34 min 35 s, the readout's share 32.3 min (1 h 04 min 32 s of CPU),
+the tests' 0.4 min:
+
+| stage | CPU | ngspice jobs (runs) |
+|---|---|---|
+| noise (pex / sch) | 23 min 15 s / 19 min 21 s | 60 (6) / 55 (50) |
+| chain (pex / sch) | 5 min 53 s / 4 min 51 s | 86 / 86 |
+| test_faults | 5 min 34 s | 86 (67) |
+| noise_theory (beh) | 2 min 25 s | 12 |
+| loop (pex / sch), op (pex / sch) | 48 s / 24 s, 14 s / 15 s | 31 / 31, 15 / 15 |
+| layout gds / drc / lvs / pex / faults | 31 s / 13 s / 1 s / 1 s / 31 s | |
+| trnoise_sizing, signal_theory | 17 s, 6 s | 2, 7 |
+| the test scripts | 50 s together | |
+
+The noise transient on the two views is two thirds of the readout's share:
+400 I/Q pairs per gain and corner at about 0.45 s of CPU per pair on the
+schematic and 0.6 s extracted, most of it the clock edges' settling (design
+note D.6).
 
 The full `make` runs every bench at the 27 PVT corners and the Monte Carlo in
 full form (30 seeds) on every view, then the checker over the full set and

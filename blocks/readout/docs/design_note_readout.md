@@ -1114,6 +1114,21 @@ and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim change
 integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
 times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
 
+NT = 8 us is not used: it takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300),
+and the behavioural transient still meets the budget's integral there (-0.13 dB at tt, N = 3 998),
+but the transistor chain then reads higher against the behavioural value at every corner and on
+both views, by +0.37 .. +0.49 dB on the schematic and +0.58 .. +0.70 dB extracted (make test,
+12 runs of 400 pairs; a chance shift of that size at all twelve is out of question at 0.26 dB per
+run): what the transistor chain's sources leave out above 1/(4 NT) is not carried as the split
+assumes there (the behavioural value, split by the same rule from the hand budget, does not move).
+Without any noise source the run takes 12 800 time points, four fifths of them within the clock
+edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
+chain's and the behavioural value's) run with ngspice's truncation-error factor trtol = 20
+instead of its default 7: at NT = 4 us 22 700 -> 20 100 time points (12 %). Check with one seed
+(the same trnoise and held values, 40 I and 40 Q samples at tt, schematic): the samples move by
+1.6e-7 and 4.3e-7 V rms against 1.9e-4 and 2.4e-4 V of noise (0.1 and 0.2 %), the streams' rms
+by 0.02 and 0.03 %.
+
 **The behavioural value** is the behavioural chain at the corner's temperature with the same
 sources at the same places, sized by the hand budget of A.8 (`sim/noise/budget.tcl`). The row
 `beh_vs_hand` holds the behavioural transient to the budget's own integral (a chi-square band).
