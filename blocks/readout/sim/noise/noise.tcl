@@ -72,12 +72,12 @@ set nskip 2
 # points; with one seed the samples move by 0.1 to 0.2 % of the noise and
 # their rms by 0.03 % (design note D.6)
 set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
-# one job per gain and corner (2 pairs of start-up each), one transient-noise
-# seed each: the start-up (models, operating point, the first pairs) is paid
-# once, and the pool runs the long jobs first
-set nchunk [expr {max(1, round($npair/800.0))}]
+# chunks of about 200 pairs (2 of start-up each: 1 % of a chunk), one
+# transient-noise seed each (1, 2, ...; the behavioural value's 101, 102, ...),
+# the same at every corner and on both views
+set nchunk [expr {max(1, round($npair/200.0))}]
 set cpair [expr {int(ceil($npair/double($nchunk)))}]
-set bchunk [expr {max(1, round($nbeh/2000.0))}]
+set bchunk [expr {max(1, round($nbeh/500.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
 set hands [lsort -unique [lmap c $corners {budget::hand_corner [bench::corner_get $c temp]}]]

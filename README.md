@@ -170,7 +170,7 @@ cuts (a clean clone of 69c0c2f) and after:
 
 | stage | before | after |
 |---|---|---|
-| noise (sch and pex each) | 6 rows, 23 lines: the 5 PVT corners at G = 2, G = 8 at tt; per view 12 transient jobs of 200 I/Q pairs, 12 behavioural jobs of 500, and its own .noise sizing, passives and hand devices | the same rows and lines; one job of 400 pairs per gain and corner (ngspice's trtol 20, design note D.6); the behavioural value, the .noise sizing, the passives and the hand devices run once and are shared by both views and the planted faults (`tcl/share.tcl`) |
+| noise (sch and pex each) | 6 rows, 23 lines: the 5 PVT corners at G = 2, G = 8 at tt; per view 12 transient jobs of 200 I/Q pairs, 12 behavioural jobs of 500, and its own .noise sizing, passives and hand devices | the same rows and lines, the same chunks and seeds (ngspice's trtol 20, design note D.6); the behavioural value, the .noise sizing, the passives and the hand devices run once and are shared by both views and the planted faults (`tcl/share.tcl`) |
 | chain (sch and pex each) | 29 rows, 127 lines at the 5 PVT corners and the Monte Carlo (8 seeds, drift, PSRR and CMRR at 3) | 29 rows, 113 lines: the rows marked `rc none` (nonlinearity, compression at G = 2, 4 and 8, overrange at the three gains: capacitor ratios and the MOS swing, reasons in the table) are held at the corners with nominal R/C; at the MOS x R/C corners the bench runs only what depends on R and C (gain, phase, leakage, settling, start-up) |
 | loop (sch and pex each) | 16 rows, 60 lines at the 5 PVT corners | the same |
 | op (sch and pex each) | 2 rows, 60 lines (3 bias currents) at the 5 PVT corners | the same |

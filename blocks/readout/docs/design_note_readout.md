@@ -1114,13 +1114,15 @@ and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim change
 integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
 times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
 
-NT = 8 us is not used: it takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300),
-and the behavioural transient still meets the budget's integral there (-0.13 dB at tt, N = 3 998),
-but the transistor chain then reads higher against the behavioural value at every corner and on
-both views, by +0.37 .. +0.49 dB on the schematic and +0.58 .. +0.70 dB extracted (make test,
-12 runs of 400 pairs; a chance shift of that size at all twelve is out of question at 0.26 dB per
-run): what the transistor chain's sources leave out above 1/(4 NT) is not carried as the split
-assumes there (the behavioural value, split by the same rule from the hand budget, does not move).
+NT = 8 us is not used. It takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300)
+and the behavioural transient still meets the budget's integral there (-0.13 dB at tt,
+N = 3 998), but a change of NT changes which random values land in which sample: the transistor
+chain's figures become another draw, and every corner and both views draw from the same seeds
+(1 and 2 for the transistor chain, 101 and 102 for the behavioural value), so the whole table
+moves together by the spread of one draw (0.26 dB rms for 800 transistor and 2 000 behavioural
+samples). One 400-pair job per corner on seed 1 alone (NT = 4 us) read +0.49 .. +0.67 dB above
+the two 200-pair chunks on seeds 1 and 2 at every corner and view, and NT = 8 us with it within
+0.1 dB of that: the same draw, not an effect of NT. The chunks stay at 200 pairs on seeds 1 and 2.
 Without any noise source the run takes 12 800 time points, four fifths of them within the clock
 edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
 chain's and the behavioural value's) run with ngspice's truncation-error factor trtol = 20
