@@ -1114,15 +1114,34 @@ and NT = 0.5 us 6.551 uV/rtHz while the per-instant remainder of R_bw_lim change
 integral (+0.03, +0.04 dB). NT = 4 us instead of 1 us makes the transistor transient about three
 times cheaper (0.5 s of CPU per I/Q pair on the schematic, 0.68 s extracted).
 
-NT = 8 us is not used. It takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300)
-and the behavioural transient still meets the budget's integral there (-0.13 dB at tt,
-N = 3 998), but a change of NT changes which random values land in which sample: the transistor
-chain's figures become another draw, and every corner and both views draw from the same seeds
-(1 and 2 for the transistor chain, 101 and 102 for the behavioural value), so the whole table
-moves together by the spread of one draw (0.26 dB rms for 800 transistor and 2 000 behavioural
-samples). One 400-pair job per corner on seed 1 alone (NT = 4 us) read +0.49 .. +0.67 dB above
-the two 200-pair chunks on seeds 1 and 2 at every corner and view, and NT = 8 us with it within
-0.1 dB of that: the same draw, not an effect of NT. The chunks stay at 200 pairs on seeds 1 and 2.
+NT = 8 us takes a quarter of the time points (42 pairs at tt: 22 700 -> 17 300), and the split
+holds there, mechanism by mechanism (tt, G = 2, schematic, 400 pairs; predictions from
+`trnoise::psd` and the .noise tables through R_bw_lim C2 and the reset-to-sample difference):
+
+- ngspice's trnoise is what `trnoise::psd` says at 8 us, white and 1/f part with the linear
+  interpolation's sinc^4 (the bench's three sources alone, without the circuit, 30 seeds): CSA
+  122.4 uV (predicted 122.7), R_bw_lim 63.7 (63.5; a sinc^2 shaping would give 72.8), VGA 50.5
+  (50.8), all three at once 147.5 (147.2): the sources are also independent of each other.
+- The transistor chain with one source at a time and no held values: R_bw_lim 64.0 uV (63.5),
+  CSA 121.7 (122.7), VGA 50.0 (50.8); at 4 us 87.7 (82.8), 135.8 (136.0), 54.5 (55.8).
+- A held value reaches the sample with gain 1.005 (VGA reset) and 1.006 (sampler); the CSA
+  reset's cancels. What the sources leave out correlates between a reset and its sample by less
+  than 1e-11 V^2 (below 0.001 dB). The fit instead of the .noise table within the band moves the
+  total by -0.007 dB at either NT.
+- The complete chain at seeds 1 to 4: 5.611, 5.395, 5.367, 5.539 uV/rtHz at 8 us and 5.633, 5.476,
+  5.362, 5.379 at 4 us, against 5.425 from the split's own integrals: +0.08 and +0.06 dB on
+  average, 8 us against 4 us +0.02 dB (standard error 0.08 dB).
+
+The bench still runs at 4 us: a change of NT (or of the chunks) changes which random values land
+in which sample, and every corner and both views draw from the same seeds (1 and 2 for the
+transistor chain, 101 and 102 for the behavioural value; at seed 1 the samples of tt and ss_hot
+correlate by 0.96, those of seeds 1 and 2 by 0.06). A figure of the noise rows thus carries one
+draw common to all corners of a view, 0.26 dB rms for 800 transistor and 2 000 behavioural
+samples: one 400-pair job on seed 1 read +0.5 .. +0.67 dB above the two 200-pair chunks at every
+corner and view, and put the extracted rate noise floor at tt (0.00305) past its 0.003. Moving to
+8 us (or to seeds of their own per corner) is a change of that draw and is to be judged over
+several seeds, not by one run.
+
 Without any noise source the run takes 12 800 time points, four fifths of them within the clock
 edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
 chain's and the behavioural value's) run with ngspice's truncation-error factor trtol = 20
