@@ -27,9 +27,6 @@ unbuilt {block adc item fault_ramp_cap why "the ramp-capacitor fault needs the r
 unbuilt {block adc item adc_counter_sch why "the counter and output register at transistor level follow the comparator and ramp" issue 25}
 unbuilt {block adc item adc_resolution_sch why "the whole ADC at transistor level holds its 10 bit with the counter drawn" issue 25}
 unbuilt {block adc item adc_rate_sch why "the whole ADC at transistor level holds its 4 kS/s with the counter drawn" issue 25}
-# CI within 60 minutes: make test took 72 min 2 s on 2 cores under load
-# (README), the readout alone.
-unbuilt {block all item ci_time why "make test takes 72 min 2 s on 2 cores while the other cores are busy (clean clone of 69c0c2f): the transient noise on both views (34 and 38 min), the planted netlist faults (35 min) and the chain (21 and 26 min) share the two cores; the readout's share must come down to 25 minutes, proving the same rows at the same corners" issue 18}
 # The quadrature notch filter follows the ADC; no issue builds it yet.
 unbuilt {block notch item notch_beh why "the third block, after the ADC: not begun" issue none}
 unbuilt {block notch item notch_sch why "the third block, after the ADC: not begun" issue none}

@@ -138,10 +138,11 @@ finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
-CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 69c0c2f, 2026-12-17, the machine's other six cores running the full `make`): **72 min 2 s** (965 passed, 0 failed).
-That is the commit before the job pool and the cuts below; the ledger's
-CI-time item (`tcl/ledger.tcl` reads the figure above) stays on the open list
-until a clean clone of this tree is measured.
+CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of a8a6d30, 2026-12-17, the machine's other six cores running the full `make`): **40 min 44 s** (995 passed, 0 failed).
+Within the 60 minutes the requirements allow (the ledger's CI-time item,
+`tcl/ledger.tcl`, reads the figure above); the readout alone is over its
+25-minute share below. The commit before the job pool and the cuts below
+(69c0c2f) took 72 min 2 s under the same load.
 
 ### Budget per block
 
@@ -156,7 +157,7 @@ simulated transient time, and the ngspice runs of the block).
 
 | block | budget | measured share |
 |---|---|---|
-| readout | 25 min | 32.3 min (2026-12-17, run below) |
+| readout | 25 min | 38.1 min (2026-12-17, run below) |
 | ADC | 15 min | not built |
 | notch filter | 8 min | not built |
 | whole channel | 5 min | not built |
@@ -217,22 +218,20 @@ ends with the table of stages, each block's share and the count budget.
 `tclsh tcl/run.tcl plan` prints the stages with what each waits on, its
 kind, cost and priority.
 
-A run on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a
-clean clone, 2026-12-17, the other six cores running the full `make`),
-with the trnoise step then at 8 us (since restored to 4 us: design note
-D.6): 34 min 35 s, the readout's share 32.3 min (1 h 04 min 32 s of CPU),
-the tests' 0.4 min:
+The run above (a clean clone of a8a6d30 on 2 cores, the other six running
+the full `make`): the readout's share 38.1 min (1 h 16 min 06 s of CPU), the
+tests' 0.5 min; the ngspice jobs had 91 % of a core on average:
 
-| stage | CPU | ngspice jobs (runs) |
+| stage | CPU | ngspice jobs |
 |---|---|---|
-| noise (pex / sch) | 23 min 15 s / 19 min 21 s | 60 (6) / 55 (50) |
-| chain (pex / sch) | 5 min 53 s / 4 min 51 s | 86 / 86 |
-| test_faults | 5 min 34 s | 86 (67) |
-| noise_theory (beh) | 2 min 25 s | 12 |
-| loop (pex / sch), op (pex / sch) | 48 s / 24 s, 14 s / 15 s | 31 / 31, 15 / 15 |
-| layout gds / drc / lvs / pex / faults | 31 s / 13 s / 1 s / 1 s / 31 s | |
-| trnoise_sizing, signal_theory | 17 s, 6 s | 2, 7 |
-| the test scripts | 50 s together | |
+| noise (pex / sch) | 29 min 54 s / 22 min 35 s | 72 / 67 |
+| chain (pex / sch) | 6 min 14 s / 4 min 45 s | 86 / 86 |
+| test_faults | 6 min 34 s | 89 |
+| noise_theory (beh) | 2 min 30 s | 12 |
+| loop (pex / sch), op (pex / sch) | 52 s / 25 s, 17 s / 17 s | 31 / 31, 15 / 15 |
+| layout gds / drc / lvs / pex / faults | 36 s / 14 s / 1 s / 2 s / 33 s | |
+| trnoise_sizing, signal_theory | 18 s, 7 s | 2, 7 |
+| the test scripts | 1 min 00 s together | |
 
 The noise transient on the two views is two thirds of the readout's share:
 400 I/Q pairs per gain and corner at about 0.45 s of CPU per pair on the
