@@ -251,7 +251,7 @@ proc bench::run {jobs} {
   if {[pool::enabled] && [pool::env POOL_HELD] ne ""} {
     die "bench $bench::block/$bench::bench: this stage holds a pool slot for its whole run ('# pool: slot'); a stage that runs benches is declared '# pool: jobs'"
   }
-  set list {}; set waiting {}; set shared {}
+  set list {}; set waiting {}; set nshared 0
   variable seeds [dict create]; variable tsims [dict create]; variable keys [dict create]
   foreach j $jobs {
     set ps [expr {[dict exists $j pidseed] ? [dict get $j pidseed] : ""}]
@@ -260,43 +260,33 @@ proc bench::run {jobs} {
     dict set tsims $name [tsim $j]
     set jd [deck $j]
     set entry [dict create name $name dir $jd cmd [command $ps] cost [cost $j]]
-    # one run of each distinct deck (tcl/share.tcl): a job identical to one
-    # done or in flight reads that one's files
-    if {[share::enabled]} {
-      set key [share::key $jd $ps]
-      set r [share::try $key $jd]
-      switch -- $r {
-        run { dict set keys $name $key; lappend list $entry }
-        wait { lappend waiting [list $entry $key] }
-        default { lappend shared $name $r }
-      }
-    } else { lappend list $entry }
+    # one run of each distinct deck (tcl/share.tcl): every job asks below
+    if {[share::enabled]} { lappend waiting [list $entry [share::key $jd $ps]] } else { lappend list $entry }
   }
-  foreach {name src} $shared { _shared $name $src }
-  pool::run $list -started bench::_started -done bench::_done
-  # the jobs whose identical deck another bench was running: done by now,
-  # or run here if that run failed or its process ended
-  while {[llength $waiting]} {
-    set again {}; set list {}
+  # a job identical to one done reads that one's files; one identical to a
+  # job in flight elsewhere asks again once this round's runs have ended
+  # (and runs itself if that run failed or its process ended)
+  while 1 {
+    set again {}
     foreach w $waiting {
       lassign $w entry key
       set name [dict get $entry name]
-      set r [share::try $key [dict get $entry dir]]
-      switch -- $r {
+      switch -- [set r [share::try $key [dict get $entry dir]]] {
         run { dict set keys $name $key; lappend list $entry }
         wait { lappend again $w }
-        default { _shared $name $r }
+        default { _shared $name $r; incr nshared }
       }
     }
     if {[llength $list]} { pool::run $list -started bench::_started -done bench::_done }
+    set list {}
     set waiting $again
-    if {[llength $waiting]} { after 1000 }
+    if {![llength $waiting]} break
+    after 1000
   }
   set bad [dict keys [dict filter $status value fail]]
   variable failed; lappend failed {*}$bad
-  set ns [expr {[llength $shared]/2}]
   puts [format "   %d ngspice jobs in %s%s%s" [llength $jobs] [util::hms [expr {[util::now]-$t0}]] \
-      [expr {$ns ? " ($ns shared with an identical run)" : ""}] [expr {[llength $bad] ? ", failed: $bad" : ""}]]
+      [expr {$nshared ? " ($nshared shared with an identical run)" : ""}] [expr {[llength $bad] ? ", failed: $bad" : ""}]]
   return $status
 }
 # The simulated transient time of a job (its vars' tstop; 0 for another analysis).
@@ -307,17 +297,24 @@ proc bench::tsim {job} {
   }
   return 0
 }
+# One line of the jobs table: block, stage, job (bench/view or
+# bench/fault/name), wall and CPU seconds, simulated time, 1 if it ran (0:
+# answered by an identical run).
+proc bench::job_line {name wall cpu run} {
+  variable block; variable bench; variable view; variable fault; variable tsims
+  set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
+  set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
+  util::append_to [jobs_table] [join [list $block $stage $what [format %.2f $wall] \
+      [expr {[pool::num $cpu] ? [format %.2f $cpu] : "nan"}] [dict get $tsims $name] $run] \t]
+}
 # A job answered by an identical run's files (tcl/share.tcl).
 proc bench::_shared {name src} {
-  variable status; variable ndone; variable ntotal; variable t0
-  variable block; variable bench; variable view; variable fault
+  variable status; variable ndone; variable ntotal
   set jd [file join [dir] $name]
   set ok [file exists [file join $jd done]]
   dict set status $name [expr {$ok ? "ok" : "fail"}]
   incr ndone
-  set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
-  set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
-  util::append_to [jobs_table] [join [list $block $stage $what 0.00 0.00 [dict get [set bench::tsims] $name] 0] \t]
+  job_line $name 0 0 0
   puts [format "   \[%d/%d\] %-16s %s: the identical run %s" $ndone $ntotal $name [expr {$ok ? "shared" : "FAILED"}] \
       [util::relpath $src]]
   flush stdout
@@ -329,7 +326,6 @@ proc bench::_started {name} {
 }
 proc bench::_done {name ok dt cpu} {
   variable status; variable ndone; variable ntotal; variable t0; variable busy; variable slots
-  variable block; variable bench; variable view; variable fault
   set jd [file join [dir] $name]
   # ngspice exits 0 after some errors: the control script must have finished
   if {$ok && ![file exists [file join $jd done]]} { set ok 0 }
@@ -343,11 +339,7 @@ proc bench::_done {name ok dt cpu} {
   incr ndone
   set busy [expr {$busy+$dt}]
   set el [expr {[util::now]-$t0}]
-  # the jobs table: block, stage, job (bench/view or fault/name), wall and CPU seconds
-  set stage [pool::env POOL_STAGE "$block $bench [set bench::mode] $view"]
-  set what [expr {$fault ne "" ? "$bench/$fault/$name" : "$bench/$view/$name"}]
-  util::append_to [jobs_table] [join [list $block $stage $what [format %.2f $dt] \
-      [expr {[pool::num $cpu] ? [format %.2f $cpu] : "nan"}] [dict get [set bench::tsims] $name] 1] \t]
+  job_line $name $dt $cpu 1
   variable keys
   if {[dict exists $keys $name]} { share::done [dict get $keys $name] $jd $ok }
   # time left: the mean job time so far over the remaining jobs, on the slots

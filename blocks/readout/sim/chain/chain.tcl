@@ -102,26 +102,22 @@ foreach c [bench::corner_names] {
   # at a MOS x R/C corner the short form runs only what depends on R and C
   # (gain, phase, leakage, settling, start-up: sig, beh, lk, up); the
   # linearity and compression rows are 'rc none' (spec/readout.tcl)
-  if {[bench::pick 1 0] && [corners::rc $c] ne "nom"} {
-    lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
-    lappend jobs [job lkp_$c $view $c [list csi $csfs ileak $ileak]]
-    lappend jobs [job lkn_$c $view $c [list csi $csfs ileak [expr {-$ileak}]]]
-    continue
-  }
-  set k 0
-  foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
-  lappend jobs [job g2_$c $view $c [list csi $csfs gc1 0 gc0 1]]
-  lappend jobs [job g2h_$c $view $c [list csi $cshalf gc1 0 gc0 1]]
-  foreach G {4 8} gc {{1 0} {1 1}} {
-    lassign $gc g1 g0
-    set cf [format %.4g [expr {$csfs*2.0/$G}]]; set ch [format %.4g [expr {$csfs/$G}]]
-    lappend jobs [job g${G}_$c $view $c [list csi $cf gc1 $g1 gc0 $g0] 0 $gvars]
-    lappend jobs [job g${G}h_$c $view $c [list csi $ch gc1 $g1 gc0 $g0] 0 $gvars]
-  }
-  # overrange: 1.25 x each code's full scale (the headroom before clipping)
-  foreach G {2 4 8} gc {{0 1} {1 0} {1 1}} {
-    lassign $gc g1 g0
-    lappend jobs [job g${G}o_$c $view $c [list csi [format %.4g [expr {$csfs*2.5/$G}]] gc1 $g1 gc0 $g0] 0 $gvars]
+  if {!([bench::pick 1 0] && [corners::rc $c] ne "nom")} {
+    set k 0
+    foreach cs $lincs { lappend jobs [job lin${k}_$c $view $c [list csi $cs]]; incr k }
+    lappend jobs [job g2_$c $view $c [list csi $csfs gc1 0 gc0 1]]
+    lappend jobs [job g2h_$c $view $c [list csi $cshalf gc1 0 gc0 1]]
+    foreach G {4 8} gc {{1 0} {1 1}} {
+      lassign $gc g1 g0
+      set cf [format %.4g [expr {$csfs*2.0/$G}]]; set ch [format %.4g [expr {$csfs/$G}]]
+      lappend jobs [job g${G}_$c $view $c [list csi $cf gc1 $g1 gc0 $g0] 0 $gvars]
+      lappend jobs [job g${G}h_$c $view $c [list csi $ch gc1 $g1 gc0 $g0] 0 $gvars]
+    }
+    # overrange: 1.25 x each code's full scale (the headroom before clipping)
+    foreach G {2 4 8} gc {{0 1} {1 0} {1 1}} {
+      lassign $gc g1 g0
+      lappend jobs [job g${G}o_$c $view $c [list csi [format %.4g [expr {$csfs*2.5/$G}]] gc1 $g1 gc0 $g0] 0 $gvars]
+    }
   }
   lappend jobs [job up_$c $view $c [list csi $csfs vstart 0]]
   lappend jobs [job lkp_$c $view $c [list csi $csfs ileak $ileak]]
