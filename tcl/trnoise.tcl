@@ -113,3 +113,50 @@ proc trnoise::fit {freqs dens {flo 0} {fhi 1e30}} {
   set fcor [expr {$w > 0 && $k > 0 ? ($k/$w)**(1.0/$a) : 0.0}]
   return [dict create white $sw kf $k alpha $a fcorner $fcor rmserr $e]
 }
+
+# ---- held values drawn by the bench ---------------------------------------------
+# A per-instant noise value (a kT/C charge, what a switch freezes) as a
+# piecewise-linear source whose values the bench draws itself, so that runs
+# of different netlists (views, corners) given the same seed carry the same
+# values at the same instants: common random numbers, which ngspice's
+# trrandom does not give across netlists (its draws follow the order in
+# which the simulator reaches them).
+#   trnoise::gauss SEED STREAM N   N standard normal values of stream STREAM
+#       (a name) under SEED: splitmix64 (seeded by the md5 of SEED/STREAM,
+#       so that streams and seeds are independent), Box-Muller
+#   trnoise::held_pwl VALUES SIGMA T0 PERIOD TEDGE
+#       the source text: value k (times SIGMA) holds from step k-1 to step k;
+#       step k runs from T0 + k PERIOD + 0.2 TEDGE to T0 + k PERIOD + 0.8 TEDGE,
+#       inside a clock edge of length TEDGE that starts at T0 + k PERIOD, so
+#       that its breakpoints fall where the simulator's step is already short
+package require md5
+proc trnoise::gauss {seed stream n} {
+  set m64 0xFFFFFFFFFFFFFFFF
+  scan [string range [md5::md5 -hex "$seed/$stream"] 0 15] %llx s
+  set s [expr {$s & $m64}]
+  set out {}
+  while {[llength $out] < $n} {
+    set u {}
+    foreach _ {1 2} {
+      set s [expr {($s + 0x9E3779B97F4A7C15) & $m64}]
+      set z $s
+      set z [expr {(($z ^ ($z >> 30)) * 0xBF58476D1CE4E5B9) & $m64}]
+      set z [expr {(($z ^ ($z >> 27)) * 0x94D049BB133111EB) & $m64}]
+      set z [expr {$z ^ ($z >> 31)}]
+      # 53 bits in (0, 1]
+      lappend u [expr {(($z >> 11) + 1) / 9007199254740992.0}]
+    }
+    lassign $u u1 u2
+    lappend out [expr {sqrt(-2.0*log($u1))*cos(2*acos(-1)*$u2)}]
+  }
+  return $out
+}
+proc trnoise::held_pwl {values sigma t0 period tedge} {
+  set pts [list 0 [format %.6g [expr {$sigma*[lindex $values 0]}]]]
+  for {set k 1} {$k < [llength $values]} {incr k} {
+    set t [expr {$t0 + ($k-1)*$period}]
+    lappend pts [format %.12g [expr {$t + 0.2*$tedge}]] [format %.6g [expr {$sigma*[lindex $values [expr {$k-1}]]}]]
+    lappend pts [format %.12g [expr {$t + 0.8*$tedge}]] [format %.6g [expr {$sigma*[lindex $values $k]}]]
+  }
+  return "pwl([join $pts { }])"
+}

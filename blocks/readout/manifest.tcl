@@ -33,8 +33,10 @@ bench op             {views {sch pex} pex_short 1 cost {sch 12 pex 11}}
 bench loop           {views {sch pex} pex_short 1 cost {sch 25 pex 50}}
 # the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
 # held value per switch instant, trtol 20, about 0.45 s of CPU per I/Q pair on
-# the schematic and 0.6 s extracted, 400 pairs per corner in two jobs) runs at
-# every corner of make test's short set on both views, like the other benches
+# the schematic and 0.6 s extracted): the anchor (the schematic at typical)
+# 400 pairs per gain in chunks of 100, every other corner and the extracted
+# view 100 pairs on the anchor's seeds (common random numbers, design note
+# D.6), at every corner of make test's short set on both views
 bench noise          {views {sch pex} pex_short 1 cost {sch 1380 pex 1900}}
 # CPU seconds of make test's layout steps (tcl/layout/flow.tcl), same run
 layout_cost {gds 33 drc 13 lvs 1 pex 1 faults 18}
@@ -51,14 +53,14 @@ pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
 # make test's cost, held by count (tcl/budget.tcl after every make test; the
 # seconds are measured and written down in the README, never a gate): per
 # stage the ngspice jobs it asks for and their simulated transient time (the
-# noise bench's I/Q pairs: 6 runs x 2 x (2 + 200) pairs x 1.5/fc on each
-# view, and the behavioural value's 6 x 2 x (2 + 500)), and for the block the ngspice
+# noise bench's I/Q pairs: per view 6 runs of 100 + 2 pairs, the anchor 3
+# chunks more at each gain, x 1.5/fc; the behavioural value's 6 x 2 x (2 + 500)), and for the block the ngspice
 # runs (an identical deck runs once, tcl/share.tcl) and their simulated time.
 # A stage that grows past its counts fails; the counts are those of the
 # measured run in the README's run-time section.
 ci_budget {
-  {readout noise short sch}           {jobs 67 tsim 2.112}
-  {readout noise short pex}           {jobs 72 tsim 2.112}
+  {readout noise short sch}           {jobs 67 tsim 1.812}
+  {readout noise short pex}           {jobs 74 tsim 1.863}
   {readout chain short sch}           {jobs 86 tsim 0.080533333}
   {readout chain short pex}           {jobs 86 tsim 0.080533333}
   {readout loop short sch}            {jobs 31 tsim 0}
@@ -68,8 +70,8 @@ ci_budget {
   {readout noise_theory short beh}    {jobs 12 tsim 0.303}
   {readout signal_theory short beh}   {jobs 7 tsim 0.014033333}
   {readout trnoise_sizing short beh}  {jobs 2 tsim 3.3969}
-  {test test_faults.tcl}              {jobs 89 tsim 0.659533333}
-  total                               {runs 423 tsim 6.748533333}
+  {test test_faults.tcl}              {jobs 91 tsim 0.648}
+  total                               {runs 419 tsim 5.984}
 }
 
 # specification tables (spec/<file>) and the view whose results each holds
@@ -104,7 +106,7 @@ netlist_fault csa_pair_shrink {
   }
   diff {XM1 W XM2 W}
   benches {chain loop noise op}
-  knobs {noise_pairs 150 noise_g8 0}
+  knobs {noise_pairs 100 noise_g8 0}
   explains {noise_vs_beh noise_vs_beh_g8 rate_chain cn_csa}
 }
 # the bench's fault: R_bw_lim's noise source left out of the transistor

@@ -227,6 +227,18 @@ row {
   reason "as above"
 }
 row {
+  parameter "transistor chain: correlation of the run's samples with the anchor's" bench noise figure noise_anchor_corr required none unit 1 corners pvt
+  min 0.9 max none
+  cond "the run's I and Q samples against those of the anchor (the schematic at typical: the same seeds, the same held values) over the run's chunks, each stream less its mean; G = 2"
+  reason "every run's noise figures but the anchor's are its own density times the anchor's over all its chunks / the anchor's over the run's chunks (common random numbers, design note D.6). The ratio adds sqrt((1 - rho^2)/n) to the anchor's own draw error 1/sqrt(2 N) (natural log): at rho = 0.9 and n = 200 samples 0.27 dB, more than the anchor's 0.22 dB over N = 800. Below it the run no longer shares the anchor's draws (a source out of order, a held value on another switch) and its estimate is not what it claims; by hand the corners reach 0.95 (the mechanisms' weights move with temperature and process) and the extracted view at typical 0.999"
+}
+row {
+  parameter "transistor chain: correlation with the anchor, G = 8" bench noise figure noise_anchor_corr_g8 required none unit 1 corners tt
+  min 0.9 max none
+  cond "as above, G = 8"
+  reason "as above"
+}
+row {
   parameter "rate noise floor of the complete chain, typical" bench noise figure rate_chain required none unit deg/s/rtHz corners tt
   min none max 0.003
   cond "complete sampled density (the noise row's) / (4 Vdet G / C1) / 13 aF per deg/s (the paper's sensor, Table II), G = 2, tt 27 C 1.8 V"

@@ -63,6 +63,7 @@ if {![dict exists $codes $G]} { bench::die "noise: gain $G is not a code of the 
 # sees a change of either at full weight
 set g8 [bench::knob noise_g8 1]
 set npair [bench::knob noise_pairs [bench::pick 400 800]]
+set nrun [bench::knob noise_run_pairs [bench::pick 100 200]]
 set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
 set ntn [bench::knob noise_nt 4e-6]
@@ -72,11 +73,14 @@ set nskip 2
 # points; with one seed the samples move by 0.1 to 0.2 % of the noise and
 # their rms by 0.03 % (design note D.6)
 set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
-# chunks of about 200 pairs (2 of start-up each: 1 % of a chunk), one
-# transient-noise seed each (1, 2, ...; the behavioural value's 101, 102, ...),
-# the same at every corner and on both views
-set nchunk [expr {max(1, round($npair/200.0))}]
-set cpair [expr {int(ceil($npair/double($nchunk)))}]
+# chunks of 100 pairs (2 of start-up each), transient-noise seed k for
+# chunk k (1, 2, ...; the behavioural value's 101, 102, ...), the same at
+# every corner and on both views.  The anchor (the schematic at typical)
+# runs noise_pairs; every other run noise_run_pairs, on the anchor's first
+# seeds (design note D.6: common random numbers)
+set csize 100
+set nch_a [expr {max(1, int(ceil($npair/double($csize))))}]
+set nch_r [expr {min($nch_a, max(1, int(ceil($nrun/double($csize)))))}]
 set bchunk [expr {max(1, round($nbeh/500.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
@@ -136,8 +140,9 @@ proc vga_ac {rbw {ng ""} {g ""}} {
   lappend lines ".subckt rbwq a b c" "R1 a b $rbw noisy=0" ".ends"
   return $lines
 }
+# (at typical too: the anchor of section 3 runs there)
 set jobs {}
-foreach c $corners {
+foreach c [lsort -unique [concat tt $corners]] {
   set f [file join $jd csa_ac_$c.spice]
   netedit::write $f [gate_source $acview csa inp "dc 0 ac 0"]
   lappend jobs [dict create name ac_csa_$c tb tb_noise_csa view $acview corner $c \
@@ -147,7 +152,7 @@ foreach c $corners {
 }
 foreach run $runs {
   lassign $run g sfx rcs
-  foreach c $rcs {
+  foreach c [lsort -unique [concat tt $rcs]] {
     lappend jobs [dict create name ac_vga${sfx}_$c tb tb_noise_vga view $acview corner $c params [dict merge [gpar $g] {r2lvl 0}] \
         ctl [file join $here noise_ac.ctl.spice] vars {nsrc v.xvga.vnz nout v(outp,outn)} override [dict create vga [file join $jd vga_ac_$c.spice]]]
   }
@@ -171,11 +176,11 @@ proc ng_lf {fr in on} {
 set jobs {}
 foreach run $runs {
   lassign $run g sfx rcs
-  foreach c $rcs {
+  foreach c [lsort -unique [concat tt $rcs]] {
     lassign [spectrum ac_vga${sfx}_$c] fr in on
     if {$fr eq ""} continue
     set ng [ng_lf $fr $in $on]
-    bench::result vga_ng_lf$sfx $c $ng 1
+    if {$c in $rcs} { bench::result vga_ng_lf$sfx $c $ng 1 }
     set f [file join $jd vgr_ac${sfx}_$c.spice]
     netedit::write $f [vga_ac [dict get [pas $acview $c] rbw] $ng $g]
     lappend jobs [dict create name ac_vgr${sfx}_$c tb tb_noise_vga view $acview corner $c params [dict merge [gpar $g] {r2lvl 1}] \
@@ -270,40 +275,61 @@ proc pex_res {rl node} {
   return [lindex $r 0]
 }
 
-set tvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$cpair)*1.5/$fc}] tmax $ntn]
+set tvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$csize)*1.5/$fc}] tmax $ntn]
 set bvars [dict create tperiod [expr {1.5/$fc}] tstop [expr {($nskip+$bpair)*1.5/$fc}] tmax $ntn]
-set jobs {}
-foreach run $runs {
- lassign $run G sfx rcs
- foreach c $rcs {
+# the held values of the transistor chain: one Gaussian value per instant
+# drawn by the bench (trnoise::gauss, seed = the chunk's, one stream per
+# switch side), the same at every corner and on both views (common random
+# numbers, design note D.6).  A value changes inside a clock edge that comes
+# while its switch is open (xschem/tb/clocks.sch): the reset values at the
+# samplers' rising edges (td + dnov, every 0.75/fc: r1 and r2 have opened
+# 0.2 us and 24 us before), the samplers' values at the VGA reset's rising
+# edge where both samplers hold (td + 1.25/fc + dnov, every 1.5/fc); each
+# holds through its switch's next closing and opening.
+foreach k {dnov tedge} { set $k [bench::param $k] }
+set held [dict create \
+    r [list [expr {$td+$dnov-$tedge/2}] [expr {0.75/$fc}]] \
+    s [list [expr {$td+1.25/$fc+$dnov-$tedge/2}] [expr {1.5/$fc}]]]
+proc held {stream kind sigma seed} {
+  global held tedge tvars
+  lassign [dict get $held $kind] t0 per
+  set n [expr {int(([dict get $tvars tstop]-$t0)/$per) + 2}]
+  return "dc 0 [trnoise::held_pwl [trnoise::gauss $seed $stream $n] $sigma $t0 $per $tedge]"
+}
+# a run of the transistor chain: view v at corner c and gain G (figures and
+# jobs suffixed sfx), chunks 1..nch (seeds 1..nch); 'emit' reports the
+# sources' figures (0 for the typical schematic run that an extracted-view
+# bench adds as its anchor).  Returns the jobs and the run's job names.
+proc tr_run {v c G sfx nch emit names} {
+  global fc c1 vdet kb ntn rbw_src jd here trtol tvars
   lassign [spectrum ac_csa_$c] fr in on
   lassign [spectrum ac_vga${sfx}_$c] vfr vin von
   lassign [spectrum ac_vgr${sfx}_$c] rfr rin ron
-  if {$fr eq "" || $vfr eq "" || $rfr eq ""} continue
+  if {$fr eq "" || $vfr eq "" || $rfr eq ""} { return {} }
   set fo [trnoise::fit $fr $on 10 1e6]       ;# CSA output density
   set fi [trnoise::fit $fr $in 10 1e6]       ;# CSA, referred to its input gate
   set fv [trnoise::fit $vfr $vin 10 2e6]     ;# VGA, referred to its input gate
-  bench::result vga_in_white$sfx $c [dict get $fv white] V/rtHz
-  bench::result vga_in_fcorner$sfx $c [dict get $fv fcorner] Hz
-  if {$sfx eq ""} {
-  bench::result csa_out_white $c [dict get $fo white] V/rtHz
-  bench::result csa_out_fcorner $c [dict get $fo fcorner] Hz
-  bench::result csa_out_alpha $c [dict get $fo alpha] 1
-  bench::result csa_out_fiterr $c [expr {100*[dict get $fo rmserr]}] %
-  bench::result csa_in_white $c [dict get $fi white] V/rtHz
-  }
-  set p [pas $view $c]
+  set p [pas $v $c]
   set temp [bench::corner_get $c temp]
   set kt [expr {$kb*($temp+273.15)}]
   set rbw [dict get $p rbw]; set fpd [dict get $p fp]
-  if {$sfx eq ""} {
-  bench::result rbw $c $rbw Ohm
-  # the CSA alone through eq. (7), eq. (10) and the rate floor (13 aF per deg/s)
-  set vs [eq7_fit $fo $fpd]
-  bench::result csa_sampled $c $vs V/rtHz
-  set cn [expr {$vs*$c1/(4*$vdet)}]
-  bench::result cn_csa $c [expr {$cn*1e18}] aF/rtHz
-  bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
+  if {$emit} {
+    bench::result vga_in_white$sfx $c [dict get $fv white] V/rtHz
+    bench::result vga_in_fcorner$sfx $c [dict get $fv fcorner] Hz
+  }
+  if {$emit && $sfx eq ""} {
+    bench::result csa_out_white $c [dict get $fo white] V/rtHz
+    bench::result csa_out_fcorner $c [dict get $fo fcorner] Hz
+    bench::result csa_out_alpha $c [dict get $fo alpha] 1
+    bench::result csa_out_fiterr $c [expr {100*[dict get $fo rmserr]}] %
+    bench::result csa_in_white $c [dict get $fi white] V/rtHz
+    bench::result rbw $c $rbw Ohm
+    # the CSA alone through eq. (7), eq. (10) and the rate floor (13 aF per deg/s)
+    set vs [eq7_fit $fo $fpd]
+    bench::result csa_sampled $c $vs V/rtHz
+    set cn [expr {$vs*$c1/(4*$vdet)}]
+    bench::result cn_csa $c [expr {$cn*1e18}] aF/rtHz
+    bench::result rate_csa $c [expr {$cn*1e18/13}] deg/s/rtHz
   }
   # continuous sources
   set pc [trnoise::from_fit $fi $ntn]
@@ -323,57 +349,96 @@ foreach run $runs {
   set d_vrst [expr {$rem_vr + $rem_csa + $rem_r}]
   set d_crst [expr {2*$kt/[dict get $p c1]}]
   foreach k {rem_csa rem_r rem_vs rem_vr d_samp d_vrst d_crst} {
-    bench::result ${k}_rms$sfx $c [expr {sqrt(max(0,[set $k]))}] V
+    if {$emit} { bench::result ${k}_rms$sfx $c [expr {sqrt(max(0,[set $k]))}] V }
   }
   foreach k {d_samp d_vrst d_crst} { set s($k) [expr {sqrt(max(0,[set $k])/2)}] }
-  set crst [trr $s(d_crst) {*}[dict get $at crst]]
-  set vrst [trr $s(d_vrst) {*}[dict get $at vrst]]
-  set samp [trr $s(d_samp) {*}[dict get $at samp]]
-  if {$view eq "pex"} {
-    # flat extracted readout: the same sources found by their connections
-    set rl [netedit::read [bench::netlist pex readout]]
-    set m1 [pex_mos $rl xcsa.f1 inp]
-    netedit::rename_node rl readout $m1 inp nzc
-    netedit::add rl readout "Vnz nzc inp dc 0 [trnoise::spice $pc]"
-    set m2 [pex_mos $rl xvga.f1 xvga.ap]
-    netedit::rename_node rl readout $m2 xvga.ap nzv
-    netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
-    if {$rbw_src} {
-      foreach x {p n} {
-        netedit::rename_node rl readout [pex_res $rl xvga.x$x] csa$x nzr$x
-        netedit::add rl readout "Vnr$x nzr$x csa$x dc 0 [trnoise::spice $pr]"
-      }
-    }
+  set jobs {}
+  for {set k 1} {$k <= $nch} {incr k} {
     foreach x {p n} {
-      add_tg rl readout {r1 xcsa.r1b} in$x csa$x nzcr$x Vcr$x $crst
-      add_tg rl readout {r2 xvga.r2b} xvga.a$x vga$x nzvr$x Vvr$x $vrst
-      add_tg rl readout {si xsi.phb} oi$x vga$x nzsi$x Vsi$x $samp
-      add_tg rl readout {sq xsq.phb} oq$x vga$x nzsq$x Vsq$x $samp
+      set hv(cr$x) [held cr$x r $s(d_crst) $k]
+      set hv(vr$x) [held vr$x r $s(d_vrst) $k]
+      set hv(si$x) [held si$x s $s(d_samp) $k]
+      set hv(sq$x) [held sq$x s $s(d_samp) $k]
     }
-    set fro [file join $jd readout_tr${sfx}_$c.spice]; netedit::write $fro $rl
-    set over [dict create readout $fro]
-  } else {
-    set cl [gate_source $view csa inp "dc 0 [trnoise::spice $pc]"]
-    set vl [gate_source $view vga ap "dc 0 [trnoise::spice $pv]"]
-    set sl [netedit::read [bench::netlist $view sampler]]
-    foreach x {p n} X {P N} {
-      add_tg cl csa {r1 r1b} in$x out$x nzr$x Vr$x $crst
-      add_tg vl vga {r2 r2b} a$x out$x nzr$x Vr$x $vrst
-      add_tg sl sampler {ph phb} out$x in$x nzs$x Vs$x $samp
+    set tag tr${sfx}_${v}_${c}_$k
+    if {$v eq "pex"} {
+      # flat extracted readout: the same sources found by their connections,
+      # the continuous ones in the order the schematic's hierarchy gives them
+      # (the CSA's, the VGA's, R_bw_lim P and N), which is the order in which
+      # ngspice draws their values
+      set rl [netedit::read [bench::netlist pex readout]]
+      set m1 [pex_mos $rl xcsa.f1 inp]
+      netedit::rename_node rl readout $m1 inp nzc
+      netedit::add rl readout "Vnz nzc inp dc 0 [trnoise::spice $pc]"
+      set m2 [pex_mos $rl xvga.f1 xvga.ap]
+      netedit::rename_node rl readout $m2 xvga.ap nzv
+      netedit::add rl readout "Vnv nzv xvga.ap dc 0 [trnoise::spice $pv]"
       if {$rbw_src} {
-        netedit::rename_node vl vga XRBW$X in$x nzb$x
-        netedit::add vl vga "Vb$x nzb$x in$x dc 0 [trnoise::spice $pr]"
+        foreach x {p n} {
+          netedit::rename_node rl readout [pex_res $rl xvga.x$x] csa$x nzr$x
+          netedit::add rl readout "Vnr$x nzr$x csa$x dc 0 [trnoise::spice $pr]"
+        }
+      }
+      foreach x {p n} {
+        add_tg rl readout {r1 xcsa.r1b} in$x csa$x nzcr$x Vcr$x $hv(cr$x)
+        add_tg rl readout {r2 xvga.r2b} xvga.a$x vga$x nzvr$x Vvr$x $hv(vr$x)
+        add_tg rl readout {si xsi.phb} oi$x vga$x nzsi$x Vsi$x $hv(si$x)
+        add_tg rl readout {sq xsq.phb} oq$x vga$x nzsq$x Vsq$x $hv(sq$x)
+      }
+      set fro [file join $jd readout_$tag.spice]; netedit::write $fro $rl
+      set over [dict create readout $fro]
+    } else {
+      set cl [gate_source $v csa inp "dc 0 [trnoise::spice $pc]"]
+      set vl [gate_source $v vga ap "dc 0 [trnoise::spice $pv]"]
+      # the Q sampler as a cell of its own (sampler_q), so that it holds
+      # values of its own
+      set sl [netedit::read [bench::netlist $v sampler]]
+      set ql [lmap l $sl {regsub {^\.subckt sampler } $l {.subckt sampler_q }}]
+      foreach x {p n} X {P N} {
+        add_tg cl csa {r1 r1b} in$x out$x nzr$x Vr$x $hv(cr$x)
+        add_tg vl vga {r2 r2b} a$x out$x nzr$x Vr$x $hv(vr$x)
+        add_tg sl sampler {ph phb} out$x in$x nzs$x Vs$x $hv(si$x)
+        add_tg ql sampler_q {ph phb} out$x in$x nzs$x Vs$x $hv(sq$x)
+        if {$rbw_src} {
+          netedit::rename_node vl vga XRBW$X in$x nzb$x
+          netedit::add vl vga "Vb$x nzb$x in$x dc 0 [trnoise::spice $pr]"
+        }
+      }
+      set rl [netedit::read [file join $::ROOT build [bench::block] netlist common readout.spice]]
+      set i [netedit::find $rl readout xsq]
+      lset rl $i [lreplace [lindex $rl $i] end end sampler_q]
+      set over [dict create]
+      foreach b {csa vga sampler readout} l [list $cl $vl [concat $sl $ql] $rl] {
+        set f [file join $jd ${b}_$tag.spice]; netedit::write $f $l; dict set over $b $f
       }
     }
-    set over [dict create]
-    foreach b {csa vga sampler} l [list $cl $vl $sl] {
-      set f [file join $jd ${b}_tr${sfx}_$c.spice]; netedit::write $f $l; dict set over $b $f
-    }
-  }
-  for {set k 1} {$k <= $nchunk} {incr k} {
-    lappend jobs [dict create name tr${sfx}_${c}_$k tb tb_sensor_readout view $view corner $c pidseed $k \
+    lappend jobs [dict create name [lindex $names [expr {$k-1}]] tb tb_sensor_readout view $v corner $c pidseed $k \
         params [gpar $G] ctl [file join $here .. common samples.ctl.spice] vars $tvars override $over pre $trtol]
   }
+  return $jobs
+}
+# the anchor: the schematic at typical, nch_a chunks at each gain; every other
+# run (another corner, or the extracted view) takes the first nch_r chunks,
+# the anchor's seeds, and its figure is its own density times the anchor's
+# over all its chunks / the anchor's over those same chunks (section 5)
+proc anc_names {sfx} {
+  global nch_a
+  set l {}; for {set k 1} {$k <= $nch_a} {incr k} { lappend l anc${sfx}_$k }; return $l
+}
+proc run_names {sfx c} {
+  global nch_r view
+  if {$view eq "sch" && $c eq "tt"} { return [anc_names $sfx] }
+  set l {}; for {set k 1} {$k <= $nch_r} {incr k} { lappend l tr${sfx}_${c}_$k }; return $l
+}
+set jobs {}
+foreach run $runs {
+ lassign $run G sfx rcs
+ foreach c $rcs {
+   set nm [run_names $sfx $c]
+   lappend jobs {*}[tr_run $view $c $G $sfx [llength $nm] 1 $nm]
+ }
+ if {$view ne "sch" || "tt" ni $rcs} {
+   lappend jobs {*}[tr_run sch tt $G $sfx $nch_a 0 [anc_names $sfx]]
  }
 }
 
@@ -418,30 +483,46 @@ foreach run $runs {
   }
  }
 }
-puts "   transient noise: $nchunk chunk(s) of $cpair I/Q pairs per corner, seeds 1..$nchunk; behavioural value: $bchunk chunk(s) of $bpair pairs per corner; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
+puts "   transient noise: chunks of $csize I/Q pairs; the anchor (schematic, tt) $nch_a chunk(s), seeds 1..$nch_a, every other run $nch_r, seeds 1..$nch_r; behavioural value: $bchunk chunk(s) of $bpair pairs per corner; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
 bench::run $jobs
 
 # ---- 5. results ----------------------------------------------------------------
-# the pooled I and Q samples of one or more jobs (chunks of one corner)
-proc sampled {jobs} {
-  global nskip fc
+# the I and Q samples of one or more jobs (chunks of one run) after the
+# start-up pairs, each stream less its mean (the offset)
+proc streams {jobs} {
+  global nskip
   set si {}; set sq {}
   foreach job $jobs {
     set f [file join [bench::dir] $job samples.txt]
-    if {![file exists $f]} { return {nan 0} }
+    if {![file exists $f]} { return {} }
     lassign [bench::read_wrdata $f] vi vq
     lappend si {*}[lrange $vi [expr {$nskip+1}] end]
     lappend sq {*}[lrange $vq [expr {$nskip+1}] end]
   }
-  # noise is the fluctuation: each stream's mean (the offset) is removed, which
-  # costs one degree of freedom
-  set v {}
+  set out {}
   foreach s [list $si $sq] {
     set m [stats::mean $s]
-    foreach x $s { lappend v [expr {$x-$m}] }
+    lappend out [lmap x $s {expr {$x-$m}}]
   }
+  return $out
+}
+# the sampled density of centred streams, rms/sqrt(fc/3) (the two means cost
+# two degrees of freedom), and its degrees of freedom
+proc dens {st} {
+  global fc
+  if {$st eq ""} { return {nan 0} }
+  set v [concat {*}$st]
   set n [expr {[llength $v]-2}]
-  return [list [expr {sqrt([llength $v]/double($n))*[stats::rms $v]/sqrt($fc/3)}] $n]
+  list [expr {sqrt([llength $v]/double($n))*[stats::rms $v]/sqrt($fc/3)}] $n
+}
+proc sampled {jobs} { dens [streams $jobs] }
+# the correlation of two runs' centred streams, I with I and Q with Q, pooled
+proc corr {a b} {
+  set ab 0.0; set aa 0.0; set bb 0.0
+  foreach x [concat {*}$a] y [concat {*}$b] {
+    set ab [expr {$ab+$x*$y}]; set aa [expr {$aa+$x*$x}]; set bb [expr {$bb+$y*$y}]
+  }
+  expr {$aa > 0 && $bb > 0 ? $ab/sqrt($aa*$bb) : 0.0}
 }
 foreach run $runs {
  lassign $run G sfx rcs
@@ -465,14 +546,31 @@ foreach run $runs {
   dict set bn $h $n
   dict set bvh $h [expr {20*log10($d/(sqrt([dict get $b total])/sqrt($fc/3)))}]
  }
+ # the anchor over all its chunks
+ set anc [anc_names $sfx]
+ lassign [sampled $anc] da na
  foreach c $rcs {
-  set chunks {}
-  for {set k 1} {$k <= $nchunk} {incr k} { lappend chunks tr${sfx}_${c}_$k }
-  lassign [sampled $chunks] d n
+  # the run's own density over its chunks, and the anchor's over the same
+  # chunks (the same seeds): the run's figure is its own density times the
+  # anchor's whole over the anchor's part, a ratio estimate whose added
+  # error is sqrt((1 - rho^2)/n) (natural log; rho their correlation)
+  set own [run_names $sfx $c]
+  set sx [streams $own]
+  set sa [streams [lrange $anc 0 [expr {[llength $own]-1}]]]
+  lassign [dens $sx] dx n
+  lassign [dens $sa] dak
   bench::result noise_n$sfx $c $n 1
+  if {$n && $na} {
+    set d [expr {$dx*$da/$dak}]
+    bench::result noise_anchor_n$sfx $c $na 1
+    bench::result noise_dens_own$sfx $c $dx V/rtHz
+    bench::result noise_anchor_corr$sfx $c [corr $sx $sa] 1
+  } else {
+    set d nan
+  }
   bench::result noise_dens$sfx $c $d V/rtHz
   set h $c
-  if {$n && [dict exists $bref $h]} {
+  if {$n && $na && [dict exists $bref $h]} {
     set ref [dict get $bref $h]
     bench::result noise_beh_ref$sfx $c $ref V/rtHz
     bench::result beh_n$sfx $c [dict get $bn $h] 1
