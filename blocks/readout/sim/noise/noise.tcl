@@ -10,8 +10,9 @@
 #     every device of each amplifier and its common-mode network;
 #   * R_bw_lim's thermal noise, 4kTR on each side (R read from the netlist
 #     under test at the corner, by the passives job, at the corner's temperature);
-#  per instant (trrandom, one Gaussian value held per period, in series with
-#  the switch whose opening freezes it, drawn while that switch is open):
+#  per instant (one Gaussian value held per period, in series with the switch
+#  whose opening freezes it, changed while that switch is open; in the
+#  transistor chain drawn by the bench, in the behavioural value by trrandom):
 #   * sampler: kT/Cs per side (the corner's own Cs) plus what the continuous
 #     sources carry above their band at the sampling instant: the VGA's own
 #     wideband noise (the .noise spectrum of the VGA in integration, minus
@@ -29,6 +30,12 @@
 #  far below the 83 us between a reset and its sample.  NT = 4 us (instead of
 #  the 1 us that carried everything up to ~300 kHz before) makes the
 #  transient ~3x cheaper and, with the remainders, loses nothing.
+# Common random numbers: every run of the transistor chain draws the same
+# values (the same trnoise seeds, sources in the same order; the same held
+# values), so that its samples follow the anchor's (the schematic at
+# typical) closely; the anchor runs many pairs, every other run few, and a
+# run's figure is its own density scaled by the anchor's whole over the
+# anchor's part on the same seeds (section 5, design note D.6).
 # The behavioural value: the behavioural chain at the corner's temperature,
 # with the corner's own C1, C2, C3, Cs and R_bw_lim (design value times the
 # drawn device's factor, as the gain rows), with the same mechanisms at the
@@ -41,7 +48,8 @@
 #   knobs: noise_gain (2), noise_g8 (1: also G = 8 at typical, figures *_g8),
 #          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
 #          so that a planted fault that explains the G = 8 row runs that alone),
-#          noise_pairs (400 / 800), noise_beh_pairs (1000 / 2000),
+#          noise_pairs (the anchor's pairs per gain: 400 / 800),
+#          noise_run_pairs (every other run's: 100 / 200), noise_beh_pairs (1000 / 2000),
 #          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
 #          noise_trtol (20: ngspice's truncation-error factor of the noise
 #          transients, 7 by default; design note D.6)

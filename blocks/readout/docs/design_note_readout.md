@@ -1132,15 +1132,49 @@ holds there, mechanism by mechanism (tt, G = 2, schematic, 400 pairs; prediction
   5.362, 5.379 at 4 us, against 5.425 from the split's own integrals: +0.08 and +0.06 dB on
   average, 8 us against 4 us +0.02 dB (standard error 0.08 dB).
 
-The bench still runs at 4 us: a change of NT (or of the chunks) changes which random values land
-in which sample, and every corner and both views draw from the same seeds (1 and 2 for the
-transistor chain, 101 and 102 for the behavioural value; at seed 1 the samples of tt and ss_hot
-correlate by 0.96, those of seeds 1 and 2 by 0.06). A figure of the noise rows thus carries one
-draw common to all corners of a view, 0.26 dB rms for 800 transistor and 2 000 behavioural
-samples: one 400-pair job on seed 1 read +0.5 .. +0.67 dB above the two 200-pair chunks at every
-corner and view, and put the extracted rate noise floor at tt (0.00305) past its 0.003. Moving to
-8 us (or to seeds of their own per corner) is a change of that draw and is to be judged over
-several seeds, not by one run.
+**Common random numbers: one anchor, short runs beside it.** A figure of the noise rows carries
+the draw of its samples: 1/sqrt(2N) of the density in natural log, 0.22 dB for N = 800 samples
+(400 I/Q pairs). Every corner and both views draw from the same seeds, so that the draw is common
+to them: at seed 1 the schematic's samples at tt and ss_hot correlated by 0.93 .. 0.96, those of
+seeds 1 and 2 by 0.06; one 400-pair job on seed 1 read +0.5 .. +0.67 dB above two 200-pair chunks at
+every corner and view. The extracted view, though, did not share the schematic's draws: its
+samples correlated with the schematic's at tt by 0.36 and 0.23 (I, Q). Its continuous sources are
+in the schematic's order and ngspice draws their values in that order (with the held values
+set to zero the two views correlate by 0.9992 and 0.9997), but its held values, ngspice's
+trrandom, came out in another sequence whatever the sources' order (all 24 orders of the four
+reset sources tried: 0.01 .. 0.75).
+
+So the transistor chain's held values are now drawn by the bench (`trnoise::gauss`: splitmix64
+seeded by the md5 of seed and stream, Box-Muller; one stream per switch side, seed = the chunk's)
+and enter as piecewise-linear sources. A value changes inside an existing clock edge while its
+switch is open: the reset values (CSA and VGA) at the samplers' rising edges, td + dnov every
+0.75/fc, 0.2 us after the VGA's reset gates opened; the samplers' values at the VGA reset's
+rising edge in the window where both samplers hold, td + 1.25/fc + dnov every 1.5/fc. The step runs
+from 0.2 to 0.8 of the 10 ns edge, where the simulator's step is already 1 to 4 ns, so it costs
+almost no time points (a step at the edge's own breakpoints made ngspice stop with 'timestep too
+small'). On the schematic the Q sampler becomes a cell of its own (sampler_q), so that it holds
+values of its own. Then the extracted view at tt follows the schematic's samples by 0.9995 (G = 2)
+and 0.9998 (G = 8), the other corners by 0.948 (hh_hot_lv) .. 0.997 (ss_cold_hh): what is left is
+the corners' own physics (the mechanisms' weights move with temperature and process).
+
+With that, the anchor (the schematic at typical) runs 400 pairs per gain in four chunks of 100
+(seeds 1 .. 4) and every other run (the four other corners, the extracted view) 100 pairs on
+seed 1. A run's figure is its own density times the anchor's over all four chunks divided by the
+anchor's over chunk 1: a ratio estimate that carries the anchor's draw (0.22 dB) plus
+sqrt((1 - rho^2)/n) in natural log for n = 200 samples, 0.02 dB for the extracted view at tt
+(rho = 0.9995) and 0.14 dB at the hot corners (rho = 0.95). Before, each run's own 400 pairs
+carried 0.22 dB, largely common to the schematic's corners and independent between the two
+views. A row holds rho >= 0.9 at every
+corner and view (the estimate's added error is then 0.27 dB, more than the anchor's own: below
+it the run no longer shares its draws). `make` runs 800 pairs on the anchor and 200 per run.
+
+Measured (make test's short set, 2026-12-17; before: a8a6d30 with 400 pairs per run and
+trrandom): noise / behavioural value, schematic tt +0.46 dB (was +0.41), ss_hot -0.11, ff_cold
++0.31, ss_cold_hh +0.80, hh_hot_lv -0.04; extracted tt +0.61, ss_cold_hh +0.93 (worst), G = 8 tt
++0.21 / +0.25; rate noise floor at tt 0.00286 (schematic) and 0.00291 (extracted) against 0.003.
+The planted faults fail their rows as before (input pair W/10 on one chunk: noise at G = 2;
+R_bw_lim's source left out: G = 8 on the anchor's four chunks). The transistor transient of the
+two views falls from 4 800 to 1 800 pairs in make test.
 
 Without any noise source the run takes 12 800 time points, four fifths of them within the clock
 edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
