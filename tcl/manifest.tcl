@@ -23,7 +23,7 @@ proc manifest::dir {{b ""}} {
   file join $::ROOT blocks $b
 }
 namespace eval manifest::dsl {
-  foreach k {title cells top pins models params pex_corners_short clocks pex_nets layout_cost ci_budget} {
+  foreach k {title cells top pins models params views pex_corners_short clocks pex_nets layout_cost ci_budget} {
     proc $k {v} "set ::manifest::m($k) \$v"
   }
   proc bench {name opts} { lappend ::manifest::m(benches) $name; set ::manifest::m(bench,$name) $opts }
@@ -34,7 +34,7 @@ namespace eval manifest::dsl {
 proc manifest::load {b} {
   variable m; variable block $b
   array unset m
-  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt} layout_cost {} ci_budget {}}
+  array set m {benches {} specs {} netlist_faults {} layout_faults {} clocks {} pex_nets {} pex_corners_short {tt} layout_cost {} ci_budget {} views {beh sch}}
   set f [file join [dir $b] manifest.tcl]
   if {![file exists $f]} { util::die "no block '$b': [file join blocks $b manifest.tcl] is missing (blocks: [blocks])" }
   if {[catch {namespace eval dsl [list source $f]} err]} { util::die "manifest of block $b: $err" }
@@ -42,6 +42,11 @@ proc manifest::load {b} {
     if {![info exists m($k)]} { util::die "manifest of block $b ($f) has no '$k'" }
   }
   return $b
+}
+# whether the block is laid out yet (layout/<cell>.tcl): a block whose cells
+# are drawn in the behavioural view only has no layout steps
+proc manifest::has_layout {{b ""}} {
+  expr {[llength [glob -nocomplain [file join [dir $b] layout *.tcl]]] > 0}
 }
 proc manifest::get {k} {
   variable m; variable block

@@ -46,22 +46,33 @@ foreach b $blocks {
   set ::env(XSCHEM_BLOCK) $x
   set out [file join $::ROOT build $b netlist]
   set n 0
+  # the views the cells are drawn in (the manifest's 'views': beh, and sch
+  # once the transistor view exists); the top joins the cells in both
+  set views [manifest::get views]
+  foreach v $views { if {$v ni {beh sch}} { util::die "block $b: view '$v' in the manifest's views is not beh or sch" 1 } }
   foreach c [manifest::get cells] {
-    foreach f [list [file join $x beh $c.sch] [file join $x $c.sch]] {
+    foreach v $views {
+      set f [file join $x {*}[expr {$v eq "beh" ? "beh" : ""}] $c.sch]
       if {![file exists $f]} { util::die "block $b: cell $c has no view $f" 1 }
     }
-    xnet [file join $x beh $c.sch] [file join $out beh] 1 0
-    xnet [file join $x $c.sch] [file join $out sch] 1 0
-    xnet [file join $x $c.sch] [file join $out lvs] 1 1
-    incr n 3
+    if {"beh" in $views} { xnet [file join $x beh $c.sch] [file join $out beh] 1 0; incr n }
+    if {"sch" in $views} {
+      xnet [file join $x $c.sch] [file join $out sch] 1 0
+      xnet [file join $x $c.sch] [file join $out lvs] 1 1
+      incr n 2
+    }
   }
   set top [manifest::get top]
   xnet [file join $x $top.sch] [file join $out common] 1 0
-  set lf [xnet [file join $x $top.sch] [file join $out lvs] 1 1]
-  incr n 2
+  incr n
   # the top's pins are the manifest's
-  if {[pins_of $lf $top] ne [manifest::get pins]} {
-    util::die "block $b: the pins of $top.sch are '[pins_of $lf $top]', the manifest says '[manifest::get pins]'" 1
+  set pf [file join $out common $top.spice]
+  if {"sch" in $views} {
+    set pf [xnet [file join $x $top.sch] [file join $out lvs] 1 1]
+    incr n
+  }
+  if {[pins_of $pf $top] ne [manifest::get pins]} {
+    util::die "block $b: the pins of $top.sch are '[pins_of $pf $top]', the manifest says '[manifest::get pins]'" 1
   }
   foreach m [manifest::get models] { xnet [file join $x tb $m.sch] [file join $out common] 1 0; incr n }
   foreach tb [glob -nocomplain [file join $d sim * tb_*.sch]] { xnet $tb [file join $out tb] 0 0; incr n }

@@ -97,7 +97,9 @@ proc plan_all {blocks} {
   lappend st [list "netlists" [tcl_cmd {tcl netlist.tcl} {*}$blocks] "netlists written"]
   foreach b $blocks {
     manifest::load $b
-    foreach step {gds drc lvs pex png} { lappend st [list "$b layout $step" [flow_cmd $b $step] ""] }
+    if {[manifest::has_layout]} {
+      foreach step {gds drc lvs pex png} { lappend st [list "$b layout $step" [flow_cmd $b $step] ""] }
+    }
     foreach {bench v} [bench_views $b all] {
       lappend st [list "$b $bench full $v" [bench_cmd $b $bench full $v full] "bench $b/$bench ran ($v, full)"]
     }
@@ -190,17 +192,19 @@ proc plan_test {blocks} {
   foreach b $blocks {
     manifest::load $b
     set prev netlists
-    foreach step {gds drc lvs pex faults} {
-      set n "$b layout $step"
-      lappend st [tstage $n [flow_cmd $b $step] [expr {$step eq "gds" ? "layout $b built" : ""}] \
-          [list $prev] slot [manifest::layout_cost $step] $b]
-      set prev $n
-    }
-    foreach bench [manifest::benches] {
-      if {[manifest::bench_opt $bench pex_short 0]} {
-        set pc [manifest::bench_opt $bench pex_corners [manifest::get pex_corners_short]]
-        lappend st [tstage "$b $bench short pex" [bench_cmd $b $bench short pex $pc] "bench $b/$bench ran (pex, short)" \
-            [list "$b layout pex"] jobs [manifest::bench_cost $bench pex] $b]
+    if {[manifest::has_layout]} {
+      foreach step {gds drc lvs pex faults} {
+        set n "$b layout $step"
+        lappend st [tstage $n [flow_cmd $b $step] [expr {$step eq "gds" ? "layout $b built" : ""}] \
+            [list $prev] slot [manifest::layout_cost $step] $b]
+        set prev $n
+      }
+      foreach bench [manifest::benches] {
+        if {[manifest::bench_opt $bench pex_short 0]} {
+          set pc [manifest::bench_opt $bench pex_corners [manifest::get pex_corners_short]]
+          lappend st [tstage "$b $bench short pex" [bench_cmd $b $bench short pex $pc] "bench $b/$bench ran (pex, short)" \
+              [list "$b layout pex"] jobs [manifest::bench_cost $bench pex] $b]
+        }
       }
     }
     foreach {bench v} [bench_views $b default] {

@@ -1,0 +1,2 @@
+# the ADC block: see tcl/block.mk for the targets
+include ../../tcl/block.mk

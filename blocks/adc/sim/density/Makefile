@@ -1,0 +1,2 @@
+BENCH := density
+include ../../../../tcl/bench.mk

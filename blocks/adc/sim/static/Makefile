@@ -1,0 +1,2 @@
+BENCH := static
+include ../../../../tcl/bench.mk
