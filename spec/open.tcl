@@ -12,15 +12,9 @@
 # says which run measured it and when.
 
 # ---- items of the requirements not yet built --------------------------------------
-# The single-slope ADC: its behavioural view and the rows it holds (the
-# design note and the behavioural benches come first), then the comparator
-# and the ramp at transistor level with the ramp-capacitor fault, then the
-# counter and register and the whole transistor view.
-foreach c {ramp comparator counter} {
-  unbuilt [list block adc item adc_${c}_beh why "the ADC block does not exist yet: design note and behavioural view first" issue 19]
-}
-unbuilt {block adc item adc_resolution_beh why "the ADC's behavioural table (10 bit) comes with its behavioural view" issue 19}
-unbuilt {block adc item adc_rate_beh why "the ADC's behavioural table (4 kS/s) comes with its behavioural view" issue 19}
+# The single-slope ADC: its behavioural view and its rows are built; the
+# comparator and the ramp at transistor level with the ramp-capacitor fault
+# come next, then the counter and register and the whole transistor view.
 unbuilt {block adc item adc_ramp_sch why "the ramp at transistor level follows the behavioural view" issue 21}
 unbuilt {block adc item adc_comparator_sch why "the comparator at transistor level follows the behavioural view" issue 21}
 unbuilt {block adc item fault_ramp_cap why "the ramp-capacitor fault needs the ramp at transistor level and the ADC's gain row" issue 21}

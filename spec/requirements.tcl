@@ -73,6 +73,13 @@ require eq9_pole {
 require eq9_phase {
   required "match the hand analysis" rows {{readout_beh phase_err_dev tt}} min -0.3 max 0.3
 }
+# ---- the single-slope ADC (behavioural view) --------------------------------------
+require adc_resolution {
+  required "10 bit" rows {{adc_beh resolution tt}} min 10 max 10
+}
+require adc_rate {
+  required "4 kS/s" rows {{adc_beh rate tt}} min 4000
+}
 require trnoise {
   required "recover the density within its statistical band" rows {{trnoise_sizing rec tt}}
   min {chi2_lo_db($n, 0.999)} max {chi2_hi_db($n, 0.999)}
@@ -127,9 +134,9 @@ foreach c {ramp comparator counter} {
     what "ADC $c: transistor view" holds [list [list cell adc $c sch]]]
 }
 item adc_resolution_beh {block adc source "10-bit single-slope ADC" what "ADC resolution 10 bit, behavioural view"
-  holds {{row adc beh resolution}}}
+  holds {{row adc_beh beh resolution}}}
 item adc_rate_beh {block adc source "4 kS/s single-slope ADC" what "ADC conversion rate 4 kS/s, behavioural view"
-  holds {{row adc beh rate}}}
+  holds {{row adc_beh beh rate}}}
 item adc_resolution_sch {block adc source "10-bit single-slope ADC" what "ADC resolution 10 bit, transistor view"
   holds {{row adc sch resolution}}}
 item adc_rate_sch {block adc source "4 kS/s single-slope ADC" what "ADC conversion rate 4 kS/s, transistor view"

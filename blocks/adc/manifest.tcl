@@ -17,10 +17,29 @@ params params.spice
 
 # benches: sim/<bench>/<bench>.tcl; 'views' the views it runs (the first is
 # its default); 'cost' the CPU seconds of its short run (make test's pool)
-bench static {views beh cost {beh 20}}
-bench density {views beh cost {beh 90}}
-bench fft {views beh cost {beh 50}}
-bench ctime {views beh cost {beh 3}}
+# static: transition levels from one conversion, direct conversions, the
+# four parameters that must show; density: code density over a window;
+# fft: a coherent sine, the comparator's noise off and on; ctime: the
+# conversion time (design note part B)
+bench static  {views beh cost {beh 25}}
+bench density {views beh cost {beh 75}}
+bench fft     {views beh cost {beh 75}}
+bench ctime   {views beh cost {beh 6}}
 
 # specification tables (spec/<file>) and the view whose results each holds
 spec adc_beh.tcl {view beh}
+
+# make test's cost, held by count (tcl/budget.tcl after every make test; the
+# seconds are measured and written down in the README, never a gate): per
+# stage the ngspice jobs it asks for and their simulated transient time (one
+# period 1/fs per conversion: static 10 runs of two periods and 8 direct
+# conversions; density 512 conversions and the nominal pair; fft 2 x 256;
+# ctime two runs of three periods), and for the block the ngspice runs (an
+# identical deck runs once, tcl/share.tcl) and their simulated time.
+ci_budget {
+  {adc static short beh}   {jobs 11 tsim 0.00725}
+  {adc density short beh}  {jobs 3 tsim 0.1295}
+  {adc fft short beh}      {jobs 4 tsim 0.13}
+  {adc ctime short beh}    {jobs 2 tsim 0.0015}
+  total                    {runs 16 tsim 0.26625}
+}

@@ -12,11 +12,13 @@
 # derivation assumes: falling edges at multiples of 1/fclk)
 set probe [list "Aclkp \[clk\] \[clkprobe\] clk_probe" ".model clk_probe dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)"]
 # one conversion: the track that ends at 1/fs, then the conversion
-proc ramp_job {name params vd} {
+proc ramp_job {name params vd {periods 2}} {
   global here fs probe T vcm
+  # VD a held level (a number) or a source (pwl(...))
+  set src [expr {[string is double -strict $vd] ? "dc $vd" : $vd}]
   dict create name $name tb tb_adc view [bench::view] corner tt ctl [file join $here .. common ramp.ctl.spice] \
-      params [dict merge [dict create vcm $vcm] $params] pre [concat [list "Vd vd 0 dc $vd"] $probe] \
-      vars [dict create tstep [expr {$T/4}] tstop [expr {2.0/$fs}] tmax 1u]
+      params [dict merge [dict create vcm $vcm] $params] pre [concat [list "Vd vd 0 $src"] $probe] \
+      vars [dict create tstep [expr {$T/4}] tstop [expr {$periods/$fs}] tmax 1u]
 }
 # two inputs above the range: the difference of the comparator's input
 # between them is the sampler's gain k (input to comparator, with the charge
@@ -101,3 +103,15 @@ proc figures {lv} {
       gain_err [expr {100*($lsb/$w - 1)}] lsb_ep $w dnl $dnl inl $inl
 }
 
+# the codes of a run of codes.ctl.spice: one per period 1/fs, from the row at
+# each multiple of 1/fs (rows every tstep); element m is the code held at m/fs
+proc period_codes {job tstep} {
+  global fs
+  set f [file join [bench::dir] $job codes.txt]
+  if {![file exists $f]} { return {} }
+  lassign [bench::read_wrdata $f] c
+  set stride [expr {int(round(1.0/($fs*$tstep)))}]
+  set out {}
+  for {set i 0} {$i < [llength $c]} {incr i $stride} { lappend out [lindex $c $i] }
+  return $out
+}

@@ -1,7 +1,8 @@
 # density.tcl -- bench density: DNL and INL a second way, from code density.
-# A slow full-range ramp at the input: M held levels evenly spaced by delta
-# over -0.82 .. +0.82 V (4096 short, 16384 full), one per conversion, in
-# chunks of 1024 conversions.  The count of code c is its width over delta
+# A slow ramp at the input: held levels evenly spaced by delta, 16 per code,
+# one per conversion, in chunks of 1024 conversions: over a window of 32
+# codes at mid-scale in the short form (512 conversions), over every code in
+# the full form (16352).  The count of code c is its width over delta
 # (within one count), so the transition into code c is the start plus delta
 # times the number of levels below it (within delta / 2).  Its DNL and INL,
 # through the same figures as the transition levels of bench static (the
@@ -20,17 +21,32 @@ set vcm 0.95
 set corner tt
 source [file join $here .. common transfer.tcl]
 
-set M [bench::pick 4096 16384]
+# short: a window of 32 codes at mid-scale, 16 levels per code (512
+# conversions); full: every code, 16 per code (16352)
+set window [bench::pick {496 527} {1 1022}]
+lassign $window clo chi
+set M [expr {16*($chi - $clo + 1)}]
 set chunk 1024
-set v0 -0.82; set v1 0.82
+# the transition levels (bench static's nominal pair, the same decks) first:
+# they place the window
+bench::run [list [ramp_job ramp_nominal {} $vr1] [ramp_job ramp2_nominal {} $vr2]]
+set l [levels nominal {}]
+if {$l eq ""} { bench::die "density: the transition levels did not come out" }
+lassign $l lv0
+set fs0 [figures $lv0]
+set w [dict get $fs0 lsb_ep]
+# levels from 2 LSB below the window's first transition to 2 LSB above its last
+set v0 [expr {[lindex $lv0 [expr {$clo - 1}]] - 2*$w}]
+set v1 [expr {[lindex $lv0 [expr {min($chi, $N - 2)}]] + 2*$w}]
 set delta [expr {($v1 - $v0)/$M}]
-# the transition levels (bench static's nominal pair, the same decks)
-set jobs [list [ramp_job ramp_nominal {} $vr1] [ramp_job ramp2_nominal {} $vr2]]
-# the histogram's chunks: level m (0 .. M-1) = v0 + (m + 1/2) delta; chunk
-# q converts levels q chunk .. (q + 1) chunk - 1, one per period
-for {set q 0} {$q < $M/$chunk} {incr q} {
+# chunk q converts levels q chunk .. (q + 1) chunk - 1, one per period;
+# level m = v0 + (m + 1/2) delta
+set jobs {}
+set nq [expr {int(ceil($M/double($chunk)))}]
+for {set q 0} {$q < $nq} {incr q} {
   set pwl {}
-  for {set i 0} {$i < $chunk} {incr i} {
+  set n [expr {min($chunk, $M - $q*$chunk)}]
+  for {set i 0} {$i < $n} {incr i} {
     set v [format %.9g [expr {$v0 + ($q*$chunk + $i + 0.5)*$delta}]]
     if {$i == 0} { lappend pwl 0 $v } else {
       lappend pwl [format %.9g [expr {($i + 0.5)/$fs}]] [lindex $pwl end] [format %.9g [expr {($i + 0.5)/$fs + 1e-9}]] $v
@@ -38,47 +54,60 @@ for {set q 0} {$q < $M/$chunk} {incr q} {
   }
   lappend jobs [dict create name hist_$q tb tb_adc view $view corner tt ctl [file join $here .. common codes.ctl.spice] \
       params [dict create vcm $vcm] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
-      vars [dict create tperiod [expr {1.0/$fs}] tstop [expr {($chunk + 1.0)/$fs}] tmax 2u]]
+      vars [dict create tstep 1e-6 tstop [expr {($n + 2.0)/$fs}] tmax 1e-6] n $n]
 }
 bench::run $jobs
-
-set l [levels nominal {}]
-if {$l eq ""} { bench::die "density: the transition levels did not come out" }
-lassign $l lv0
-set fs0 [figures $lv0]
-# the codes: row i + 1 of chunk q holds the code of level q chunk + i
+# the histogram: element i + 2 of chunk q's codes is the code of level q chunk + i
 set h [lrepeat $N 0]
-set n 0
-for {set q 0} {$q < $M/$chunk} {incr q} {
-  set f [file join [bench::dir] hist_$q codes.txt]
-  if {![file exists $f]} { bench::die "density: chunk $q did not run" }
-  lassign [bench::read_wrdata $f] codes
-  for {set i 0} {$i < $chunk} {incr i} {
+set ntot 0
+foreach j $jobs {
+  set codes [period_codes [dict get $j name] 1e-6]
+  if {![llength $codes]} { bench::die "density: [dict get $j name] did not run" }
+  for {set i 0} {$i < [dict get $j n]} {incr i} {
     set c [expr {int(round([lindex $codes [expr {$i + 2}]]))}]
     if {$c < 0 || $c >= $N} continue
     lset h $c [expr {[lindex $h $c] + 1}]
-    incr n
+    incr ntot
   }
 }
-# transition into code c: v0 + delta x (levels below c)
-set lvh {}
-set cum [lindex $h 0]
-for {set c 1} {$c < $N} {incr c} {
-  lappend lvh [expr {$v0 + $cum*$delta}]
-  set cum [expr {$cum + [lindex $h $c]}]
+# transition into code c (clo .. chi + 1): v0 + delta x (levels below c);
+# code c's width: delta x its count
+set below 0
+for {set c 0} {$c < $clo} {incr c} { incr below [lindex $h $c] }
+set tdev 0.0; set wdev 0.0
+set th {}
+for {set c $clo} {$c <= $chi + 1 && $c < $N} {incr c} {
+  set t [expr {$v0 + $below*$delta}]
+  lappend th $t
+  set tdev [expr {max($tdev, abs($t - [lindex $lv0 [expr {$c - 1}]])/$w)}]
+  if {$c <= $chi} {
+    set wh [expr {[lindex $h $c]*$delta}]
+    set ws [expr {[lindex $lv0 $c] - [lindex $lv0 [expr {$c - 1}]]}]
+    set wdev [expr {max($wdev, abs($wh - $ws)/$w)}]
+  }
+  incr below [lindex $h $c]
 }
-set fh [figures $lvh]
-set w [dict get $fs0 lsb_ep]
 set band [expr {$delta/$w}]
-set ddnl 0.0; set dinl 0.0
-foreach a [dict get $fh dnl] b [dict get $fs0 dnl] { set ddnl [expr {max($ddnl, abs($a - $b))}] }
-foreach a [dict get $fh inl] b [dict get $fs0 inl] { set dinl [expr {max($dinl, abs($a - $b))}] }
-bench::result hist_n $corner $n 1
+bench::result hist_n $corner $ntot 1
+bench::result hist_codes $corner [expr {$chi - $clo + 1}] 1
 bench::result hist_per_code $corner [expr {$w/$delta}] 1
 bench::result hist_band $corner $band LSB
-foreach k {dnl_max dnl_min inl_ep inl_bf missing} u {LSB LSB LSB LSB 1} {
-  bench::result hist_$k $corner [dict get $fh $k] $u
+# DNL from the counts against DNL from the transition levels (the widths),
+# and the transitions themselves (INL): within one count
+bench::result hist_dnl_dev $corner $wdev LSB
+bench::result hist_inl_dev $corner $tdev LSB
+if {$clo == 1 && $chi >= $N - 2} {
+  set fh [figures [lrange [concat [lrepeat 0 {}] $th] 0 end-0]]
+  foreach k {dnl_max dnl_min inl_ep inl_bf missing} u {LSB LSB LSB LSB 1} {
+    bench::result hist_$k $corner [dict get $fh $k] $u
+  }
+} else {
+  set mn 1e9; set mx -1e9
+  for {set c $clo} {$c <= $chi} {incr c} {
+    set d [expr {[lindex $h $c]*$delta/$w - 1}]
+    set mn [expr {min($mn, $d)}]; set mx [expr {max($mx, $d)}]
+  }
+  bench::result hist_dnl_max $corner $mx LSB
+  bench::result hist_dnl_min $corner $mn LSB
 }
-bench::result hist_dnl_dev $corner $ddnl LSB
-bench::result hist_inl_dev $corner $dinl LSB
 bench::finish

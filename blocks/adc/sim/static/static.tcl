@@ -145,12 +145,11 @@ foreach v $levels {
 set pwl [lreplace $pwl 1 1 [lindex $levels 0]]
 set dj [dict create name direct tb tb_adc view $view corner tt ctl [file join $here .. common codes.ctl.spice] \
     params [dict create vcm $vcm] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
-    vars [dict create tperiod [expr {1.0/$fs}] tstop [expr {($ndir + 1.0)/$fs}] tmax 1u]]
+    vars [dict create tstep 1e-6 tstop [expr {($ndir + 1.0)/$fs}] tmax 1e-6]]
 bench::run [list $dj]
-set f [file join [bench::dir] direct codes.txt]
 set off 0; set n 0; set worst 0
-if {[file exists $f]} {
-  lassign [bench::read_wrdata $f] codes
+set codes [period_codes direct 1e-6]
+if {[llength $codes]} {
   # row m (time m/fs) holds the code of conversion m - 1 (level m - 1)
   for {set m 1} {$m <= $ndir} {incr m} {
     set c [expr {int(round([lindex $codes [expr {$m + 1}]]))}]

@@ -1,0 +1,2 @@
+BENCH := ctime
+include ../../../../tcl/bench.mk

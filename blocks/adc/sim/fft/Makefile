@@ -1,0 +1,2 @@
+BENCH := fft
+include ../../../../tcl/bench.mk

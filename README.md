@@ -97,7 +97,7 @@ shows that one seed repeats its samples and another does not.
 
 1. Make `blocks/<name>/` with the skeleton above (copy nothing from another block's circuits).
 2. Write `manifest.tcl`: cells, top, pins, models, params, benches with their views, specs with their views, clocks, faults.
-3. Draw `xschem/<cell>.sch` and `xschem/beh/<cell>.sch` for every cell, the top and the bench models; put design constants in `params.spice`.
+3. Draw `xschem/<cell>.sch` and `xschem/beh/<cell>.sch` for every cell, the top and the bench models; put design constants in `params.spice`. A block whose cells exist in the behavioural view only says so (`views {beh}` in the manifest): its transistor netlists and layout steps are left out until they exist.
 4. Write each bench as `sim/<bench>/<bench>.tcl` (source `tcl/bench.tcl`, `bench::start <bench> $argv`) with a two-line `Makefile` including `tcl/bench.mk`, and its table in `spec/`.
 5. Add `layout/<cell>.tcl`, a two-line block `Makefile` including `tcl/block.mk`, and a datasheet generator in `docs/src/`; `make` and `make test` pick the block up.
 
@@ -158,7 +158,7 @@ simulated transient time, and the ngspice runs of the block).
 | block | budget | measured share |
 |---|---|---|
 | readout | 25 min | 38.1 min (2026-12-17, run below) |
-| ADC | 15 min | not built |
+| ADC | 15 min | 1.8 min, behavioural view only (ADC alone, 2 cores under load, 2026-12-17) |
 | notch filter | 8 min | not built |
 | whole channel | 5 min | not built |
 | margin | 7 min | |
