@@ -31,10 +31,10 @@ bench chain          {views {sch pex} pex_short 1 cost {sch 390 pex 490}}
 # the quiescent operating point: saturation margins
 bench op             {views {sch pex} pex_short 1 cost {sch 12 pex 11}}
 bench loop           {views {sch pex} pex_short 1 cost {sch 25 pex 50}}
-# the transient noise (sim/noise: complete, with trnoise at NT = 4 us and one
-# held value per switch instant, trtol 20, about 0.45 s of CPU per I/Q pair on
-# the schematic and 0.6 s extracted): the anchor (the schematic at typical)
-# 400 pairs per gain in chunks of 100, every other corner and the extracted
+# the transient noise (sim/noise: complete, with trnoise at NT = 8 us and one
+# held value per switch instant, trtol 20, about 0.6 s of CPU per I/Q pair on
+# the schematic and 0.85 s extracted): the anchor (the schematic at typical)
+# 400 pairs at G = 2 and 200 at G = 8 in chunks of 100, every other corner and the extracted
 # view 100 pairs on the anchor's seeds (common random numbers, design note
 # D.6), at every corner of make test's short set on both views
 bench noise          {views {sch pex} pex_short 1 cost {sch 1380 pex 1900}}
@@ -54,13 +54,14 @@ pex_corners_short {tt ss_hot ff_cold ss_cold_hh hh_hot_lv mc}
 # seconds are measured and written down in the README, never a gate): per
 # stage the ngspice jobs it asks for and their simulated transient time (the
 # noise bench's I/Q pairs: per view 6 runs of 100 + 2 pairs, the anchor 3
-# chunks more at each gain, x 1.5/fc; the behavioural value's 6 x 2 x (2 + 500)), and for the block the ngspice
+# chunks more at G = 2 and 1 at G = 8, x 1.5/fc (the extracted view's stage
+# asks for the schematic's anchor too, which runs once); the behavioural value's 6 x 2 x (2 + 500)), and for the block the ngspice
 # runs (an identical deck runs once, tcl/share.tcl) and their simulated time.
 # A stage that grows past its counts fails; the counts are those of the
 # measured run in the README's run-time section.
 ci_budget {
-  {readout noise short sch}           {jobs 67 tsim 1.812}
-  {readout noise short pex}           {jobs 74 tsim 1.863}
+  {readout noise short sch}           {jobs 65 tsim 1.761}
+  {readout noise short pex}           {jobs 72 tsim 1.812}
   {readout chain short sch}           {jobs 86 tsim 0.080533333}
   {readout chain short pex}           {jobs 86 tsim 0.080533333}
   {readout loop short sch}            {jobs 31 tsim 0}
@@ -70,8 +71,8 @@ ci_budget {
   {readout noise_theory short beh}    {jobs 12 tsim 0.303}
   {readout signal_theory short beh}   {jobs 7 tsim 0.014033333}
   {readout trnoise_sizing short beh}  {jobs 2 tsim 3.3969}
-  {test test_faults.tcl}              {jobs 91 tsim 0.648}
-  total                               {runs 419 tsim 5.984}
+  {test test_faults.tcl}              {jobs 89 tsim 0.597033334}
+  total                               {runs 415 tsim 5.88203334}
 }
 
 # specification tables (spec/<file>) and the view whose results each holds
@@ -118,7 +119,7 @@ netlist_fault rbw_noise_missing {
   edit {}
   diff {}
   benches {noise}
-  knobs {noise_pairs 400 noise_rbw_src 0 noise_g2 0}
+  knobs {noise_rbw_src 0 noise_g2 0}
   explains {noise_vs_beh_g8}
 }
 

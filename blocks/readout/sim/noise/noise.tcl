@@ -27,9 +27,11 @@
 #     transient shows rather than assumes).
 #  The remainders are independent from instant to instant because what the
 #  trnoise sources leave out lies above ~1/(4 NT), whose correlation time is
-#  far below the 83 us between a reset and its sample.  NT = 4 us (instead of
-#  the 1 us that carried everything up to ~300 kHz before) makes the
-#  transient ~3x cheaper and, with the remainders, loses nothing.
+#  far below the 83 us between a reset and its sample.  NT = 8 us (instead of
+#  the 1 us that carried everything up to ~300 kHz before, and the 4 us after
+#  it) makes the transient ~4x cheaper and, with the remainders, loses
+#  nothing (design note D.6: the split held mechanism by mechanism and over
+#  four seeds at 8 us).
 # Common random numbers: every run of the transistor chain draws the same
 # values (the same trnoise seeds, sources in the same order; the same held
 # values), so that its samples follow the anchor's (the schematic at
@@ -48,9 +50,10 @@
 #   knobs: noise_gain (2), noise_g8 (1: also G = 8 at typical, figures *_g8),
 #          noise_g2 (1: the run at noise_gain at every corner; 0 leaves it out,
 #          so that a planted fault that explains the G = 8 row runs that alone),
-#          noise_pairs (the anchor's pairs per gain: 400 / 800),
+#          noise_pairs (the anchor's pairs at the operating gain: 400 / 800),
+#          noise_g8_pairs (the anchor's at G = 8: 200 / 800),
 #          noise_run_pairs (every other run's: 100 / 200), noise_beh_pairs (1000 / 2000),
-#          noise_nt (4e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
+#          noise_nt (8e-6), noise_rbw_src (1; 0 leaves R_bw_lim's noise out),
 #          noise_trtol (20: ngspice's truncation-error factor of the noise
 #          transients, 7 by default; design note D.6)
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
@@ -72,9 +75,10 @@ if {![dict exists $codes $G]} { bench::die "noise: gain $G is not a code of the 
 set g8 [bench::knob noise_g8 1]
 set npair [bench::knob noise_pairs [bench::pick 400 800]]
 set nrun [bench::knob noise_run_pairs [bench::pick 100 200]]
+set npair8 [bench::knob noise_g8_pairs [bench::pick 200 800]]
 set nbeh [bench::knob noise_beh_pairs [bench::pick 1000 2000]]
 set rbw_src [bench::knob noise_rbw_src 1]
-set ntn [bench::knob noise_nt 4e-6]
+set ntn [bench::knob noise_nt 8e-6]
 set nskip 2
 # the truncation-error factor of both transients (the transistor chain's and
 # the behavioural value's): 20 instead of ngspice's 7 takes 12 % of the time
@@ -87,8 +91,11 @@ set trtol [list ".options trtol=[bench::knob noise_trtol 20]"]
 # runs noise_pairs; every other run noise_run_pairs, on the anchor's first
 # seeds (design note D.6: common random numbers)
 set csize 100
-set nch_a [expr {max(1, int(ceil($npair/double($csize))))}]
-set nch_r [expr {min($nch_a, max(1, int(ceil($nrun/double($csize)))))}]
+# the anchor's chunks at each gain (figure suffix "" for the operating gain,
+# _g8 for G = 8), every other run's
+proc chunks_of {n} { global csize; expr {max(1, int(ceil($n/double($csize))))} }
+set nch_a [dict create "" [chunks_of $npair] _g8 [chunks_of $npair8]]
+set nch_r [expr {min([chunks_of $nrun], [tcl::mathfunc::min {*}[dict values $nch_a]])}]
 set bchunk [expr {max(1, round($nbeh/500.0))}]
 set bpair [expr {int(ceil($nbeh/double($bchunk)))}]
 set corners [bench::corner_names]
@@ -431,7 +438,7 @@ proc tr_run {v c G sfx nch emit names} {
 # over all its chunks / the anchor's over those same chunks (section 5)
 proc anc_names {sfx} {
   global nch_a
-  set l {}; for {set k 1} {$k <= $nch_a} {incr k} { lappend l anc${sfx}_$k }; return $l
+  set l {}; for {set k 1} {$k <= [dict get $nch_a $sfx]} {incr k} { lappend l anc${sfx}_$k }; return $l
 }
 proc run_names {sfx c} {
   global nch_r view
@@ -446,7 +453,8 @@ foreach run $runs {
    lappend jobs {*}[tr_run $view $c $G $sfx [llength $nm] 1 $nm]
  }
  if {$view ne "sch" || "tt" ni $rcs} {
-   lappend jobs {*}[tr_run sch tt $G $sfx $nch_a 0 [anc_names $sfx]]
+   set nm [anc_names $sfx]
+   lappend jobs {*}[tr_run sch tt $G $sfx [llength $nm] 0 $nm]
  }
 }
 
@@ -491,7 +499,7 @@ foreach run $runs {
   }
  }
 }
-puts "   transient noise: chunks of $csize I/Q pairs; the anchor (schematic, tt) $nch_a chunk(s), seeds 1..$nch_a, every other run $nch_r, seeds 1..$nch_r; behavioural value: $bchunk chunk(s) of $bpair pairs per corner; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
+puts "   transient noise: chunks of $csize I/Q pairs; the anchor (schematic, tt) [join [lmap {k v} $nch_a {expr {$k eq "" ? "$v chunk(s) at the operating gain" : "$v at G = 8"}}] {, }], every other run $nch_r, seeds 1..$nch_r; behavioural value: $bchunk chunk(s) of $bpair pairs per corner; NT = $ntn s; gains [join [lmap r $runs {lindex $r 0}] {, }]"
 bench::run $jobs
 
 # ---- 5. results ----------------------------------------------------------------

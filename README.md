@@ -171,12 +171,12 @@ cuts (a clean clone of 69c0c2f) and after:
 
 | stage | before | after |
 |---|---|---|
-| noise (sch and pex each) | 6 rows, 23 lines: the 5 PVT corners at G = 2, G = 8 at tt; per view 12 transient jobs of 200 I/Q pairs, 12 behavioural jobs of 500, and its own .noise sizing, passives and hand devices | the same rows and lines, the same chunks and seeds (ngspice's trtol 20, design note D.6); the behavioural value, the .noise sizing, the passives and the hand devices run once and are shared by both views and the planted faults (`tcl/share.tcl`) |
+| noise (sch and pex each) | 6 rows, 23 lines: the 5 PVT corners at G = 2, G = 8 at tt; per view 12 transient jobs of 200 I/Q pairs, 12 behavioural jobs of 500, and its own .noise sizing, passives and hand devices | the same 6 rows and 23 lines, and 2 rows (6 lines) more: every run's correlation with the anchor. The transistor chain's draws are common to every corner and both views (design note D.6): the anchor (schematic, tt) runs 400 pairs at G = 2 and 200 at G = 8, every other run 100 on the anchor's seeds, its figure scaled by the anchor's whole over the same seeds (4 800 -> 1 600 transistor pairs); NT 8 us instead of 4 us, ngspice's trtol 20; the behavioural value, the .noise sizing, the passives and the hand devices run once and are shared by both views and the planted faults (`tcl/share.tcl`) |
 | chain (sch and pex each) | 29 rows, 127 lines at the 5 PVT corners and the Monte Carlo (8 seeds, drift, PSRR and CMRR at 3) | 29 rows, 113 lines: the rows marked `rc none` (nonlinearity, compression at G = 2, 4 and 8, overrange at the three gains: capacitor ratios and the MOS swing, reasons in the table) are held at the corners with nominal R/C; at the MOS x R/C corners the bench runs only what depends on R and C (gain, phase, leakage, settling, start-up) |
 | loop (sch and pex each) | 16 rows, 60 lines at the 5 PVT corners | the same |
 | op (sch and pex each) | 2 rows, 60 lines (3 bias currents) at the 5 PVT corners | the same |
 | noise_theory, signal_theory, trnoise_sizing (beh) | 2, 5 and 1 rows; 6, 7 and 2 lines at tt | the same |
-| test_faults | input pair W/10: chain, loop, noise (G = 2 and 8), op at tt; R_bw_lim's noise left out: noise (G = 2 and 8) at tt; bias mirror 9 % and 7 % high: op at the 5 PVT corners | the input pair: chain, loop, noise at G = 2, op at tt; R_bw_lim: noise at G = 8 alone (where it is most of the sample); the bias mirror as before; each fault's copy held to the instance parameters it names (`diff`), and a planted extra change seen |
+| test_faults | input pair W/10: chain, loop, noise (G = 2 and 8), op at tt; R_bw_lim's noise left out: noise (G = 2 and 8) at tt; bias mirror 9 % and 7 % high: op at the 5 PVT corners | the input pair: chain, loop, noise at G = 2 (100 pairs), op at tt; R_bw_lim: noise at G = 8 alone (where it is most of the sample, 200 pairs); the bias mirror as before; each fault's copy held to the instance parameters it names (`diff`), and a planted extra change seen |
 | layout, layout faults | DRC, LVS, PEX; 15 planted cases | the same |
 | tests | the test scripts | the same, with test_pool, test_share, test_budget |
 

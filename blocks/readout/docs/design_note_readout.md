@@ -1157,8 +1157,14 @@ values of its own. Then the extracted view at tt follows the schematic's samples
 and 0.9998 (G = 8), the other corners by 0.948 (hh_hot_lv) .. 0.997 (ss_cold_hh): what is left is
 the corners' own physics (the mechanisms' weights move with temperature and process).
 
-With that, the anchor (the schematic at typical) runs 400 pairs per gain in four chunks of 100
-(seeds 1 .. 4) and every other run (the four other corners, the extracted view) 100 pairs on
+The bench now runs at NT = 8 us: the draw changes with the bench's held values anyway, and the
+split at 8 us was judged above, mechanism by mechanism and over four seeds (+0.02 dB against
+4 us). A chunk of 100 pairs takes 37 200 time points instead of 50 500 (CPU 63 s against 77 s,
+the two on one core).
+
+With that, the anchor (the schematic at typical) runs 400 pairs at G = 2 in four chunks of 100
+(seeds 1 .. 4), and 200 at G = 8 (whose row stands 1.25 dB inside its limits, where 0.31 dB of
+draw is enough), and every other run (the four other corners, the extracted view) 100 pairs on
 seed 1. A run's figure is its own density times the anchor's over all four chunks divided by the
 anchor's over chunk 1: a ratio estimate that carries the anchor's draw (0.22 dB) plus
 sqrt((1 - rho^2)/n) in natural log for n = 200 samples, 0.02 dB for the extracted view at tt
@@ -1173,8 +1179,8 @@ trrandom): noise / behavioural value, schematic tt +0.46 dB (was +0.41), ss_hot 
 +0.31, ss_cold_hh +0.80, hh_hot_lv -0.04; extracted tt +0.61, ss_cold_hh +0.93 (worst), G = 8 tt
 +0.21 / +0.25; rate noise floor at tt 0.00286 (schematic) and 0.00291 (extracted) against 0.003.
 The planted faults fail their rows as before (input pair W/10 on one chunk: noise at G = 2;
-R_bw_lim's source left out: G = 8 on the anchor's four chunks). The transistor transient of the
-two views falls from 4 800 to 1 800 pairs in make test.
+R_bw_lim's source left out: G = 8 on the anchor's two chunks, -2.2 dB where four read -1.96). The transistor transient of the
+two views falls from 4 800 to 1 600 pairs in make test.
 
 Without any noise source the run takes 12 800 time points, four fifths of them within the clock
 edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
