@@ -281,6 +281,10 @@ proc bench::run {jobs} {
     set list {}
     set waiting $again
     if {![llength $waiting]} break
+    # waiting for another stage's run: give up this stage's place in the
+    # pool's queue (tcl/run.tcl), which would otherwise rank above the very
+    # jobs it waits for and keep them from a slot
+    pool::yield_place
     after 1000
   }
   set bad [dict keys [dict filter $status value fail]]

@@ -107,6 +107,14 @@ proc pool::post {prio cost {label ""}} {
   return $r
 }
 proc pool::cancel {req} { catch {file delete [file join [dir] queue $req]} }
+# A stage that waits for another's run (tcl/share.tcl) gives up the place
+# that tcl/run.tcl holds for it in the queue (POOL_PLACE): a place ranks by
+# the stage's priority, and kept while waiting it would rank above the very
+# jobs it waits for and keep them from a slot (a deadlock once the places of
+# waiting stages fill the free slots' ranks).
+proc pool::yield_place {} {
+  if {[enabled] && [env POOL_PLACE] ne ""} { cancel [env POOL_PLACE] }
+}
 proc pool::req_pid {req} { lindex [split $req .] 3 }
 # The order in which requests are served.
 proc pool::order {names} { lsort -ascii $names }

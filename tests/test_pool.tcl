@@ -186,3 +186,42 @@ if {$imm eq ""} {
   record [expr {!$ok}] "pool: a pool that never frees a dead owner's slot is caught ($why)" "not caught: $why"
   puts "    planted: $why"
 }
+
+# ---- a waiting stage gives up its place -----------------------------------------------
+# tcl/run.tcl holds a place in the queue (POOL_PLACE) for a stage whose jobs
+# have not been posted yet.  A stage that waits for another's run of an
+# identical deck (tcl/share.tcl) posts nothing; its place, ranked by its
+# priority, must not keep the jobs it waits for from a slot.  Two places of
+# top priority on a pool of 2 free slots and one job of lower priority: the
+# job is granted only once the places are given up (pool::yield_place, what
+# bench::run calls while it waits).
+proc case_place {lib} {
+  set p [file join $::W place]
+  file delete -force $p; pool::create $p
+  set saved [array get ::env POOL_*]
+  set ::env(POOL_DIR) $p; set ::env(POOL_SIZE) 2
+  # the library under test in its own namespace copy: source it fresh
+  uplevel #0 [list source $lib]
+  set places [list [pool::post 1000 1 "place of stage A"] [pool::post 900 1 "place of stage B"]]
+  set job [pool::post 10 1 "a job that stage A waits for"]
+  set before [llength [pool::grant [list $job]]]
+  foreach pl $places { set ::env(POOL_PLACE) $pl; pool::yield_place }
+  set g [pool::grant [list $job]]
+  set after [llength $g]
+  foreach x $g { pool::release [lindex $x 1] }
+  array unset ::env POOL_*
+  array set ::env $saved
+  uplevel #0 [list source $::LIB]
+  list [expr {$before == 0 && $after == 1}] "job granted while two places held: $before, after they were given up: $after"
+}
+lassign [case_place $LIB] ok why
+record $ok "pool: a stage waiting for another's run gives up its place ($why)" $why
+puts "    $why"
+set keep [plant keep_place "proc pool::yield_place {} \{\n  if \{\[enabled\] && \[env POOL_PLACE\] ne \"\"\} \{ cancel \[env POOL_PLACE\] \}\n\}" "proc pool::yield_place {} {}"]
+if {$keep eq ""} {
+  record 0 "pool: a stage that keeps its place while waiting is caught" "the planted change did not apply to tcl/pool.tcl"
+} else {
+  lassign [case_place $keep] ok why
+  record [expr {!$ok}] "pool: a stage that keeps its place while waiting is caught ($why)" "not caught: $why"
+  puts "    planted: $why"
+}
