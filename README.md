@@ -82,10 +82,14 @@ noise bench's hand budget and the chain's gain drift) and `mc_cold`, `mc_hot`
 
 The transient noise (`sim/noise`) is the complete sampled noise: trnoise
 sources at the CSA's and VGA's input gates and in series with R_bw_lim (sampled
-every 4 us), and one held Gaussian value (trrandom) per switch instant for kT/C,
-the VGA's wideband noise and what the trnoise band leaves out, all sized from the
-netlist under test; the behavioural value it is held to is the behavioural chain
-sized by a hand budget (`sim/noise/budget.tcl`, design note A.8 and D.6).
+every 8 us), and one held Gaussian value per switch instant for kT/C, the VGA's
+wideband noise and what the trnoise band leaves out (drawn by the bench,
+`trnoise::gauss`, so that every corner and both views hold the same values), all
+sized from the netlist under test; the behavioural value it is held to is the
+behavioural chain sized by a hand budget (`sim/noise/budget.tcl`, design note
+A.8 and D.6). The schematic at typical (the anchor) runs the most pairs; every
+other run few, on the anchor's draws, and its figure is scaled by the anchor's
+(common random numbers, D.6).
 
 Transient noise is reproducible: ngspice 45 seeds trnoise from its process
 id, so every transient-noise job runs in its own PID namespace
@@ -138,11 +142,16 @@ finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
-CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of a8a6d30, 2026-12-17, the machine's other six cores running the full `make`): **40 min 44 s** (995 passed, 0 failed).
+CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of d4c6474, 2026-12-17, the machine's other six cores running the full `make`): **29 min 06 s** (1016 passed, 0 failed).
 Within the 60 minutes the requirements allow (the ledger's CI-time item,
-`tcl/ledger.tcl`, reads the figure above); the readout alone is over its
-25-minute share below. The commit before the job pool and the cuts below
-(69c0c2f) took 72 min 2 s under the same load.
+`tcl/ledger.tcl`, reads the figure above). The readout's share, 27.9 min, is
+over its 25-minute budget below. Under this load the machine ran the very
+same stages 1.2 to 1.7 times slower than in the run of a8a6d30 (40 min 44 s,
+readout 38.1 min): the chain bench on the extracted view 9 min 41 s of CPU
+against 6 min 14 s, on the schematic 7 min 55 s against 4 min 45 s, the
+behavioural noise theory 3 min 27 s against 2 min 30 s, for identical jobs.
+The commit before the job pool and the cuts (69c0c2f) took 72 min 2 s under
+load.
 
 ### Budget per block
 
@@ -157,7 +166,7 @@ simulated transient time, and the ngspice runs of the block).
 
 | block | budget | measured share |
 |---|---|---|
-| readout | 25 min | 38.1 min (2026-12-17, run below) |
+| readout | 25 min | 27.9 min (2026-12-17, d4c6474, run below; 38.1 min at a8a6d30 on a lighter-loaded machine) |
 | ADC | 15 min | not built |
 | notch filter | 8 min | not built |
 | whole channel | 5 min | not built |
@@ -218,25 +227,25 @@ ends with the table of stages, each block's share and the count budget.
 `tclsh tcl/run.tcl plan` prints the stages with what each waits on, its
 kind, cost and priority.
 
-The run above (a clean clone of a8a6d30 on 2 cores, the other six running
-the full `make`): the readout's share 38.1 min (1 h 16 min 06 s of CPU), the
-tests' 0.5 min; the ngspice jobs had 91 % of a core on average:
+The run above (a clean clone of d4c6474 on 2 cores, the other six running
+the full `make`): the readout's share 27.9 min (55 min 52 s of CPU), the
+tests' 0.6 min:
 
 | stage | CPU | ngspice jobs |
 |---|---|---|
-| noise (pex / sch) | 29 min 54 s / 22 min 35 s | 72 / 67 |
-| chain (pex / sch) | 6 min 14 s / 4 min 45 s | 86 / 86 |
-| test_faults | 6 min 34 s | 89 |
-| noise_theory (beh) | 2 min 30 s | 12 |
-| loop (pex / sch), op (pex / sch) | 52 s / 25 s, 17 s / 17 s | 31 / 31, 15 / 15 |
-| layout gds / drc / lvs / pex / faults | 36 s / 14 s / 1 s / 2 s / 33 s | |
-| trnoise_sizing, signal_theory | 18 s, 7 s | 2, 7 |
-| the test scripts | 1 min 00 s together | |
+| noise (sch / pex) | 14 min 44 s / 9 min 48 s | 65 / 72 |
+| chain (pex / sch) | 9 min 41 s / 7 min 55 s | 86 / 86 |
+| test_faults | 5 min 49 s | 89 |
+| noise_theory (beh) | 3 min 27 s | 12 |
+| loop (pex / sch), op (pex / sch) | 1 min 06 s / 27 s, 21 s / 17 s | 31 / 31, 15 / 15 |
+| layout gds / drc / lvs / pex / faults | 49 s / 21 s / 1 s / 3 s / 42 s | |
+| trnoise_sizing, signal_theory | 22 s, 7 s | 2, 7 |
+| the test scripts | 1 min 10 s together | |
 
-The noise transient on the two views is two thirds of the readout's share:
-400 I/Q pairs per gain and corner at about 0.45 s of CPU per pair on the
-schematic and 0.6 s extracted, most of it the clock edges' settling (design
-note D.6).
+The noise transient on the two views, two thirds of the share before, is now
+less than half of it: 1 600 I/Q pairs of the transistor chain instead of
+4 800 (about 0.7 s of CPU per pair on the schematic, 1.0 s extracted, under
+this load), and 12 behavioural jobs of 500 pairs (2 min 50 s).
 
 The full `make` runs every bench at the 27 PVT corners and the Monte Carlo in
 full form (30 seeds) on every view, then the checker over the full set and

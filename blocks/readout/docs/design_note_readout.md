@@ -1174,13 +1174,20 @@ views. A row holds rho >= 0.9 at every
 corner and view (the estimate's added error is then 0.27 dB, more than the anchor's own: below
 it the run no longer shares its draws). `make` runs 800 pairs on the anchor and 200 per run.
 
-Measured (make test's short set, 2026-12-17; before: a8a6d30 with 400 pairs per run and
-trrandom): noise / behavioural value, schematic tt +0.46 dB (was +0.41), ss_hot -0.11, ff_cold
-+0.31, ss_cold_hh +0.80, hh_hot_lv -0.04; extracted tt +0.61, ss_cold_hh +0.93 (worst), G = 8 tt
-+0.21 / +0.25; rate noise floor at tt 0.00286 (schematic) and 0.00291 (extracted) against 0.003.
-The planted faults fail their rows as before (input pair W/10 on one chunk: noise at G = 2;
-R_bw_lim's source left out: G = 8 on the anchor's two chunks, -2.2 dB where four read -1.96). The transistor transient of the
-two views falls from 4 800 to 1 600 pairs in make test.
+Measured (make test's short set, 2026-12-17; before: a8a6d30 with 400 pairs per run, trrandom
+and NT = 4 us). At NT = 4 us with the anchor's 400 pairs at both gains: noise / behavioural value
+on the schematic tt +0.46 dB (was +0.41), ss_hot -0.11, ff_cold +0.31, ss_cold_hh +0.80, hh_hot_lv
+-0.04; extracted tt +0.61, ss_cold_hh +0.93. At NT = 8 us (the bench as it stands, d4c6474):
+schematic / extracted tt +0.89 / +1.04 dB, ss_hot +0.16 / +0.30, ff_cold +0.76 / +0.93, ss_cold_hh
++1.22 / +1.36, hh_hot_lv +0.34 / +0.49, G = 8 +0.31 / +0.32; rate noise floor at tt 0.00290 /
+0.00295 against 0.003. The two settings differ by +0.4 dB at every corner alike: another draw of
+the anchor (its 800 samples carry 0.22 dB rms, and NT changes every value drawn), not another
+circuit; over four seeds D.6 found +0.02 dB between the two NT. That draw leaves ss_cold_hh
+extracted 0.14 dB inside the 1.5 dB, where the chain sits about +1 dB above its hand budget at
+that corner whatever the draw: a margin for the readout's noise work (issue 20) to restore, not
+one to read from a luckier seed. The planted faults fail their rows as before (input pair W/10
+on one chunk: noise at G = 2; R_bw_lim's source left out: G = 8 on the anchor's two chunks). The
+transistor transient of the two views falls from 4 800 to 1 600 pairs in make test.
 
 Without any noise source the run takes 12 800 time points, four fifths of them within the clock
 edges' settling: the edges, not the noise, set most of the cost. Both transients (the transistor
