@@ -49,6 +49,18 @@ row {
   reason "a single-slope converter is monotonic by construction; none may be missing"
 }
 row {
+  parameter "input range: first transition (code 0 to 1)" bench static figure range_lo
+  required none unit V corners tt min none max -0.7125
+  cond "the transition levels of bench static"
+  reason "the codes must cover the notch filter's full scale, 0.7125 V differential (0.57 V of the readout at G = 2 times its gain 1.25, design note A.1), with the range's margin (+-0.8 V)"
+}
+row {
+  parameter "input range: last transition (code 1022 to 1023)" bench static figure range_hi
+  required none unit V corners tt min 0.7125 max none
+  cond "as above"
+  reason "as above"
+}
+row {
   parameter "offset (first transition against -0.8 V + 1 LSB)" bench static figure offset
   required none unit LSB corners tt min -10 max 10
   cond "comparator delay 0.7 us, offset 0"

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l10 sig_type=std_logic lab=0}
 C {devices/bsource.sym} 720 100 0 0 {name=Binn VAR=V FUNC="vcm-v(vd)/2" m=1}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l12 sig_type=std_logic lab=0}
-T {the held differential input v(vd) around vcm: the job gives vd (a source held per period) and vcm} 560 160 0 0 0.25 0.25 {}
+T {the held differential input v(vd) around vcm: the job gives vd (a source held per period) and vcm. An ideal source: the ADC samples while the readout VGA drives it, whose output impedance settles the sampling kick in a few hundred ns of the 10 us track (design note A.1)} 560 160 0 0 0.25 0.25 {}
 C {clock.sym} 900 60 0 0 {name=xclk}
 C {devices/lab_pin.sym} 980 80 0 1 {name=l13 sig_type=std_logic lab=clk}
 C {devices/code_shown.sym} 1100 60 0 0 {name=s1 only_toplevel=false value="* time points for the simulator where the code is decided: while the

@@ -66,6 +66,9 @@ foreach k {dnl_max dnl_min inl_ep inl_bf offset gain_err} u {LSB LSB LSB LSB LSB
   bench::result $k $corner [dict get $f0 $k] $u
 }
 bench::result missing $corner [dict get $f0 missing] 1
+# the input range the codes cover: the first and the last transition
+bench::result range_lo $corner [lindex [dict get $f0 levels] 0] V
+bench::result range_hi $corner [lindex [dict get $f0 levels] end] V
 bench::result resolution $corner [expr {log(1 + [llength [dict get $f0 levels]])/log(2)}] bit
 # the transfer for the datasheet: DNL and INL per code
 set fh [open [file join [bench::dir] transfer.tsv] w]

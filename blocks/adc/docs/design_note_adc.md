@@ -295,9 +295,15 @@ simulator rather than the ADC, and both now in the benches:
 | ENOB, noise off / on (256 samples, -0.22 dBFS) | 10.0 (ideal) / 9.92 | 10.11 / 10.02 |
 | ENOB by FFT against the transition levels' own prediction | 0 | -0.0015 / +0.0034 bit |
 | conversion time, longest | 218.0 us | 217.85 us |
+| input range, first / last transition | -0.8 V + 1 LSB - offset = -0.806 V / +0.791 V | -0.806 / +0.791 V (the notch's +-0.7125 V inside) |
 
 The ENOB above 10 of a 256-sample coherent record is its own: with 13 periods over 256 samples
 the quantisation error is not white, and the prediction from the transition levels, the same
 samples through the same transfer in Tcl, gives the same 10.11. Confirmed: every figure of part A
 that the behavioural view carries; the offset's pre-run share (1 LSB) was not in A.5 and is now.
 Not measured here: power (A.8, a hand estimate), which the transistor view measures (step 3).
+
+The benches drive the ADC from an ideal held source: the ADC samples while the readout's VGA
+drives its input (A.1), whose closed-loop output impedance settles the sampling kick within a few
+hundred ns of the 10 us track; the bench clock is digital (XSPICE, 1 ps edges: the counter's own
+edge rates are the transistor view's), at 5 MHz as the channel divides it from its drive loop.
