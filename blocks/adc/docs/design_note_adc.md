@@ -297,7 +297,9 @@ simulator rather than the ADC, and both now in the benches:
 | conversion time, longest | 218.0 us | 217.85 us |
 | input range, first / last transition | -0.8 V + 1 LSB - offset = -0.806 V / +0.791 V | -0.806 / +0.791 V (the notch's +-0.7125 V inside) |
 
-The ENOB above 10 of a 256-sample coherent record is its own: with 13 periods over 256 samples
+The behavioural view carries the comparator's noise only (150 uV at its decision); the sampling
+kT/C and the ramp's noise, which bring A.6's ENOB to 9.72, come with the transistor view. The ENOB
+above 10 of a 256-sample coherent record is its own: with 13 periods over 256 samples
 the quantisation error is not white, and the prediction from the transition levels, the same
 samples through the same transfer in Tcl, gives the same 10.11. Confirmed: every figure of part A
 that the behavioural view carries; the offset's pre-run share (1 LSB) was not in A.5 and is now.
