@@ -108,7 +108,7 @@ row {
   parameter "code density: widths against the transition levels (DNL)" bench density figure hist_dnl_dev
   required none unit LSB corners tt min none max {$hist_band}
   cond "16 levels per code of a slow ramp, a window of 32 codes at mid-scale (every code in make)"
-  reason "two derivations of one transfer: a code's count is its width over the level spacing within one count, so they agree within the band delta / LSB"
+  reason "two derivations of one transfer: a code's count is its width over the level spacing within one count, so they agree within delta / LSB, plus the 1 ns at each end of a code by which the bench looks at the comparator before the instant its decision must reach the register (0.01 LSB)"
 }
 row {
   parameter "code density: transitions against the transition levels (INL)" bench density figure hist_inl_dev

@@ -7,7 +7,8 @@
 # times the number of levels below it (within delta / 2).  Its DNL and INL,
 # through the same figures as the transition levels of bench static (the
 # nominal pair of runs of kind 1, shared with that bench), must agree with
-# those within the histogram's band: delta over the LSB (one count).
+# those within the histogram's band: delta over the LSB (one count), plus
+# the bench's time resolution at the decision (2 ns, 0.01 LSB).
 # Usage: tclsh density.tcl [short|full] [beh]
 source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start density $argv
@@ -87,7 +88,10 @@ for {set c $clo} {$c <= $chi + 1 && $c < $N} {incr c} {
   }
   incr below [lindex $h $c]
 }
-set band [expr {$delta/$w}]
+# one count (delta / LSB), plus the 1 ns by which the bench's time points
+# precede the instant at which a decision must reach the register (tb_adc,
+# design note B.1), at both ends of a code: 2 x 1 ns x fclk
+set band [expr {$delta/$w + 2*1e-9*$fclk}]
 bench::result hist_n $corner $ntot 1
 bench::result hist_codes $corner [expr {$chi - $clo + 1}] 1
 bench::result hist_per_code $corner [expr {$w/$delta}] 1
