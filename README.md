@@ -242,6 +242,17 @@ tests' 0.6 min:
 | trnoise_sizing, signal_theory | 22 s, 7 s | 2, 7 |
 | the test scripts | 1 min 10 s together | |
 
+The ADC's behavioural benches (a clean clone of cbd9305, both blocks, the
+same load; the ADC's share 1.6 min, within the 3 minutes its first step
+allows them):
+
+| stage | CPU | ngspice jobs |
+|---|---|---|
+| adc static (transition levels, 8 direct conversions, the four parameters) | 24 s | 11 |
+| adc density (512 conversions over 32 codes) | 1 min 25 s | 3 |
+| adc fft (2 x 256 conversions) | 1 min 10 s | 4 |
+| adc ctime | 10 s | 2 |
+
 The noise transient on the two views, two thirds of the share before, is now
 less than half of it: 1 600 I/Q pairs of the transistor chain instead of
 4 800 (about 0.7 s of CPU per pair on the schematic, 1.0 s extracted, under
