@@ -142,16 +142,16 @@ finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
-CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of d4c6474, 2026-12-17, the machine's other six cores running the full `make`): **29 min 06 s** (1016 passed, 0 failed).
+CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 30ed0bc, 2026-12-17, the machine's other six cores running other simulations, the full `make` among them): **30 min 20 s** (1060 passed, 0 failed; both blocks).
 Within the 60 minutes the requirements allow (the ledger's CI-time item,
-`tcl/ledger.tcl`, reads the figure above). The readout's share, 27.9 min, is
-over its 25-minute budget below. Under this load the machine ran the very
-same stages 1.2 to 1.7 times slower than in the run of a8a6d30 (40 min 44 s,
-readout 38.1 min): the chain bench on the extracted view 9 min 41 s of CPU
-against 6 min 14 s, on the schematic 7 min 55 s against 4 min 45 s, the
-behavioural noise theory 3 min 27 s against 2 min 30 s, for identical jobs.
-The commit before the job pool and the cuts (69c0c2f) took 72 min 2 s under
-load.
+`tcl/ledger.tcl`, reads the figure above). The readout's share, 28.0 min in
+that run (26.7 and 27.9 min in two others the same day), is over its
+25-minute budget below. Under this load the machine ran the very same stages
+1.2 to 1.7 times slower than in the run of a8a6d30 (40 min 44 s, readout
+38.1 min): the chain bench on the extracted view 9 min 41 s of CPU against
+6 min 14 s, on the schematic 7 min 55 s against 4 min 45 s, the behavioural
+noise theory 3 min 27 s against 2 min 30 s, for identical jobs. The commit
+before the job pool and the cuts (69c0c2f) took 72 min 2 s under load.
 
 ### Budget per block
 
@@ -166,8 +166,8 @@ simulated transient time, and the ngspice runs of the block).
 
 | block | budget | measured share |
 |---|---|---|
-| readout | 25 min | 27.9 min (2026-12-17, d4c6474, run below; 38.1 min at a8a6d30 on a lighter-loaded machine) |
-| ADC | 15 min | 1.8 min, behavioural view only (ADC alone, 2 cores under load, 2026-12-17) |
+| readout | 25 min | 28.0 min (2026-12-17, 30ed0bc; 26.7 and 27.9 min in two other runs; 38.1 min at a8a6d30 on a lighter-loaded machine) |
+| ADC | 15 min | 1.5 min, behavioural view only (30ed0bc) |
 | notch filter | 8 min | not built |
 | whole channel | 5 min | not built |
 | margin | 7 min | |
@@ -227,7 +227,7 @@ ends with the table of stages, each block's share and the count budget.
 `tclsh tcl/run.tcl plan` prints the stages with what each waits on, its
 kind, cost and priority.
 
-The run above (a clean clone of d4c6474 on 2 cores, the other six running
+A run of the readout alone (a clean clone of d4c6474 on 2 cores, the other six running
 the full `make`): the readout's share 27.9 min (55 min 52 s of CPU), the
 tests' 0.6 min:
 
