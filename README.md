@@ -142,10 +142,10 @@ finding that names it and no other; a change at or inside the pin passes.
 
 ## Run times
 
-CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 30ed0bc, 2026-12-17, the machine's other six cores running other simulations, the full `make` among them): **30 min 20 s** (1060 passed, 0 failed; both blocks).
+CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of f6fde22, 2026-12-17, the machine's other six cores running the full `make`): **32 min 05 s** (1060 passed, 0 failed; both blocks).
 Within the 60 minutes the requirements allow (the ledger's CI-time item,
-`tcl/ledger.tcl`, reads the figure above). The readout's share, 28.0 min in
-that run (26.7 and 27.9 min in two others the same day), is over its
+`tcl/ledger.tcl`, reads the figure above). The readout's share, 29.0 min in
+that run (26.7, 27.9 and 28.0 min in three others the same day), is over its
 25-minute budget below. Under this load the machine ran the very same stages
 1.2 to 1.7 times slower than in the run of a8a6d30 (40 min 44 s, readout
 38.1 min): the chain bench on the extracted view 9 min 41 s of CPU against
@@ -166,8 +166,8 @@ simulated transient time, and the ngspice runs of the block).
 
 | block | budget | measured share |
 |---|---|---|
-| readout | 25 min | 28.0 min (2026-12-17, 30ed0bc; 26.7 and 27.9 min in two other runs; 38.1 min at a8a6d30 on a lighter-loaded machine) |
-| ADC | 15 min | 1.5 min, behavioural view only (30ed0bc) |
+| readout | 25 min | 29.0 min (2026-12-17, f6fde22; 26.7 .. 28.0 min in three other runs; 38.1 min at a8a6d30 on a lighter-loaded machine) |
+| ADC | 15 min | 1.8 min, behavioural view only (f6fde22; 1.5 and 1.6 min in two other runs) |
 | notch filter | 8 min | not built |
 | whole channel | 5 min | not built |
 | margin | 7 min | |
