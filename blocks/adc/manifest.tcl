@@ -32,14 +32,14 @@ spec adc_beh.tcl {view beh}
 # make test's cost, held by count (tcl/budget.tcl after every make test; the
 # seconds are measured and written down in the README, never a gate): per
 # stage the ngspice jobs it asks for and their simulated transient time (one
-# period 1/fs per conversion: static 10 runs of two periods and 8 direct
-# conversions; density 512 conversions and the nominal pair; fft 2 x 256;
+# period 1/fs per conversion and two more per job: static 10 runs of two
+# periods and 8 direct conversions; density 512 conversions and the nominal pair; fft 2 x 256;
 # ctime two runs of three periods), and for the block the ngspice runs (an
 # identical deck runs once, tcl/share.tcl) and their simulated time.
 ci_budget {
-  {adc static short beh}   {jobs 11 tsim 0.00725}
+  {adc static short beh}   {jobs 11 tsim 0.0075}
   {adc density short beh}  {jobs 3 tsim 0.1295}
   {adc fft short beh}      {jobs 4 tsim 0.13}
   {adc ctime short beh}    {jobs 2 tsim 0.0015}
-  total                    {runs 16 tsim 0.26625}
+  total                    {runs 16 tsim 0.2665}
 }

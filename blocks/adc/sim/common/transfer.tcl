@@ -1,6 +1,8 @@
-# transfer.tcl -- the ADC's static transfer from one conversion, shared by
-# the benches static and density (sourced after bench::start; needs fclk,
-# fs, npre, nbits, vfs, vcc, tdc, vos, kcm1, kcm2 and here, T, N, lsb, vcm).
+# transfer.tcl -- what the ADC's benches share (sourced after bench::start
+# with 'here' set): the design constants they all read, the static transfer
+# from one conversion, and conversions of held levels, one per period.
+#   T, N, lsb, vcm, corner    clock period, codes, LSB, the input's common mode
+#                             (the readout's at tt, design note A.1), tt
 #   ramp_job NAME PARAMS VD   one conversion with the held input VD above
 #                             the range: the comparator's input, its common
 #                             mode, the ramp and the clock on a T/4 grid
@@ -8,8 +10,18 @@
 #                             of runs ramp_RUN and ramp2_RUN (design note B.1)
 #   figures LEVELS            DNL, INL (end-point, best-fit), missing codes,
 #                             offset and gain error of a set of levels
-# the clock into the analog domain (it shows the phase the derivation reads) (it checks the phase the
-# derivation assumes: falling edges at multiples of 1/fclk)
+#   predict LEVELS V          the code that transition levels give input V
+#   held_job NAME LEVELS PARAMS   a job converting LEVELS, level i held from
+#                             (i + 1/2)/fs so that the track ending at
+#                             (i + 1)/fs samples it
+#   held_codes JOB            its codes, one per level ({} if it did not run)
+foreach k {fclk fs ttrk npre nbits vfs csmp cpar vcc tdc vos kcm1 kcm2} { set $k [bench::param $k] }
+set T [expr {1.0/$fclk}]
+set N [expr {1 << int(round($nbits))}]
+set lsb [expr {$vfs/$N}]
+set vcm 0.95
+set corner tt
+# the clock into the analog domain (it shows the phase the derivation reads)
 set probe [list "Aclkp \[clk\] \[clkprobe\] clk_probe" ".model clk_probe dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)"]
 # one conversion: the track that ends at 1/fs, then the conversion
 proc ramp_job {name params vd {periods 2}} {
@@ -113,5 +125,26 @@ proc period_codes {job tstep} {
   set stride [expr {int(round(1.0/($fs*$tstep)))}]
   set out {}
   for {set i 0} {$i < [llength $c]} {incr i $stride} { lappend out [lindex $c $i] }
+  return $out
+}
+proc predict {lv v} { set c 0; foreach t $lv { if {$t <= $v} { incr c } }; return $c }
+proc held_job {name levels params} {
+  global here fs vcm
+  set pwl [list 0 [format %.9g [lindex $levels 0]]]
+  for {set i 1} {$i < [llength $levels]} {incr i} {
+    lappend pwl [format %.9g [expr {($i + 0.5)/$fs}]] [lindex $pwl end] \
+        [format %.9g [expr {($i + 0.5)/$fs + 1e-9}]] [format %.9g [lindex $levels $i]]
+  }
+  dict create name $name tb tb_adc view [bench::view] corner tt ctl [file join $here .. common codes.ctl.spice] \
+      params [dict merge [dict create vcm $vcm] $params] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
+      vars [dict create tstep 1e-6 tstop [expr {([llength $levels] + 2.0)/$fs}] tmax 1e-6] n [llength $levels]
+}
+# the code held at (i + 2)/fs is that of level i (its conversion ends 218 us
+# after the track that ends at (i + 1)/fs)
+proc held_codes {job} {
+  set c [period_codes [dict get $job name] 1e-6]
+  if {![llength $c]} { return {} }
+  set out {}
+  for {set i 0} {$i < [dict get $job n]} {incr i} { lappend out [expr {int(round([lindex $c [expr {$i + 2}]]))}] }
   return $out
 }

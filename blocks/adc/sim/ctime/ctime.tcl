@@ -10,12 +10,6 @@ source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start ctime $argv
 set view [bench::view]
 set here [bench::here]
-foreach k {fclk fs ttrk npre nbits vfs csmp cpar vcc tdc vos kcm1 kcm2} { set $k [bench::param $k] }
-set T [expr {1.0/$fclk}]
-set N [expr {1 << int(round($nbits))}]
-set lsb [expr {$vfs/$N}]
-set vcm 0.95
-set corner tt
 source [file join $here .. common transfer.tcl]
 # the measured conversion is the second (track ending at 2/fs); the first
 # converts -0.79 V, so that the register's update shows as a change of code

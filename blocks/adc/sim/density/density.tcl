@@ -14,12 +14,6 @@ source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start density $argv
 set view [bench::view]
 set here [bench::here]
-foreach k {fclk fs ttrk npre nbits vfs csmp cpar vcc tdc vos kcm1 kcm2} { set $k [bench::param $k] }
-set T [expr {1.0/$fclk}]
-set N [expr {1 << int(round($nbits))}]
-set lsb [expr {$vfs/$N}]
-set vcm 0.95
-set corner tt
 source [file join $here .. common transfer.tcl]
 
 # short: a window of 32 codes at mid-scale, 16 levels per code (512
@@ -43,29 +37,19 @@ set delta [expr {($v1 - $v0)/$M}]
 # chunk q converts levels q chunk .. (q + 1) chunk - 1, one per period;
 # level m = v0 + (m + 1/2) delta
 set jobs {}
-set nq [expr {int(ceil($M/double($chunk)))}]
-for {set q 0} {$q < $nq} {incr q} {
-  set pwl {}
-  set n [expr {min($chunk, $M - $q*$chunk)}]
-  for {set i 0} {$i < $n} {incr i} {
-    set v [format %.9g [expr {$v0 + ($q*$chunk + $i + 0.5)*$delta}]]
-    if {$i == 0} { lappend pwl 0 $v } else {
-      lappend pwl [format %.9g [expr {($i + 0.5)/$fs}]] [lindex $pwl end] [format %.9g [expr {($i + 0.5)/$fs + 1e-9}]] $v
-    }
-  }
-  lappend jobs [dict create name hist_$q tb tb_adc view $view corner tt ctl [file join $here .. common codes.ctl.spice] \
-      params [dict create vcm $vcm] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
-      vars [dict create tstep 1e-6 tstop [expr {($n + 2.0)/$fs}] tmax 1e-6] n $n]
+for {set q 0} {$q*$chunk < $M} {incr q} {
+  set lv {}
+  for {set m [expr {$q*$chunk}]} {$m < min(($q + 1)*$chunk, $M)} {incr m} { lappend lv [expr {$v0 + ($m + 0.5)*$delta}] }
+  lappend jobs [held_job hist_$q $lv {}]
 }
 bench::run $jobs
-# the histogram: element i + 2 of chunk q's codes is the code of level q chunk + i
+# the histogram
 set h [lrepeat $N 0]
 set ntot 0
 foreach j $jobs {
-  set codes [period_codes [dict get $j name] 1e-6]
+  set codes [held_codes $j]
   if {![llength $codes]} { bench::die "density: [dict get $j name] did not run" }
-  for {set i 0} {$i < [dict get $j n]} {incr i} {
-    set c [expr {int(round([lindex $codes [expr {$i + 2}]]))}]
+  foreach c $codes {
     if {$c < 0 || $c >= $N} continue
     lset h $c [expr {[lindex $h $c] + 1}]
     incr ntot

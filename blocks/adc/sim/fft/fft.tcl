@@ -16,12 +16,7 @@ source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start fft $argv
 set view [bench::view]
 set here [bench::here]
-foreach k {fclk fs ttrk npre nbits vfs csmp cpar vcc tdc vos kcm1 kcm2 vnc} { set $k [bench::param $k] }
-set T [expr {1.0/$fclk}]
-set N [expr {1 << int(round($nbits))}]
-set lsb [expr {$vfs/$N}]
-set vcm 0.95
-set corner tt
+set vnc [bench::param vnc]
 source [file join $here .. common transfer.tcl]
 
 set n [bench::pick 256 4096]
@@ -36,17 +31,8 @@ for {set m 0} {$m < $n} {incr m} { lappend samples [expr {$A*sin(2*$pi*$M*$m/dou
 set jobs [list [ramp_job ramp_nominal {} $vr1] [ramp_job ramp2_nominal {} $vr2]]
 foreach mode {off on} {
   for {set q 0} {$q*$chunk < $n} {incr q} {
-    set pwl {}
-    set nq [expr {min($chunk, $n - $q*$chunk)}]
-    for {set i 0} {$i < $nq} {incr i} {
-      set v [format %.9g [lindex $samples [expr {$q*$chunk + $i}]]]
-      if {$i == 0} { lappend pwl 0 $v } else {
-        lappend pwl [format %.9g [expr {($i + 0.5)/$fs}]] [lindex $pwl end] [format %.9g [expr {($i + 0.5)/$fs + 1e-9}]] $v
-      }
-    }
-    set j [dict create name ${mode}_$q tb tb_adc view $view corner tt ctl [file join $here .. common codes.ctl.spice] \
-        params [dict create vcm $vcm ncmp [expr {$mode eq "on" ? 1 : 0}]] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
-        vars [dict create tstep 1e-6 tstop [expr {($nq + 2.0)/$fs}] tmax 1e-6] n $nq]
+    set j [held_job ${mode}_$q [lrange $samples [expr {$q*$chunk}] [expr {($q + 1)*$chunk - 1}]] \
+        [dict create ncmp [expr {$mode eq "on" ? 1 : 0}]]]
     if {$mode eq "on"} { dict set j pidseed [expr {$q + 1}] }
     lappend jobs $j
   }
@@ -99,7 +85,6 @@ proc enob {s} { global A vfs; expr {($s + 20*log10($vfs/2/$A) - 1.76)/6.02} }
 set l [levels nominal {}]
 if {$l eq ""} { bench::die "fft: the transition levels did not come out" }
 lassign $l lv0 - - k
-proc predict {lv v} { set c 0; foreach t $lv { if {$t <= $v} { incr c } }; return $c }
 set pred [lmap v $samples {predict $lv0 $v}]
 lassign [sndr $pred $M] sp fp
 set res [dict create]
@@ -107,9 +92,9 @@ foreach mode {off on} {
   set codes {}
   foreach j $jobs {
     if {![string match ${mode}_* [dict get $j name]]} continue
-    set c [period_codes [dict get $j name] 1e-6]
+    set c [held_codes $j]
     if {![llength $c]} { bench::die "fft: [dict get $j name] did not run" }
-    for {set i 0} {$i < [dict get $j n]} {incr i} { lappend codes [expr {round([lindex $c [expr {$i + 2}]])}] }
+    lappend codes {*}$c
   }
   lassign [sndr $codes $M] s f
   bench::result sndr_$mode $corner $s dB
@@ -119,11 +104,9 @@ foreach mode {off on} {
 }
 # the predictions: the transition levels' own quantisation, and with the
 # comparator's noise its power in LSB^2 added to the rest of the spectrum
-set pq [expr {[lindex [power_spectrum $pred] $M]/10**($sp/10.0)}]
-set nsig [expr {[lindex [power_spectrum $pred] $M]}]
-# the noise power in the spectrum's units: n^2/4 x sigma^2 per... the rest
-# is the sum over bins of |X|^2 for bins 1 .. n/2 (one side), which for white
-# noise of variance s^2 (codes^2) is n^2 s^2 / 2
+set nsig [lindex [power_spectrum $pred] $M]
+set pq [expr {$nsig/10**($sp/10.0)}]
+# white noise of variance s^2 (codes^2) puts n^2 s^2 / 2 into bins 1 .. n/2
 set sn [expr {$vnc/$k/$lsb}]
 set sp_on [expr {10*log10($nsig/($pq + $n*$n*$sn*$sn/2.0))}]
 bench::result enob_pred_off $corner [enob $sp] bit

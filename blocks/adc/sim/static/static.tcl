@@ -25,12 +25,6 @@ source [file join [file dirname [info script]] .. .. .. .. tcl bench.tcl]
 bench::start static $argv
 set view [bench::view]
 set here [bench::here]
-foreach k {fclk fs ttrk npre nbits vfs csmp cpar vcc tdc vos kcm1 kcm2 bow crk vrc} { set $k [bench::param $k] }
-set T [expr {1.0/$fclk}]
-set N [expr {1 << int(round($nbits))}]
-set lsb [expr {$vfs/$N}]
-set vcm 0.95           ;# the readout's output common mode at tt (design note A.1)
-set corner tt
 set ndir [bench::pick 8 64]
 source [file join $here .. common transfer.tcl]
 
@@ -128,7 +122,6 @@ if {[dict exists $res cm]} {
 
 # ---- 2. direct conversions ---------------------------------------------------------------
 # levels spread over the range, each moved off any transition by at least 0.1 LSB
-proc predict {lv v} { set c 0; foreach t $lv { if {$t <= $v} { incr c } }; return $c }
 set levels {}
 for {set i 0} {$i < $ndir} {incr i} {
   set v [expr {-0.79 + 1.58*($i + 0.37)/$ndir}]
@@ -137,30 +130,15 @@ for {set i 0} {$i < $ndir} {incr i} {
   }
   lappend levels $v
 }
-# one level per period: level m is held from (m - 1/2)/fs, so that the track
-# that ends at m/fs samples it
-set pwl [list 0 [lindex $levels 0]]
-set m 1
-foreach v $levels {
-  lappend pwl [format %.9g [expr {($m - 0.5)/$fs}]] [lindex $pwl end] [format %.9g [expr {($m - 0.5)/$fs + 1e-9}]] $v
-  incr m
-}
-set pwl [lreplace $pwl 1 1 [lindex $levels 0]]
-set dj [dict create name direct tb tb_adc view $view corner tt ctl [file join $here .. common codes.ctl.spice] \
-    params [dict create vcm $vcm] pre [list "Vd vd 0 pwl([join $pwl { }])"] \
-    vars [dict create tstep 1e-6 tstop [expr {($ndir + 1.0)/$fs}] tmax 1e-6]]
-bench::run [list $dj]
+bench::run [list [set dj [held_job direct $levels {}]]]
 set off 0; set n 0; set worst 0
-set codes [period_codes direct 1e-6]
-if {[llength $codes]} {
-  # row m (time m/fs) holds the code of conversion m - 1 (level m - 1)
-  for {set m 1} {$m <= $ndir} {incr m} {
-    set c [expr {int(round([lindex $codes [expr {$m + 1}]]))}]
-    set p [predict $lv0 [lindex $levels [expr {$m - 1}]]]
-    incr n
-    if {$c != $p} { incr off; set worst [expr {max($worst, abs($c - $p))}] }
-    lappend dlog "[lindex $levels [expr {$m - 1}]] $p $c"
-  }
+set codes [held_codes $dj]
+foreach v $levels c $codes {
+  if {$c eq ""} break
+  set p [predict $lv0 $v]
+  incr n
+  if {$c != $p} { incr off; set worst [expr {max($worst, abs($c - $p))}] }
+  lappend dlog "$v $p $c"
 }
 if {[info exists dlog]} { bench::spit [file join [bench::dir] direct.txt] [join $dlog \n]\n }
 bench::result direct_n $corner $n 1
