@@ -193,7 +193,7 @@ proc pred_ci {what} {
     drc - lvs {
       set ls {}
       foreach b [manifest::blocks] {
-        if {![llength [glob -nocomplain [file join [manifest::dir $b] layout *.tcl]]]} continue
+        if {![manifest::has_layout $b]} continue
         set pats [expr {$what eq "drc" ? [list "^layout [q $b] drc magic: " "^layout [q $b] drc klayout: "] : [list "^layout [q $b] lvs: "]}]
         foreach p $pats {
           set bl [lines_of $p]
