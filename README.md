@@ -143,6 +143,10 @@ finding that names it and no other; a change at or inside the pin passes.
 ## Run times
 
 CI time on 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of f6fde22, 2026-12-17, the machine's other six cores running the full `make`): **32 min 05 s** (1060 passed, 0 failed; both blocks).
+A clean clone of 5c4c476 (the ADC benches' shared preamble; the last code
+change but the ledger's use of `manifest::has_layout`) took 33 min 58 s with
+the other cores idle (1060 passed, 0 failed; readout 31.1 min, ADC 1.8 min:
+the host itself ran slower that hour).
 Within the 60 minutes the requirements allow (the ledger's CI-time item,
 `tcl/ledger.tcl`, reads the figure above). The readout's share, 29.0 min in
 that run (26.7, 27.9 and 28.0 min in three others the same day), is over its
